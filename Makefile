@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup tables sizing test lock signoff clean
+.PHONY: setup build rtl tables sizing test lock signoff clean
 
 setup: $(VENV)/.done
 
@@ -12,7 +12,15 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: setup
+build: setup rtl
+
+rtl: build/rtl/mash11_cosim.vvp
+
+build/rtl/mash11_cosim.vvp: rtl/mash11_cosim.sv rtl/mash11.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/mash11_cosim.sv rtl/mash11.sv
+
+test: build
 	$(PY) -m pytest -q tests
 
 signoff: setup

@@ -1,0 +1,253 @@
+import argparse
+import sys
+
+import numpy as np
+
+RATIO_MIN = 4
+RATIO_MAX = 15
+
+# Below this the residual would be a ratio of two noise terms, so such a run is refused.
+INITIAL_ERROR_MIN = 10e-12
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    """Time axis and vectors of an ngspice wrdata file (time v1 time v2 ...)."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+
+    rows = []
+    width = None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+
+        # wr_vecnames puts one line of names above the data
+        if width is None and not any(_is_number(field) for field in fields):
+            width = len(fields)
+            continue
+
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers") from None
+        if width is None:
+            width = len(row)
+        if len(row) != width or width < 2 or width % 2:
+            raise MeasurementError(f"{path}:{number}: {len(row)} columns, expected {width} in time/value pairs")
+        rows.append(row)
+
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: value not finite")
+
+    time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise MeasurementError(f"{path}: time columns differ")
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        raise MeasurementError(f"{path}: time goes backwards after t = {time[backwards[0]]:.6e}")
+    return time, data[:, 1::2].T
+
+
+def rising_edges(time, volts, threshold):
+    below = volts < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    v0, v1 = volts[index], volts[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+# RATIO RECORD
+
+def read_ratio_record(path):
+    """Times and ratios of the co-simulation's record, one line per div rising edge."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+
+    times = []
+    ratios = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            time = float(fields[0])
+            ratio = int(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: expected 'time_s ratio', got {line.strip()!r}") from None
+        if not np.isfinite(time):
+            raise MeasurementError(f"{path}:{number}: time not finite")
+        if not RATIO_MIN <= ratio <= RATIO_MAX:
+            raise MeasurementError(f"{path}:{number}: ratio {ratio} outside {RATIO_MIN} to {RATIO_MAX}")
+        times.append(time)
+        ratios.append(ratio)
+
+    if not times:
+        raise MeasurementError(f"{path}: no records")
+    times = np.array(times)
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError(f"{path}: record times not increasing")
+    return times, np.array(ratios)
+
+
+def match_ratios(div_edges, record_times, record_ratios, tolerance):
+    """Ratio of the divider cycle starting at each div edge, 0 where the record has none."""
+    if len(div_edges) < 2:
+        raise MeasurementError("fewer than 2 div edges")
+
+    after = np.clip(np.searchsorted(div_edges, record_times), 1, len(div_edges) - 1)
+    before = after - 1
+    nearest = np.where(np.abs(record_times - div_edges[before]) <= np.abs(record_times - div_edges[after]),
+                       before, after)
+    distance = np.abs(record_times - div_edges[nearest])
+
+    far = np.flatnonzero(distance > tolerance)
+    if far.size:
+        first = far[0]
+        raise MeasurementError(f"record at t = {record_times[first]:.6e} is {distance[first] * 1e9:.3f} ns "
+                               f"from the nearest div edge ({far.size} records beyond {tolerance * 1e9:g} ns)")
+    if np.unique(nearest).size != nearest.size:
+        raise MeasurementError("two records match one div edge")
+
+    ratios = np.zeros(len(div_edges), dtype=int)
+    ratios[nearest] = record_ratios
+    return ratios
+
+
+# LOCK FIGURES
+
+def count_slips(ref_edges, div_edges, start=0.0):
+    """Reference intervals after start holding no div edge, and holding two or more."""
+    ref = ref_edges[ref_edges >= start]
+    if len(ref) < 2:
+        raise MeasurementError("fewer than 2 reference edges after the start")
+    inside = np.diff(np.searchsorted(div_edges, ref))
+    return int(np.sum(inside == 0)), int(np.sum(inside >= 2))
+
+
+def lock_figures(ref_edges, div_edges, ratios, n, frac, start=0.0, block=10, window=0.5e-6):
+    ref = ref_edges[ref_edges >= start]
+    if len(ref) < 2:
+        raise MeasurementError("fewer than 2 reference edges after the start")
+    ref_period = (ref[-1] - ref[0]) / (len(ref) - 1)
+    vco_period = ref_period / (n + frac)
+
+    # pair edges from the div edge nearest the first reference edge
+    first = int(np.argmin(np.abs(div_edges - ref[0])))
+    div = div_edges[first:]
+    cycle_ratios = ratios[first:]
+    count = min(len(ref), len(div))
+    ref, div = ref[:count], div[:count]
+    cycle_ratios = cycle_ratios[:count - 1]
+    unrecorded = np.flatnonzero(cycle_ratios == 0)
+    if unrecorded.size:
+        raise MeasurementError(f"div edge at t = {div[unrecorded[0]]:.6e} has no ratio in the record")
+
+    # remove the modulator displacement
+    displacement = vco_period * np.concatenate(([0.0], np.cumsum(cycle_ratios - n - frac)))
+    error = (div - ref) - displacement
+
+    # block means aligned to the end of the run
+    back = int(round(window / (block * ref_period)))
+    blocks = count // block
+    if back < 1 or blocks < back + 1:
+        raise MeasurementError(f"{count} paired edges, too few for {back + 1} blocks of {block}")
+    skip = count - blocks * block
+    means = error[skip:].reshape(blocks, block).mean(axis=1)
+    ends = ref[skip:].reshape(blocks, block)[:, -1]
+
+    initial = abs(error[0] - means[-1])
+    if initial < INITIAL_ERROR_MIN:
+        raise MeasurementError(f"initial error {initial * 1e12:.3f} ps is too small to judge a residual")
+    residual = abs(means[-1] - means[-1 - back])
+
+    missing, extra = count_slips(ref_edges, div_edges, start)
+    return {
+        "residual_pct": 100.0 * residual / initial,
+        "initial_error_s": initial,
+        "error_s": error,
+        "block_end_s": ends,
+        "block_mean_s": means,
+        "missing_slips": missing,
+        "extra_slips": extra,
+        "slips": missing + extra,
+    }
+
+
+def measure(wrdata_path, record_path, n, frac, vdd, start=0.0, ref_vector=0, div_vector=1,
+            tolerance=1e-9, block=10, window=0.5e-6):
+    time, vectors = read_wrdata(wrdata_path)
+    for index in (ref_vector, div_vector):
+        if not 0 <= index < len(vectors):
+            raise MeasurementError(f"{wrdata_path}: vector {index} not present ({len(vectors)} vectors)")
+    ref_edges = rising_edges(time, vectors[ref_vector], vdd / 2)
+    div_edges = rising_edges(time, vectors[div_vector], vdd / 2)
+
+    record_times, record_ratios = read_ratio_record(record_path)
+    ratios = match_ratios(div_edges, record_times, record_ratios, tolerance)
+    return lock_figures(ref_edges, div_edges, ratios, n, frac, start, block, window)
+
+
+# COMMAND LINE
+
+def _fraction(text):
+    numerator, _, denominator = text.partition("/")
+    try:
+        return float(numerator) / float(denominator) if denominator else float(numerator)
+    except (ValueError, ZeroDivisionError):
+        raise argparse.ArgumentTypeError(f"not a fraction: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.lockmeas")
+    parser.add_argument("wrdata", help="ngspice wrdata file holding the ref and div nodes")
+    parser.add_argument("record", help="ratio record, one 'time_s ratio' line per div rising edge")
+    parser.add_argument("--n", type=int, required=True, help="integer part of the ratio")
+    parser.add_argument("--frac", type=_fraction, required=True, help="fraction F as programmed (0.1 or 6554/65536)")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--start", type=float, default=0.0, help="start of the measurement (s)")
+    parser.add_argument("--ref-vector", type=int, default=0)
+    parser.add_argument("--div-vector", type=int, default=1)
+    parser.add_argument("--tolerance", type=float, default=1e-9, help="record to div edge match (s)")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(args.wrdata, args.record, args.n, args.frac, args.vdd, args.start,
+                          args.ref_vector, args.div_vector, args.tolerance)
+    except MeasurementError as error:
+        print(f"lockmeas: {error}", file=sys.stderr)
+        return 1
+
+    print(f"residual_pct = {figures['residual_pct']:.4f}")
+    print(f"slips = {figures['slips']}")
+    print(f"initial_error_ns = {figures['initial_error_s'] * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
