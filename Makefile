@@ -14,11 +14,15 @@ $(VENV)/.done: requirements.txt
 
 build: setup rtl
 
-rtl: build/rtl/mash11_cosim.vvp
+rtl: build/rtl/mash11_cosim.vvp build/rtl/settle_divider.vvp
 
 build/rtl/mash11_cosim.vvp: rtl/mash11_cosim.sv rtl/mash11.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/mash11_cosim.sv rtl/mash11.sv
+
+build/rtl/settle_divider.vvp: benches/lock/settle_divider.sv rtl/mash11.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/lock/settle_divider.sv rtl/mash11.sv
 
 test: build
 	$(PY) -m pytest -q tests

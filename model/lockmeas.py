@@ -150,6 +150,21 @@ def count_slips(ref_edges, div_edges, start=0.0):
     return int(np.sum(inside == 0)), int(np.sum(inside >= 2))
 
 
+def count_errors(vco_edges, div_edges, ratios, start=0.0):
+    """Divider cycles after start whose length in oscillator periods is not the recorded ratio."""
+    begin = int(np.searchsorted(div_edges, start))
+    edges = div_edges[begin:]
+    cycle_ratios = ratios[begin:len(div_edges) - 1]
+    if len(edges) < 2:
+        raise MeasurementError("fewer than 2 div edges after the start")
+    if np.any(cycle_ratios == 0):
+        raise MeasurementError("a divider cycle has no ratio in the record")
+    if len(vco_edges) == 0 or vco_edges[0] > edges[0] or vco_edges[-1] < edges[-1]:
+        raise MeasurementError("the oscillator edges do not span the div edges")
+    counts = np.diff(np.searchsorted(vco_edges, edges))
+    return int(np.sum(counts != cycle_ratios))
+
+
 def lock_figures(ref_edges, div_edges, ratios, n, frac, start=0.0, block=10, window=0.5e-6):
     ref = ref_edges[ref_edges >= start]
     if len(ref) < 2:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.lockmeas import MeasurementError, measure, rising_edges
+from model.lockmeas import MeasurementError, count_errors, measure, rising_edges
 from model.mash import ratios as modulator_ratios
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -271,3 +271,41 @@ def test_command_fails_on_error(tmp_path, good_files):
     result = run_command(tmp_path / "absent.txt", record, "--n", N, "--frac", FRAC)
     assert result.returncode != 0
     assert "residual_pct" not in result.stdout
+
+
+# CYCLE COUNTS
+def count_case():
+    vco = np.arange(200) * 1.25e-9
+    sequence = np.array([8, 7, 9, 8, 8, 7, 9, 8])
+    starts = np.concatenate(([3], 3 + np.cumsum(sequence)))
+    div = vco[starts] + 0.4e-9
+    return vco, div, np.append(sequence, 8)
+
+
+def test_counts_match_record():
+    vco, div, ratios = count_case()
+    assert count_errors(vco, div, ratios) == 0
+
+
+def test_wrong_cycle_counted():
+    vco, div, ratios = count_case()
+    ratios[2] = 8
+    assert count_errors(vco, div, ratios) == 1
+
+
+def test_record_one_cycle_late_counted():
+    vco, div, ratios = count_case()
+    assert count_errors(vco, div, np.roll(ratios, 1)) >= 4
+
+
+def test_unrecorded_cycle_raises():
+    vco, div, ratios = count_case()
+    ratios[1] = 0
+    with pytest.raises(MeasurementError):
+        count_errors(vco, div, ratios)
+
+
+def test_oscillator_edges_short_raises():
+    vco, div, ratios = count_case()
+    with pytest.raises(MeasurementError):
+        count_errors(vco[:40], div, ratios)
