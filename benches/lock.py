@@ -23,7 +23,7 @@ TARGET_HZ = (N + FRAC) / REF_PERIOD
 BLEED_OFFSET = 2e-9  # div lags ref by this in lock, since the bleed sinks current
 PHASE_STEP = 2e-9    # applied as extra div lag, so it adds to the bleed offset
 PRESET_V = 0.85
-PRESET_RELEASE = 1.05e-9  # the phase detector is held idle until then, so the start-up div edge is ignored
+PRESET_LEAD = 1e-9  # preset is released this long before the first reference edge
 TUNING_POINTS = (0.5, 0.65, 0.85, 1.05, 1.2)
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -49,6 +49,12 @@ def run_deck(folder, name, text, minutes=30):
     if done.returncode != 0 or fatal:
         raise BenchError(f"{name}: ngspice failed ({fatal[:2] or done.returncode}); see {log}")
     return done.stdout
+
+
+def effort(text):
+    """CPU seconds and accepted time points of the transient, from ngspice's rusage."""
+    found = figures(text.replace("(seconds)", ""), ["Transient analysis time", "Accepted timepoints"])
+    return found["Transient analysis time"], int(found["Accepted timepoints"])
 
 
 def figures(text, names):
@@ -115,7 +121,7 @@ cpll clk_pll 0 5f
 .ic v(p1)={{vdd}} v(n1)=0.5
 .control
 set num_threads=1
-tran 10p 16n 0 10p
+tran 10p 24n 0 10p
 meas tran tstart when v(p1)=v(n1) rise=4
 meas tran tstop when v(p1)=v(n1) rise=12
 let fhz = 8/(tstop - tstart)
@@ -171,17 +177,20 @@ def reference_source(first_edge):
 xrefbuffer refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"""
 
 
-def control_sources():
-    return """ven ens 0 {vdd}
+# The phase detector is held idle by preset until just before the first
+# reference edge, so that div edges of the divider's start-up state are not
+# paired with it.
+def control_sources(release):
+    return f"""ven ens 0 {{vdd}}
 ren ens en 1k
-vpreset presets 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vpreset presets 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)
 xpresetbuffer presets 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
-vrst rsts 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.5n 0 0.55n {vdd})
+vrst rsts 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 0.5n 0 0.55n {{vdd}})
 arst [rsts] [rst_d] reset_bridge
 vrestart restarts 0 0
 arestart [restarts] [restart_d] reset_bridge
-.model reset_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model ratio_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)"""
+.model reset_bridge adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+.model ratio_bridge dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=50p t_fall=50p)"""
 
 
 # SETTLING RUN
@@ -195,7 +204,7 @@ def settle_deck(corner, volts, hertz, vlock, first_ref, stop, record):
     return f"""settling run, behavioural oscillator and divider
 {header(corner)}
 vsupply vdd 0 {{vdd}}
-{control_sources()}
+{control_sources(first_ref - PRESET_LEAD)}
 {reference_source(first_ref)}
 xbias vdd 0 en ib_vco ib_cp ib_cml bias_beta
 xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1
@@ -217,6 +226,7 @@ cdiv div 0 5f
 set num_threads=1
 tran 5p {stop:.4e} 0 10p
 wrdata settle_wave.txt v(ref) v(div) v(vctrl)
+rusage all
 echo "settle_done = 1"
 quit
 .endc
@@ -229,10 +239,10 @@ def first_div_edge(corner, folder, name, deck_for):
     run_deck(folder, name, deck_for(first_ref=1.0, stop=40e-9))
     time, vectors = lockmeas.read_wrdata(folder / f"{name.split('_')[0]}_wave.txt")
     edges = lockmeas.rising_edges(time, vectors[1], corner["vdd"] / 2)
-    edges = edges[edges > PRESET_RELEASE + BLEED_OFFSET + PHASE_STEP]
-    if len(edges) == 0:
-        raise BenchError(f"{name}: no div edge in 40 ns")
-    return float(edges[0])
+    for previous, edge in zip(edges, edges[1:]):
+        if edge > 8e-9 and edge - previous > 6e-9:
+            return float(edge)
+    raise BenchError(f"{name}: no regular div edge in 40 ns: {edges}")
 
 
 def settling_run(corner, folder, volts, hertz, vlock, stop):
@@ -243,9 +253,10 @@ def settling_run(corner, folder, volts, hertz, vlock, stop):
 
     first_div = first_div_edge(corner, folder, "settle_probe", deck)
     first_ref = first_div - BLEED_OFFSET - PHASE_STEP
-    run_deck(folder, "settle", deck(first_ref, stop))
+    output = run_deck(folder, "settle", deck(first_ref, stop))
     result = lockmeas.measure(folder / "settle_wave.txt", record, N, FRAC, corner["vdd"], start=first_ref - 1e-9)
-    return result, first_ref
+    result["cpu_s"], result["timepoints"] = effort(output)
+    return result
 
 
 # TRANSISTOR RUN
@@ -258,7 +269,7 @@ def transistor_deck(corner, band, vlock, first_ref, stop, record):
 .include {ROOT}/circuits/div_chain.sp
 .include {ROOT}/circuits/pll_core.sp
 vsupply vdd 0 {{vdd}}
-{control_sources()}
+{control_sources(first_ref - PRESET_LEAD)}
 {reference_source(first_ref)}
 {band_sources(band)}
 vselect sels 0 {{vdd}}
@@ -280,6 +291,7 @@ xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 set num_threads=1
 tran 5p {stop:.4e} 0 5p
 wrdata transistor_wave.txt v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1)
+rusage all
 echo "transistor_done = 1"
 quit
 .endc
@@ -287,7 +299,7 @@ quit
 """
 
 
-def transistor_run(corner, folder, band, vlock, cycles):
+def transistor_run(corner, folder, band, vlock, cycles, whole=False):
     record = folder / "transistor_ratio.txt"
 
     def deck(first_ref, stop):
@@ -296,7 +308,12 @@ def transistor_run(corner, folder, band, vlock, cycles):
     first_div = first_div_edge(corner, folder, "transistor_probe", deck)
     first_ref = first_div - BLEED_OFFSET - PHASE_STEP
     stop = first_ref + (cycles + 0.5) * REF_PERIOD
-    run_deck(folder, "transistor", deck(first_ref, stop), minutes=60)
+    output = run_deck(folder, "transistor", deck(first_ref, stop), minutes=600 if whole else 60)
+    cpu, timepoints = effort(output)
+    if whole:
+        result = lockmeas.measure(folder / "transistor_wave.txt", record, N, FRAC, corner["vdd"], start=first_ref - 1e-9)
+        result["cpu_s"], result["timepoints"] = cpu, timepoints
+        return result
 
     time, vectors = lockmeas.read_wrdata(folder / "transistor_wave.txt")
     threshold = corner["vdd"] / 2
@@ -320,6 +337,8 @@ def transistor_run(corner, folder, band, vlock, cycles):
         "vctrl_rise_mv": 1e3 * rise,
         "error_shrink_ps": 1e12 * shrink,
         "cycles": len(paired) - 1,
+        "cpu_s": cpu,
+        "timepoints": timepoints,
     }
 
 
@@ -342,6 +361,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settle", action="store_true")
+    parser.add_argument("--whole", action="store_true", help="the whole settling time on transistors alone")
     args = parser.parse_args(argv)
 
     try:
@@ -355,11 +375,21 @@ def main(argv=None):
         print(f"kvco_mhz_per_v = {np.polyfit(volts, hertz, 1)[0] / 1e6:.2f}")
 
         slips = 0
+        if args.whole:
+            whole = transistor_run(corner, folder, band, vlock, int(round(args.settle_us * 1e-6 / REF_PERIOD)), whole=True)
+            print(f"whole_residual_pct = {whole['residual_pct']:.4f}")
+            print(f"whole_slips = {whole['slips']}")
+            print(f"whole_initial_error_ns = {whole['initial_error_s'] * 1e9:.4f}")
+            print(f"whole_cpu_min = {whole['cpu_s'] / 60:.1f}")
+            print(f"whole_timepoints = {whole['timepoints']}")
+            return 0
         if not args.skip_settle:
-            settle, first_ref = settling_run(corner, folder, volts, hertz, vlock, args.settle_us * 1e-6)
+            settle = settling_run(corner, folder, volts, hertz, vlock, args.settle_us * 1e-6)
             print(f"settle_residual_pct = {settle['residual_pct']:.4f}")
             print(f"settle_slips = {settle['slips']}")
             print(f"settle_initial_error_ns = {settle['initial_error_s'] * 1e9:.4f}")
+            print(f"settle_cpu_s = {settle['cpu_s']:.1f}")
+            print(f"settle_timepoints = {settle['timepoints']}")
             print(f"residual_pct = {settle['residual_pct']:.4f}")
             slips += settle["slips"]
 
@@ -370,6 +400,8 @@ def main(argv=None):
             print(f"transistor_slips = {check['slips']}")
             print(f"transistor_vctrl_rise_mv = {check['vctrl_rise_mv']:.3f}")
             print(f"transistor_error_shrink_ps = {check['error_shrink_ps']:.2f}")
+            print(f"transistor_cpu_s = {check['cpu_s']:.1f}")
+            print(f"transistor_timepoints = {check['timepoints']}")
             slips += check["slips"]
 
         print(f"slips = {slips}")

@@ -38,26 +38,42 @@ module mash11 (
     // Restart clears every accumulator and delayed carry. A residue left in
     // acc1 with f = 0 would otherwise keep acc2 wrapping and give a periodic
     // +1/-1 pattern on an integer setting.
+    logic [3:0] ratio_load;
+
+    assign ratio_load = restart ? n : ratio_next;
+
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            acc1     <= '0;
-            acc2     <= '0;
-            carry1_d <= 1'b0;
-            carry2_d <= 1'b0;
-            ratio    <= 4'd8;
+            acc1       <= '0;
+            acc2       <= '0;
+            carry1_d   <= 1'b0;
+            carry2_d   <= 1'b0;
+            ratio[3:1] <= 3'b100;
         end else if (restart) begin
-            acc1     <= '0;
-            acc2     <= '0;
-            carry1_d <= 1'b0;
-            carry2_d <= 1'b0;
-            ratio    <= n;
+            acc1       <= '0;
+            acc2       <= '0;
+            carry1_d   <= 1'b0;
+            carry2_d   <= 1'b0;
+            ratio[3:1] <= ratio_load[3:1];
         end else begin
-            acc1     <= sum1[15:0];
-            acc2     <= sum2[15:0];
-            carry1_d <= carry1;
-            carry2_d <= carry2;
-            ratio    <= ratio_next;
+            acc1       <= sum1[15:0];
+            acc2       <= sum2[15:0];
+            carry1_d   <= carry1;
+            carry2_d   <= carry2;
+            ratio[3:1] <= ratio_load[3:1];
         end
+    end
+
+    // BIT 0 ON THE FALLING EDGE
+    // The first cell takes its modulus bit within a few tens of ps of the div
+    // edge, sooner than a flop and buffer can settle, so bit 0 of the next
+    // ratio is put out half a div period early. It always equals what the
+    // rising-edge flops will load next.
+    always_ff @(negedge div or negedge rst_n) begin
+        if (!rst_n)
+            ratio[0] <= 1'b0;
+        else
+            ratio[0] <= ratio_load[0];
     end
 
 endmodule

@@ -5,7 +5,7 @@
 module mash11_tb;
 
     // DUT
-    logic        div = 1'b0;
+    logic        div = 1'b1;       // high, so the first vector gives a falling edge too
     logic        rst_n = 1'b1;      // high, so the first vector gives a falling edge
     logic        restart = 1'b0;
     logic [3:0]  n = 4'd8;
@@ -77,6 +77,10 @@ module mash11_tb;
             restart = line_restart[0];
             rst_n = line_rst_n[0];
 
+            // The inputs change in the high phase, ahead of the falling edge
+            // that loads ratio bit 0, as the reference-domain registers will.
+            #2 div = 1'b0;
+
             // asynchronous reset must act before the edge
             if (!rst_n) begin
                 #1;
@@ -109,7 +113,7 @@ module mash11_tb;
                 segment_sum += y;
             end
 
-            #4 div = 1'b0;
+            #4;
             cycles++;
         end
         close_segment();

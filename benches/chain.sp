@@ -1,0 +1,81 @@
+ravel-clk chain: whole divider on transistors, every ratio transition among 7 to 14, four input frequencies
+
+.include $ROOT/circuits/div_chain.sp
+
+* fclamp stands for the oscillator clamp until the VCO bench gives it. periods covers the player's whole sequence (791 input periods).
+.param fslow=0.6g flow=0.75g fhigh=1.3g fclamp=1.6g fin=1g periods=810
+.csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods}
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+iref vdd ib 20u
+
+* VCO-LIKE INPUT
+* Ring swing, 0.3 V peak each side about 0.9 V, through 100 ohm. The cell couples it in through its own capacitors.
+vinp sp 0 sin(0.9 0.3 {fin})
+vinn sn 0 sin(0.9 -0.3 {fin})
+rinp sp clkp 100
+rinn sn clkn 100
+
+* DIVIDER AND ITS LOAD
+xchain vdd 0 ib clkp clkn r0 r1 r2 r3 div div_chain
+xpfdload div 0 0 vdd vdd pfd_in sky130_fd_sc_hd__inv_1
+
+* RATIO FLOPS
+* Clocked by div, as the modulator's flops are. The wire load is about 200 um of route to the cells.
+xflop3 div d3 0 0 vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
+xflop2 div d2 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+xflop1 div d1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+* Bit 0 is taken on the falling edge of div, as in the modulator, so it is settled before cell 1 takes it.
+xdivinvert div 0 0 vdd vdd divb sky130_fd_sc_hd__inv_1
+xflop0 divb d0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+xbuffer3 q3 0 0 vdd vdd r3 sky130_fd_sc_hd__buf_2
+xbuffer2 q2 0 0 vdd vdd r2 sky130_fd_sc_hd__buf_2
+xbuffer1 q1 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
+xbuffer0 q0 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
+cwire3 r3 0 10f
+cwire2 r2 0 10f
+cwire1 r1 0 10f
+cwire0 r0 0 10f
+
+* SEQUENCE PLAYER
+* An XSPICE state table steps through the sequence on each div edge. Icarus cannot serve here because
+* one ngspice process runs one Icarus simulation, and the four frequencies run in turn.
+* Bridges and the table get explicit delays because XSPICE defaults to 1 ns.
+abridge_in [div] [div_d] bridge_in
+.model bridge_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+alow low_d pulldown
+.model pulldown d_pulldown (load=1e-15)
+aplayer [low_d] div_d low_d [d3_d d2_d d1_d d0_d] player
+.model player d_state (state_file="$ROOT/tests/cases/chain_states.in" clk_delay=50p reset_delay=50p)
+abridge_out [d3_d d2_d d1_d d0_d] [d3_src d2_src d1_src d0_src] bridge_out
+.model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p)
+rdata3 d3_src d3 1k
+rdata2 d2_src d2 1k
+rdata1 d1_src d1 1k
+rdata0 d0_src d0 1k
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+
+* LANES
+let freqs = vector(4)
+let freqs[0] = fslow
+let freqs[1] = flow
+let freqs[2] = fhigh
+let freqs[3] = fclamp
+foreach lane 0 1 2 3
+  let f = freqs[$lane]
+  alterparam fin = $&f
+  reset
+  let tmax = 1/(50*f)
+  let tstop = periods/f
+  tran $&tmax $&tstop 0 $&tmax
+  wrdata chain_lane$lane v(div) v(r0) v(r1) v(r2) v(r3) v(xchain.mop) v(xchain.mon) v(xchain.xcell1.ckp) v(xchain.xcell1.ckn) v(xchain.clk2) v(xchain.xcell2.sb) v(xchain.clk3) v(xchain.xcell3.sb)
+  echo "lane $lane at $&f Hz written"
+end
+.endc
+.end
