@@ -37,7 +37,7 @@ lock: build
 # so it stays out of CI and its result is recorded in doc/runs.
 lock-whole: build
 	mkdir -p build/cfg doc/runs
-	sed 's#benches/lock.py"#benches/lock.py --whole"#' signoff/pll.toml > build/cfg/lock_whole.toml
+	sed -e 's#benches/lock.py"#benches/lock.py --whole"#' -e 's#^minutes = 60#minutes = 400#' signoff/pll.toml > build/cfg/lock_whole.toml
 	signoff sim build/cfg/lock_whole.toml lock --corner tt | tee build/cfg/lock_whole.log
 	{ echo "Written by make lock-whole: the lock bench with --whole at tt, schematic, commit $$(git rev-parse --short HEAD)."; \
 	  grep -E '^(lock tt|row )' build/cfg/lock_whole.log; } > doc/runs/lock-whole-tt.txt
