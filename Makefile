@@ -24,6 +24,12 @@ build/rtl/settle_divider.vvp: benches/lock/settle_divider.sv rtl/mash11.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ benches/lock/settle_divider.sv rtl/mash11.sv
 
+tables: setup
+	$(PY) tools/tables.py
+
+sizing: tables
+	$(PY) tools/cml_sizing.py
+
 test: build
 	$(PY) -m pytest -q tests
 
