@@ -8,7 +8,12 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
-iref vdd ib 20u
+
+* BIAS
+* The CML tail current comes from the bias block, with the other two outputs into diode loads.
+xbias vdd 0 vdd ib_vco ib_cp ib bias_beta
+xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCO-LIKE INPUT
 * Ring swing, 0.3 V peak each side about 0.9 V, through 100 ohm. The cell couples it in through its own capacitors.
