@@ -1,0 +1,42 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+BEGIN = "<!-- results: written by tools/results_table.py from a signoff run -->"
+END = "<!-- end of results -->"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/pll"))
+    parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--name", required=True, help="how the run is named in the README")
+    args = parser.parse_args(argv)
+
+    table = (args.run / "spec" / "table.md").read_text().strip()
+    report = json.loads((args.run / "report.json").read_text())
+    if not table.startswith("| Row |"):
+        sys.exit(f"{args.run}/spec/table.md is not a signoff table")
+    verdict = report["verdict"]
+
+    block = "\n".join([
+        BEGIN,
+        f"From {args.name}, verdict {verdict}. \"Schematic\" means a transistor netlist without layout; "
+        "the lock rows read the settling run of the lock bench (behavioural oscillator and divider, "
+        "transistor pump, filter and bias) and the rows named lock_transistor the ten cycles on transistors.",
+        "",
+        table,
+        END,
+    ])
+    text = args.readme.read_text()
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        sys.exit(f"{args.readme} has no results block")
+    args.readme.write_text(pattern.sub(lambda _: block, text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
