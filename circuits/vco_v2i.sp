@@ -30,8 +30,8 @@ XND g1 g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XNDOFF g1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT
-XNOT iosc g1 vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 ad=10.44 as=10.44 pd=75 ps=75 $ 18 units of ND, folded
-XNOF iosc ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=860 l=1 ad=124.7 as=124.7 pd=890 ps=890 $ 86 units of NB, folded, fixed share and floor
+XNOT iosc g1 vss vss sky130_fd_pr__nfet_01v8 w=58 l=1 ad=8.41 as=8.41 pd=61 ps=61 $ 14.5 units of ND, folded
+XNOF iosc ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=690 l=1 ad=100 as=100 pd=715 ps=715 $ 69 units of NB, folded, fixed share and floor
 
 * WIRE LOADS
 Cwd1 d1 vss 10f
