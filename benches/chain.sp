@@ -2,8 +2,10 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 
 .include $ROOT/circuits/div_chain.sp
 
-* fclamp stands for the oscillator clamp until the VCO bench gives it. periods covers the player's whole sequence (791 input periods).
-.param fslow=0.6g flow=0.75g fhigh=1.3g fclamp=1.6g fin=1g periods=810
+* fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.38 GHz at ss,
+* 1.63 at tt, 1.96 at ff), told apart by the corner's supply. periods covers the player's whole sequence (791 input periods).
+.param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=810
+.param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.65g : 2.0g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods}
 
 * SUPPLIES

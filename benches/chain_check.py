@@ -85,19 +85,31 @@ def last_before(instants, end):
 
 # RATIO AND PERIODS
 
-def decode_ratios(lane, instants, vdd):
-    """ratio[3:0] at the cell inputs at each instant; a bit between the logic levels is an error."""
-    ratios = []
+def read_bits(lane, names, instants, vdd):
+    """Bits names[0], names[1], ... as weights 1, 2, ... at each instant; a bit between the logic levels is an error."""
+    values = []
     for instant in instants:
-        ratio = 0
-        for weight, name in enumerate(RATIO_BITS):
+        value = 0
+        for weight, name in enumerate(names):
             level = np.interp(instant, lane["time"], lane[name]) / vdd
             if level >= LOGIC_HIGH:
-                ratio |= 1 << weight
+                value |= 1 << weight
             elif level > LOGIC_LOW:
                 raise MeasurementError(f"{name} at {level:.2f} of vdd at {instant * 1e9:.3f} ns")
-        ratios.append(ratio)
-    return ratios
+        values.append(value)
+    return values
+
+
+def decode_ratios(lane, edges, falls, vdd):
+    """ratio[3:0] applied in each period between consecutive div edges.
+
+    r3..r1 are read in the middle of the period. r0 is read halfway from the edge to the falling
+    edge of div, because its flop loads the following period's bit just after that falling edge.
+    """
+    middles = (edges[:-1] + edges[1:]) / 2
+    upper = read_bits(lane, RATIO_BITS[1:], middles, vdd)
+    bit0 = read_bits(lane, RATIO_BITS[:1], (edges[:-1] + falls) / 2, vdd)
+    return [(high << 1) | low for high, low in zip(upper, bit0)]
 
 
 def locate(applied, expected):
@@ -122,13 +134,14 @@ def sampling_instants(lane, edges, vdd):
 
     Cell 1 (CML) stores the swallow decision in its end-of-cycle latch, transparent while
     ckp - ckn is positive. Its instant is the rise of ckp - ckn that opens the phase in which the
-    latch closes (the first fall after mop rose ahead of the edge), because the latch needs that
+    latch closes (the first fall after the mop rise that made the edge), because the latch needs that
     phase to swing. Cells 2 and 3 store p on a rising clock with s set (sb low), one static gate
     after p, so their instant is that clock rise.
     """
     time = lane["time"]
     threshold = vdd / 2
     mop_rises = crossings(time, lane["mop"] - lane["mon"], 0.0)
+    div_falls = crossings(time, lane["div"], threshold, rising=False)
     clock_rises = crossings(time, lane["ckp"] - lane["ckn"], 0.0)
     clock_falls = crossings(time, lane["ckp"] - lane["ckn"], 0.0, rising=False)
     armed = {}
@@ -137,7 +150,9 @@ def sampling_instants(lane, edges, vdd):
         armed[cell] = rises[np.interp(rises, time, lane[swallow]) < threshold]
     instants = {"cell1": [], "cell2": [], "cell3": []}
     for edge in edges:
-        rise = last_before(mop_rises, edge)
+        # Take the last mop rise before div falls, not before the edge. At ff and 0.6 GHz mop - mon
+        # rises slowly and the converter switches a few ps before it crosses zero.
+        rise = last_before(mop_rises, first_after(div_falls, edge))
         close = first_after(clock_falls, rise) if np.isfinite(rise) else np.nan
         instants["cell1"].append(last_before(clock_rises, close) if np.isfinite(close) else np.nan)
         for cell, stored in armed.items():
@@ -145,49 +160,70 @@ def sampling_instants(lane, edges, vdd):
     return {cell: np.array(values) for cell, values in instants.items()}
 
 
-def settle_times(lane, edges, vdd):
-    """Per div edge, the last mid-rail crossing of any ratio bit before the next edge, or nan if none moved."""
+def bit_moves(lane, names, vdd):
     time = lane["time"]
-    moves = np.sort(np.concatenate([
-        np.concatenate([crossings(time, lane[name], vdd / 2, rising) for rising in (True, False)])
-        for name in RATIO_BITS]))
+    return np.sort(np.concatenate([
+        crossings(time, lane[name], vdd / 2, rising) for name in names for rising in (True, False)]))
+
+
+def last_inside(moves, starts, ends):
+    """Per window, the last move after its start and before its end, or nan if none."""
     settled = []
-    for edge, following in zip(edges[:-1], edges[1:]):
-        inside = moves[(moves > edge) & (moves < following)]
+    for start, end in zip(starts, ends):
+        inside = moves[(moves > start) & (moves < end)]
         settled.append(inside[-1] if len(inside) else np.nan)
     return np.array(settled)
+
+
+def settle_times(lane, edges, falls, vdd):
+    """Per period, the last mid-rail crossing of r3..r1 and that of r0, or nan where they held.
+
+    r3..r1 are watched from the period's own edge to the next. r0 is watched from the falling edge
+    of div in the period before (falls[0]) to the falling edge in this one.
+    """
+    upper = last_inside(bit_moves(lane, RATIO_BITS[1:], vdd), edges[:-1], edges[1:])
+    bit0 = last_inside(bit_moves(lane, RATIO_BITS[:1], vdd), falls[:-1], falls[1:])
+    return upper, bit0
 
 
 # LANE
 
 def analyse_lane(lane, fin, expected, vdd):
     edges = crossings(lane["time"], lane["div"], vdd / 2)
-    if len(edges) < len(expected) + 2:
+    if len(edges) < len(expected) + 3:
         raise MeasurementError(f"only {len(edges)} div edges at {fin / 1e9:.3f} GHz")
-    middles = (edges[:-1] + edges[1:]) / 2
-    applied = decode_ratios(lane, middles, vdd)
-    start = locate(applied, expected)
+    div_falls = crossings(lane["time"], lane["div"], vdd / 2, rising=False)
+    falls = np.array([first_after(div_falls, edge) for edge in edges[:-1]])
+    applied = decode_ratios(lane, edges, falls, vdd)
+
+    # the period before the first judged one gives r0 its settling window
+    start = locate(applied[1:], expected) + 1
     judged = slice(start, start + len(expected))
     judged_edges = edges[start:start + len(expected) + 1]
     wrong = wrong_periods(judged_edges, applied[judged], fin)
 
     instants = sampling_instants(lane, judged_edges[:-1], vdd)
-    earliest = np.min(np.vstack([instants[cell] for cell in ("cell1", "cell2", "cell3")]), axis=0)
-    if not np.all(np.isfinite(earliest)):
-        raise MeasurementError(f"a cell never took its p bit after a div edge at {fin / 1e9:.3f} GHz")
-    settled = settle_times(lane, judged_edges, vdd)
-    moved = np.isfinite(settled)
-    if not np.any(moved):
-        raise MeasurementError(f"no ratio bit moved at {fin / 1e9:.3f} GHz")
-    margins = earliest[moved] - settled[moved]
+    for cell, values in instants.items():
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{cell} never took its p bit after a div edge at {fin / 1e9:.3f} GHz")
+    judged_falls = falls[start - 1:start + len(expected)]
+    upper, bit0 = settle_times(lane, judged_edges, judged_falls, vdd)
+    upper_moved, bit0_moved = np.isfinite(upper), np.isfinite(bit0)
+    if not np.any(upper_moved) or not np.any(bit0_moved):
+        raise MeasurementError(f"r0 or r3..r1 never moved at {fin / 1e9:.3f} GHz")
+    upper_margin = np.minimum(instants["cell2"], instants["cell3"])[upper_moved] - upper[upper_moved]
+    bit0_margin = instants["cell1"][bit0_moved] - bit0[bit0_moved]
     offsets = {cell: instants[cell] - judged_edges[:-1] for cell in instants}
     return {
         "periods": len(expected),
         "wrong": len(wrong),
         "transitions": len(chain_sequence.transitions(applied[judged])),
-        "settle_margin": float(np.min(margins)),
-        "settle": float(np.max(settled[moved] - judged_edges[:-1][moved])),
-        "sample": {cell: float(np.nanmin(values)) for cell, values in offsets.items()},
+        "settle_margin": float(min(np.min(upper_margin), np.min(bit0_margin))),
+        "upper_margin": float(np.min(upper_margin)),
+        "bit0_margin": float(np.min(bit0_margin)),
+        "settle": float(np.max(upper[upper_moved] - judged_edges[:-1][upper_moved])),
+        "bit0_settle": float(np.max(bit0[bit0_moved] - judged_falls[:-1][bit0_moved])),
+        "sample": {cell: float(np.min(values)) for cell, values in offsets.items()},
     }
 
 
@@ -229,7 +265,10 @@ def report(results):
         lines.append(f"transitions_{tag} = {result['transitions']}")
     clamp = results[max(results)]
     lines.append(f"settle_margin_ps = {clamp['settle_margin'] * 1e12:.1f}")
+    lines.append(f"upper_margin_ps = {clamp['upper_margin'] * 1e12:.1f}")
+    lines.append(f"bit0_margin_ps = {clamp['bit0_margin'] * 1e12:.1f}")
     lines.append(f"settle_ps = {clamp['settle'] * 1e12:.1f}")
+    lines.append(f"bit0_settle_ps = {clamp['bit0_settle'] * 1e12:.1f}")
     for cell, offset in clamp["sample"].items():
         lines.append(f"sample_{cell}_ps = {offset * 1e12:.1f}")
     return lines

@@ -93,8 +93,8 @@ The second review read the plan and the specification again. Each case was check
    * - S1
      - The ring frequency follows the beta-multiplier current, which rises with temperature, so the 3 % left after calibration covers only a few degrees of warming, and supply movement has no allowance.
      - high
-     - S1_FIX
-     - S1_COVER
+     - None yet. A scratch run with the band fixed at 0.85 V moved band 16 by -6.2 % at -40 C and +3.7 % at 125 C from 27 C, and 1.5 % over supply, so the case holds. Two compensation schemes tried in DC runs made it worse.
+     - Pending: the drift row and the compensation (signoff/pending, vco_drift).
    * - S2
      - With en low the ring is stopped, and PLL-side enable flops that power up set keep the reference gated off, so the array has no clock.
      - high
@@ -104,7 +104,7 @@ The second review read the plan and the specification again. Each case was check
      - At ss the first band trial runs near 0.67 GHz, below the range the prescaler was tested at, and a prescaler falling back to self-oscillation would make the search reject the right half.
      - medium
      - The whole divider is tested down to 0.6 GHz at every corner.
-     - S3_COVER
+     - Chain bench at 0.6 GHz at every corner (row chain_wrong_periods). The CML cell alone divides down to 0.30 GHz at ss, so it never falls back to self-oscillation at the slowest band.
    * - S4
      - Div edges lie only 0.75 ns from the reference edge at ss, so clock-tree and flop delays can move a div edge across it and give false slips.
      - medium
