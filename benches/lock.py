@@ -222,6 +222,7 @@ adivout [div_d] [div_a] ratio_bridge
 xdivbuffer div_a 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 cdiv div 0 5f
 .ic v(xfilter.nc1)={vlock:.5f} v(cpout)={vlock:.5f} v(vctrl)={vlock:.5f}
+.save v(ref) v(div) v(vctrl)
 .control
 set num_threads=1
 tran 5p {stop:.4e} 0 10p
@@ -287,6 +288,7 @@ xr1 r1_a 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
 xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .ic v(xpll.xfilter.nc1)={vlock:.5f} v(xpll.cpout)={vlock:.5f} v(xpll.vctrl)={vlock:.5f}
 .ic v(xpll.p1)={{vdd}} v(xpll.n1)=0.5
+.save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1)
 .control
 set num_threads=1
 tran 5p {stop:.4e} 0 5p
