@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by readers who had no part in it and were given only the requirements and the plan. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it now. A finding whose covering part is not built yet says so and stands in ``signoff/pending``.
+The plan was reviewed twice by readers who had no part in it and were given only the requirements and the plan. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it now. A finding whose covering part is not built yet says so and stands in ``signoff/pending``.
 
 First review
 ------------
