@@ -179,13 +179,14 @@ xrefbuffer refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"""
 
 # The phase detector is held idle by preset until just before the first
 # reference edge, so that div edges of the divider's start-up state are not
-# paired with it.
+# paired with it. The modulator's reset falls at 20 ps, ahead of the first
+# start-up div edge (0.13 ns at ff), since its flops are unknown until then.
 def control_sources(release):
     return f"""ven ens 0 {{vdd}}
 ren ens en 1k
 vpreset presets 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)
 xpresetbuffer presets 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
-vrst rsts 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 0.5n 0 0.55n {{vdd}})
+vrst rsts 0 pwl(0 {{vdd}} 10p {{vdd}} 20p 0 0.5n 0 0.55n {{vdd}})
 arst [rsts] [rst_d] reset_bridge
 vrestart restarts 0 0
 arestart [restarts] [restart_d] reset_bridge

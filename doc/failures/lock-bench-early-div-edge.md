@@ -1,0 +1,5 @@
+# lock bench: modulator unknown at the first div edge at ff
+
+The first sign-off run of the lock bench at ff stopped in the ten-cycle transistor run. The ratio record's first line read `1.269950000000e-10 x`, and the lock measurement refused it as garbled. At ff the divider gives a div edge from its power-up state 0.13 ns into the run, and the modulator's asynchronous reset only fell at 0.25 ns, so its flops were still unknown at that edge. At tt the same edge came at 0.27 ns, inside the reset, which is why the earlier runs passed.
+
+The reset now falls at 20 ps, before any div edge can come. The measurement still refuses an unknown ratio anywhere in the record.
