@@ -194,6 +194,25 @@ arestart [restarts] [restart_d] reset_bridge
 .model ratio_bridge dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=50p t_fall=50p)"""
 
 
+# LOOP EDGES
+# Div edges ahead of the first reference edge come from the divider's
+# start-up state. They are dropped before pairing, so that the first
+# reference edge is paired with the div edge that lags it.
+def loop_edges(wave, record, vdd, first_ref):
+    time, vectors = lockmeas.read_wrdata(wave)
+    ref_edges = lockmeas.rising_edges(time, vectors[0], vdd / 2)
+    div_edges = lockmeas.rising_edges(time, vectors[1], vdd / 2)
+    record_times, record_ratios = lockmeas.read_ratio_record(record)
+    ratios = lockmeas.match_ratios(div_edges, record_times, record_ratios, 1e-9)
+    keep = div_edges > first_ref
+    return time, vectors, ref_edges, div_edges[keep], ratios[keep]
+
+
+def settled(wave, record, vdd, first_ref):
+    _, _, ref_edges, div_edges, ratios = loop_edges(wave, record, vdd, first_ref)
+    return lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, start=first_ref - 1e-9)
+
+
 # SETTLING RUN
 # Bias, phase detector, pump and filter are transistors. The oscillator is a
 # d_osc fitted to this corner's tuning curve at the chosen band, and the
@@ -256,7 +275,7 @@ def settling_run(corner, folder, volts, hertz, vlock, stop):
     first_div = first_div_edge(corner, folder, "settle_probe", deck)
     first_ref = first_div - BLEED_OFFSET - PHASE_STEP
     output = run_deck(folder, "settle", deck(first_ref, stop))
-    result = lockmeas.measure(folder / "settle_wave.txt", record, N, FRAC, corner["vdd"], start=first_ref - 1e-9)
+    result = settled(folder / "settle_wave.txt", record, corner["vdd"], first_ref)
     result["cpu_s"], result["timepoints"] = effort(output)
     return result
 
@@ -314,17 +333,12 @@ def transistor_run(corner, folder, band, vlock, cycles, whole=False):
     output = run_deck(folder, "transistor", deck(first_ref, stop), minutes=600 if whole else 60)
     cpu, timepoints = effort(output)
     if whole:
-        result = lockmeas.measure(folder / "transistor_wave.txt", record, N, FRAC, corner["vdd"], start=first_ref - 1e-9)
+        result = settled(folder / "transistor_wave.txt", record, corner["vdd"], first_ref)
         result["cpu_s"], result["timepoints"] = cpu, timepoints
         return result
 
-    time, vectors = lockmeas.read_wrdata(folder / "transistor_wave.txt")
-    threshold = corner["vdd"] / 2
-    ref_edges = lockmeas.rising_edges(time, vectors[0], threshold)
-    div_edges = lockmeas.rising_edges(time, vectors[1], threshold)
+    time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "transistor_wave.txt", record, corner["vdd"], first_ref)
     vco_edges = lockmeas.rising_edges(time, vectors[3] - vectors[4], 0.0)
-    record_times, record_ratios = lockmeas.read_ratio_record(record)
-    ratios = lockmeas.match_ratios(div_edges, record_times, record_ratios, 1e-9)
     wrong = lockmeas.count_errors(vco_edges, div_edges, ratios, start=first_ref)
     missing, extra = lockmeas.count_slips(ref_edges, div_edges, first_ref - 1e-9)
     paired = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, start=first_ref - 1e-9,

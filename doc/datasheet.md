@@ -58,10 +58,12 @@ The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at the
 | Quantity | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Shortest pulse at hand-over | 407 ps | 399 ps | 399 ps | switch bench |
-| Duty cycle at the 1 pF end, worst of 16 mismatch samples and 0.8, 1.0, 1.2 GHz | 48.9 % | 47.66 % | 50.81 % (8 samples) | duty bench |
+| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz | 48.9 % worst | 47.66 % worst | 50.81 % worst (8 samples) | duty bench, development runs |
 | Switch power | 0.14 mW | 0.13 mW | 0.15 mW | switch bench |
 | Spine power at 1.22 GHz | 6.63 mW | 6.48 mW | 6.64 mW | switch bench |
 
+In the sign-off run that the README names, the duty cycle over all 48 samples of the three corners lay between 47.57 % (ss) and 51.15 %.
+
 ## Power
 
-The whole pll_core draws 26.4 mW at tt with the oscillator at 1.48 GHz (top band at the preset voltage), every block running and the spine driving 1 pF. Source: power bench.
+The whole pll_core draws 20.9 mW at tt with the oscillator in its top band at the preset voltage, every block running and the spine driving 1 pF (power bench, in the sign-off run that the README names). An earlier oscillator version drew 26.4 mW in the same bench.
