@@ -64,12 +64,12 @@ First review
      - Eq. 7 at 0.49 GHz with parasitics alone asked for a 4 V swing, and a constant-gm tail lets I R drift by 1.5 times over corners.
      - medium
      - Explicit node capacitance or a lower alpha, and tails set from a swing replica.
-     - Chain bench on transistors with every transition among 7 to 14 (row chain_wrong_periods). Lock bench at N = 8, F near 0.1, whose ten transistor cycles check every div period against the ratio record (row lock_transistor_counts).0
+     - Sizing script test that flags a swing beyond headroom. Divider bench at every corner (rows divider_low and divider_high).
    * - R11
      - A 3 us closed-loop transistor run takes 60 to 120 minutes.
      - medium
      - The whole run is measured once at tt. Above 30 minutes the lock bench uses a settling run with behavioural oscillator and dividers plus ten reference cycles on transistors.
-     - Chain bench on transistors with every transition among 7 to 14 (row chain_wrong_periods). Lock bench at N = 8, F near 0.1, whose ten transistor cycles check every div period against the ratio record (row lock_transistor_counts).1
+     - The whole transistor run at tt (make lock-whole) was stopped at 1.12 us after 52.9 CPU minutes, which extrapolates to about 140 minutes for 3 us (doc/runs/lock-whole-tt.txt). The lock bench therefore uses the settling run and ten transistor cycles. A complete whole run is still to be recorded.
    * - R12
      - Four VCO periods at the clamp are shorter than the time allowed for ratio to settle.
      - low
