@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.lock import settled  # noqa: E402
 from model import lockmeas  # noqa: E402
 
 
@@ -18,15 +19,13 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="run folder of the lock bench")
     parser.add_argument("output", type=Path)
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--n", type=int, default=8)
-    parser.add_argument("--frac", type=float, default=6554 / 65536)
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
 
     wave, record = args.run / "settle_wave.txt", args.run / "settle_ratio.txt"
     time, vectors = lockmeas.read_wrdata(wave)
-    result = lockmeas.measure(wave, record, args.n, args.frac, args.vdd)
     ref = lockmeas.rising_edges(time, vectors[0], args.vdd / 2)
+    result = settled(wave, record, args.vdd, ref[0] - 1e-10)
     count = min(len(ref), len(result["error_s"]))
 
     figure, (phase, control) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)

@@ -25,7 +25,8 @@ def main(argv=None):
         BEGIN,
         f"From {args.name}, verdict {verdict}. \"Schematic\" means a transistor netlist without layout; "
         "the lock rows read the settling run of the lock bench (behavioural oscillator and divider, "
-        "transistor pump, filter and bias) and the rows named lock_transistor the ten cycles on transistors.",
+        "transistor pump, filter and bias) and the rows on ten reference cycles read the whole transistor pll_core. "
+        "Rows not measured stand in signoff/pending with their reasons.",
         "",
         table,
         END,
