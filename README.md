@@ -57,6 +57,8 @@ From the sign-off run of .ci/run on a clean clone of commit b6c3869 (2026-12-21)
 | vctrl held by preset | at least 0.78, at most 0.92 | 0.8006 | V | ss | 0.8006 | 0.89628 | met on the schematic |
 <!-- end of results -->
 
+The lock rows above carry a known flaw: the settling run's counting divider takes ratio bit 0 after it has moved to the next cycle, so about a fifth of its cycles differ from the ratio record. The item stands open in `signoff/pending` (settle_divider_bit0) and is described in `doc/failures/settle-divider-bit0.md`.
+
 ## Tools
 
 The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Python 3 with `venv`, and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
