@@ -47,7 +47,7 @@ Source: vco bench (`signoff sim signoff/pll.toml vco --corner C`). The oscillato
 | ss | 0.295 GHz | 1.796 GHz | 0.640 GHz | 3.54 mW | 368 mV |
 | ff | 0.243 GHz or lower | 3.225 GHz | 0.858 GHz | 6.28 mW | 479 mV |
 
-Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the plan's 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss.
+Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the design's target of 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss.
 
 ## Divider chain
 
