@@ -1,0 +1,319 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, linear, loop  # noqa: E402
+from model.blocks import BenchError, FilterValues, LoopParams, PumpFigures  # noqa: E402
+
+VOLTS = np.array([0.5, 0.675, 0.85, 1.025, 1.2])
+FILTER = FilterValues(r1=14e3, c1=58e-12, c2=2e-12, r3=20e3, c3=0.4e-12, r_preset=3e3)
+
+
+def tuning(kvco_per_v=0.2, centre_hz=1e9):
+    return {band: centre_hz * (0.7 + 0.02 * band) * (1 + kvco_per_v * (VOLTS - 0.85)) for band in range(32)}
+
+
+def make_params(kvco_per_v=0.2, icp=50e-6, bleed=0.0, reset=20e-12, filt=FILTER, table=None):
+    pump = PumpFigures(np.array([0.5, 0.85, 1.2]), np.full(3, icp), np.full(3, icp), np.full(3, bleed), reset, 0.85)
+    return LoopParams("tt", 100e6, VOLTS.copy(), table or tuning(kvco_per_v), pump, filt, 0.8e-9)
+
+
+# LINEAR ANALYSIS
+def test_second_order_margin_matches_closed_form():
+    filt = FilterValues(r1=10e3, c1=100e-12, c2=1e-20, r3=1e-6, c3=1e-20)
+    icp, kvco, ratio = 50e-6, 200e6, 10
+    gain = icp * kvco / (ratio * filt.c1)
+    tau = filt.r1 * filt.c1
+    omega = math.sqrt((gain ** 2 * tau ** 2 + math.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2)
+    pm, fc = linear.phase_margin(icp, kvco, ratio, filt)
+    assert fc == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert pm == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-4)
+
+
+def test_third_order_margin_falls_with_the_extra_poles():
+    pm2, _ = linear.phase_margin(50e-6, 200e6, 10, FilterValues(14e3, 58e-12, 1e-20, 1e-6, 1e-20))
+    pm3, _ = linear.phase_margin(50e-6, 200e6, 10, FILTER)
+    assert pm3 < pm2 - 5
+
+
+def test_worst_margin_is_the_least_in_either_order():
+    table = tuning()
+    steep = {band: table[band] * (1 + 1.5 * (VOLTS - 0.85)) / (1 + 0.2 * (VOLTS - 0.85)) for band in (3,)}
+    for order in ((3, 20), (20, 3)):
+        rows = dict(table)
+        rows[order[0]] = steep[3] * table[order[0]][2] / table[3][2]
+        worst, judged = linear.worst_margin(linear.operating_points(make_params(table=rows)), FILTER)
+        assert worst["band"] == order[0]
+        assert worst["pm_deg"] == min(point["pm_deg"] for point in judged)
+
+
+def test_gain_spread_in_either_order():
+    table = tuning()
+    for band in (0, 31):
+        rows = dict(table)
+        rows[band] = table[band] * (1 + 0.4 * (VOLTS - 0.85)) / (1 + 0.2 * (VOLTS - 0.85))
+        spread = linear.gain_figures(make_params(table=rows))["gain_spread"]
+        assert spread == pytest.approx((0.4 / 0.86) / (0.2 / 1.07), rel=1e-9)
+
+
+# FILTER
+def test_filter_step_holds_the_charge():
+    filt = loop.Filter(FILTER, 0.85)
+    current, time = 50e-6, 7e-9
+    x = filt.at(np.full(3, 0.85), current, False, time)[0]
+    charge = float(filt.capacitance @ (x - 0.85))
+    assert charge == pytest.approx(current * time, rel=1e-9)
+
+    # after the current stops the charge spreads over C1 + C2 + C3
+    settled = filt.at(x, 0.0, False, 50e-6)[0]
+    assert settled == pytest.approx(np.full(3, 0.85 + current * time / filt.total_c), rel=1e-9)
+
+
+def test_filter_step_matches_fine_integration():
+    filt = loop.Filter(FILTER, 0.85)
+    x = np.array([0.8, 0.9, 0.85])
+    exact = filt.at(x, -20e-6, False, 5e-9)[0]
+    h, y = 1e-13, x.copy()
+    for _ in range(50000):
+        k1 = filt.a @ y + filt.b * -20e-6
+        k2 = filt.a @ (y + 0.5 * h * k1) + filt.b * -20e-6
+        y = y + h * k2
+    assert exact == pytest.approx(y, abs=1e-7)
+    assert exact[1] < x[1]
+
+
+def test_preset_pulls_to_its_level():
+    filt = loop.Filter(FILTER, 0.85)
+    tau = FILTER.r_preset * filt.total_c
+    x = filt.at(np.full(3, 1.1), 0.0, True, tau)[0]
+    assert x[2] - 0.85 == pytest.approx(0.25 * math.exp(-1), rel=1e-6)
+
+
+# EDGE MODEL
+def linear_step(params, vctrl, ratio, times):
+    """Lag of div behind ref after a phase step, from the linear loop, as a share of the step."""
+    f, tab = params.filt, loop.Tuning(params.volts, params.tuning_hz)
+    gain = params.pump.i_up_a[1] * tab.kvco(10, vctrl) / ratio
+    one_r1 = np.poly1d([f.r1 * f.c1, 1])
+    one_r3 = np.poly1d([f.r3 * f.c3, 1])
+    s = np.poly1d([1, 0])
+    den = one_r1 * (s * f.c2 * one_r3 + s * f.c3) + s * f.c1 * one_r3
+    total = s * den + gain * one_r1
+    poles = np.roots(total.coeffs)
+    value = np.zeros(len(times), dtype=complex)
+    for pole in poles:
+        value += den(pole) / total.deriv()(pole) * np.exp(pole * times)
+    return value.real
+
+
+def test_edge_model_settles_like_the_linear_loop():
+    params = make_params()
+    band, ratio = 10, 10
+    vctrl = 0.85 + (ratio * 1e8 / params.tuning_hz[band][2] - 1) / 0.2
+    step = 2e-9
+    result = loop.phase_step_response(params, band, vctrl, step, [ratio] * 400, 300)
+    times = result["ref_edges"] - result["ref_edges"][0]
+    predicted = step * linear_step(params, vctrl, ratio, times)
+    error = result["lag_s"] - predicted
+    assert abs(result["lag_s"][-1]) < 0.02 * step
+    assert np.sqrt(np.mean(error ** 2)) < 0.06 * step
+
+
+def test_edge_model_counts_the_ratio_sequence():
+    params = make_params(bleed=10e-6, reset=0.5e-9)
+    ratios = [8, 9, 7, 10, 8, 8, 9, 7] * 20
+    result = loop.phase_step_response(params, 6, 0.85, 2e-9, ratios, 100)
+    lag = result["lag_s"]
+    assert np.all(np.isfinite(lag)) and len(lag) == 101
+    assert list(result["ratios"]) == ratios[:101]
+
+
+def test_bleed_sets_the_lock_lag():
+    bleed, icp = 10e-6, 50e-6
+    params = make_params(bleed=bleed, icp=icp, reset=0.5e-9)
+    band = 10
+    vctrl = 0.85 + (10 * 1e8 / params.tuning_hz[band][2] - 1) / 0.2
+    result = loop.phase_step_response(params, band, vctrl, 2e-9, [10] * 700, 600)
+    assert result["lag_s"][-1] == pytest.approx(bleed / icp * 10e-9, rel=0.03)
+
+
+def test_loop_runs_edge_by_edge_with_preset_and_enable():
+    params = make_params(bleed=10e-6, reset=0.5e-9)
+    model = loop.Loop(params, 16, 0.85, preset=True)
+    kinds = []
+    while model.t < 200e-9:
+        for kind, _ in model.advance(model.next_event()):
+            kinds.append(kind)
+    assert kinds.count("ref") == 20 and kinds.count("div") > 10
+    assert model.vctrl == pytest.approx(0.85, abs=1e-6)
+
+    model.enabled = False
+    events = model.advance(model.t + 100e-9)
+    assert all(kind == "ref" for kind, _ in events)
+
+
+# PARAMETER FILES
+def test_params_round_trip(tmp_path):
+    params = make_params(bleed=10e-6)
+    path = tmp_path / "params.json"
+    params.to_json(path, generated_by="test")
+    again = LoopParams.from_json(path)
+    assert again.tuning_hz[7] == pytest.approx(params.tuning_hz[7])
+    assert again.filt.r1 == params.filt.r1 and again.pump.reset_s == params.pump.reset_s
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "band", "negative", "nan"])
+def test_bad_params_fail(tmp_path, damage):
+    path = tmp_path / "params.json"
+    make_params().to_json(path)
+    data = json.loads(path.read_text())
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text()[:200])
+    else:
+        if damage == "band":
+            del data["tuning_hz"]["31"]
+        elif damage == "negative":
+            data["filt"]["c1"] = -1e-12
+        else:
+            data["pump"]["i_up_a"][1] = float("nan")
+        path.write_text(json.dumps(data))
+    with pytest.raises(BenchError):
+        LoopParams.from_json(path)
+
+
+# NGSPICE OUTPUT
+@pytest.mark.parametrize("text", ["", "fhz = nan", "fhz = abc", "other = 1"])
+def test_bad_figures_fail(text):
+    with pytest.raises(BenchError):
+        blocks.figures(text, ["fhz"])
+
+
+def test_sweep_output_must_hold_every_edge():
+    points = [blocks.Point(3, 0.5, 3, 6, 20e-12, stop_s=10e-9)]
+    good = "\n".join(f"p0e{k} = {k * 1e-9:.6e}" for k in range(3, 7)) + "\nsweep_done = 1\n"
+    assert blocks.sweep_frequencies(good, points, "test") == pytest.approx([blocks.trapezoidal_hz(1e9, 20e-12)])
+    with pytest.raises(BenchError):
+        blocks.sweep_frequencies(good.replace("p0e5", "p0e9"), points, "test")
+    with pytest.raises(BenchError):
+        blocks.sweep_frequencies(good.replace("5.000000e-09", "5.300000e-09"), points, "test")
+
+
+def test_trapezoidal_correction():
+    assert blocks.trapezoidal_hz(881e6, 10e-12) / 881e6 - 1 == pytest.approx(2.55e-4, rel=0.01)
+    assert blocks.trapezoidal_hz(881e6, 20e-12) / 881e6 - 1 == pytest.approx(4 * 2.55e-4, rel=0.01)
+
+
+def test_snapshot_start_forces_open_plates_only():
+    snapshot = {"time": 1e-7, "v(p1)": 1.2, "v(xring.x)": 0.4, "v(vctrl)": 0.85, "v(xv2i.g1)": 0.78,
+                "v(m.xband.xs#body)": 0.1, "v(xband.p1x4)": 1.7, "v(xband.p1x0)": 0.0, "v(xband.p1x2)": 0.0}
+    snapshot.update({f"v(xcell1.n{k})": 0.9 for k in range(60)})
+    text = blocks.snapshot_start(snapshot, 0b00101, 4)
+    assert "v(p1)=1.2" in text and "v(xband.p1x0)=1.7" in text and "v(xband.p1x2)=1.7" in text
+    assert "p1x4" not in text and "vctrl" not in text and "xv2i" not in text and "#" not in text
+    with pytest.raises(BenchError):
+        blocks.snapshot_start({"v(p1)": 1.0}, 0, 4)
+
+
+def test_garbled_snapshot_fails(tmp_path):
+    path = tmp_path / "snap.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nVariables:\n")
+    with pytest.raises(BenchError):
+        blocks.read_snapshot(path)
+    with pytest.raises(BenchError):
+        blocks.read_snapshot(tmp_path / "missing.raw")
+
+
+def test_wave_file_must_match(tmp_path):
+    path = tmp_path / "wave.txt"
+    with pytest.raises(BenchError):
+        blocks.read_columns(path, 1)
+    path.write_text("1 2 3\n" * 20)
+    with pytest.raises(BenchError):
+        blocks.read_columns(path, 1)
+
+
+# BLOCK FITS
+def test_pump_figures_recover_known_currents():
+    up, dn, bleed, reset = 48e-6, 45e-6, 10.5e-6, 0.9e-9
+    lines = []
+    for k in range(3):
+        for key, lag in blocks.OFFSETS_NS.items():
+            lag *= 1e-9
+            mean = (up * (lag + reset) - dn * reset) / 10e-9 if lag > 0 else (up * reset - dn * (reset - lag)) / 10e-9
+            for w, drift in enumerate((4e-6, 2e-6, 1e-6)):
+                lines.append(f"i_{key}_{k}_{w} = {mean - bleed + drift * (lag + 4e-9) / 7e-9:.9e}")
+    lines += [f"reset_s = {reset}", "preset_v = 0.85", "pump_done = 1"]
+    pump = blocks.pump_figures("\n".join(lines))
+    assert pump.i_up_a == pytest.approx(np.full(3, up), rel=1e-6)
+    assert pump.i_dn_a == pytest.approx(np.full(3, dn), rel=1e-6)
+    assert pump.i_bleed_a == pytest.approx(np.full(3, bleed), rel=1e-6)
+    with pytest.raises(BenchError):
+        blocks.pump_figures("\n".join(lines[1:]))
+
+
+def test_settled_mean_takes_a_geometric_approach_to_its_limit():
+    assert blocks.settled_mean([5.0, 3.0, 2.0], "test") == pytest.approx(1.0)
+    assert blocks.settled_mean([-5.0, -3.0, -2.0], "test") == pytest.approx(-1.0)
+    assert blocks.settled_mean([1.0, 1.0, 1.0], "test") == 1.0
+    for values in ([1.0, 2.0, 4.0], [1.0, 3.0, 2.0]):
+        with pytest.raises(BenchError):
+            blocks.settled_mean(values, "test")
+
+
+def test_filter_fit_recovers_the_network():
+    freq = np.logspace(3, 9, 121)
+    s = 2j * np.pi * freq
+    f = FILTER
+    y1 = 1 / (f.r1 + 1 / (s * f.c1))
+    y3 = 1 / (f.r3 + 1 / (s * f.c3))
+    vc = 1 / (s * f.c2 + y1 + y3)
+    vn = vc * y1 / (s * f.c1)
+    vv = vc / (1 + s * f.r3 * f.c3)
+    fitted = blocks.fit_filter(freq, vc, vn, vv, np.full(len(freq), 3e3 + 0j))
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        assert getattr(fitted, name) == pytest.approx(getattr(f, name), rel=1e-6)
+    assert fitted.r_preset == pytest.approx(3e3)
+    with pytest.raises(BenchError):
+        blocks.fit_filter(freq, vc, vn, vv * (1 + 0.2 * (freq > 1e6)), vc)
+
+
+def test_divider_delay_picks_the_edge_common_to_both_bands():
+    found = []
+    for period in (1.25e-9, 0.8e-9):
+        time = np.arange(0, 60e-9, 5e-12)
+        ring = np.sin(2 * np.pi * time / period)
+        rising = np.arange(1, 80) * period
+        div_edges = rising[::8] + 0.83e-9
+        div = np.zeros_like(time)
+        for edge in div_edges:
+            div[(time >= edge) & (time < edge + 2 * period)] = 1.8
+        found.append(blocks.delay_candidates(time, ring, div, 1.8, "test"))
+    pairs = [(abs(found[0][a] - found[1][b]), a, b) for a in found[0] for b in found[1] if a[0] == b[0]]
+    _, low, high = min(pairs)
+    assert low[0] == "rise" and found[0][low] == pytest.approx(0.83e-9, abs=10e-12)
+    assert found[1][high] == pytest.approx(0.83e-9, abs=10e-12)
+
+
+# FILTER DESIGN
+def test_filter_design_places_the_crossover_and_the_zero():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import filter_design
+
+    gain = 50e-6 * 200e6 / 10
+    filt = filter_design.design(gain)
+    pm, fc = linear.phase_margin(50e-6, 200e6, 10, filt)
+    assert fc == pytest.approx(2e6, rel=1e-6)
+    assert 1 / (2 * math.pi * filt.r1 * filt.c1) == pytest.approx(2e5, rel=1e-9)
+    assert 1 / (2 * math.pi * filt.r3 * filt.c3) == pytest.approx(2e7, rel=1e-9)
+    assert 50 < pm < 70
+    doubled = filter_design.design(2 * gain)
+    assert doubled.c1 == pytest.approx(2 * filt.c1, rel=0.02)
