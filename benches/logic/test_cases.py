@@ -1,0 +1,325 @@
+import json
+import os
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import (ADDR_CTRL, ADDR_STATUS, WINDOW_V, band_count, check,
+                     expected_bands, frequency_code, load_params, locked_now, power_up,
+                     preset_hz, scaled_band, wait_until)
+
+LOCK_LIMIT_US = 40       # past the sequencer's own limit of about 23 us from power-up
+
+
+def note(name, **figures):
+    path = os.environ.get("LOGIC_SUMMARY")
+    if path:
+        with open(path, "a") as summary:
+            summary.write(json.dumps({"case": name, **figures}) + "\n")
+
+
+def setting(target_hz, fref_hz):
+    ratio = target_hz / fref_hz
+    n = int(ratio)
+    return n, frequency_code(ratio - n)
+
+
+async def acquire(dut, closed, apb, limit_us=LOCK_LIMIT_US):
+    start = closed.now()
+    found = await wait_until(dut, closed, lambda: locked_now(dut), start * 1e6 + limit_us)
+    status = await apb.status()
+    check(found, f"no lock within {limit_us} us, state {status['state']}, band {status['band']}, "
+                 f"cal_fail {status['cal_fail']}, vctrl {closed.loop.vctrl:.3f} V")
+    return closed.lock_rises[-1] - start
+
+
+async def check_locked_loop(dut, closed, apb):
+    """Lock held for 2 us, spine on the loop, vctrl in its window, div at the reference rate."""
+    hold_start = closed.now()
+    await Timer(2, "us")
+    check(locked_now(dut), "lock lost within 2 us of lock")
+    check(int(dut.sel_pll.value) == 1, "spine not handed to the loop in lock")
+    check(int(dut.preset.value) == 0, "preset asserted in lock")
+    for time, _ in closed.preset_changes:
+        check(time < hold_start, "preset moved while locked")
+    vctrl = closed.loop.vctrl
+    check(WINDOW_V[0] <= vctrl <= WINDOW_V[1], f"vctrl {vctrl:.3f} V outside the window in lock")
+    now = closed.now()
+    edges = closed.div_count(now - 2e-6, now)
+    references = sum(1 for t in closed.ref_times if now - 2e-6 < t <= now)
+    check(abs(edges - references) <= 1, f"{edges} div edges against {references} reference edges in lock")
+    status = await apb.status()
+    check(status["cal_fail"] == 0, "cal_fail set in lock")
+    check(status["state"] == "LOCKED", f"state {status['state']} in lock")
+    return status, vctrl
+
+
+async def cold_start(dut, name, target_hz):
+    params = load_params()
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code)
+    await acquire(dut, closed, apb)
+    lock_us = closed.lock_rises[0] * 1e6
+    check(closed.sel_high == closed.lock_rises[:1], "spine handed over apart from the lock")
+    status, vctrl = await check_locked_loop(dut, closed, apb)
+    bands = expected_bands(params, target_hz)
+    check(status["band"] in bands, f"band {status['band']}, expected one of {bands}")
+    closed.stop()
+    note(name, lock_us=round(lock_us, 3), band=status["band"], vctrl=round(vctrl, 3))
+    return closed, apb
+
+
+@cocotb.test()
+async def cold_start_0p8(dut):
+    await cold_start(dut, "cold_start_0p8", 0.8e9)
+
+
+@cocotb.test()
+async def cold_start_1p0(dut):
+    await cold_start(dut, "cold_start_1p0", 1.0e9)
+
+
+@cocotb.test()
+async def cold_start_1p2(dut):
+    await cold_start(dut, "cold_start_1p2", 1.2e9)
+
+
+@cocotb.test()
+async def beyond_top_band(dut):
+    # The model's oscillator keeps its end slope past the table, so 1.35 GHz is
+    # made unreachable by lowering every band until band 31 runs 10% below it
+    # at the preset (count 232.7, beyond the reach of 16).
+    params = load_params()
+    top = band_count(params) - 1
+    target_hz = 1.35e9
+    factor = min(1.0, target_hz / 1.10 / preset_hz(params, top))
+    lowered = params
+    for band in range(band_count(params)):
+        lowered = scaled_band(lowered, band, factor)
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, lowered, n, code)
+    failed = await wait_until(dut, closed, lambda: int(dut.state.value) == 8, 35)
+    status = await apb.status()
+    check(failed, f"no calibration failure within 35 us, state {status['state']}")
+    check(status["cal_fail"] == 1, "cal_fail not set")
+    check(status["band"] == top, f"search ended on band {status['band']}, not the top band")
+    await Timer(3, "us")
+    check(not closed.sel_high, "spine handed to the loop")
+    check(int(dut.locked.value) == 0, "locked set")
+    check(int(dut.preset.value) == 1, "preset released after the failure")
+    status = await apb.status()
+    check(status["state"] == "FAIL" and status["cal_fail"] == 1, f"state {status['state']} after the failure")
+    closed.stop()
+    note("beyond_top_band", band=status["band"], fail_us=round(closed.now() * 1e6, 3), scale=round(factor, 4))
+
+
+@cocotb.test()
+async def acquisition_timeout(dut):
+    # div is kept from the logic from the release of preset, so lock never comes
+    params = load_params()
+    n, code = setting(1.0e9, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code)
+    released = await wait_until(dut, closed, lambda: int(dut.preset.value) == 0, 20)
+    check(released, "preset not released within 20 us")
+    closed.hide_div = 10 ** 9
+    release_s = closed.now()
+    failed = await wait_until(dut, closed, lambda: int(dut.state.value) == 8, release_s * 1e6 + 14, step_ns=10)
+    status = await apb.status()
+    check(failed, f"no calibration failure within 14 us of the release, state {status['state']}")
+    fail_us = (closed.now() - release_s) * 1e6
+    check(11.9 < fail_us < 12.2, f"cal_fail {fail_us:.2f} us after preset was released")
+    check(status["cal_fail"] == 1, "cal_fail not set")
+    check(int(dut.preset.value) == 1 and not closed.sel_high, "loop not held on the reference")
+    closed.stop()
+    note("acquisition_timeout", fail_us=round(fail_us, 3))
+
+
+@cocotb.test()
+async def between_bands(dut):
+    params = load_params()
+    lower = max(band for band in range(len(params.tuning_hz) - 1) if preset_hz(params, band) <= 1.0e9)
+    low_hz, high_hz = preset_hz(params, lower), preset_hz(params, lower + 1)
+    target_hz = low_hz + 0.7 * (high_hz - low_hz)
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code)
+    await acquire(dut, closed, apb)
+    status, vctrl = await check_locked_loop(dut, closed, apb)
+    check(status["band"] == lower + 1, f"band {status['band']}, expected {lower + 1} above the target")
+    closed.stop()
+    note("between_bands", band=status["band"], target_ghz=round(target_hz / 1e9, 4), vctrl=round(vctrl, 3))
+
+
+@cocotb.test()
+async def bottom_band_high(dut):
+    # The whole table is raised so that band 0 runs at 0.83125 GHz at the
+    # preset, as at a fast corner. Its 256-cycle count at 0.8 GHz is 266.
+    params = load_params()
+    factor = 0.83125e9 / preset_hz(params, 0)
+    raised = params
+    for band in range(len(params.tuning_hz)):
+        raised = scaled_band(raised, band, factor)
+    target_hz = 0.8e9
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, raised, n, code)
+    await acquire(dut, closed, apb)
+    status, vctrl = await check_locked_loop(dut, closed, apb)
+    check(status["band"] == 0, f"band {status['band']}, expected 0")
+    closed.stop()
+    note("bottom_band_high", band=status["band"], vctrl=round(vctrl, 3), scale=round(factor, 4))
+
+
+@cocotb.test()
+async def top_band_low(dut):
+    # The whole table is lowered so that band 31 runs at 1.18 GHz at the
+    # preset, as at a slow corner. Its count at 1.2 GHz is 251.7, inside the reach.
+    params = load_params()
+    top = band_count(params) - 1
+    factor = 1.18e9 / preset_hz(params, top)
+    lowered = params
+    for band in range(band_count(params)):
+        lowered = scaled_band(lowered, band, factor)
+    target_hz = 1.2e9
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, lowered, n, code)
+    await acquire(dut, closed, apb)
+    status, vctrl = await check_locked_loop(dut, closed, apb)
+    check(status["band"] == top, f"band {status['band']}, expected {top}")
+    closed.stop()
+    note("top_band_low", band=status["band"], vctrl=round(vctrl, 3), scale=round(factor, 4))
+
+
+async def slip_case(dut, name, auto_return):
+    params = load_params()
+    target_hz = 1.0e9
+    n, code = setting(target_hz, params.fref_hz)
+    ctrl = 0b0001 | (0b0010 if auto_return else 0)
+    closed, apb = await power_up(dut, params, n, code, ctrl=ctrl)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+
+    closed.hide_div = 1
+    slip_time = closed.now()
+    handed = await wait_until(dut, closed, lambda: int(dut.sel_pll.value) == 0, slip_time * 1e6 + 0.2, step_ns=1)
+    check(handed, "spine still on the loop 200 ns after a slip")
+    handover_ns = (closed.now() - slip_time) * 1e9
+    check(handover_ns < 60, f"hand-over {handover_ns:.0f} ns after the slip")
+    check(int(dut.preset.value) == 1, "preset not asserted at the hand-over")
+    rises = [t for t, level in closed.preset_changes if level == 1 and t >= slip_time]
+    check(rises and rises[0] <= closed.now(), "preset not asserted by the hand-over")
+    check(int(dut.irq.value) == 1, "irq low after the loss of lock")
+    check(int(dut.locked.value) == 0, "locked still set after the loss of lock")
+    status = await apb.status()
+    check(status["lost"] == 1, "lost not set")
+
+    if auto_return:
+        relock_us = (await acquire(dut, closed, apb)) * 1e6
+        status, _ = await check_locked_loop(dut, closed, apb)
+        check(status["lost"] == 1, "lost not sticky")
+        await apb.write(ADDR_STATUS, 0b10)
+        await Timer(50, "ns")
+        check(int(dut.irq.value) == 0, "irq still high after lost was cleared")
+    else:
+        await Timer(5, "us")
+        status = await apb.status()
+        check(status["state"] == "LOST", f"state {status['state']} without auto_return")
+        check(int(dut.preset.value) == 1 and int(dut.sel_pll.value) == 0, "loop not held on the reference")
+        await apb.write(ADDR_CTRL, ctrl | 0b1000)
+        relock_us = (await acquire(dut, closed, apb)) * 1e6
+        await check_locked_loop(dut, closed, apb)
+    closed.stop()
+    note(name, handover_ns=round(handover_ns, 1), relock_us=round(relock_us, 3))
+
+
+@cocotb.test()
+async def slip_auto_return(dut):
+    await slip_case(dut, "slip_auto_return", auto_return=True)
+
+
+@cocotb.test()
+async def slip_held(dut):
+    await slip_case(dut, "slip_held", auto_return=False)
+
+
+@cocotb.test()
+async def frequency_write_in_lock(dut):
+    params = load_params()
+    n, code = setting(1.0e9, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+
+    target_hz = 1.1e9
+    n, code = setting(target_hz, params.fref_hz)
+    await apb.set_frequency(n, code)
+    written = closed.now()
+    await Timer(60, "ns")
+    check(int(dut.sel_pll.value) == 0, "spine on the loop after a FREQ write")
+    check(int(dut.preset.value) == 1, "preset released after a FREQ write")
+    check(int(dut.irq.value) == 0, "a FREQ write raised irq")
+    relock_us = (await acquire(dut, closed, apb)) * 1e6
+    status, vctrl = await check_locked_loop(dut, closed, apb)
+    check(status["band"] in expected_bands(params, target_hz), f"band {status['band']} for 1.1 GHz")
+    check(status["lost"] == 0, "a FREQ write set lost")
+    check(min(closed.sel_high[-1:] or [0]) > written, "spine not held on the reference until the new lock")
+    closed.stop()
+    note("frequency_write_in_lock", relock_us=round(relock_us, 3), band=status["band"])
+
+
+@cocotb.test()
+async def fraction_to_integer(dut):
+    params = load_params()
+    closed, apb = await power_up(dut, params, 8, 0x1999)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+    fractional = [ratio for time, ratio in closed.ratio_log[-200:]]
+    check(7 in fractional and 9 in fractional, "no modulation at N = 8, F = 0.1")
+
+    await apb.set_frequency(9, 0)
+    changed = closed.now()
+    relock_us = (await acquire(dut, closed, apb)) * 1e6
+    await check_locked_loop(dut, closed, apb)
+    after = [ratio for time, ratio in closed.ratio_log if time > changed + 2e-6]
+    check(after and set(after) == {9}, f"ratios {sorted(set(after))} after the change to N = 9, F = 0")
+    closed.stop()
+    note("fraction_to_integer", relock_us=round(relock_us, 3), cycles_checked=len(after))
+
+
+@cocotb.test()
+async def reset_in_lock(dut):
+    params = load_params()
+    n, code = setting(1.2e9, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+
+    await Timer(3333, "ps")
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    values = {name: getattr(dut, name).value for name in
+              ("en", "band", "preset", "sel_pll", "ratio", "locked", "irq")}
+    expected = {"en": 1, "band": 16, "preset": 1, "sel_pll": 0, "ratio": 8, "locked": 0, "irq": 0}
+    for name, value in values.items():
+        check(value.is_resolvable and int(value) == expected[name],
+              f"{name} = {value} during reset, expected {expected[name]}")
+    await Timer(100, "ns")
+    dut.rst_n.value = 1
+    relock_us = (await acquire(dut, closed, apb)) * 1e6
+    status, _ = await check_locked_loop(dut, closed, apb)
+    check(status["band"] in expected_bands(params, 1.0e9), f"band {status['band']} after reset")
+    closed.stop()
+    note("reset_in_lock", relock_us=round(relock_us, 3), band=status["band"])
+
+
+@cocotb.test()
+async def band_override(dut):
+    params = load_params()
+    target_hz = 1.0e9
+    band = expected_bands(params, target_hz)[0]
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code, loop_word=(16 << 8) | (1 << 5) | band)
+    lock_us = (await acquire(dut, closed, apb)) * 1e6
+    status, _ = await check_locked_loop(dut, closed, apb)
+    check(status["band"] == band, f"band {status['band']} against the override {band}")
+    check(lock_us < 1.2 + 12, f"lock after {lock_us:.2f} us with the search skipped")
+    closed.stop()
+    note("band_override", lock_us=round(lock_us, 3), band=band)

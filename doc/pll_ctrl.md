@@ -1,0 +1,143 @@
+# pll_ctrl
+
+pll_ctrl is the control logic of the clock generator. It holds the APB registers, the sequencer with its band search, the lock and slip detector, and the MASH 1-1 modulator that sets the divider ratio. The RTL is in `rtl/pll_ctrl.sv`, with the div edge counter and the slip detector in `rtl/pll_ctrl_edges.sv` and the modulator in `rtl/mash11.sv`. rst_n clears every flop at once and is released through two flops in each clock domain, because the oscillator can run through a reset.
+
+We use three flop groups:
+
+- the reference domain on the rising edge of clk_ref (registers, sequencer, lock windows, rising-edge sampler)
+- the falling edge of clk_ref (falling-edge sampler only)
+- the div domain (modulator, div edge counter, and the synchronisers of the modulator's setting)
+
+## Registers
+
+paddr is a byte address. The bus has no wait states (pready is tied high), and reads are combinational from psel and paddr.
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | enable | RW | 1 |
+| | | 1 | auto_return | RW | 1 |
+| | | 2 | force_ref | RW | 0 |
+| | | 3 | restart | W, reads 0 | 0 |
+| 0x4 | FREQ | 15:0 | F, fraction in units of 2^-16 | RW | 0 |
+| | | 19:16 | N, 8 to 12 | RW | 10 |
+| 0x8 | LOOP | 4:0 | band override value | RW | 16 |
+| | | 5 | band override enable | RW | 0 |
+| | | 15:8 | reach threshold, in counts of 256 | RW | 16 |
+| 0xC | STATUS | 0 | locked | R | 0 |
+| | | 1 | lost, sticky | R, write 1 to clear | 0 |
+| | | 2 | cal_fail | R | 0 |
+| | | 12:8 | band | R | 16 |
+| | | 19:16 | state (table below) | R | 0 |
+
+Because enable and FREQ reset to 1 and 1.0 GHz, the loop starts and locks at 1 GHz after reset without software. A write to FREQ, or a 1 written to CTRL.restart, restarts the sequence at the band search. LOOP is read at the next band search. irq is the lost bit itself, so it stays high until software clears lost. sel_pll is held low while force_ref is set, even in lock.
+
+## Sequence
+
+| State | Code | Cycles | preset | sel_pll | Modulator |
+|---|---|---|---|---|---|
+| OFF | 0 | while enable is 0 | 1 | 0 | restart |
+| BIAS | 1 | 100 | 1 | 0 | restart |
+| CLEAR | 2 | 16 | 1 | 0 | restart, new setting taken |
+| SEARCH | 3 | 5 × 84 | 1 | 0 | running |
+| FINAL | 4 | 2 × 276 | 1 | 0 | running |
+| ACQUIRE | 5 | up to 1200 | 0 | 0 | running |
+| LOCKED | 6 | | 0 | 1 | running |
+| LOST | 7 | until restart | 1 | 0 | running |
+| FAIL | 8 | until restart | 1 | 0 | running |
+
+After reset the bias has 1 us with preset held. CLEAR then copies FREQ into a shadow register and holds the modulator in restart while the div domain takes the shadow. The band search follows with the modulator running:
+
+- For each band bit from the MSB, the bit is set, 20 cycles pass, and div is counted over 64 cycles. The bit is kept if the count is at most 64.
+- The resulting band b and then band b + 1 are each counted over 256 cycles after 20 cycles of settling, and the one whose count is nearer 256 is kept. A tie keeps b. Band 31 has no upper neighbour, so its own count decides.
+- If the chosen band is 0 or 31 and its count lies further from 256 than the reach threshold, cal_fail is set and the sequencer goes to FAIL.
+
+With the override enabled, CLEAR goes straight to ACQUIRE on the override band. ACQUIRE releases preset and counts div over 64-cycle windows. Four windows in a row with a count of exactly 64 and no slip give LOCKED, and only then is the spine handed to the loop. If lock is not reached within 1200 cycles (12 us) of releasing preset, cal_fail is set and the sequencer goes to FAIL. In FAIL and LOST the spine stays on the reference, preset is held, and STATUS shows the state until a restart, a FREQ write or a reset.
+
+The time to lock from reset is 1 us of bias, 0.16 us of CLEAR, 9.72 us of search, the acquisition, and 2.6 us for the four windows.
+
+Note that a 64-cycle trial reads the floor or the ceiling of the true count. A band up to 1/64 above the target can therefore be kept, and the final pair is then that band and the one above it. The chosen band then lies within the larger of half a band step and 1.6%, plus 0.4%, of the target.
+
+## Lock and slip detector
+
+div is counted in the div domain by a 10-bit binary counter with a Gray copy in its own register. The Gray register is sampled by two-flop synchronisers on both edges of clk_ref and converted back to binary in the reference domain. It moves one bit per div edge, so each sample reads either the old or the new count. The lock windows and the band search use the count sampled on the rising edge.
+
+Each sampler keeps the difference between div edges and reference edges since its baseline. A departure that holds, with one sign, for two samples is a lasting change, and the baseline moves to the new value. A departure that the next sample undoes is wander (an interval with no edge and then one with two, or the reverse) and is ignored. A slip is a lasting change seen by both samplers, with the same sign, within two reference cycles. The phase can rest across one sampler's boundary for a long time, but a true slip moves it across both. The baselines are reset outside ACQUIRE and LOCKED and during the first 4 cycles of ACQUIRE.
+
+In LOCKED a slip, or a window with a count off by 2 or more, is a loss of lock. At the next clock edge preset is asserted, sel_pll falls, lost is set and irq rises. With auto_return the sequencer goes to CLEAR and searches again, otherwise it waits in LOST. The slip itself is not registered, so preset rises at the edge after the detection. With div lagging by 3 ns, the slip is flagged 37 ns after a missing div edge (edge case missing_edge), because the synchroniser takes 2 cycles, the lasting test 1 and the falling-edge event half a cycle more.
+
+## Clock crossings
+
+| From | To | Scheme | Constraint for the flow |
+|---|---|---|---|
+| div_gray (div) | rise_meta, fall_meta | Gray code, two flops | max delay 4 ns, no hold check |
+| restart_ref, capture_ref | restart_meta, capture_meta (div) | two flops | false path |
+| shadow_n, shadow_f | modulator_n, modulator_f (div) | loaded only while capture is synchronised, the shadow is steady for 4 cycles either side | false path |
+| fall_event (falling clk_ref) | slip logic (rising clk_ref) | same clock, half cycle | 5 ns |
+| align (rising clk_ref) | falling-edge sampler | same clock, half cycle | 5 ns |
+| rst_n | ref_reset_meta, div_reset_meta | asserted at once, released through two flops | recovery and removal on the synchronised resets |
+
+ratio comes straight from the modulator's flops, with bit 0 from the falling edge of div.
+
+## Co-simulation shell
+
+`rtl/pll_ctrl_cosim.sv` runs pll_ctrl inside ngspice's d_cosim (`make rtl` builds `build/rtl/pll_ctrl_cosim.vvp`). At each rising edge of rst_n it forces the registers, the modulator's setting and the sequencer into the state that a finished band search leaves, so the logic is acquiring with preset released from that edge on. rst_n must be pulsed low at the start of the run.
+
+| Vector | Bit | Signal |
+|---|---|---|
+| input | 2 (first listed) | clk_ref |
+| | 1 | div |
+| | 0 | rst_n |
+| output | 7:4 (first listed is 7) | ratio[3:0] |
+| | 3 | preset |
+| | 2 | sel_pll |
+| | 1 | locked |
+| | 0 | slip seen, held until reset |
+
+The plusargs are +n=N, +f=F (the 16-bit code), +band=B and +record+PATH. The ratio record has the same format as that of `rtl/mash11_cosim.sv`.
+
+## Verification
+
+The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with cocotb. Its edge cases drive `pll_ctrl_edges` with fixed div edge patterns. Its loop cases close pll_ctrl around the loop model (`model/loop.py`) with the typical parameters in `tests/cases/loop_params_tt.json`: the model's ref and div edges drive clk_ref and div, and band, preset, en and the next ratio go back to the model. A case that fails stays in the count as a miss. The bench also runs `tests/pll_ctrl_reset_tb.sv`, which counts unknown output bits during and after reset (reset_x).
+
+| Case | Checks |
+|---|---|
+| steady_lag, wander_across_falling_edge, lag_rests_across_falling_edge, wander_across_rising_edge, late_edge_undone | no slip flagged |
+| missing_edge, extra_edge | exactly one slip |
+| cold_start_0p8, cold_start_1p0, cold_start_1p2 | lock from reset, band allowed by the search, vctrl in 0.5 to 1.2 V, div at the reference rate, spine handed over at lock |
+| beyond_top_band | 1.35 GHz with every band lowered, where needed, until band 31 runs 10% below it at the preset (the model's oscillator keeps its end slope past the table): band 31, cal_fail, spine never handed over |
+| acquisition_timeout | div kept from the logic once preset is released: cal_fail 12 us later, preset held |
+| between_bands | target 70% of the way from one band to the next: the upper band is kept |
+| bottom_band_high | every band raised so that band 0 runs at 0.83125 GHz at the preset (count 266 at 0.8 GHz): band 0 kept, lock |
+| top_band_low | every band lowered so that band 31 runs at 1.18 GHz at the preset (count 251.7 at 1.2 GHz): band 31 kept, lock |
+| slip_auto_return, slip_held | one div edge kept from the logic in lock: hand-over within 60 ns with preset no later, lost and irq set, then a new lock or a wait in LOST until restart |
+| frequency_write_in_lock | 1.0 to 1.1 GHz: spine back on the reference, no lost, new lock |
+| fraction_to_integer | N = 8, F = 0.1 to N = 9, F = 0: ratio constant 9 after the new lock |
+| reset_in_lock | reset values at once, new lock at the reset setting |
+| band_override | lock on the override band with the search skipped |
+
+`benches/logic_loop.py` runs one setting from power-up and prints lock_time_us for the model bench. The planted fault `tests/faults/band_search_inverted.patch` keeps a bit when its count is above 64.
+
+## Results
+
+We ran the logic bench once at tt (`signoff sim` on the logic bench entry) with `tests/cases/loop_params_tt.json` as written by `make loop-params` at commit ab8c983. Every case passed: failures = 0, cases = 21, reset_x = 0.
+
+| Case | Band | Figures |
+|---|---|---|
+| cold_start_0p8 | 12 | lock 14.17 us from power-up, vctrl 0.863 V |
+| cold_start_1p0 | 20 | lock 14.17 us, vctrl 0.917 V |
+| cold_start_1p2 | 26 | lock 14.17 us, vctrl 0.807 V |
+| beyond_top_band | 31 | cal_fail at 11.31 us, table scaled by 0.831 |
+| acquisition_timeout | | cal_fail 12.01 us after the release of preset |
+| between_bands | 21 | target 1.0079 GHz, vctrl 0.801 V |
+| bottom_band_high | 0 | table scaled by 1.351, vctrl 0.670 V |
+| top_band_low | 31 | table scaled by 0.799, vctrl 0.945 V |
+| slip_auto_return | | hand-over 50 ns after the edge was withheld, new lock 13.09 us later |
+| slip_held | | hand-over 50 ns, new lock 13.13 us after the restart |
+| frequency_write_in_lock | 23 | new lock 13.07 us after the write |
+| fraction_to_integer | | new lock 13.13 us after the write, 1346 div cycles at ratio 9 |
+| reset_in_lock | 20 | new lock 14.15 us after reset |
+| band_override | 20 | lock 4.37 us from power-up |
+
+The hand-over time counts from the moment the next div edge was withheld, so it includes up to one div period before the missing edge. The lock time is set by the sequence. The loop settles during the first window after preset is released, and the next four windows are clean, so lock comes 13.5 us of sequence plus one window after reset. `benches/logic_loop.py` with the same parameters gave lock_time_us = 14.170 at N = 8, 10 and 12 with F = 0, and at N = 8 with F = 0.1.
+
+With `tests/faults/band_search_inverted.patch` applied to a copy, the same bench gave logic.failures = 12.
