@@ -21,6 +21,7 @@ xr0 lows 0 0 vddl vddl r0 sky130_fd_sc_hd__buf_2
 xr1 lows 0 0 vddl vddl r1 sky130_fd_sc_hd__buf_2
 xr2 lows 0 0 vddl vddl r2 sky130_fd_sc_hd__buf_2
 xr3 highs 0 0 vddl vddl r3 sky130_fd_sc_hd__buf_2
+xpresetbuffer lows 0 0 vddl vddl preset sky130_fd_sc_hd__buf_2
 
 * REFERENCE
 vreference refs 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
@@ -48,8 +49,8 @@ cvc vctrl 0 2p
 * OSCILLATOR
 * The pump's input diode takes ib_cp.
 xbias vdd 0 en ib_vco ib_cp ib_cml bias_beta
-xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv2i vdd 0 en vctrl ib_vco iosc vco_v2i
+xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xv2i vdd 0 en vctrl ib_vco iosc preset vco_v2i
 xring vdd 0 iosc p1 n1 p2 n2 p3 n3 vco_ring
 xband vdd 0 b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vco_band
 

@@ -4,7 +4,7 @@
 xbias vdd vss en ib_vco ib_cp ib_cml bias_beta
 
 * OSCILLATOR
-xv2i vdd vss en vctrl ib_vco iosc vco_v2i
+xv2i vdd vss en vctrl ib_vco iosc preset vco_v2i
 xring vdd vss iosc p1 n1 p2 n2 p3 n3 vco_ring
 xband vdd vss b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vco_band
 
