@@ -1,13 +1,23 @@
-ravel-clk pump: charge pump currents, PFD reset pulse and loop filter impedance
+ravel-clk pump: charge pump currents, PFD reset pulse, turn-on and preset level
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vddc vddc 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 1k
 
-* PUMP GAIN AT THREE CONTROL VOLTAGES
-* Each copy runs at 100 MHz with div shifted against ref by a fixed time, into a held output.
-* The slope of the mean current between 1 and 3 ns, around the lock point, gives each pump current with its switching charge.
+* PUMP COPY
+* Every copy has its own bias block, so its pump runs from the real ib_cp of the corner.
+.subckt pump_copy vdd vddp vddc en ref div pre up upb dn dnb out
+Xbias vdd 0 en ib_vco ib_cp ib_cml bias_beta
+Xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpfd vddp 0 ref div pre up upb dn dnb pfd
+Xcp vddc 0 ib_cp up upb dn dnb out cp
+.ends pump_copy
+
+* CLOCKS
 Vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
 Rref ref_src ref 1k
 Vdiva diva_src 0 pulse(0 {vdd} 13n 100p 100p 4.9n 10n)
@@ -22,127 +32,83 @@ Rdivd divd_src divd 1k
 Vpre pre_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 Rpre pre_src pre 1k
 
-Iba1 vdd iba1 10u
-Xpfda1 vdd 0 ref diva pre upa1 upba1 dna1 dnba1 pfd
-Xcpa1 vdd 0 iba1 upa1 upba1 dna1 dnba1 outa1 cp
+* PUMP GAIN AT THREE CONTROL VOLTAGES
+* Each copy runs at 100 MHz with div shifted against ref by a fixed time, into a held output.
+* The slope of the mean current between 1 and 3 ns, around the lock point, gives each pump current with its switching charge.
+Xa1 vdd vdd vdd en ref diva pre upa1 upba1 dna1 dnba1 outa1 pump_copy
 Vouta1 outa1 0 0.5
-Ibb1 vdd ibb1 10u
-Xpfdb1 vdd 0 ref divb pre upb1 upbb1 dnb1 dnbb1 pfd
-Xcpb1 vdd 0 ibb1 upb1 upbb1 dnb1 dnbb1 outb1 cp
+Xb1 vdd vdd vdd en ref divb pre upb1 upbb1 dnb1 dnbb1 outb1 pump_copy
 Voutb1 outb1 0 0.5
-Ibc1 vdd ibc1 10u
-Xpfdc1 vdd 0 ref divc pre upc1 upbc1 dnc1 dnbc1 pfd
-Xcpc1 vdd 0 ibc1 upc1 upbc1 dnc1 dnbc1 outc1 cp
+Xc1 vdd vdd vdd en ref divc pre upc1 upbc1 dnc1 dnbc1 outc1 pump_copy
 Voutc1 outc1 0 0.5
-Ibd1 vdd ibd1 10u
-Xpfdd1 vdd 0 ref divd pre upd1 upbd1 dnd1 dnbd1 pfd
-Xcpd1 vdd 0 ibd1 upd1 upbd1 dnd1 dnbd1 outd1 cp
+Xd1 vdd vdd vdd en ref divd pre upd1 upbd1 dnd1 dnbd1 outd1 pump_copy
 Voutd1 outd1 0 0.5
 
-Iba2 vdd iba2 10u
-Xpfda2 vdd 0 ref diva pre upa2 upba2 dna2 dnba2 pfd
-Xcpa2 vdd 0 iba2 upa2 upba2 dna2 dnba2 outa2 cp
+Xa2 vdd vdd vdd en ref diva pre upa2 upba2 dna2 dnba2 outa2 pump_copy
 Vouta2 outa2 0 0.85
-Ibb2 vdd ibb2 10u
-Xpfdb2 vddp 0 ref divb pre upb2 upbb2 dnb2 dnbb2 pfd
-Xcpb2 vddc 0 ibb2 upb2 upbb2 dnb2 dnbb2 outb2 cp
+Xb2 vdd vddp vddc en ref divb pre upb2 upbb2 dnb2 dnbb2 outb2 pump_copy
 Voutb2 outb2 0 0.85
-Ibc2 vdd ibc2 10u
-Xpfdc2 vdd 0 ref divc pre upc2 upbc2 dnc2 dnbc2 pfd
-Xcpc2 vdd 0 ibc2 upc2 upbc2 dnc2 dnbc2 outc2 cp
+Xc2 vdd vdd vdd en ref divc pre upc2 upbc2 dnc2 dnbc2 outc2 pump_copy
 Voutc2 outc2 0 0.85
-Ibd2 vdd ibd2 10u
-Xpfdd2 vdd 0 ref divd pre upd2 upbd2 dnd2 dnbd2 pfd
-Xcpd2 vdd 0 ibd2 upd2 upbd2 dnd2 dnbd2 outd2 cp
+Xd2 vdd vdd vdd en ref divd pre upd2 upbd2 dnd2 dnbd2 outd2 pump_copy
 Voutd2 outd2 0 0.85
 
-Iba3 vdd iba3 10u
-Xpfda3 vdd 0 ref diva pre upa3 upba3 dna3 dnba3 pfd
-Xcpa3 vdd 0 iba3 upa3 upba3 dna3 dnba3 outa3 cp
+Xa3 vdd vdd vdd en ref diva pre upa3 upba3 dna3 dnba3 outa3 pump_copy
 Vouta3 outa3 0 1.2
-Ibb3 vdd ibb3 10u
-Xpfdb3 vdd 0 ref divb pre upb3 upbb3 dnb3 dnbb3 pfd
-Xcpb3 vdd 0 ibb3 upb3 upbb3 dnb3 dnbb3 outb3 cp
+Xb3 vdd vdd vdd en ref divb pre upb3 upbb3 dnb3 dnbb3 outb3 pump_copy
 Voutb3 outb3 0 1.2
-Ibc3 vdd ibc3 10u
-Xpfdc3 vdd 0 ref divc pre upc3 upbc3 dnc3 dnbc3 pfd
-Xcpc3 vdd 0 ibc3 upc3 upbc3 dnc3 dnbc3 outc3 cp
+Xc3 vdd vdd vdd en ref divc pre upc3 upbc3 dnc3 dnbc3 outc3 pump_copy
 Voutc3 outc3 0 1.2
-Ibd3 vdd ibd3 10u
-Xpfdd3 vdd 0 ref divd pre upd3 upbd3 dnd3 dnbd3 pfd
-Xcpd3 vdd 0 ibd3 upd3 upbd3 dnd3 dnbd3 outd3 cp
+Xd3 vdd vdd vdd en ref divd pre upd3 upbd3 dnd3 dnbd3 outd3 pump_copy
 Voutd3 outd3 0 1.2
 
 * BLEED ALONE
 Vpree pree 0 {vdd}
-Ibe vdd ibe 10u
-Xpfde vdd 0 ref divb pree upe upbe dne dnbe pfd
-Xcpe vdd 0 ibe upe upbe dne dnbe oute cp
-Vroute oute 0 0.85
+Xe vdd vdd vdd en ref divb pree upe upbe dne dnbe oute pump_copy
+Voute oute 0 0.85
 
 * RESET PULSE WITH THE FILTER AS LOAD
 * div lags ref by 1 ns, close to lock, so dn is the reset pulse.
 Vpreb preb_src 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
 Rpreb preb_src preb 1k
-Ibb vdd ibb 10u
-Xpfdb vdd 0 ref divb preb upl upbl dnl dnbl pfd
-Xcpb vdd 0 ibb upl upbl dnl dnbl cpoutb cp
-Xlfb vdd 0 cpoutb vctrlb preb loop_filter
+Xl vdd vdd vdd en ref divb preb upl upbl dnl dnbl cpoutl pump_copy
+Xfilterl vdd 0 cpoutl vctrll preb loop_filter
 
 * PRESET HOLD
-Vprec prec 0 {vdd}
-Ibc vdd ibc 10u
-Xpfdc vdd 0 ref divb prec upc upbc dnc dnbc pfd
-Xcpc vdd 0 ibc upc upbc dnc dnbc cpoutc cp
-Xlfc vdd 0 cpoutc vctrlc prec loop_filter
+Vprep prep 0 {vdd}
+Xp vdd vdd vdd en ref divb prep upp upbp dnp dnbp cpoutp pump_copy
+Xfilterp vdd 0 cpoutp vctrlp prep loop_filter
 
 * FILTER IMPEDANCE
 * A 10 GOhm bias resistor sets the operating point and leaves the response above 1 Hz alone.
-Iac 0 cpoutd dc 0 ac 1
-Rbias cpoutd vbias 10G
+Iac 0 cpoutz dc 0 ac 1
+Rbias cpoutz vbias 10G
 Vbias vbias 0 0.85
-Vpred pred 0 0
-Xlfd vdd 0 cpoutd vctrld pred loop_filter
+Vprez prez 0 0
+Xfilterz vdd 0 cpoutz vctrlz prez loop_filter
 
 .control
 set num_threads=1
 option method=trap
 
-* FILTER AND LOOP AT NOMINAL GAIN
-* Icp KVCO/N is 50 uA times 20 MHz/V, so the open loop is 1000 Z(s)/s.
+* FILTER
 ac dec 100 1k 1g
-let zmag = mag(v(vctrld))
-let loopmag = 1000*zmag/(2*pi*frequency)
-let loopph = 180*cph(v(vctrld))/pi - 90
-let fc = 1e99
-let pc = 1e99
+let zmag = mag(v(vctrlz))
 let zfc = 1e99
-meas ac fc when loopmag=1
-meas ac pc find loopph at=fc
 meas ac zfc find zmag at=2e6
-let missing = 0
-foreach name fc pc zfc
-  if $name > 1e98
-    echo "error: measure $name failed"
-    let missing = missing + 1
-  end
-end
-if missing > 0
+if zfc > 1e98
+  echo "error: measure zfc failed"
   quit 1
 end
 let fig = zfc/1e3
 set zfc_text = "$&fig"
-let fig = fc/1e6
-set fc_text = "$&fig"
-let fig = 180 + pc
-set pm_text = "$&fig"
 
 * TRANSIENT
 tran 10p 120n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
 let missing = 0
-set tranlist = ( a1 b1 c1 d1 a2 b2 c2 d2 a3 b3 c3 d3 bleed tref upsw up90 dnrise dnfall ipfd icp vpre vprecp )
+set tranlist = ( a1 b1 c1 d1 a2 b2 c2 d2 a3 b3 c3 d3 bleed tref upon dnon dnrise dnfall ipfd icp vpre vprecp )
 foreach name $tranlist
   let $name = 1e99
 end
@@ -151,18 +117,53 @@ foreach k 1 2 3
     meas tran $key$k avg i(vout$key$k) from=70n to=120n
   end
 end
-meas tran bleed avg i(vroute) from=70n to=120n
+meas tran bleed avg i(voute) from=70n to=120n
 meas tran tref when v(ref)=$&half rise=1 from=79n
-meas tran upsw when v(upba2)=$&half fall=1 from=79n
-meas tran up90 when i(vouta2)=35u rise=last from=80n to=83n
+meas tran upon when v(upa2)=$&half rise=1 from=79n
+meas tran dnon when v(dnd2)=$&half rise=1 from=76n
 meas tran dnrise when v(dnl)=$&half rise=3
 meas tran dnfall when v(dnl)=$&half fall=3
 meas tran ipfd avg i(vddp) from=70n to=120n
 meas tran icp avg i(vddc) from=70n to=120n
-meas tran vpre avg v(vctrlc) from=100n to=120n
-meas tran vprecp avg v(cpoutc) from=100n to=120n
+meas tran vpre avg v(vctrlp) from=100n to=120n
+meas tran vprecp avg v(cpoutp) from=100n to=120n
 foreach name $tranlist
   if $name > 1e98
+    echo "error: measure $name failed"
+    let missing = missing + 1
+  end
+end
+if missing > 0
+  quit 1
+end
+
+* TURN-ON
+* Turn-on runs from the midpoint of the up (or dn) drive to the last crossing of 90 % of the step in out current.
+* The step is taken from the level before the edge to the mean 1.8 to 2.6 ns after it, while that source is on alone
+* (div 3 ns behind ref for up, 3 ns ahead for dn). The last crossing passes the dummy switch's spike.
+* The reset margin is the reset pulse minus the longer of the two turn-on times.
+let upbase0 = upon - 2.5n
+let upbase1 = upon - 0.5n
+let upfinal0 = upon + 1.8n
+let upfinal1 = upon + 2.6n
+let dnbase0 = dnon - 2.5n
+let dnbase1 = dnon - 0.5n
+let dnfinal0 = dnon + 1.8n
+let dnfinal1 = dnon + 2.6n
+set steplist = ( upbase upfinal dnbase dnfinal up90 dn90 )
+foreach name $steplist
+  let $name = 1e99
+end
+meas tran upbase avg i(vouta2) from=$&upbase0 to=$&upbase1
+meas tran upfinal avg i(vouta2) from=$&upfinal0 to=$&upfinal1
+meas tran dnbase avg i(voutd2) from=$&dnbase0 to=$&dnbase1
+meas tran dnfinal avg i(voutd2) from=$&dnfinal0 to=$&dnfinal1
+let up90level = upbase + 0.9*(upfinal - upbase)
+let dn90level = dnbase + 0.9*(dnfinal - dnbase)
+meas tran up90 when i(vouta2)=$&up90level cross=last from=$&upon to=$&upfinal1
+meas tran dn90 when i(voutd2)=$&dn90level cross=last from=$&dnon to=$&dnfinal1
+foreach name $steplist
+  if abs($name) > 1e98
     echo "error: measure $name failed"
     let missing = missing + 1
   end
@@ -192,13 +193,25 @@ foreach k 1 2 3
 end
 echo "mismatch_pct = $&mismatch"
 
-* Turn-on runs from the upb midpoint to the last crossing of 90 % of the up step, past the dummy's spike.
-let delay = (upsw - tref)*1e9
-let turnon = (up90 - upsw)*1e9
+let delay = (upon - tref)*1e9
+let upstep = (upfinal - upbase)*1e6
+let dnstep = (dnbase - dnfinal)*1e6
+let upturnon = (up90 - upon)*1e9
+let dnturnon = (dn90 - dnon)*1e9
+let turnon = upturnon
+if dnturnon > turnon
+  let turnon = dnturnon
+end
 let reset = (dnfall - dnrise)*1e9
+let margin = reset - turnon
 echo "up_delay_ns = $&delay"
+echo "up_step_ua = $&upstep"
+echo "dn_step_ua = $&dnstep"
+echo "up_turnon_ns = $&upturnon"
+echo "dn_turnon_ns = $&dnturnon"
 echo "turnon_ns = $&turnon"
 echo "reset_ns = $&reset"
+echo "reset_margin_ns = $&margin"
 
 let pfdpow = -ipfd*supply*1e6
 let cppow = -icp*supply*1e6
@@ -207,8 +220,6 @@ echo "cp_uw = $&cppow"
 echo "preset_v = $&vpre"
 echo "preset_cpout_v = $&vprecp"
 echo "filter_z_2mhz_kohm = $zfc_text"
-echo "fc_mhz = $fc_text"
-echo "pm_deg = $pm_text"
 .endc
 
 .end
