@@ -2,10 +2,10 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 
 .include $ROOT/circuits/div_chain.sp
 
-* fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.38 GHz at ss,
-* 1.63 at tt, 1.96 at ff), told apart by the corner's supply. periods covers the player's whole sequence (791 input periods).
-.param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=810
-.param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.65g : 2.0g)}
+* fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.36 GHz at ss,
+* 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12 (707 input periods).
+.param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=726
+.param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.7g : 2.1g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods}
 
 * SUPPLIES
@@ -54,7 +54,9 @@ abridge_in [div] [div_d] bridge_in
 alow low_d pulldown
 .model pulldown d_pulldown (load=1e-15)
 aplayer [low_d] div_d low_d [d3_d d2_d d1_d d0_d] player
-.model player d_state (state_file="$ROOT/tests/cases/chain_states.in" clk_delay=50p reset_delay=50p)
+* The player starts at state 12, four periods of its lead-in before the sequence proper, since the chain
+* divides right from its first div period and the lead-in's other twelve only cost time.
+.model player d_state (state_file="$ROOT/tests/cases/chain_states.in" clk_delay=50p reset_delay=50p reset_state=12)
 abridge_out [d3_d d2_d d1_d d0_d] [d3_src d2_src d1_src d0_src] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p)
 rdata3 d3_src d3 1k
@@ -65,6 +67,7 @@ rdata0 d0_src d0 1k
 .control
 set num_threads=1
 option method=trap
+option klu
 set wr_singlescale
 set wr_vecnames
 

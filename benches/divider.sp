@@ -34,104 +34,147 @@ Cmod modout 0 5f
 .control
 set num_threads=1
 option method=trap
+option klu
 
 * SWEEP
-* From 1 GHz down, then up, in 5 % steps, both moduli at each point. After 16 settling
-* cycles every period of o and of mo over the next 48 input cycles must last the modulus
-* times the input period, within 0.3 of it. The first failure ends each direction.
+* The grid steps 5 % from 1 GHz. Every point from 1 GHz out to 0.75 and 1.3 GHz is run, so that no
+* gap inside the specified range can hide. Beyond them each edge is found by bisection on the grid,
+* out to 29 steps either way, which takes the range to have no gap there. A point passes when after
+* 16 settling cycles every period of o and of mo over the next 48 input cycles lasts the modulus times
+* the input period, within 0.3 of it, at modulus 2 and then at modulus 3.
 let settle = 16
 let window = 48
 let fstep = 1.05
 let fstart = 1e9
-let nsteps = 30
-let flow = 1e99
-let fhigh = 0
+let nlimit = 29
+let nlow = floor(ln(0.75e9/fstart)/ln(fstep))
+let nhigh = -floor(-ln(1.3e9/fstart)/ln(fstep))
+let down = 1
+let downfail = -nlimit - 1
+let up = -1
+let upfail = nlimit + 1
+let n = 0
+let phase = 0
+let points = 0
 let pwr = 1e99
 let swing = 1e99
 let failed = 0
-let direction = -1
-while direction < 2
-  let fin = fstart
-  let step = 0
-  while step < nsteps
-    let pass = 1
-    let modulus = 2
-    while modulus < 4
-      let tin = 1/fin
-      let tstop = (settle + window + modulus + 3)*tin
-      let tbeg = settle*tin
-      let tmax = tin/60
-      let plevel = (modulus - 2)*supply
-      alter @vinp[sin] = [ 0.9 0.15 $&fin 0 0 ]
-      alter @vinn[sin] = [ 0.9 -0.15 $&fin 0 0 ]
-      alter vp = $&plevel
-      tran $&tmax $&tstop 0 $&tmax
-      let od = v(op) - v(on)
-      let md = v(mop) - v(mon)
-      let nedge = window/modulus + 1
-      let probe = 0
-      while probe < 2
-        let k = 1
-        let tprev = 0
-        while k <= nedge
-          let tk = 1e99
-          if probe = 0
-            meas tran tk when od=0 rise=$&k from=$&tbeg
-          else
-            meas tran tk when md=0 rise=$&k from=$&tbeg
-          end
-          if tk > 1e98
+while phase < 4
+  let fin = fstart*exp(n*ln(fstep))
+  let points = points + 1
+  let pass = 1
+  let modulus = 2
+  while modulus < 4
+    let tin = 1/fin
+    let tstop = (settle + window + modulus + 3)*tin
+    let tbeg = settle*tin
+    let tmax = tin/50
+    let plevel = (modulus - 2)*supply
+    alter @vinp[sin] = [ 0.9 0.15 $&fin 0 0 ]
+    alter @vinn[sin] = [ 0.9 -0.15 $&fin 0 0 ]
+    alter vp = $&plevel
+    tran $&tmax $&tstop 0 $&tmax
+    let od = v(op) - v(on)
+    let md = v(mop) - v(mon)
+    let nedge = window/modulus + 1
+    let probe = 0
+    while probe < 2
+      let k = 1
+      let tprev = 0
+      while k <= nedge
+        let tk = 1e99
+        if probe = 0
+          meas tran tk when od=0 rise=$&k from=$&tbeg
+        else
+          meas tran tk when md=0 rise=$&k from=$&tbeg
+        end
+        if tk > 1e98
+          let pass = 0
+          break
+        end
+        if k > 1
+          if abs(tk - tprev - modulus*tin) > 0.3*tin
             let pass = 0
             break
           end
-          if k > 1
-            if abs(tk - tprev - modulus*tin) > 0.3*tin
-              let pass = 0
-              break
-            end
-          end
-          let tprev = tk
-          let k = k + 1
         end
-        let probe = probe + 1
+        let tprev = tk
+        let k = k + 1
       end
-      if step = 0
-        if modulus = 2
-          let idut = 1e99
-          meas tran idut avg i(vdut) from=$&tbeg to=$&tstop
-          if idut < 1e98
-            let pwr = -idut*supply*1e3
-          end
-          let vtop = 1e99
-          let vbottom = 1e99
-          meas tran vtop max v(op) from=$&tbeg to=$&tstop
-          meas tran vbottom min v(op) from=$&tbeg to=$&tstop
-          if vtop < 1e98
-            if vbottom < 1e98
-              let swing = (vtop - vbottom)*1e3
-            end
-          end
-        end
-      end
-      destroy all
-      let modulus = modulus + 1
+      let probe = probe + 1
     end
+    if n = 0
+      if modulus = 2
+        let idut = 1e99
+        meas tran idut avg i(vdut) from=$&tbeg to=$&tstop
+        if idut < 1e98
+          let pwr = -idut*supply*1e3
+        end
+        let vtop = 1e99
+        let vbottom = 1e99
+        meas tran vtop max v(op) from=$&tbeg to=$&tstop
+        meas tran vbottom min v(op) from=$&tbeg to=$&tstop
+        if vtop < 1e98
+          if vbottom < 1e98
+            let swing = (vtop - vbottom)*1e3
+          end
+        end
+      end
+    end
+    destroy all
     if pass = 0
       break
     end
-    if direction < 0
-      let flow = fin
-      let fin = fin/fstep
+    let modulus = modulus + 1
+  end
+
+  * NEXT POINT
+  if (phase = 0) | (phase = 2)
+    if pass = 1
+      let down = n
     else
-      let fhigh = fin
-      let fin = fin*fstep
+      let downfail = n
     end
-    let step = step + 1
+  else
+    if pass = 1
+      let up = n
+    else
+      let upfail = n
+    end
   end
-  if step = nsteps
-    echo "note: the sweep passed at its last step, so the figure is a bound"
+  if phase = 0
+    if (pass = 1) & (n > nlow)
+      let n = n - 1
+    else
+      let phase = 1
+      let n = 1
+      if down > 0
+        let phase = 4
+      end
+    end
+  else
+    if phase = 1
+      if (pass = 1) & (n < nhigh)
+        let n = n + 1
+      else
+        let phase = 2
+      end
+    end
   end
-  let direction = direction + 2
+  if phase = 2
+    if (down <= nlow) & (down - downfail > 1)
+      let n = floor((down + downfail)/2)
+    else
+      let phase = 3
+    end
+  end
+  if phase = 3
+    if (up >= nhigh) & (upfail - up > 1)
+      let n = floor((up + upfail)/2)
+    else
+      let phase = 4
+    end
+  end
 end
 
 * SELF-OSCILLATION
@@ -139,7 +182,7 @@ end
 alter @vinp[sin] = [ 0.9 0.15 1e9 0 1e9 ]
 alter @vinn[sin] = [ 0.9 -0.15 1e9 0 1e9 ]
 alter vp = 0
-tran 10p 80n 0 10p
+tran 15p 65n 0 15p
 let od = v(op) - v(on)
 let t1 = 1e99
 let t9 = 1e99
@@ -153,14 +196,15 @@ if t9 < 1e98
 end
 
 * RESULTS
-if flow > 1e98
+if down > 0
   echo "error: no input frequency divides correctly"
   let failed = 1
 end
-if fhigh = 0
-  echo "error: no input frequency divides correctly"
-  let failed = 1
+if (down = -nlimit) | (up = nlimit)
+  echo "note: the sweep passed at its last step, so the figure is a bound"
 end
+let flow = fstart*exp(down*ln(fstep))
+let fhigh = fstart*exp(up*ln(fstep))
 if pwr > 1e98
   echo "error: supply current measure failed"
   let failed = 1

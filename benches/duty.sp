@@ -4,6 +4,7 @@ ravel-clk duty: oscillator, output buffer, clock switch and spine at 0.8, 1.0 an
 
 .param mc_mm_switch=1
 .param vring=1.1
+.param viosc={0.37*vdd}
 .csparam supply={vdd}
 
 * SUPPLIES
@@ -66,64 +67,87 @@ carray clk_out 0 1p
 
 * START
 * The ring nodes start at the running mean of the end bands (vring), with stage 1 pulled apart
-* to start the oscillation. The coupling capacitors of the divider, buffer and dummy then hold
-* their running charge from the first cycle instead of settling over about 40 ns.
-* The switch starts with the oscillator selected, as after a hand-over.
+* to start the oscillation, so that the coupling capacitors of the divider, buffer and dummy hold
+* their running charge from the first cycle. The ring's foot starts at its running mean (viosc) too,
+* because from the operating point alone iosc sits some 0.3 V low, and its jump kicks the large
+* mirror gate in vco_v2i, after which the period drifts by several percent over 60 ns.
 .ic v(p1)={vring+0.05} v(n1)={vring-0.05} v(p2)={vring} v(n2)={vring} v(p3)={vring} v(n3)={vring}
+.ic v(iosc)={viosc}
+* The switch starts with the oscillator selected, as after a hand-over.
 .ic v(xswitch.qp1)={vdd} v(xswitch.qp2)={vdd} v(xswitch.p1_s)=0 v(xswitch.p2_s)=0 v(xswitch.p1_b)=0 v(xswitch.p2_b)=0
 .ic v(xswitch.qr1)=0 v(xswitch.qr2)=0 v(xswitch.r1_s)={vdd} v(xswitch.r2_s)={vdd} v(xswitch.r1_b)={vdd} v(xswitch.r2_b)={vdd}
+
+* CONVERTER BIAS NODES
+* The inputs behind the coupling capacitors have no DC path but their 370 kOhm resistors, and at hot
+* corners with low passives KLU's first Newton steps sent them far enough to overflow the resistor
+* model. The nodesets hold them at mid-rail until the operating point is found.
+.nodeset v(xdivider.xclock2.a)={vdd/2} v(xdivider.xclock2.b)={vdd/2} v(xdivider.xclock2.vb)={vdd/2}
+.nodeset v(xdivider.xdivout.a)={vdd/2} v(xdivider.xdivout.b)={vdd/2} v(xdivider.xdivout.vb)={vdd/2}
+.nodeset v(xbuffer.a)={vdd/2} v(xbuffer.b)={vdd/2} v(xbuffer.vb)={vdd/2}
+.nodeset v(xdummy.a)={vdd/2} v(xdummy.b)={vdd/2} v(xdummy.vb)={vdd/2}
 
 .control
 set num_threads=1
 option method=trap
+* KLU and plain gmin stepping take the operating point in about 2 s instead of 12 s.
+option klu gminsteps=10
 
 * SETTINGS
-* Targets run from the middle out, so that the drift learnt at 1.0 GHz serves the other two.
+* Targets run from the middle out, so that the correction learnt at 1.0 GHz serves the other two.
+* The start means are those of the end bands, so the spine end settles over about 10 periods. The
+* window then spans one cycle of the ratio-8 divider, whose kickback repeats every 8 periods.
 let target = vector(3)
 let target[0] = 1.0e9
 let target[1] = 0.8e9
 let target[2] = 1.2e9
-let fband = vector(32)*0
 let reached = vector(3)
 let duty = vector(3)
 let dutybuffer = vector(3)
 let dutyswitch = vector(3)
-let settleperiods = 8
-let periods = 22
+let fend = vector(2)
+let settleperiods = 10
+let periods = 8
+let kvco = 0.2
+let tolerance = 0.01
 let ratio = 1
-let meansum = 0
 
 * WORK VARIABLES
 * Every vector is made here, before the first run, so that it lives in the constants plot
 * and outlasts destroy all.
 let index = 0
+let side = 0
 let ftarget = 0
 let aim = 0
 let code = 0
-let next = 0
-let step = 0
-let periodstep = 0
-let tries = 0
-let searching = 0
-let pending = 0
-let fexpected = 0
-let fhigh = 0
 let bit = 0
 let level = 0
 let tend = 0
 let tmax = 0
 let first = 0
 let last = 0
-let meanp = 0
-let meann = 0
-let ringmean = 0
-let fbest = 0
+let meanring = 0
+let meanfoot = 0
+let ringsum = 0
+let footsum = 0
+let periodstep = 0
+let fline = 0
+let fpredict = 0
+let f85 = 0
+let next = 0
+let vneed = 0
+let fnext = 0
 let vnow = 0
 let vlast = 0
 let flast = 0
-let vnext = 0
+let lastcode = 0
 let slope = 0
-let finals = 0
+let runs = 0
+let done = 0
+let lastrise = 0
+let tlast = 0
+let short = 0
+let ta = 0
+let tb = 0
 let half = 0
 let settle = 0
 let node = 0
@@ -138,139 +162,91 @@ let error = 0
 let spineduty = 0
 let bufferduty = 0
 let switchduty = 0
+let ringmean = 0
+let footmean = 0
+
+* END BANDS
+* Short runs of bands 0 and 31 at 0.85 V give the period line of the bank and the running means
+* that the later runs start from.
+while side < 2
+  let code = 31*side
+  let bit = side*supply
+  alter vb0 = $&bit
+  alter vb1 = $&bit
+  alter vb2 = $&bit
+  alter vb3 = $&bit
+  alter vb4 = $&bit
+  alter vvc = 0.85
+  let tend = 6/(0.45e9 + side*0.55e9)
+  let tmax = 1/(50*(1.0e9 + side*1.4e9))
+  tran $&tmax $&tend 0 $&tmax
+  let first = -1
+  let last = -1
+  let meanring = -1
+  let meanfoot = -1
+  meas tran first when v(p1)=v(n1) rise=2
+  meas tran last when v(p1)=v(n1) rise=5
+  if (first <= 0) | (last <= first)
+    echo "error: duty: band $&code does not oscillate at 0.85 V"
+    quit 1
+  end
+  let ring = (v(p1) + v(n1) + v(p2) + v(n2) + v(p3) + v(n3))/6
+  meas tran meanring avg ring from=$&first to=$&last
+  meas tran meanfoot avg v(iosc) from=$&first to=$&last
+  if (meanring <= 0) | (meanfoot <= 0)
+    echo "error: duty: running means of band $&code not measured"
+    quit 1
+  end
+  let fend[side] = 3/(last - first)
+  let ringsum = ringsum + meanring
+  let footsum = footsum + meanfoot
+  destroy all
+  let side = side + 1
+end
+let ringmean = ringsum/2
+let footmean = footsum/2
+alterparam vring = $&ringmean
+alterparam viosc = $&footmean
+reset
+option method=trap
+option klu gminsteps=10
+let periodstep = (1/fend[0] - 1/fend[1])/31
+if periodstep <= 0
+  echo "error: duty: band 31 is not faster than band 0"
+  quit 1
+end
 
 while index < 3
   let ftarget = target[index]
+
+  * BAND AND VCTRL
+  * The band comes from the period line, corrected by what the earlier duty runs showed, and vctrl
+  * from KVCO/f = 0.2 per volt. A miss of more than 1 % moves to the band that the run predicts if
+  * vctrl would otherwise leave 0.7 to 1.0 V, since calibration leaves vctrl near the preset, and
+  * else steps vctrl again, by a secant once two runs on the band are known.
   let aim = ftarget/ratio
-
-  * BAND SEARCH
-  * Short runs at vctrl = 0.85 V. The period is close to linear in the band code, so after
-  * the two end bands each step jumps to the code that this line predicts.
-  let tries = 0
-  let searching = 1
-  while searching > 0
-    let pending = 0
-    if fband[0] = 0
-      let code = 0
-      let fexpected = 0.45e9
-      let fhigh = 1.0e9
-      let pending = 1
-    else
-      if fband[31] = 0
-        let code = 31
-        let fexpected = 1.0e9
-        let fhigh = 2.4e9
-        let pending = 1
-      end
-    end
-    if pending = 0
-      if tries = 0
-        let periodstep = (1/fband[0] - 1/fband[31])/31
-        let code = floor((1/fband[0] - 1/aim)/periodstep + 0.5)
-        if code < 0
-          let code = 0
-        end
-        if code > 31
-          let code = 31
-        end
-      end
-      if fband[code] = 0
-        let fexpected = 0.8*aim
-        let fhigh = 1.3*aim
-        let pending = 1
-      end
-    end
-
-    if pending = 1
-      let bit = code - 2*floor(code/2)
-      let level = bit*supply
-      alter vb0 = $&level
-      let bit = floor(code/2) - 2*floor(code/4)
-      let level = bit*supply
-      alter vb1 = $&level
-      let bit = floor(code/4) - 2*floor(code/8)
-      let level = bit*supply
-      alter vb2 = $&level
-      let bit = floor(code/8) - 2*floor(code/16)
-      let level = bit*supply
-      alter vb3 = $&level
-      let bit = floor(code/16)
-      let level = bit*supply
-      alter vb4 = $&level
-      alter vvc = 0.85
-      let tend = 7/fexpected
-      let tmax = 1/(55*fhigh)
-      tran $&tmax $&tend 0 $&tmax
-      let first = -1
-      let last = -1
-      let meanp = -1
-      let meann = -1
-      meas tran first when v(p1)=v(n1) rise=3
-      meas tran last when v(p1)=v(n1) rise=6
-      meas tran meanp avg v(p2) from=$&first to=$&last
-      meas tran meann avg v(n2) from=$&first to=$&last
-      if (first > 0) & (last > first) & (meanp > 0) & (meann > 0)
-        let fband[code] = 3/(last - first)
-        let meansum = meansum + meanp + meann
-      else
-        echo "error: duty: band $&code does not oscillate at 0.85 V"
-        quit 1
-      end
-      destroy all
-
-      * The ring starts from the running mean of the end bands from here on.
-      if code = 31
-        let ringmean = meansum/4
-        alterparam vring = $&ringmean
-        reset
-      end
-    end
-
-    if (pending = 0) | (code = 31)
-      if (fband[0] > 0) & (fband[31] > 0)
-        let tries = tries + 1
-        let periodstep = (1/fband[0] - 1/fband[31])/31
-        let step = floor((1/fband[code] - 1/aim)/periodstep + 0.5)
-        let next = code + step
-        if next < 0
-          let next = 0
-        end
-        if next > 31
-          let next = 31
-        end
-        if (next = code) | (tries > 3)
-          let searching = 0
-        else
-          if fband[next] > 0
-            if abs(fband[next]/aim - 1) < abs(fband[code]/aim - 1)
-              let code = next
-            end
-            let searching = 0
-          else
-            let code = next
-          end
-        end
-      end
-    end
+  let code = floor((1/fend[0] - 1/aim)/periodstep + 0.5)
+  if code < 0
+    let code = 0
   end
-  let fbest = fband[code]
-  echo "duty: target $&ftarget Hz, band $&code runs $&fbest Hz at 0.85 V in short runs"
-
-  * DUTY RUNS
-  * vctrl takes one step at KVCO/f = 0.2 per volt from the short run, scaled by the drift
-  * that the earlier duty runs showed. The bias of the ring drifts for tens of ns after a start,
-  * so the frequency is judged at the spine end over the duty window. A miss of more than 1 %
-  * reruns with vctrl stepped again, by a secant once two runs are known.
-  let vnow = 0.85 + (aim/fbest - 1)/0.2
-  let finals = 0
-  while finals < 3
-    let finals = finals + 1
+  if code > 31
+    let code = 31
+  end
+  let fpredict = ratio/(1/fend[0] - code*periodstep)
+  let vnow = 0.85 + (ftarget/fpredict - 1)/kvco
+  let runs = 0
+  let done = 0
+  let lastcode = -1
+  while done = 0
+    let runs = runs + 1
     if vnow < 0.45
       let vnow = 0.45
     end
     if vnow > 1.25
       let vnow = 1.25
     end
+
+    * DUTY RUN
     let bit = code - 2*floor(code/2)
     let level = bit*supply
     alter vb0 = $&level
@@ -287,89 +263,127 @@ while index < 3
     let level = bit*supply
     alter vb4 = $&level
     alter vvc = $&vnow
-    let tmax = 1/(55*ftarget)
-    let tend = (settleperiods + periods + 3)/(0.9*ftarget)
+    let tmax = 1/(50*ftarget)
+    let tend = (settleperiods + periods + 2)/(0.93*ftarget)
     tran $&tmax $&tend 0 $&tmax
 
     let half = supply/2
     let settle = settleperiods/ftarget
-    let node = 0
-    while node < 3
-      let sumhigh = 0
-      let tfirst = -1
-      let k = 1
-      while k <= periods + 1
-        let trise = -1
-        let tfall = -1
-        if node = 0
-          meas tran trise when v(clk_out)=$&half rise=$&k td=$&settle
-        end
-        if node = 1
-          meas tran trise when v(clk_pll)=$&half rise=$&k td=$&settle
-        end
-        if node = 2
-          meas tran trise when v(clk_mux)=$&half rise=$&k td=$&settle
-        end
-        if trise < 0
-          echo "error: duty: rise $&k missing at node $&node"
-          quit 1
-        end
-        if k = 1
-          let tfirst = trise
-        end
-        if k <= periods
+    let lastrise = periods + 1
+    let tlast = -1
+    let short = 0
+    meas tran tlast when v(clk_out)=$&half rise=$&lastrise td=$&settle
+
+    * A run far below its target ends before the window does. It then gives its
+    * frequency from three early periods and runs again.
+    if tlast < 0
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(clk_out)=$&half rise=3
+      meas tran tb when v(clk_out)=$&half rise=6
+      if (ta < 0) | (tb <= ta)
+        echo "error: duty: no clock at the spine end on band $&code at vctrl $&vnow V"
+        quit 1
+      end
+      let fout = 3/(tb - ta)
+      let short = 1
+    else
+      let node = 0
+      while node < 3
+        let sumhigh = 0
+        let tfirst = -1
+        let k = 1
+        while k <= periods + 1
+          let trise = -1
+          let tfall = -1
           if node = 0
-            meas tran tfall when v(clk_out)=$&half fall=1 td=$&trise
+            meas tran trise when v(clk_out)=$&half rise=$&k td=$&settle
           end
           if node = 1
-            meas tran tfall when v(clk_pll)=$&half fall=1 td=$&trise
+            meas tran trise when v(clk_pll)=$&half rise=$&k td=$&settle
           end
           if node = 2
-            meas tran tfall when v(clk_mux)=$&half fall=1 td=$&trise
+            meas tran trise when v(clk_mux)=$&half rise=$&k td=$&settle
           end
-          if tfall <= trise
-            echo "error: duty: fall $&k missing at node $&node"
+          if trise < 0
+            echo "error: duty: rise $&k missing at node $&node"
             quit 1
           end
-          let sumhigh = sumhigh + tfall - trise
+          if k = 1
+            let tfirst = trise
+          end
+          if k <= periods
+            if node = 0
+              meas tran tfall when v(clk_out)=$&half fall=1 td=$&trise
+            end
+            if node = 1
+              meas tran tfall when v(clk_pll)=$&half fall=1 td=$&trise
+            end
+            if node = 2
+              meas tran tfall when v(clk_mux)=$&half fall=1 td=$&trise
+            end
+            if tfall <= trise
+              echo "error: duty: fall $&k missing at node $&node"
+              quit 1
+            end
+            let sumhigh = sumhigh + tfall - trise
+          end
+          let k = k + 1
         end
-        let k = k + 1
+        let dutynow = 100*sumhigh/(trise - tfirst)
+        if node = 0
+          let fout = periods/(trise - tfirst)
+          let duty[index] = dutynow
+        end
+        if node = 1
+          let dutybuffer[index] = dutynow
+        end
+        if node = 2
+          let dutyswitch[index] = dutynow
+        end
+        let node = node + 1
       end
-      let dutynow = 100*sumhigh/(trise - tfirst)
-      if node = 0
-        let fout = periods/(trise - tfirst)
-        let duty[index] = dutynow
-      end
-      if node = 1
-        let dutybuffer[index] = dutynow
-      end
-      if node = 2
-        let dutyswitch[index] = dutynow
-      end
-      let node = node + 1
     end
     destroy all
 
     let error = fout/ftarget - 1
-    if abs(error) <= 0.01
-      let finals = 3
+    if ((abs(error) <= tolerance) & (short = 0)) | (runs >= 4)
+      let done = 1
     else
-      let slope = 0.2*fout
-      if finals = 2
-        if (vnow - vlast) * (fout - flast) > 0
-          let slope = (fout - flast)/(vnow - vlast)
-        end
+      let f85 = fout/(1 + kvco*(vnow - 0.85))
+      let next = code + floor((1/f85 - 1/ftarget)/periodstep + 0.5)
+      if next < 0
+        let next = 0
       end
-      let vnext = vnow + (ftarget - fout)/slope
-      let vlast = vnow
-      let flast = fout
-      let vnow = vnext
-      if finals = 3
-        let vnow = vlast
+      if next > 31
+        let next = 31
+      end
+      let vneed = vnow + (ftarget - fout)/(kvco*fout)
+      if (next <> code) & (abs(vneed - 0.85) > 0.15)
+        let fnext = 1/(1/f85 - (next - code)*periodstep)
+        let vnow = 0.85 + (ftarget/fnext - 1)/kvco
+        let code = next
+        let lastcode = -1
+      else
+        let slope = kvco*fout
+        if lastcode = code
+          if (vnow - vlast)*(fout - flast) > 0
+            let slope = (fout - flast)/(vnow - vlast)
+          end
+        end
+        let lastcode = code
+        let vlast = vnow
+        let flast = fout
+        let vnow = vnow + (ftarget - fout)/slope
       end
     end
   end
-  let ratio = fout/(fbest*(1 + 0.2*(vnow - 0.85)))
+  if short = 1
+    echo "error: duty: $&ftarget Hz not reached, the last run ended before its window"
+    quit 1
+  end
+  let fline = 1/(1/fend[0] - code*periodstep)
+  let ratio = fout/(fline*(1 + kvco*(vnow - 0.85)))
   let reached[index] = fout
   let error = 100*(fout/ftarget - 1)
   if abs(error) > 3
@@ -382,7 +396,7 @@ while index < 3
   let spineduty = duty[index]
   let bufferduty = dutybuffer[index]
   let switchduty = dutyswitch[index]
-  echo "duty: $&fout Hz on band $&code at vctrl $&vnow V, duty at buffer $&bufferduty, switch $&switchduty, spine end $&spineduty %"
+  echo "duty: $&fout Hz on band $&code at vctrl $&vnow V after $&runs runs, duty at buffer $&bufferduty, switch $&switchduty, spine end $&spineduty %"
   let index = index + 1
 end
 

@@ -41,10 +41,26 @@ carray clk_out 0 1p
 set num_threads=1
 option method=trap
 tran 10p 60n 0 10p
+
+* MEASURES
+let icore = 1
+let tstart = -1
+let tstop = -1
+let vsupply = -1
 meas tran icore avg i(vcore) from=20n to=60n
 meas tran tstart when v(clk_out)=0.9 rise=20
 meas tran tstop when v(clk_out)=0.9 rise=60
 meas tran vsupply avg v(vdd) from=20n to=60n
+if (icore >= 0) | (vsupply <= 0)
+  echo "error: power: supply current not measured"
+  quit 1
+end
+if (tstart <= 0) | (tstop <= tstart)
+  echo "error: power: fewer than 60 clock edges at the spine end"
+  quit 1
+end
+
+* FIGURES
 let total = -1e3*icore*vsupply
 let fout = 40/(tstop - tstart)/1e9
 echo "total_mw = $&total"

@@ -1,48 +1,41 @@
-clock switch and spine, hand-over at 20 phases and power-up on the reference
+clock switch and spine, power-up on the reference, then hand-over at 20 phases
 
 * CLOCKS
+* The PLL clock is parked low until 50 ns, as from a stopped oscillator.
 .param fpll=1.22e9 tpll={1/fpll} tedge=40p
 .param tref=10n tstep=40.25n
-vpll spll vss pulse(0 {vdd} 0.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
+.csparam tpll={tpll}
+vpll spll vss pulse(0 {vdd} 50.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
 rpll spll clk_pll 500
 vref sref vss pulse(0 {vdd} 2n 100p 100p {tref/2-100p} {tref})
 rref sref clk_ref 500
-rrefpu sref clk_ref_pu 500
 
 * CONTROL
-* sel starts on the PLL and toggles every 40.25 ns from 60 ns on, 41 times.
+* en is low until 50 ns, so only the asynchronous clear can let the reference in.
+* sel starts on the reference and toggles every 40.25 ns from 60 ns on, 41 times.
 * A toggle pair takes 80.5 ns, so each direction steps 0.5 ns against the
 * reference and 0.21 of a cycle against the PLL, through 20 phases or more.
-vsel ssel vss pulse({vdd} 0 60n 100p 100p {tstep-100p} {2*tstep})
+vsel ssel vss pulse(0 {vdd} 60n 100p 100p {tstep-100p} {2*tstep})
 rsel ssel sel 1k
-ven en vss {vdd}
+ven sen vss pulse(0 {vdd} 50n 100p 100p 10u 20u)
+ren sen en 1k
 
 * SUPPLIES
 vvss vss 0 0
 vsw vdd_sw vss {vdd}
 vsp vdd_sp vss {vdd}
-vpu vdd_pu vss {vdd}
 
-* HAND-OVER CASE
+* SWITCH, SPINE AND ARRAY
+* Both PLL-side enable flops start at 1, the state a stopped oscillator can leave them in.
 xsw vdd_sw vss clk_pll clk_ref sel en sw_out clk_switch
 xsp vdd_sp vss sw_out arr spine
 xload arr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
-
-* POWER-UP CASE
-* The oscillator is off (en low, its output parked low) and both PLL-side
-* enable flops start at 1. Only the asynchronous clear lets the reference in.
-vsel_pu sel_pu vss 0
-ven_pu en_pu vss 0
-vpll_pu spll_pu vss 0
-rpll_pu spll_pu clk_pll_pu 500
-xswpu vdd_pu vss clk_pll_pu clk_ref_pu sel_pu en_pu sw_out_pu clk_switch
-xsppu vdd_pu vss sw_out_pu arr_pu spine
-xloadpu arr_pu vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-.ic v(xswpu.qp1)={vdd} v(xswpu.qp2)={vdd}
-+ v(xswpu.p1_s)=0 v(xswpu.p2_s)=0 v(xswpu.p1_b)=0 v(xswpu.p2_b)=0
+.ic v(xsw.qp1)={vdd} v(xsw.qp2)={vdd}
++ v(xsw.p1_s)=0 v(xsw.p2_s)=0 v(xsw.p1_b)=0 v(xsw.p2_b)=0
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 option method=trap
@@ -52,7 +45,12 @@ wrdata spine_end.txt v(arr) v(sel) v(vdd_sp)
 let half = v(vdd_sp)[0]/2
 set h = $&half
 
+* POWER-UP
+let ref_start = -1
+meas tran ref_start when v(arr)=$h rise=1
+
 * STEADY PLL PATH
+* The first hand-over to the PLL ends within 25 ns of the select change at 60 ns.
 let clk_rise = -1
 let clk_fall = -1
 let out_rise = -1
@@ -62,21 +60,21 @@ let end_fall = -1
 let end_next = -1
 let i_switch = 1
 let i_spine = 1
-meas tran clk_rise when v(clk_pll)=$h rise=1 td=50n
+meas tran clk_rise when v(clk_pll)=$h rise=1 td=90n
 meas tran out_rise when v(sw_out)=$h rise=1 td=$&clk_rise
 meas tran clk_fall when v(clk_pll)=$h fall=1 td=$&clk_rise
 meas tran out_fall when v(sw_out)=$h fall=1 td=$&clk_fall
-meas tran end_rise when v(arr)=$h rise=1 td=50n
+meas tran end_rise when v(arr)=$h rise=1 td=90n
 meas tran end_fall when v(arr)=$h fall=1 td=$&end_rise
 meas tran end_next when v(arr)=$h rise=1 td=$&end_fall
-meas tran i_switch avg i(vsw) from=40n to=60n
-meas tran i_spine avg i(vsp) from=40n to=60n
-
-* POWER-UP
-let ref_start = -1
-meas tran ref_start when v(arr_pu)=$h rise=1
+meas tran i_switch avg i(vsw) from=88n to=100n
+meas tran i_spine avg i(vsp) from=88n to=100n
 
 * CHECK EVERY MEASURE
+if ref_start < 0
+  echo "error: reference never reached the spine end after power-up"
+  quit 1
+end
 if clk_rise < 0 | clk_fall < 0 | out_rise < 0 | out_fall < 0
   echo "error: PLL path delay not measured"
   quit 1
@@ -85,12 +83,12 @@ if end_rise < 0 | end_fall < 0 | end_next < 0
   echo "error: spine end edges not measured"
   quit 1
 end
-if i_switch > 0 | i_spine > 0
-  echo "error: supply current not measured"
+if end_next - end_rise > 2*tpll
+  echo "error: the spine end does not carry the PLL clock at 90 ns"
   quit 1
 end
-if ref_start < 0
-  echo "error: reference never reached the spine end after power-up"
+if i_switch > 0 | i_spine > 0
+  echo "error: supply current not measured"
   quit 1
 end
 
