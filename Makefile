@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup build rtl tables sizing test lock lock-whole signoff clean
+.PHONY: setup build rtl logic tables sizing test lock lock-plot lock-whole crossings loop-params plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -14,15 +14,24 @@ $(VENV)/.done: requirements.txt
 
 build: setup rtl
 
-rtl: build/rtl/mash11_cosim.vvp build/rtl/settle_divider.vvp
+rtl: build/rtl/mash11_cosim.vvp build/rtl/settle_divider.vvp build/rtl/pll_ctrl_cosim.vvp
 
 build/rtl/mash11_cosim.vvp: rtl/mash11_cosim.sv rtl/mash11.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/mash11_cosim.sv rtl/mash11.sv
 
-build/rtl/settle_divider.vvp: benches/lock/settle_divider.sv rtl/mash11.sv
+PLL_CTRL_RTL := rtl/pll_ctrl.sv rtl/pll_ctrl_edges.sv rtl/mash11.sv
+
+build/rtl/pll_ctrl_cosim.vvp: rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ benches/lock/settle_divider.sv rtl/mash11.sv
+	iverilog -g2012 -o $@ rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
+
+build/rtl/settle_divider.vvp: benches/lock/settle_divider.sv rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/lock/settle_divider.sv rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
+
+logic: build
+	$(PY) benches/logic.py
 
 tables: setup
 	$(PY) tools/tables.py
@@ -36,8 +45,11 @@ test: build
 LOCK_RUN := build/signoff/pll.sim.lock/spec/lock/tt
 
 lock: build
-	-signoff sim signoff/pll.toml lock --corner tt
-	$(PY) tools/plot_lock.py $(LOCK_RUN) doc/plots/lock_transient.png --label "(tt, settling run)"
+	signoff sim signoff/pll.toml lock --corner tt
+	$(PY) tools/plot_lock.py $(LOCK_RUN) build/plots/lock_transient.png
+
+lock-plot: build/plots/lock_transient.png
+	cp $< doc/plots/lock_transient.png
 
 # The whole closed loop on transistors for 3 us takes about two hours of CPU,
 # so it stays out of CI and its result is recorded in doc/runs.
@@ -47,6 +59,26 @@ lock-whole: build
 	signoff sim build/cfg/lock_whole.toml lock --corner tt | tee build/cfg/lock_whole.log
 	{ echo "Written by make lock-whole: the lock bench with --whole at tt, schematic, commit $$(git rev-parse --short HEAD)."; \
 	  grep -E '^(lock tt|row )' build/cfg/lock_whole.log; } > doc/runs/lock-whole-tt.txt
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# About 2.5 hours of CPU, on two processes, recorded in doc/runs/crossings.txt.
+crossings: setup
+	$(PY) tools/crossings.py --jobs 2
+
+# The model bench at tt writes the loop parameters that the logic bench reads.
+MODEL_CONFIG ?= signoff/pll.toml
+MODEL_RUN = build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model/spec/model/tt
+
+loop-params: build
+	-signoff sim $(MODEL_CONFIG) model --corner tt
+	$(PY) -c 'import json, subprocess, sys; \
+	data = json.load(open("$(MODEL_RUN)/params.json")); \
+	commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip(); \
+	data["generated_by"] = f"make loop-params: signoff sim $(MODEL_CONFIG) model --corner tt, commit {commit}"; \
+	json.dump(data, open("tests/cases/loop_params_tt.json", "w"), indent=1)'
+
+plots: loop-params
+	$(PY) tools/plot_tuning.py $(MODEL_RUN)/params.json doc/plots/tuning_curves.png
 
 signoff: setup
 	signoff run signoff/pll.toml

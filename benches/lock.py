@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
-import subprocess
+import json
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,154 +10,64 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import lockmeas  # noqa: E402
+from model import blocks, linear, lockmeas, loop, mash  # noqa: E402
+from model.blocks import BenchError, band_sources, figures, header, run_deck  # noqa: E402
 
-# LOCK POINT
+# SETTINGS
 N = 8
 F_CODE = 6554
 FRAC = F_CODE / 65536
 REF_PERIOD = 10e-9
 TARGET_HZ = (N + FRAC) / REF_PERIOD
-BLEED_OFFSET = 2e-9  # div lags ref by this in lock, since the bleed sinks current
-PHASE_STEP = 2e-9    # applied as extra div lag, so it adds to the bleed offset
+PHASE_STEP = 2e-9   # applied as extra div lag, so it adds to the bleed offset
 PRESET_V = 0.85
 PRESET_LEAD = 1e-9  # preset is released this long before the first reference edge
-TUNING_POINTS = (0.5, 0.65, 0.85, 1.05, 1.2)
+TUNING_POINTS = (0.65, 0.85, 1.05)
+QUICK_STOP = 20e-9
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# LONGEST TIME STEPS
+# The ring takes about 120 steps a cycle at 10 ps, the step at which the
+# model's tuning table is read.
+SETTLE_STEP = 10e-12
+TRANSISTOR_STEP = 10e-12
 
-
-class BenchError(Exception):
-    pass
-
-
-# NGSPICE
-def run_deck(folder, name, text, minutes=30):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    fatal = [line for line in (done.stdout + done.stderr).splitlines()
-             if re.search(r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|no such vector", line)]
-    if done.returncode != 0 or fatal:
-        raise BenchError(f"{name}: ngspice failed ({fatal[:2] or done.returncode}); see {log}")
-    return done.stdout
+# PROBE RUNS
+# Each probe has one reference edge, late enough to follow the first regular
+# div edge. The counting divider gives its first regular edge a cycle later
+# than the chain, and its probe costs little.
+SETTLE_PROBE = (35e-9, 40e-9)
+TRANSISTOR_PROBE = (26e-9, 28e-9)
+PROBE_DELAY = 300e-12
 
 
-def effort(text):
-    """CPU seconds and accepted time points of the transient, from ngspice's rusage."""
-    found = figures(text.replace("(seconds)", ""), ["Transient analysis time", "Accepted timepoints"])
-    return found["Transient analysis time"], int(found["Accepted timepoints"])
-
-
-def figures(text, names):
-    found = {}
-    for name in names:
-        match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError(f"no figure {name} in the output")
-        value = float(match[-1])
-        if not np.isfinite(value):
-            raise BenchError(f"figure {name} is {value}")
-        found[name] = value
-    return found
-
-
-def header(corner):
-    return "\n".join([
-        f"* {corner['name']}",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {KIT_CELLS}",
-        f".param vdd={corner['vdd']}",
-        ".options method=trap",
-    ])
-
-
-def band_sources(band):
-    lines = []
-    for bit in range(5):
-        level = "{vdd}" if band >> bit & 1 else "0"
-        lines.append(f"vb{bit} b{bit}s 0 {level}")
-        lines.append(f"xbb{bit} b{bit}s 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines)
-
-
-# OSCILLATOR AT ONE BAND AND CONTROL VOLTAGE
-# The ring carries its real loads: the divider chain at ratio 8 on stage 1 and
-# the two converters on stages 2 and 3.
-def oscillator_deck(corner, band, vctrl):
-    return f"""oscillator at band {band}, vctrl {vctrl}
-{header(corner)}
-.include {ROOT}/circuits/div_chain.sp
-vsupply vdd 0 {{vdd}}
-ven ens 0 {{vdd}}
-ren ens en 1k
-vctrl vcs 0 {vctrl}
-rctrl vcs vctrl 13.7k
-cctrl vctrl 0 2p
-{band_sources(band)}
-vratio3 r3 0 {{vdd}}
-vratio2 r2 0 0
-vratio1 r1 0 0
-vratio0 r0 0 0
-xbias vdd 0 en ib_vco ib_cp ib_cml bias_beta
-xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
-xv2i vdd 0 en vctrl ib_vco iosc vco_v2i
-xring vdd 0 iosc p1 n1 p2 n2 p3 n3 vco_ring
-xband vdd 0 b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vco_band
-xdivider vdd 0 ib_cml p1 n1 r0 r1 r2 r3 div div_chain
-xbuffer vdd 0 p2 n2 clk_pll cml2cmos
-xdummy vdd 0 p3 n3 dummy_out cml2cmos
-cdiv div 0 5f
-cpll clk_pll 0 5f
-.ic v(p1)={{vdd}} v(n1)=0.5
-.control
-set num_threads=1
-tran 10p 24n 0 10p
-meas tran tstart when v(p1)=v(n1) rise=4
-meas tran tstop when v(p1)=v(n1) rise=12
-let fhz = 8/(tstop - tstart)
-echo "fhz = $&fhz"
-quit
-.endc
-.end
-"""
-
-
-def oscillator_hz(corner, folder, band, vctrl):
-    name = f"osc_b{band}_v{vctrl:.3f}".replace(".", "p")
-    return figures(run_deck(folder, name, oscillator_deck(corner, band, vctrl)), ["fhz"])["fhz"]
+# LOCK POINT
+# The band is chosen as the band search chooses it, from short readings at
+# the preset voltage. Only the chosen band is then read after the bias has
+# settled, at three levels that cover the settling run's excursion.
+def quick_hz(corner, folder, band):
+    point = blocks.Point(band, PRESET_V, *blocks.QUICK_EDGES, blocks.QUICK_STEP_S, stop_s=QUICK_STOP)
+    return blocks.run_sweep(corner, folder, f"search_b{band}", [point])[0]
 
 
 def choose_band(corner, folder):
-    """Bit by bit from the MSB at the preset voltage, then the nearer of b and b + 1, as the band search does."""
+    """Bit by bit from the MSB, then the nearer of b and b + 1."""
     band, measured = 0, {}
     for bit in reversed(range(5)):
         trial = band | 1 << bit
-        measured[trial] = oscillator_hz(corner, folder, trial, PRESET_V)
+        measured[trial] = quick_hz(corner, folder, trial)
         if measured[trial] <= TARGET_HZ:
             band = trial
     for candidate in (band, band + 1):
         if candidate <= 31 and candidate not in measured:
-            measured[candidate] = oscillator_hz(corner, folder, candidate, PRESET_V)
+            measured[candidate] = quick_hz(corner, folder, candidate)
     if band < 31 and abs(measured[band + 1] - TARGET_HZ) < abs(measured[band] - TARGET_HZ):
         band += 1
-    return band, measured
+    return band
 
 
-def tuning_curve(corner, folder, band, at_preset):
-    points = [v for v in TUNING_POINTS if v != PRESET_V]
-    with ThreadPoolExecutor(4) as pool:
-        found = dict(zip(points, pool.map(lambda v: oscillator_hz(corner, folder, band, v), points)))
-    found[PRESET_V] = at_preset
-    volts = np.array(sorted(found))
-    hertz = np.array([found[v] for v in volts])
+def tuning_curve(corner, folder, band):
+    volts = np.array(TUNING_POINTS)
+    hertz = np.array([blocks.oscillator_hz(corner, folder, band, v) for v in volts])
     if np.any(np.diff(hertz) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vctrl: {hertz}")
     if not hertz[0] <= TARGET_HZ <= hertz[-1]:
@@ -171,27 +79,70 @@ def lock_voltage(volts, hertz):
     return float(np.interp(TARGET_HZ, hertz, volts))
 
 
+def loop_gain(params, band, vlock):
+    """Up current and the slope of the tuning segment at the lock voltage."""
+    volts, hertz = params.volts, params.tuning_hz[band]
+    k = int(np.clip(np.searchsorted(volts, vlock) - 1, 0, len(volts) - 2))
+    kvco = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+    return float(np.interp(vlock, params.pump.volts, params.pump.i_up_a)), float(kvco)
+
+
+def rising_delay(params):
+    """Divider delay from the rising oscillator crossing, which is where the d_osc edge lies."""
+    return params.div_delay_s + params.div_phase / TARGET_HZ
+
+
+def lag_estimate(pump, vlock):
+    """Lock lag from the charge balance, up for lag plus reset against down for reset plus the bleed."""
+    i_up, i_dn, i_bleed = (float(np.interp(vlock, pump.volts, x)) for x in (pump.i_up_a, pump.i_dn_a, pump.i_bleed_a))
+    return (i_bleed * REF_PERIOD + (i_dn - i_up) * pump.reset_s) / i_up
+
+
+# The phase error is the lag less the displacement from the first paired edge,
+# so its settled level is the mean lag less the displacement's mean over the
+# final 0.5 us. pll_ctrl starts the modulator from reset at that edge, so the
+# mean follows from the MASH sequence, and the start is moved by it to make
+# the step in the phase error exactly the applied one.
+def displacement_mean(cycles):
+    ratios = np.array(mash.ratios(N, F_CODE, cycles))
+    shift = lockmeas.displacement(ratios, N, FRAC, REF_PERIOD / (N + FRAC))
+    return float(shift[-int(round(0.5e-6 / REF_PERIOD)):].mean())
+
+
+def timepoints(output):
+    return int(figures(output, ["Accepted timepoints"])["Accepted timepoints"])
+
+
 # SHARED PIECES OF THE LOOP DECKS
 def reference_source(first_edge):
     return f"""vreference refs 0 pulse(0 {{vdd}} {first_edge:.4e} 50p 50p {REF_PERIOD/2 - 50e-12:.4e} {REF_PERIOD:.4e})
 xrefbuffer refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"""
 
 
-# The phase detector is held idle by preset until just before the first
-# reference edge, so that div edges of the divider's start-up state are not
-# paired with it. The modulator's reset falls at 20 ps, ahead of the first
-# start-up div edge (0.13 ns at ff), since its flops are unknown until then.
-def control_sources(release):
+# pll_ctrl starts in acquisition when its reset is released, and holds
+# preset until then, so that the div edges of the divider's start-up state
+# are not paired with a reference edge. Its reset is released so that preset
+# falls about 1 ns before the first reference edge.
+def control_sources(release, counter=False):
+    counter_reset = """vrst rsts 0 pwl(0 {vdd} 10p {vdd} 20p 0 0.5n 0 0.55n {vdd})
+arst [rsts] [rst_d] reset_bridge
+""" if counter else ""
     return f"""ven ens 0 {{vdd}}
 ren ens en 1k
-vpreset presets 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)
-xpresetbuffer presets 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
-vrst rsts 0 pwl(0 {{vdd}} 10p {{vdd}} 20p 0 0.5n 0 0.55n {{vdd}})
-arst [rsts] [rst_d] reset_bridge
-vrestart restarts 0 0
-arestart [restarts] [restart_d] reset_bridge
+{counter_reset}vcontrolrst controlrsts 0 pwl(0 {{vdd}} 10p {{vdd}} 20p 0 {release:.4e} 0 {release + 50e-12:.4e} {{vdd}})
+acontrolrst [controlrsts] [control_rst_d] reset_bridge
+arefin [ref] [ref_d] reset_bridge
+apreset [preset_d] [preset_a] ratio_bridge
+xpresetbuffer preset_a 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
+aflags [locked_d slip_d] [locked_a slip_a] ratio_bridge
 .model reset_bridge adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model ratio_bridge dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=50p t_fall=50p)"""
+
+
+def control_flags(time, locked, slip, vdd):
+    """Rises of locked, and whether pll_ctrl flagged a slip, after its flops have been reset."""
+    after = time > 1e-9
+    return len(lockmeas.rising_edges(time[after], locked[after], vdd / 2)), int(np.max(slip[after]) > vdd / 2)
 
 
 # LOOP EDGES
@@ -203,50 +154,49 @@ def loop_edges(wave, record, vdd, first_ref):
     ref_edges = lockmeas.rising_edges(time, vectors[0], vdd / 2)
     div_edges = lockmeas.rising_edges(time, vectors[1], vdd / 2)
     record_times, record_ratios = lockmeas.read_ratio_record(record)
-    ratios = lockmeas.match_ratios(div_edges, record_times, record_ratios, 1e-9)
+
+    # an edge recorded in the last nanosecond may not have crossed in the wave yet
+    seen = record_times < time[-1] - 1e-9
+    ratios = lockmeas.match_ratios(div_edges, record_times[seen], record_ratios[seen], 0.5e-9)
     keep = div_edges > first_ref
     return time, vectors, ref_edges, div_edges[keep], ratios[keep]
 
 
-def settled(wave, record, vdd, first_ref):
-    _, _, ref_edges, div_edges, ratios = loop_edges(wave, record, vdd, first_ref)
-    return lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, start=first_ref - 1e-9)
-
-
 # SETTLING RUN
 # Bias, phase detector, pump and filter are transistors. The oscillator is a
-# d_osc fitted to this corner's tuning curve at the chosen band, and the
-# divider is a counting model with the modulator RTL inside.
-def settle_deck(corner, volts, hertz, vlock, first_ref, stop, record):
+# d_osc on this corner's tuning curve at the chosen band, and the divider is
+# a counting model under pll_ctrl.
+def settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, view_delay):
     table_v = " ".join(f"{v:.4f}" for v in volts)
     table_f = " ".join(f"{f:.6e}" for f in hertz)
     vvp = ROOT / "build/rtl/settle_divider.vvp"
     return f"""settling run, behavioural oscillator and divider
 {header(corner)}
 vsupply vdd 0 {{vdd}}
-{control_sources(first_ref - PRESET_LEAD)}
+{control_sources(first_ref - PRESET_LEAD - cosim_delay, counter=True)}
 {reference_source(first_ref)}
 xbias vdd 0 en ib_vco ib_cp ib_cml bias_beta
-xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1
-xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcmlload ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd vdd 0 ref div preset up upb dn dnb pfd
 xcp vdd 0 ib_cp up upb dn dnb cpout cp
 xfilter vdd 0 cpout vctrl preset loop_filter
 aoscillator vctrl vco_d oscillator
 .model oscillator d_osc (cntl_array=[{table_v}] freq_array=[{table_f}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
-adivider [vco_d rst_d restart_d] [div_d r3_d r2_d r1_d r0_d] divider
-.model divider d_cosim simulation="ivlng" delay=300p
-+ sim_args=["{vvp}" "+n={N}" "+f={F_CODE}" "+record+{record}"]
+avcoview [vco_d] [vco_a] ratio_bridge
+adivider [vco_d ref_d rst_d control_rst_d] [div_d preset_d sel_d locked_d slip_d] divider
+.model divider d_cosim simulation="ivlng" delay={cosim_delay:.4e}
++ sim_args=["{vvp}" "+n={N}" "+f={F_CODE}" "+band={band}" "+delay={view_delay * 1e12:.1f}" "+record+{record}"]
 adivout [div_d] [div_a] ratio_bridge
 xdivbuffer div_a 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 cdiv div 0 5f
 .ic v(xfilter.nc1)={vlock:.5f} v(cpout)={vlock:.5f} v(vctrl)={vlock:.5f}
-.save v(ref) v(div) v(vctrl)
+.save v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a)
 .control
 set num_threads=1
-tran 5p {stop:.4e} 0 10p
-wrdata settle_wave.txt v(ref) v(div) v(vctrl)
+tran 5p {stop:.4e} 0 {SETTLE_STEP:.0e}
+wrdata settle_wave.txt v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a)
 rusage all
 echo "settle_done = 1"
 quit
@@ -255,52 +205,82 @@ quit
 """
 
 
-def first_div_edge(corner, folder, name, deck_for):
-    """The first div edge with the reference held low: it comes before any reference edge can move it."""
-    run_deck(folder, name, deck_for(first_ref=1.0, stop=40e-9))
+def probe(corner, folder, name, deck_for, times):
+    """First regular div edge, the reference buffer's delay and the probe's wave, from a run with one late reference edge."""
+    reference, stop = times
+    run_deck(folder, name, deck_for(first_ref=reference, stop=stop))
     time, vectors = lockmeas.read_wrdata(folder / f"{name.split('_')[0]}_wave.txt")
-    edges = lockmeas.rising_edges(time, vectors[1], corner["vdd"] / 2)
-    for previous, edge in zip(edges, edges[1:]):
-        if edge > 8e-9 and edge - previous > 6e-9:
-            return float(edge)
-    raise BenchError(f"{name}: no regular div edge in 40 ns: {edges}")
+    half = corner["vdd"] / 2
+    ref_edges = lockmeas.rising_edges(time, vectors[0], half)
+    div_edges = lockmeas.rising_edges(time, vectors[1], half)
+    if len(ref_edges) != 1:
+        raise BenchError(f"{name}: {len(ref_edges)} reference edges, expected the one at {reference * 1e9:g} ns")
+    regular = [edge for previous, edge in zip(div_edges, div_edges[1:])
+               if 8e-9 < edge < reference - PRESET_LEAD and edge - previous > 6e-9]
+    if not regular:
+        raise BenchError(f"{name}: no regular div edge before the reference edge: {div_edges}")
+    return regular[0], ref_edges[0] - reference, time, vectors
 
 
-def settling_run(corner, folder, volts, hertz, vlock, stop):
+def path_delay(vco_edges, div_edges):
+    """Oscillator edge to div edge, from the oscillator edge that each div edge follows."""
+    before = np.searchsorted(vco_edges, div_edges) - 1
+    if np.any(before < 0):
+        raise BenchError("a div edge comes before any oscillator edge")
+    return float(np.median(div_edges - vco_edges[before]))
+
+
+def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay, lock_lag, shift):
     record = folder / "settle_ratio.txt"
+    vdd = corner["vdd"]
 
-    def deck(first_ref, stop):
-        return settle_deck(corner, volts, hertz, vlock, first_ref, stop, record)
+    def deck(first_ref, stop, cosim_delay=PROBE_DELAY):
+        return settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, divider_delay)
 
-    first_div = first_div_edge(corner, folder, "settle_probe", deck)
-    first_ref = first_div - BLEED_OFFSET - PHASE_STEP
-    output = run_deck(folder, "settle", deck(first_ref, stop))
-    result = settled(folder / "settle_wave.txt", record, corner["vdd"], first_ref)
-    result["cpu_s"], result["timepoints"] = effort(output)
+    # trim the co-simulation delay so that div follows the oscillator by the chain's delay
+    first_div, ref_delay, time, vectors = probe(corner, folder, "settle_probe", deck, SETTLE_PROBE)
+    probe_div = lockmeas.rising_edges(time, vectors[1], vdd / 2)
+    probe_div = probe_div[(probe_div > 8e-9) & (probe_div < SETTLE_PROBE[0])]
+    probe_delay = path_delay(lockmeas.rising_edges(time, vectors[3], vdd / 2), probe_div)
+    cosim_delay = PROBE_DELAY + divider_delay - probe_delay
+    first_div += cosim_delay - PROBE_DELAY
+
+    first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
+    output = run_deck(folder, "settle", deck(first_ref, stop, cosim_delay))
+    time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "settle_wave.txt", record, vdd, first_ref)
+    vco_edges = lockmeas.rising_edges(time, vectors[3], vdd / 2)
+    result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=first_ref - 1e-9)
+    result["wrong_periods"] = lockmeas.count_errors(vco_edges, div_edges, ratios, start=first_ref)
+    result["divider_delay_s"] = path_delay(vco_edges, div_edges)
+    result["vctrl_v"] = np.interp(result["edge_s"], time, vectors[2])
+    result["locked_rises"], result["slips_flagged"] = control_flags(time, vectors[4], vectors[5], vdd)
+    locked = lockmeas.rising_edges(time, vectors[4], vdd / 2)
+    result["locked_s"] = locked[0] - first_ref if len(locked) else None
+    result["timepoints"] = timepoints(output)
     return result
 
 
 # TRANSISTOR RUN
-# The whole analog top on transistors, started at the lock point, with the
-# modulator RTL driving the ratio pins through kit buffers.
+# The whole analog top on transistors, started at the lock point, with
+# pll_ctrl driving the ratio, preset and select pins through kit buffers.
 def transistor_deck(corner, band, vlock, first_ref, stop, record):
-    vvp = ROOT / "build/rtl/mash11_cosim.vvp"
+    vvp = ROOT / "build/rtl/pll_ctrl_cosim.vvp"
     return f"""whole loop on transistors, started in lock
 {header(corner)}
 .include {ROOT}/circuits/div_chain.sp
 .include {ROOT}/circuits/pll_core.sp
 vsupply vdd 0 {{vdd}}
-{control_sources(first_ref - PRESET_LEAD)}
+{control_sources(first_ref - PRESET_LEAD - PROBE_DELAY)}
 {reference_source(first_ref)}
 {band_sources(band)}
-vselect sels 0 {{vdd}}
-xselectbuffer sels 0 0 vdd vdd sel_pll sky130_fd_sc_hd__buf_2
 xpll vdd 0 ref en b0 b1 b2 b3 b4 r0 r1 r2 r3 div preset sel_pll clk_out pll_core
 carray clk_out 0 1p
 adivin [div] [div_d] reset_bridge
-amodulator [div_d rst_d restart_d] [r3_d r2_d r1_d r0_d] modulator
-.model modulator d_cosim simulation="ivlng" delay=300p
-+ sim_args=["{vvp}" "+n={N}" "+f={F_CODE}" "+record+{record}"]
+acontrol [ref_d div_d control_rst_d] [r3_d r2_d r1_d r0_d preset_d sel_d locked_d slip_d] control
+.model control d_cosim simulation="ivlng" delay={PROBE_DELAY:.4e}
++ sim_args=["{vvp}" "+n={N}" "+f={F_CODE}" "+band={band}" "+record+{record}"]
+aselect [sel_d] [sel_a] ratio_bridge
+xselectbuffer sel_a 0 0 vdd vdd sel_pll sky130_fd_sc_hd__buf_2
 aratio [r3_d r2_d r1_d r0_d] [r3_a r2_a r1_a r0_a] ratio_bridge
 xr3 r3_a 0 0 vdd vdd r3 sky130_fd_sc_hd__buf_2
 xr2 r2_a 0 0 vdd vdd r2 sky130_fd_sc_hd__buf_2
@@ -308,11 +288,11 @@ xr1 r1_a 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
 xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .ic v(xpll.xfilter.nc1)={vlock:.5f} v(xpll.cpout)={vlock:.5f} v(xpll.vctrl)={vlock:.5f}
 .ic v(xpll.p1)={{vdd}} v(xpll.n1)=0.5
-.save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1)
+.save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a)
 .control
 set num_threads=1
-tran 5p {stop:.4e} 0 5p
-wrdata transistor_wave.txt v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1)
+tran 5p {stop:.4e} 0 {TRANSISTOR_STEP:.0e}
+wrdata transistor_wave.txt v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a)
 rusage all
 echo "transistor_done = 1"
 quit
@@ -321,108 +301,203 @@ quit
 """
 
 
-def transistor_run(corner, folder, band, vlock, cycles, whole=False):
+def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=False):
     record = folder / "transistor_ratio.txt"
+    vdd = corner["vdd"]
 
     def deck(first_ref, stop):
         return transistor_deck(corner, band, vlock, first_ref, stop, record)
 
-    first_div = first_div_edge(corner, folder, "transistor_probe", deck)
-    first_ref = first_div - BLEED_OFFSET - PHASE_STEP
+    first_div, ref_delay, _, _ = probe(corner, folder, "transistor_probe", deck, TRANSISTOR_PROBE)
+    first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
     stop = first_ref + (cycles + 0.5) * REF_PERIOD
     output = run_deck(folder, "transistor", deck(first_ref, stop), minutes=600 if whole else 60)
-    cpu, timepoints = effort(output)
+    points = timepoints(output)
+    time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "transistor_wave.txt", record, vdd, first_ref)
+    start = first_ref - 1e-9
+    locked_rises, slips_flagged = control_flags(time, vectors[5], vectors[6], vdd)
     if whole:
-        result = settled(folder / "transistor_wave.txt", record, corner["vdd"], first_ref)
-        result["cpu_s"], result["timepoints"] = cpu, timepoints
+        result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=start)
+        result["timepoints"] = points
+        result["locked_rises"], result["slips_flagged"] = locked_rises, slips_flagged
         return result
 
-    time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "transistor_wave.txt", record, corner["vdd"], first_ref)
     vco_edges = lockmeas.rising_edges(time, vectors[3] - vectors[4], 0.0)
     wrong = lockmeas.count_errors(vco_edges, div_edges, ratios, start=first_ref)
-    missing, extra = lockmeas.count_slips(ref_edges, div_edges, first_ref - 1e-9)
-    paired = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, start=first_ref - 1e-9,
-                                   block=2, window=2 * REF_PERIOD)["error_s"]
+    missing, extra = lockmeas.count_slips(ref_edges, div_edges, start)
+    ref, div, cycle_ratios = lockmeas.paired_edges(ref_edges, div_edges, ratios, start)
+    _, error = lockmeas.phase_error(ref_edges, div_edges, ratios, N, FRAC, start)
+    if len(ref) != cycles + 1:
+        raise BenchError(f"transistor run: {len(ref)} paired edges, expected {cycles + 1}")
 
-    # The extra lag must shrink, and vctrl must rise to take it out.
-    vctrl = vectors[2]
-    rise = float(np.interp(ref_edges[-1], time, vctrl) - np.interp(ref_edges[0], time, vctrl))
-    shrink = float(abs(paired[0] - BLEED_OFFSET) - abs(paired[-1] - BLEED_OFFSET))
+    # The extra lag must shrink, and vctrl must rise to take it out. Forty
+    # cycles pass the undershoot, where vctrl falls back, so its peak is taken.
+    vctrl = np.interp(ref, time, vectors[2])
+    settled = lock_lag - shift
     return {
         "wrong_counts": wrong,
         "slips": missing + extra,
-        "vctrl_rise_mv": 1e3 * rise,
-        "error_shrink_ps": 1e12 * shrink,
-        "cycles": len(paired) - 1,
-        "cpu_s": cpu,
-        "timepoints": timepoints,
+        "slips_flagged": slips_flagged,
+        "vctrl_rise_mv": 1e3 * float(np.max(vctrl) - vctrl[0]),
+        "initial_error_s": float(error[0] - settled),
+        "error_shrink_ps": 1e12 * float(abs(error[0] - settled) - abs(error[-1] - settled)),
+        "cycles": len(ref) - 1,
+        "ref_s": ref,
+        "lag_s": div - ref,
+        "error_s": error,
+        "ratios": cycle_ratios,
+        "vctrl_v": vctrl,
+        "timepoints": points,
     }
 
 
-def corner_from_environment():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"not run by signoff: {missing} is not set") from None
+# MODEL FROM THE SAME START
+def loop_params(corner, folder, band, volts, hertz):
+    delay, phase, _ = blocks.divider_timing(corner, folder)
+    return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, blocks.pump_currents(corner, folder),
+                             blocks.filter_values(corner, folder), delay, phase)
+
+
+def model_error(params, band, run):
+    """The model's phase error over the run's cycles, started from its vctrl, lag and ratio record."""
+    cycles = len(run["ratios"])
+
+    # the cycle after the last timed edge needs a ratio too, and never reaches the lags
+    ratios = np.append(run["ratios"], run["ratios"][-1])
+    response = loop.phase_step_response(params, band, float(run["vctrl_v"][0]), float(run["lag_s"][0]),
+                                        ratios, cycles)
+    lag = np.asarray(response["lag_s"], dtype=float)
+    if len(lag) < cycles + 1:
+        raise BenchError(f"the model gave {len(lag)} lags for {cycles} cycles")
+
+    # the run's own displacement, so that both are corrected alike
+    return lag[:cycles + 1] - (run["lag_s"] - run["error_s"])
+
+
+# ngspice's own analysis time runs with the wall clock on a loaded machine,
+# so the CPU of each run is taken from the children's resource use.
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--settle-us", type=float, default=3.0)
-    parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settle", action="store_true")
     parser.add_argument("--whole", action="store_true", help="the whole settling time on transistors alone")
     args = parser.parse_args(argv)
 
     try:
-        corner = corner_from_environment()
+        corner = blocks.corner_from_environment()
         folder = corner["folder"]
-        band, measured = choose_band(corner, folder)
-        volts, hertz = tuning_curve(corner, folder, band, measured[band])
+
+        # LOCK POINT AND BLOCK FIGURES
+        band = choose_band(corner, folder)
+        volts, hertz = tuning_curve(corner, folder, band)
         vlock = lock_voltage(volts, hertz)
+        params = loop_params(corner, folder, band, volts, hertz)
+        icp, kvco = loop_gain(params, band, vlock)
+        margin, crossover = linear.phase_margin(icp, kvco, N + FRAC, params.filt)
+        lock_lag = lag_estimate(params.pump, vlock)
+        shift = displacement_mean(int(round(args.settle_us * 1e-6 / REF_PERIOD)))
         print(f"band = {band}")
         print(f"vctrl_lock_v = {vlock:.4f}")
-        print(f"kvco_mhz_per_v = {np.polyfit(volts, hertz, 1)[0] / 1e6:.2f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"icp_ua = {icp * 1e6:.2f}")
+        print(f"lock_point_crossover_mhz = {crossover / 1e6:.3f}")
+        print(f"lock_point_phase_margin_deg = {margin:.2f}")
+        print(f"lag_estimate_ns = {lock_lag * 1e9:.4f}")
+        print(f"displacement_mean_ns = {shift * 1e9:.4f}")
+        print(f"divider_delay_ns = {rising_delay(params) * 1e9:.4f}")
+        spent = cpu_seconds()
+        print(f"characterisation_cpu_s = {spent:.1f}")
 
-        slips = 0
         if args.whole:
-            whole = transistor_run(corner, folder, band, vlock, int(round(args.settle_us * 1e-6 / REF_PERIOD)), whole=True)
+            cycles = int(round(args.settle_us * 1e-6 / REF_PERIOD))
+            whole = transistor_run(corner, folder, band, vlock, cycles, lock_lag, displacement_mean(cycles), whole=True)
+            whole["cpu_s"] = cpu_seconds() - spent
             print(f"whole_residual_pct = {whole['residual_pct']:.4f}")
             print(f"whole_slips = {whole['slips']}")
             print(f"whole_initial_error_ns = {whole['initial_error_s'] * 1e9:.4f}")
+            print(f"whole_applied_error_ns = {whole['applied_error_s'] * 1e9:.4f}")
             print(f"whole_cpu_min = {whole['cpu_s'] / 60:.1f}")
             print(f"whole_timepoints = {whole['timepoints']}")
             return 0
+
+        slips = flagged = 0
+        plot = {"corner": corner["name"], "n": N, "f_code": F_CODE, "applied_error_ns": PHASE_STEP * 1e9}
+
+        # SETTLING RUN
         if not args.skip_settle:
-            settle = settling_run(corner, folder, volts, hertz, vlock, args.settle_us * 1e-6)
+            settle = settling_run(corner, folder, band, volts, hertz, vlock, args.settle_us * 1e-6,
+                                  rising_delay(params), lock_lag, shift)
+            settle["cpu_s"] = cpu_seconds() - spent
+            spent += settle["cpu_s"]
+            settle_model = model_error(params, band, settle)
+            agreement = lockmeas.step_comparison(settle["error_s"], settle_model, PHASE_STEP)
             print(f"settle_residual_pct = {settle['residual_pct']:.4f}")
             print(f"settle_slips = {settle['slips']}")
+            print(f"settle_wrong_periods = {settle['wrong_periods']}")
+            if settle["locked_s"] is not None:
+                print(f"settle_locked_us = {settle['locked_s'] * 1e6:.3f}")
+            print(f"locked_rises = {settle['locked_rises']}")
             print(f"settle_initial_error_ns = {settle['initial_error_s'] * 1e9:.4f}")
+            print(f"settle_applied_error_ns = {settle['applied_error_s'] * 1e9:.4f}")
+            print(f"settle_final_lag_ns = {settle['final_lag_s'] * 1e9:.4f}")
+            print(f"settle_divider_delay_ns = {settle['divider_delay_s'] * 1e9:.4f}")
+            print(f"settle_undershoot_pct = {settle['undershoot_pct']:.2f}")
+            print(f"settle_undershoot_us = {settle['undershoot_s'] * 1e6:.3f}")
+            print(f"settle_tail_us = {settle['tail_s'] * 1e6:.3f}")
+            print(f"settle_model_error_pct = {agreement['error_pct']:.2f}")
             print(f"settle_cpu_s = {settle['cpu_s']:.1f}")
             print(f"settle_timepoints = {settle['timepoints']}")
             print(f"residual_pct = {settle['residual_pct']:.4f}")
             slips += settle["slips"]
+            flagged += settle["slips_flagged"]
+            first = settle["edge_s"][0]
+            plot["settle"] = {
+                "edge_us": list(1e6 * (settle["edge_s"] - first)),
+                "error_ns": list(1e9 * settle["error_s"]),
+                "model_error_ns": list(1e9 * settle_model),
+                "mean_end_us": list(1e6 * (settle["mean_end_s"] - first)),
+                "mean_ns": list(1e9 * settle["mean_s"]),
+            }
 
+            # the transistor run starts from the lag that this loop settles to
+            lock_lag = settle["final_lag_s"]
+
+        # TRANSISTOR RUN
         if not args.skip_transistor:
-            check = transistor_run(corner, folder, band, vlock, args.cycles)
+            check = transistor_run(corner, folder, band, vlock, args.cycles, lock_lag, shift)
+            check["cpu_s"] = cpu_seconds() - spent
+            check_model = model_error(params, band, check)
+            agreement = lockmeas.step_comparison(check["error_s"], check_model, PHASE_STEP)
             print(f"transistor_cycles = {check['cycles']}")
             print(f"transistor_wrong_counts = {check['wrong_counts']}")
             print(f"transistor_slips = {check['slips']}")
+            print(f"transistor_initial_error_ns = {check['initial_error_s'] * 1e9:.4f}")
             print(f"transistor_vctrl_rise_mv = {check['vctrl_rise_mv']:.3f}")
             print(f"transistor_error_shrink_ps = {check['error_shrink_ps']:.2f}")
+            print(f"transistor_model_ratio = {agreement['ratio']:.4f}")
+            print(f"model_error_pct = {agreement['error_pct']:.2f}")
             print(f"transistor_cpu_s = {check['cpu_s']:.1f}")
             print(f"transistor_timepoints = {check['timepoints']}")
             slips += check["slips"]
+            flagged += check["slips_flagged"]
+            plot["transistor"] = {
+                "cycle": list(range(check["cycles"] + 1)),
+                "error_ns": list(1e9 * check["error_s"]),
+                "model_error_ns": list(1e9 * check_model),
+            }
 
         print(f"slips = {slips}")
-    except (BenchError, lockmeas.MeasurementError) as error:
+        print(f"slips_flagged = {flagged}")
+        print(f"lock_cpu_s = {cpu_seconds():.1f}")
+        (folder / "lock_plot.json").write_text(json.dumps(plot) + "\n")
+    except (BenchError, lockmeas.MeasurementError, ValueError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,9 +6,6 @@ import numpy as np
 RATIO_MIN = 4
 RATIO_MAX = 15
 
-# Below this the residual would be a ratio of two noise terms, so such a run is refused.
-INITIAL_ERROR_MIN = 10e-12
-
 
 class MeasurementError(Exception):
     pass
@@ -165,57 +162,113 @@ def count_errors(vco_edges, div_edges, ratios, start=0.0):
     return int(np.sum(counts != cycle_ratios))
 
 
-def lock_figures(ref_edges, div_edges, ratios, n, frac, start=0.0, block=10, window=0.5e-6):
+def paired_edges(ref_edges, div_edges, ratios, start=0.0):
+    """Reference edges after start, the div edges paired with them, and the ratio of each cycle between."""
     ref = ref_edges[ref_edges >= start]
     if len(ref) < 2:
         raise MeasurementError("fewer than 2 reference edges after the start")
-    ref_period = (ref[-1] - ref[0]) / (len(ref) - 1)
-    vco_period = ref_period / (n + frac)
 
     # pair edges from the div edge nearest the first reference edge
     first = int(np.argmin(np.abs(div_edges - ref[0])))
     div = div_edges[first:]
-    cycle_ratios = ratios[first:]
     count = min(len(ref), len(div))
-    ref, div = ref[:count], div[:count]
-    cycle_ratios = cycle_ratios[:count - 1]
+    if count < 2:
+        raise MeasurementError("fewer than 2 div edges after the start")
+    cycle_ratios = ratios[first:first + count - 1]
     unrecorded = np.flatnonzero(cycle_ratios == 0)
     if unrecorded.size:
         raise MeasurementError(f"div edge at t = {div[unrecorded[0]]:.6e} has no ratio in the record")
+    return ref[:count], div[:count], cycle_ratios
 
-    # remove the modulator displacement
-    displacement = vco_period * np.concatenate(([0.0], np.cumsum(cycle_ratios - n - frac)))
-    error = (div - ref) - displacement
 
-    # block means aligned to the end of the run
-    back = int(round(window / (block * ref_period)))
-    blocks = count // block
-    if back < 1 or blocks < back + 1:
-        raise MeasurementError(f"{count} paired edges, too few for {back + 1} blocks of {block}")
-    skip = count - blocks * block
-    means = error[skip:].reshape(blocks, block).mean(axis=1)
-    ends = ref[skip:].reshape(blocks, block)[:, -1]
+def displacement(cycle_ratios, n, frac, vco_period):
+    """Modulator displacement of each div edge from the first, Tvco times the sum of (ratio - N - F)."""
+    return vco_period * np.concatenate(([0.0], np.cumsum(np.asarray(cycle_ratios) - n - frac)))
 
-    initial = abs(error[0] - means[-1])
-    if initial < INITIAL_ERROR_MIN:
-        raise MeasurementError(f"initial error {initial * 1e12:.3f} ps is too small to judge a residual")
-    residual = abs(means[-1] - means[-1 - back])
+
+def phase_error(ref_edges, div_edges, ratios, n, frac, start=0.0):
+    """Paired reference edges and the div lag less the modulator displacement."""
+    ref, div, cycle_ratios = paired_edges(ref_edges, div_edges, ratios, start)
+    vco_period = (ref[-1] - ref[0]) / (len(ref) - 1) / (n + frac)
+    return ref, (div - ref) - displacement(cycle_ratios, n, frac, vco_period)
+
+
+def running_means(values, length):
+    return np.convolve(values, np.ones(length) / length, mode="valid")
+
+
+def lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start=0.0, block=20, window=0.5e-6,
+                 band=0.05):
+    if not np.isfinite(applied_error) or applied_error == 0:
+        raise MeasurementError(f"applied error {applied_error!r} is not a time")
+    ref, div, cycle_ratios = paired_edges(ref_edges, div_edges, ratios, start)
+    count = len(ref)
+    ref_period = (ref[-1] - ref[0]) / (count - 1)
+    error = (div - ref) - displacement(cycle_ratios, n, frac, ref_period / (n + frac))
+    tail = int(round(window / ref_period))
+    if tail < block or count < tail + block:
+        raise MeasurementError(f"{count} paired edges, too few for a {tail}-cycle window of {block}-cycle means")
+
+    means = running_means(error, block)
+    ends = ref[block - 1:]
+    final = error[-tail:].mean()
+    residual = np.ptp(means[count - tail:])
+
+    # The residual is a share of the applied error, so a start that lost most of it would pass unseen.
+    initial = error[0] - final
+    if not 0.5 <= initial / applied_error <= 1.5:
+        raise MeasurementError(f"start error {initial * 1e9:.3f} ns against {applied_error * 1e9:.3f} ns applied")
+
+    # undershoot and tail of the step
+    deviation = (error - final) / initial
+    crossing = int(np.argmax(deviation < 0)) if np.any(deviation < 0) else count - 1
+    peak = crossing + int(np.argmax(-deviation[crossing:]))
+    outside = np.flatnonzero(np.abs(means - final) > band * initial)
+    settle_end = ends[outside[-1]] if outside.size else ends[0]
 
     missing, extra = count_slips(ref_edges, div_edges, start)
     return {
-        "residual_pct": 100.0 * residual / initial,
+        "residual_pct": 100.0 * residual / abs(applied_error),
         "initial_error_s": initial,
+        "applied_error_s": applied_error,
+        "final_error_s": final,
+        "final_lag_s": float(np.mean((div - ref)[-tail:])),
+        "undershoot_pct": 100.0 * max(0.0, -deviation[peak]),
+        "undershoot_s": ref[peak] - ref[0],
+        "tail_s": max(0.0, settle_end - ref[peak]),
+        "edge_s": ref,
+        "lag_s": div - ref,
+        "ratios": cycle_ratios,
         "error_s": error,
-        "block_end_s": ends,
-        "block_mean_s": means,
+        "mean_end_s": ends,
+        "mean_s": means,
         "missing_slips": missing,
         "extra_slips": extra,
         "slips": missing + extra,
     }
 
 
-def measure(wrdata_path, record_path, n, frac, vdd, start=0.0, ref_vector=0, div_vector=1,
-            tolerance=1e-9, block=10, window=0.5e-6):
+# MODEL AGAINST TRANSISTORS
+
+def step_comparison(measured, modelled, applied_error):
+    """Lag change of the measured run over the model's, and their rms difference as a share of the applied error."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.ndim != 1 or len(measured) < 2:
+        raise MeasurementError(f"lag trajectories of {measured.shape} and {modelled.shape} cycles do not compare")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasurementError("lag trajectory not finite")
+    model_change = modelled[0] - modelled[-1]
+    if abs(model_change) < 0.1 * abs(applied_error):
+        raise MeasurementError(f"the model corrects only {model_change * 1e12:.1f} ps, too little to judge against")
+    return {
+        "ratio": (measured[0] - measured[-1]) / model_change,
+        "error_pct": 100.0 * np.sqrt(np.mean((measured - modelled) ** 2)) / abs(applied_error),
+    }
+
+
+def measure(wrdata_path, record_path, n, frac, vdd, applied_error, start=0.0, ref_vector=0, div_vector=1,
+            tolerance=1e-9):
     time, vectors = read_wrdata(wrdata_path)
     for index in (ref_vector, div_vector):
         if not 0 <= index < len(vectors):
@@ -225,7 +278,7 @@ def measure(wrdata_path, record_path, n, frac, vdd, start=0.0, ref_vector=0, div
 
     record_times, record_ratios = read_ratio_record(record_path)
     ratios = match_ratios(div_edges, record_times, record_ratios, tolerance)
-    return lock_figures(ref_edges, div_edges, ratios, n, frac, start, block, window)
+    return lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start)
 
 
 # COMMAND LINE
@@ -244,6 +297,7 @@ def main(argv=None):
     parser.add_argument("record", help="ratio record, one 'time_s ratio' line per div rising edge")
     parser.add_argument("--n", type=int, required=True, help="integer part of the ratio")
     parser.add_argument("--frac", type=_fraction, required=True, help="fraction F as programmed (0.1 or 6554/65536)")
+    parser.add_argument("--applied", type=float, required=True, help="applied phase error (s)")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--start", type=float, default=0.0, help="start of the measurement (s)")
     parser.add_argument("--ref-vector", type=int, default=0)
@@ -252,7 +306,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        figures = measure(args.wrdata, args.record, args.n, args.frac, args.vdd, args.start,
+        figures = measure(args.wrdata, args.record, args.n, args.frac, args.vdd, args.applied, args.start,
                           args.ref_vector, args.div_vector, args.tolerance)
     except MeasurementError as error:
         print(f"lockmeas: {error}", file=sys.stderr)
@@ -261,6 +315,7 @@ def main(argv=None):
     print(f"residual_pct = {figures['residual_pct']:.4f}")
     print(f"slips = {figures['slips']}")
     print(f"initial_error_ns = {figures['initial_error_s'] * 1e9:.4f}")
+    print(f"applied_error_ns = {figures['applied_error_s'] * 1e9:.4f}")
     return 0
 
 

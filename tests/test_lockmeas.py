@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.lockmeas import MeasurementError, count_errors, measure, rising_edges
+from model.lockmeas import MeasurementError, count_errors, count_slips, measure, rising_edges, step_comparison
 from model.mash import ratios as modulator_ratios
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +21,7 @@ FIRST_REF = 20e-9
 CYCLES = 300
 BLEED = 2e-9
 START_ERROR = 2e-9
+APPLIED = 2e-9
 
 
 # SYNTHETIC LOOP
@@ -66,16 +67,11 @@ def run_files(tmp_path, ref, div, ratios, **options):
     record = tmp_path / "ratio.txt"
     write_wrdata(wrdata, ref, div)
     write_record(record, div, ratios)
-    return wrdata, record, measure(wrdata, record, N, FRAC, VDD, **options)
+    return wrdata, record, measure(wrdata, record, N, FRAC, VDD, APPLIED, **options)
 
 
-def tail_tau(share, last, earlier):
-    low, high = 0.1e-6, 100e-6
-    for _ in range(200):
-        tau = np.sqrt(low * high)
-        reading = (np.exp(-earlier / tau) - np.exp(-last / tau)) / (1 - np.exp(-last / tau))
-        low, high = (tau, high) if reading < share else (low, tau)
-    return tau
+def ringing(amplitude, hertz, phase):
+    return lambda time: amplitude * np.sin(2 * np.pi * hertz * time + phase)
 
 
 # EDGES
@@ -97,6 +93,12 @@ def test_settled_loop_with_modulator_wander(tmp_path):
     _, _, figures = run_files(tmp_path, ref, div, ratios)
     assert figures["residual_pct"] < 1.0
     assert figures["initial_error_s"] == pytest.approx(START_ERROR, rel=0.02)
+    assert figures["applied_error_s"] == APPLIED
+    assert figures["final_error_s"] == pytest.approx(BLEED, abs=1e-12)
+
+    # the lag that the phase detector sees carries the displacement's own mean
+    displacement = VCO_PERIOD * np.concatenate(([0], np.cumsum(ratios[:-1] - N - FRAC)))
+    assert figures["final_lag_s"] == pytest.approx(BLEED + displacement[-50:].mean(), abs=2e-12)
 
     # corrected error is the bleed offset plus the VCO phase alone
     grid = FIRST_REF + BLEED + VCO_PERIOD * np.concatenate(([0], np.cumsum(ratios[:-1])))
@@ -106,14 +108,35 @@ def test_settled_loop_with_modulator_wander(tmp_path):
     assert figures["extra_slips"] == 0
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_known_tail_reads_ten_percent(tmp_path, sign):
-    last = (CYCLES - 4.5) * REF_PERIOD
-    tau = tail_tau(0.10, last, last - 0.5e-6)
-    ref, div, ratios = build_loop(settling(sign * START_ERROR, tau), bleed=sign * BLEED)
+@pytest.mark.parametrize("phase", np.linspace(0, 2 * np.pi, 8, endpoint=False))
+def test_sustained_ringing_fails(tmp_path, phase):
+    decay, ring = settling(START_ERROR, 0.3e-6), ringing(0.5e-9, 2e6, phase)
+    ref, div, ratios = build_loop(lambda time: decay(time) + ring(time))
     _, _, figures = run_files(tmp_path, ref, div, ratios)
-    assert figures["residual_pct"] == pytest.approx(10.0, abs=1.0)
+    assert figures["residual_pct"] > 15.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_drift_reads_ten_percent(tmp_path, sign):
+    # 200 ps over the 30 cycles between the first and last 20-cycle means of the final 0.5 us
+    slope = 0.2e-9 / (30 * REF_PERIOD)
+    ref, div, ratios = build_loop(lambda time: sign * (START_ERROR - slope * time), bleed=sign * BLEED)
+    wrdata, record = tmp_path / "lock.txt", tmp_path / "ratio.txt"
+    write_wrdata(wrdata, ref, div)
+    write_record(record, div, ratios)
+    figures = measure(wrdata, record, N, FRAC, VDD, APPLIED if sign > 0 else -APPLIED)
+    assert figures["residual_pct"] == pytest.approx(10.0, abs=0.2)
     assert figures["slips"] == 0
+
+
+def test_undershoot_and_tail(tmp_path):
+    # critically damped step with a known 13.5 % undershoot at t = 2 tau
+    tau = 0.2e-6
+    ref, div, ratios = build_loop(lambda time: START_ERROR * (1 - time / tau) * np.exp(-time / tau))
+    _, _, figures = run_files(tmp_path, ref, div, ratios)
+    assert figures["undershoot_pct"] == pytest.approx(100 * np.exp(-2), abs=0.3)
+    assert figures["undershoot_s"] == pytest.approx(2 * tau, abs=1.5 * REF_PERIOD)
+    assert 0.3e-6 < figures["tail_s"] < 0.8e-6
 
 
 def test_negated_modulator_sign_fails(tmp_path):
@@ -122,36 +145,45 @@ def test_negated_modulator_sign_fails(tmp_path):
     record = tmp_path / "ratio.txt"
     write_wrdata(wrdata, ref, div)
     write_record(record, div, 2 * N - ratios)
-    assert measure(wrdata, record, N, FRAC, VDD)["residual_pct"] > 5.0
+    with pytest.raises(MeasurementError, match="start error"):
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 def test_swapped_ref_and_div_detected(tmp_path):
     ref, div, ratios = build_loop(settling(START_ERROR, 0.3e-6))
     wrdata, record, _ = run_files(tmp_path, ref, div, ratios)
     with pytest.raises(MeasurementError):
-        measure(wrdata, record, N, FRAC, VDD, ref_vector=1, div_vector=0)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED, ref_vector=1, div_vector=0)
 
 
-def test_flat_error_refused(tmp_path):
-    ref, div, ratios = build_loop(lambda time: 0.0 * time)
-    with pytest.raises(MeasurementError, match="too small"):
+# START ERROR
+
+def test_start_error_short_of_applied_reported(tmp_path):
+    ref, div, ratios = build_loop(settling(0.7 * APPLIED, 0.3e-6))
+    _, _, figures = run_files(tmp_path, ref, div, ratios)
+    assert figures["initial_error_s"] == pytest.approx(0.7 * APPLIED, rel=0.02)
+    assert figures["applied_error_s"] == APPLIED
+    assert figures["residual_pct"] < 1.0
+
+
+@pytest.mark.parametrize("start", [0.0, 0.3 * APPLIED, -APPLIED, 1.8 * APPLIED])
+def test_start_error_far_from_applied_refused(tmp_path, start):
+    ref, div, ratios = build_loop(settling(start, 0.3e-6))
+    with pytest.raises(MeasurementError, match="start error"):
         run_files(tmp_path, ref, div, ratios)
 
 
 # SLIPS
 
-def test_missing_div_edge_is_one_slip(tmp_path):
-    ref, div, ratios = build_loop(settling(START_ERROR, 0.3e-6))
-    _, _, figures = run_files(tmp_path, ref, np.delete(div, 150), np.delete(ratios, 150))
-    assert (figures["missing_slips"], figures["extra_slips"], figures["slips"]) == (1, 0, 1)
+def test_missing_div_edge_is_one_slip():
+    ref, div, _ = build_loop(settling(START_ERROR, 0.3e-6))
+    assert count_slips(ref, np.delete(div, 150)) == (1, 0)
+    assert count_slips(ref, div) == (0, 0)
 
 
-def test_extra_div_edge_is_one_slip(tmp_path):
-    ref, div, ratios = build_loop(settling(START_ERROR, 0.3e-6))
-    div = np.insert(div, 151, ref[150] + 6.5e-9)
-    ratios = np.insert(ratios, 151, N)
-    _, _, figures = run_files(tmp_path, ref, div, ratios)
-    assert (figures["missing_slips"], figures["extra_slips"], figures["slips"]) == (0, 1, 1)
+def test_extra_div_edge_is_one_slip():
+    ref, div, _ = build_loop(settling(START_ERROR, 0.3e-6))
+    assert count_slips(ref, np.insert(div, 151, ref[150] + 6.5e-9)) == (0, 1)
 
 
 # BAD INPUT
@@ -173,7 +205,7 @@ def test_names_line_accepted(tmp_path, good_files):
     wrdata, record, div, _ = good_files
     named = tmp_path / "named.txt"
     named.write_text("time v(ref) time v(div)\n" + wrdata.read_text())
-    assert measure(named, record, N, FRAC, VDD)["residual_pct"] == measure(wrdata, record, N, FRAC, VDD)["residual_pct"]
+    assert measure(named, record, N, FRAC, VDD, APPLIED)["residual_pct"] == measure(wrdata, record, N, FRAC, VDD, APPLIED)["residual_pct"]
 
 
 @pytest.mark.parametrize("which", ["wrdata", "record"])
@@ -184,7 +216,7 @@ def test_missing_file_raises(tmp_path, good_files, which):
     else:
         record = tmp_path / "absent.txt"
     with pytest.raises(MeasurementError):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 @pytest.mark.parametrize("text", ["1.0e-7 abc 1.0e-7 0.0", "1.0e-7 0.0 1.0e-7", "1.0e-7 nan 1.0e-7 0.0"])
@@ -192,7 +224,7 @@ def test_garbled_wrdata_raises(good_files, text):
     wrdata, record, _, _ = good_files
     replace_line(wrdata, 100, text)
     with pytest.raises(MeasurementError):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 def test_time_backwards_raises(good_files):
@@ -201,7 +233,7 @@ def test_time_backwards_raises(good_files):
     lines[100], lines[101] = lines[101], lines[100]
     wrdata.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="backwards"):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 def test_single_vector_raises(tmp_path, good_files):
@@ -209,7 +241,7 @@ def test_single_vector_raises(tmp_path, good_files):
     single = tmp_path / "single.txt"
     single.write_text("\n".join(" ".join(line.split()[:2]) for line in wrdata.read_text().splitlines()) + "\n")
     with pytest.raises(MeasurementError, match="vector 1"):
-        measure(single, record, N, FRAC, VDD)
+        measure(single, record, N, FRAC, VDD, APPLIED)
 
 
 @pytest.mark.parametrize("text", ["3.0e-8 eight", "3.0e-8", "3.0e-8 8.5", "3.0e-8 8 1"])
@@ -217,7 +249,7 @@ def test_garbled_record_raises(good_files, text):
     wrdata, record, _, _ = good_files
     replace_line(record, 50, text)
     with pytest.raises(MeasurementError):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 @pytest.mark.parametrize("ratio", [3, 16])
@@ -225,21 +257,21 @@ def test_ratio_out_of_range_raises(good_files, ratio):
     wrdata, record, div, _ = good_files
     replace_line(record, 50, f"{div[50]:.9e} {ratio}")
     with pytest.raises(MeasurementError, match="outside"):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 def test_record_half_period_late_raises(good_files):
     wrdata, record, div, ratios = good_files
     write_record(record, div, ratios, shift=REF_PERIOD / 2)
     with pytest.raises(MeasurementError, match="nearest div edge"):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 def test_short_record_raises(good_files):
     wrdata, record, div, ratios = good_files
     write_record(record, div[:200], ratios[:200])
     with pytest.raises(MeasurementError, match="no ratio"):
-        measure(wrdata, record, N, FRAC, VDD)
+        measure(wrdata, record, N, FRAC, VDD, APPLIED)
 
 
 def test_short_run_raises(tmp_path):
@@ -257,10 +289,11 @@ def run_command(*arguments):
 
 def test_command_prints_figures(good_files):
     wrdata, record, _, _ = good_files
-    result = run_command(wrdata, record, "--n", N, "--frac", f"{FRAC_WORD}/65536")
+    result = run_command(wrdata, record, "--n", N, "--frac", f"{FRAC_WORD}/65536", "--applied", APPLIED)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"residual_pct", "slips", "initial_error_ns"}
+    assert set(figures) == {"residual_pct", "slips", "initial_error_ns", "applied_error_ns"}
+    assert float(figures["applied_error_ns"]) == pytest.approx(2.0, rel=1e-6)
     assert float(figures["residual_pct"]) < 1.0
     assert int(figures["slips"]) == 0
     assert float(figures["initial_error_ns"]) == pytest.approx(2.0, rel=0.02)
@@ -268,7 +301,7 @@ def test_command_prints_figures(good_files):
 
 def test_command_fails_on_error(tmp_path, good_files):
     _, record, _, _ = good_files
-    result = run_command(tmp_path / "absent.txt", record, "--n", N, "--frac", FRAC)
+    result = run_command(tmp_path / "absent.txt", record, "--n", N, "--frac", FRAC, "--applied", APPLIED)
     assert result.returncode != 0
     assert "residual_pct" not in result.stdout
 
@@ -309,3 +342,46 @@ def test_oscillator_edges_short_raises():
     vco, div, ratios = count_case()
     with pytest.raises(MeasurementError):
         count_errors(vco[:40], div, ratios)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def step_lag(share, cycles=41):
+    time = REF_PERIOD * np.arange(cycles)
+    return BLEED + START_ERROR * (1 - share * (1 - np.exp(-time / 0.15e-6)))
+
+
+def test_same_trajectory_agrees():
+    lag = step_lag(1.0)
+    figures = step_comparison(lag, lag, APPLIED)
+    assert figures["ratio"] == pytest.approx(1.0)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_half_correction_in_both_orders():
+    full, half = step_lag(1.0), step_lag(0.5)
+    assert step_comparison(half, full, APPLIED)["ratio"] == pytest.approx(0.5)
+    assert step_comparison(full, half, APPLIED)["ratio"] == pytest.approx(2.0)
+
+
+def test_offset_trajectory_reads_its_share():
+    lag = step_lag(1.0)
+    assert step_comparison(lag + 0.2e-9, lag, APPLIED)["error_pct"] == pytest.approx(10.0)
+    assert step_comparison(lag - 0.2e-9, lag, APPLIED)["error_pct"] == pytest.approx(10.0)
+
+
+def test_open_loop_reads_near_zero():
+    figures = step_comparison(step_lag(0.0), step_lag(1.0), APPLIED)
+    assert abs(figures["ratio"]) < 0.05
+    assert figures["error_pct"] > 20.0
+
+
+@pytest.mark.parametrize("measured, modelled", [
+    (step_lag(1.0, 40), step_lag(1.0)),
+    (np.append(step_lag(1.0)[:-1], np.nan), step_lag(1.0)),
+    (step_lag(1.0), step_lag(0.0)),
+    (step_lag(1.0, 1), step_lag(1.0, 1)),
+])
+def test_unfit_trajectories_raise(measured, modelled):
+    with pytest.raises(MeasurementError):
+        step_comparison(measured, modelled, APPLIED)

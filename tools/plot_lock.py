@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -7,44 +8,54 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from benches.lock import settled  # noqa: E402
-from model import lockmeas  # noqa: E402
+def series(run, key, *names):
+    try:
+        return [np.asarray(run[key][name], dtype=float) for name in names]
+    except (KeyError, TypeError) as missing:
+        raise SystemExit(f"plot_lock: {key}.{missing} is not in the run's lock_plot.json") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="run folder of the lock bench")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
 
-    wave, record = args.run / "settle_wave.txt", args.run / "settle_ratio.txt"
-    time, vectors = lockmeas.read_wrdata(wave)
-    ref = lockmeas.rising_edges(time, vectors[0], args.vdd / 2)
-    result = settled(wave, record, args.vdd, ref[0] - 1e-10)
-    count = min(len(ref), len(result["error_s"]))
+    source = args.run / "lock_plot.json"
+    try:
+        run = json.loads(source.read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"plot_lock: {source}: {error}") from None
 
-    figure, (phase, control) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
-    phase.plot(ref[:count] * 1e6, result["error_s"][:count] * 1e9, ".", ms=2, label="div - ref, less modulator displacement")
-    phase.plot(result["block_end_s"] * 1e6, result["block_mean_s"] * 1e9, "-", color="k", label="10-cycle mean")
-    phase.set_ylabel("phase error (ns)")
-    phase.legend(fontsize=8)
-    phase.grid(alpha=0.3)
-    phase.set_title(f"Lock transient {args.label}".strip(), fontsize=10)
+    figure, (settle, step) = plt.subplots(2, 1, figsize=(7, 6.5))
 
-    control.plot(time * 1e6, vectors[2], lw=0.8)
-    control.set_ylabel("vctrl (V)")
-    control.set_xlabel("time (us)")
-    control.grid(alpha=0.3)
+    # SETTLING RUN
+    edges, error, model = series(run, "settle", "edge_us", "error_ns", "model_error_ns")
+    ends, means = series(run, "settle", "mean_end_us", "mean_ns")
+    settle.plot(edges, error, ".", ms=2, color="0.6", label="settling run, div - ref less modulator displacement")
+    settle.plot(ends, means, "-", color="k", lw=1, label="20-cycle mean")
+    settle.plot(edges[:len(model)], model, "-", color="tab:red", lw=1, label="model, same start")
+    settle.set_xlabel("time from the first reference edge (us)")
+    settle.set_ylabel("phase error (ns)")
+    settle.set_title(f"Lock transient at {run['corner']} (N = {run['n']}, f = {run['f_code']}, "
+                     f"{run['applied_error_ns']:g} ns applied)", fontsize=10)
+    settle.legend(fontsize=8)
+    settle.grid(alpha=0.3)
+
+    # TRANSISTOR RUN
+    cycles, measured, model = series(run, "transistor", "cycle", "error_ns", "model_error_ns")
+    step.plot(cycles, measured, "o-", ms=3, lw=1, color="k", label="pll_core on transistors")
+    step.plot(cycles, model, "s-", ms=3, lw=1, color="tab:red", label="model, same start")
+    step.set_xlabel("reference cycle")
+    step.set_ylabel("phase error (ns)")
+    step.set_title(f"{len(cycles) - 1} cycles on transistors against the model", fontsize=10)
+    step.legend(fontsize=8)
+    step.grid(alpha=0.3)
 
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.output, dpi=90)
-    print(f"residual_pct = {result['residual_pct']:.4f}")
     return 0
 
 

@@ -1,17 +1,92 @@
 # Lock bench
 
-The lock bench (`benches/lock.py`, a command bench run by `signoff` at every corner) closes the loop at N = 8 and f = 6554 (F = 0.1000061), where the modulator crosses between ratios 7 and 8 in about a fifth of all cycles. It works in three steps, each in its own ngspice runs on the corner's header and netlist.
+The lock bench (`benches/lock.py`, a command bench that signoff runs at each corner) closes the loop at N = 8 and f = 6554 (F = 0.1000061, 810.0 MHz), where the modulator crosses between ratios 7 and 8 in about a fifth of all cycles. The closed loop on transistors for the whole settling time takes over 30 minutes a corner, so the bench uses the two runs that the specification allows: a settling run with the oscillator and divider behavioural and fitted at that corner, and forty reference cycles of the whole `pll_core` on transistors. Both runs use the corner's own block figures, and both start from the same phase step.
 
-1. **Lock point.** The oscillator (bias, V-to-I, ring and bank, loaded by the divider chain and both converters) is simulated at vctrl = 0.85 V band by band, from the MSB, keeping a bit while the frequency stays at or below 810 MHz, then the nearer of band b and b + 1. At the chosen band the frequency is taken at 0.5, 0.65, 0.85, 1.05 and 1.2 V, and the lock voltage is interpolated from that curve.
-2. **Settling run.** Bias, phase detector, pump and filter are transistors. The oscillator is an XSPICE `d_osc` on the tuning curve of step 1, and the divider is a counting model in Icarus (`benches/lock/settle_divider.sv`) with the modulator RTL inside. The filter starts at the lock voltage, and the first reference edge leads the first div edge by 4 ns, which is the 2 ns bleed offset plus a 2 ns phase error that adds to it. The run lasts 3 us. The rows lock_typical and lock_corners read its residual.
-3. **Ten cycles on transistors.** The whole `pll_core` on transistors, with the modulator RTL in `d_cosim` driving the ratio pins through kit buffers, starts at the lock voltage with the same 4 ns lead and runs ten reference cycles. It checks that every div period has the oscillator count that the ratio record asks for, and that the extra lag shrinks while vctrl rises.
+## Lock point
 
-Preset holds the phase detector idle until 1 ns before the first reference edge, so the div edges that the divider gives from its power-up state are never paired with a reference edge. The slips of both runs are added.
+The block figures come from `model/blocks.py` on the corner's header and netlist:
 
-## Measurement
+- The band is chosen as the band search does it, bit by bit from the MSB at the preset voltage (0.85 V), keeping a bit while the oscillator runs at or below 810.0 MHz, then the nearer of band b and b + 1. These readings are short (edges 3 to 6).
+- The chosen band is read after the bias has settled (edges 80 to 88) at 0.65, 0.85 and 1.05 V, and the lock voltage is interpolated. The three points are the settling run's d_osc table and the model's tuning curve, and they cover the settling run's vctrl excursion (0.81 to 0.90 V at tt).
+- The pump currents, the filter values from its .ac run, and the divider delay of the transistor chain complete the loop model's parameters.
 
-`model/lockmeas.py` finds the rising edges of ref and div, matches every div edge with the ratio record that the co-simulation writes, and subtracts the modulator's displacement Tvco · Σ(ratio − N − F) from each div edge. The corrected error is averaged over blocks of ten reference cycles. The residual is the change of that mean over the final 0.5 us, as a share of the initial error (the first corrected error less the final mean). A slip is a reference interval with no div edge or with two.
+From these the bench prints the up current and KVCO at the lock voltage, the crossover and phase margin of `model.linear.phase_margin` there, and the lock lag that the charge balance predicts, (I_bleed T + (I_dn - I_up) t_reset) / I_up.
+
+## Start of the loop runs
+
+The logic is `pll_ctrl` in `d_cosim` (`rtl/pll_ctrl_cosim.sv`), with its modulator, lock detector and slip detection. At the release of its reset it is placed in the state that follows calibration: acquisition on the chosen band with preset released. Its reset is released so that preset falls 1 ns before the first reference edge, which keeps the div edges of the divider's start-up state away from the phase detector.
+
+A short probe run of each deck, with a single late reference edge, gives the first regular div edge and the delay of the reference buffer. The first reference edge at the phase detector is then placed ahead of that div edge by the lock lag plus 2 ns, so the applied error adds to the bleed offset. Three corrections make the step in the phase error equal the applied 2 ns:
+
+- The lock lag is not the nominal 2 ns of bleed offset. The settling run takes it from the charge balance, and the transistor run takes the mean lag that the settling run settles to.
+- The reference reaches the phase detector through its source's 50 ps edge and a buf_2, about 0.09 ns after the source starts, and the probe measures this delay.
+- The phase error is referred to the first paired div edge, so its settled level is the mean lag less the mean modulator displacement over the final 0.5 us (-0.113 ns at this setting). `pll_ctrl` starts the modulator from reset at that edge, so this mean follows from the MASH sequence and the start is moved by it.
+
+## Settling run
+
+Bias, phase detector, pump and filter are transistors. The oscillator is a d_osc on the three-point table, and the divider is a counting model in Icarus (`benches/lock/settle_divider.sv`) under `pll_ctrl`. The counter takes each cycle's ratio at the first oscillator edge after `pll_ctrl` has seen the div edge that starts the cycle, and holds it to the end of the cycle (see `doc/failures/settle-divider-bit0.md`). When the divider delay is under one oscillator period, as at tt and ff, this is the first oscillator edge of the cycle. The co-simulation delay is trimmed in the probe run so that div follows the d_osc edge by the chain's divider delay, counted from the rising ring crossing. `pll_ctrl` sees div as late as the phase detector does, so its lock detector and the ratio record see the deck's div edges.
+
+The run lasts 300 reference cycles. With every 64-cycle window at exactly 64 counts, locked rises 260 cycles after the release of preset, so a loop that misses one window does not lock within the run.
+
+## Forty cycles on transistors
+
+The whole `pll_core` runs on transistors, with `pll_ctrl` driving the ratio, preset and select pins through kit buffers. The filter starts at the lock voltage and the run lasts forty reference cycles, long enough to pass the undershoot. Every div period is counted in ring periods against the ratio record. The loop model (`model.loop.phase_step_response`) is then started from the same state (vctrl at the first reference edge, the first lag and the ratio record) and run for the same cycles.
+
+## Figures
+
+The phase error is each div edge's lag behind its reference edge less the modulator displacement Tvco · Σ(ratio - N - F), taken from the ratio record.
+
+| Figure | Definition | Row |
+|---|---|---|
+| residual_pct | peak-to-peak of the 20-cycle running means of the phase error that lie in the final 0.5 us, as a share of the applied 2 ns | lock_typical, lock_corners (5 %) |
+| slips | reference intervals with no div edge or with two, both runs | lock_typical_slips, lock_corners_slips (0) |
+| settle_wrong_periods | settling-run div periods, counted in d_osc periods, that differ from the ratio record | lock_settle_periods (0) |
+| locked_rises | rises of locked in the settling run | lock_locked (at least 1) |
+| slips_flagged | runs in which `pll_ctrl` flagged a slip | lock_slips_flagged (0) |
+| transistor_wrong_counts | transistor div periods, counted in ring periods, that differ from the ratio record | lock_transistor_counts (0) |
+| transistor_error_shrink_ps | the start error's distance from the settled lag, less the last cycle's | lock_transistor_correction (above 0) |
+| transistor_vctrl_rise_mv | highest vctrl at a reference edge less vctrl at the first (forty cycles pass the undershoot, where vctrl falls back) | lock_transistor_vctrl (above 0) |
+| transistor_model_ratio | the phase error's change over the forty cycles, divided by the model's change from the same start | lock_transistor_model (at least 0.5) |
+| model_error_pct | rms difference of the transistor and model phase errors over the forty cycles, as a share of the applied 2 ns | model_agreement (20 %) |
+
+The measurement refuses a run whose start error (first phase error less the final mean) lies outside half to one and a half times the applied error, because the residual is judged against the applied error. It prints both. The undershoot is the largest excursion past the final value, as a share of the start error, and the tail is the time from that peak until the 20-cycle mean stays within 5 % of the start error.
+
+## Results
+
+Runs of `signoff sim build/cfg/lock.toml lock --corner C` on the schematic, with the rows of this bench added to a copy of `signoff/pll.toml`. The tt and ff runs were made before the counter learned to wait for a divider delay longer than one oscillator period, which neither corner has, and before ratio records of the run's last nanosecond were set aside, which neither run had. The ss run was made with the bench as it stands.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock voltage | 13, 0.814 V | 19, 0.906 V | 2, 0.917 V |
+| Icp, KVCO at the lock voltage | 46.5 uA, 167.5 MHz/V | 47.1 uA, 109.4 MHz/V | 49.7 uA, 173.5 MHz/V |
+| crossover, phase margin (model) | 1.93 MHz, 60.0 deg | 1.50 MHz, 57.0 deg | 1.84 MHz, 64.3 deg |
+| lock lag, charge balance and settled | 2.225 ns, 2.267 ns | 2.178 ns, 2.116 ns | 2.248 ns, 2.304 ns |
+| divider delay, chain and settling run | 0.861 ns, 0.863 ns | 2.565 ns, 0.098 ns | 0.845 ns, 0.847 ns |
+| start error, settling run and transistors | 1.968 ns, 2.004 ns | 2.027 ns, 2.003 ns | 1.950 ns, 2.004 ns |
+| residual_pct | 0.630 % | 0.479 % | 0.531 % |
+| undershoot, at | 17.8 %, 0.24 us | 13.5 %, 0.29 us | 12.7 %, 0.24 us |
+| tail | 0.64 us | 0.40 us | 0.59 us |
+| locked rises after the first reference edge | 2.59 us | 2.59 us | 2.59 us |
+| settling run against the model from the same start | 1.31 % | 14.77 % | 2.90 % |
+| settle_wrong_periods, transistor_wrong_counts, slips, slips_flagged | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| transistor_error_shrink_ps | 1807 ps | 1679 ps | 1798 ps |
+| transistor_vctrl_rise_mv | 90.2 mV | 151.7 mV | 100.2 mV |
+| transistor_model_ratio | 0.988 | 1.372 | 1.040 |
+| model_error_pct | 5.70 % | 23.0 % (misses 20 %) | 6.71 % |
+
+At ss the transistors correct faster than the model (ratio 1.37), and model_agreement misses its 20 % with 23.0 %. The settling run also departs further from the model there (14.8 %). At ss `model/blocks.py` gives a divider delay of 2.565 ns, against 0.861 ns at tt and 0.845 ns at ff, and the settling run and the model use it as given. The settling run's own delay is read from the oscillator edge just before each div edge, so it shows that delay less two oscillator periods (0.098 ns).
+
+With the V-to-I fed from a fixed 0.8242 V on a copy of the tree, the transistor run at tt reads a ratio of 0.378 against the model and fails lock_transistor_model, while shrink and vctrl rise still pass. That run is recorded in `doc/runs/lock-open-loop-tt.txt`.
 
 ## Run time
 
-A whole 3 us run on transistors was measured once at tt with `make lock-whole`. Its CPU time and accepted time points are recorded in `doc/runs/lock-whole-tt.txt`. The ten-cycle transistor run took 333 s of CPU for 23,176 time points (about 116 ns), and the settling run 257 s for 305,500 time points (run of `make lock` at tt, schematic). At that rate the whole run needs well over 30 minutes a corner, so the lock rows use the settling run and the ten transistor cycles, as the specification allows.
+CPU seconds, from the resource use of the bench's ngspice processes:
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| block figures | 122 | 119 | 173 |
+| settling run with its probe (321,000 time points) | 266 | 268 | 233 |
+| transistor run with its probe (43,000 to 44,000 time points) | 470 | 444 | 537 |
+| whole bench | 857 | 831 | 943 |
+
+The whole closed loop on transistors for 3 us was measured at tt with `make lock-whole`, and `doc/runs/lock-whole-tt.txt` holds its record.
