@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by readers who had no part in it and were given only the requirements and the plan. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it now. A finding whose covering part is not built yet says so and stands in ``signoff/pending``.
+The plan was reviewed three times by readers who had no part in it and were given only the requirements and the plan. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it now. A finding whose covering part is not built yet says so and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -24,17 +24,17 @@ First review
      - cal_fail was judged at the preset voltage, so band 31 at ss failed 1.2 GHz although it reaches it at 0.94 V, and band 0 was never counted.
      - high
      - The chosen band is counted, and cal_fail needs an end band beyond the reach threshold or no lock within 12 us.
-     - Pending: the band search is part of the control logic, which is not built yet.
+     - Logic bench around the loop model: 1.2 GHz with every band scaled so that band 31 runs at 1.18 GHz locks on band 31, 0.8 GHz with band 0 at 0.831 GHz (256-cycle count near 266) locks on band 0, and 1.35 GHz ends in cal_fail with the spine on the reference. These cases scale the tt table rather than use the ss and ff tables.
    * - R3
      - With a target between two bands the search kept the lower band, which could not reach, and vctrl ran past the window.
      - high
      - Bands b and b + 1 are both counted and the count nearer 64 wins. Band steps are 5 % or less, and acquisition has a timeout.
-     - Pending: the band search and the loop model are not built yet. Band steps are printed by the vco bench.
+     - Logic bench case with the target 70 % of the way up a band step, which keeps the upper band and locks. Band steps are printed by the vco bench. The model sweep of targets in 5 MHz steps at every corner is not run.
    * - R4
      - The jitter budget closed only at nominal loop gain, and a pump fed from the beta multiplier drifts as 1/(uCox R^2).
      - high
      - Pump and ring centre current mirror one bias current, and the V-to-I slope is the same poly as R1, so the loop gain is a ratio of mirrors and resistors.
-     - The pump, the ring centre current and the CML tails mirror one beta-multiplier current, and Rv is the same high-resistance poly and width as R1. The loop-gain spread over corners is reported by the model, which is pending.
+     - The pump, the ring centre current and the CML tails mirror one beta-multiplier current, and Rv is the same high-resistance poly and width as R1. The model bench prints the loop-gain spread at every corner.
    * - R5
      - The modulator moves every div edge by up to a VCO period, so a raw phase-error residual can never fall below 5 % of 2 ns.
      - high
@@ -44,7 +44,7 @@ First review
      - A MOS capacitor for C1 loses most of its value at the bottom of the control window, and phase margin falls to about 41 degrees at ss cold.
      - high
      - Every filter capacitor is MIM, m3 and m4 stacked.
-     - Every filter capacitor is a stacked MIM pair. The filter .ac at the corners feeds the pump bench now and the phase margin of the model later (pending).
+     - Every filter capacitor is a stacked MIM pair. The filter's .ac at every corner feeds the model's phase margin.
    * - R7
      - The output buffer was DC coupled to the ring, whose common mode is far from the CML cell's.
      - medium
@@ -54,12 +54,12 @@ First review
      - After a slip the VCO ran up to 1.27 GHz before hand-over, which broke the 375 ps pulse limit.
      - medium
      - Preset is asserted at the first slip, then the spine is handed over.
-     - Pending for the logic (preset at the first slip). The switch bench runs the PLL side at 1.22 GHz (row switch_over).
+     - Logic bench slip case: preset rises and the spine is handed to the reference within 50 ns of a withheld div edge. The switch bench runs the PLL side at 1.22 GHz (row switch_over).
    * - R9
      - A FREQ write that keeps the band left vctrl outside the window while the counts still looked locked.
      - medium
      - A FREQ write restarts the band search, and slips count missing and extra div edges.
-     - Pending: the control logic is not built yet.
+     - Logic bench case of a FREQ write while locked, which returns the spine to the reference and locks again on a new band.
    * - R10
      - Eq. 7 at 0.49 GHz with parasitics alone asked for a 4 V swing, and a constant-gm tail lets I R drift by 1.5 times over corners.
      - medium
@@ -69,12 +69,12 @@ First review
      - A 3 us closed-loop transistor run takes 60 to 120 minutes.
      - medium
      - The whole run is measured once at tt. Above 30 minutes the lock bench uses a settling run with behavioural oscillator and dividers plus ten reference cycles on transistors.
-     - The whole transistor run at tt (make lock-whole) was stopped at 1.12 us after 52.9 CPU minutes, which extrapolates to about 140 minutes for 3 us (doc/runs/lock-whole-tt.txt). The lock bench therefore uses the settling run and ten transistor cycles. A complete whole run is still to be recorded.
+     - The whole transistor run at tt (make lock-whole) was stopped at 1.12 us after 52.9 CPU minutes, which extrapolates to about 140 minutes for 3 us (doc/runs/lock-whole-tt.txt). The lock bench therefore uses the settling run and ten transistor cycles. The whole run was later run to its end at tt (91.5 CPU minutes for 3 us).
    * - R12
      - Four VCO periods at the clamp are shorter than the time allowed for ratio to settle.
      - low
      - ratio comes straight from flip-flops and must settle before the earliest sampling instant.
-     - Chain bench on transistors with every transition among 7 to 14 (row chain_wrong_periods). Lock bench at N = 8, F near 0.1, whose ten transistor cycles check every div period against the ratio record (row lock_transistor_counts).2
+     - Chain bench on transistors with every transition among 7 to 14 (row chain_wrong_periods). Lock bench at N = 8, F near 0.1, whose ten transistor cycles check every div period against the ratio record (row lock_transistor_counts).
 
 Second review
 -------------
@@ -93,8 +93,8 @@ The second review read the plan and the specification again. Each case was check
    * - S1
      - The ring frequency follows the beta-multiplier current, which rises with temperature, so the 3 % left after calibration covers only a few degrees of warming, and supply movement has no allowance.
      - high
-     - None yet. A scratch run with the band fixed at 0.85 V moved band 16 by -6.2 % at -40 C and +3.7 % at 125 C from 27 C, and 1.5 % over supply, so the case holds. Two compensation schemes tried in DC runs made it worse.
-     - Pending: the drift row and the compensation (signoff/pending, vco_drift).
+     - Compensated I0 and cascoded bias (L10 below). Before that, a scratch run with the band fixed at 0.85 V moved band 16 by -6.2 % at -40 C and +3.7 % at 125 C from 27 C, and 1.5 % over supply, so the case holds. Two compensation schemes tried in DC runs made it worse.
+     - Row vco_drift_margin (see L10 below). The band centre still moves more than the design's 2 % (signoff/pending, vco_centre_drift).
    * - S2
      - With en low the ring is stopped, and PLL-side enable flops that power up set keep the reference gated off, so the array has no clock.
      - high
@@ -108,10 +108,95 @@ The second review read the plan and the specification again. Each case was check
    * - S4
      - Div edges lie only 0.75 ns from the reference edge at ss, so clock-tree and flop delays can move a div edge across it and give false slips.
      - medium
-     - The bleed sinks current, so div lags ref by about 2 ns in lock. Slip counting on the falling reference edge and timing of that crossing belong to the control logic.
-     - Pending: the control logic is not built yet.
+     - The bleed sinks current, so div lags ref by about 2 ns in lock. A slip must be seen in the counts sampled on both reference edges (L13).
+     - Logic bench slip and wander cases. The timing of the crossing through the stock flow at ss and ff is not run yet (rows flow_setup and flow_hold pending).
    * - S5
      - A change from a fractional to an integer setting without a clear leaves a residue that keeps a +1/-1 pattern once in 50 cycles, 35 ps of jitter at 0.8 GHz.
      - medium
      - Restart clears both accumulators and the delayed carries.
      - Icarus test of the modulator against its reference with a restart from f = 0x051F to f = 0 (row modulator_failures).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it at a review: the netlists, the benches, the lock bench and its measurement, with short reruns of single blocks at tt and ss and one lock bench at tt. Each case below was shown by a run or a calculation on the landed circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the V-to-I fed from a fixed 0.8242 V instead of vctrl, so that the loop is open, the ten transistor cycles still showed the extra lag shrinking by 168 ps and vctrl rising by 104 mV. Both correction rows passed an open loop.
+     - high
+     - The transistor part runs forty reference cycles, past the undershoot, and its lag change is judged against the loop model started from the same vctrl, lag and ratio record.
+     - Row lock_transistor_model (at least 0.5 of the model's change). The open-loop copy reads 0.378 and fails it, recorded in doc/runs/lock-open-loop-tt.txt. The older correction rows stay.
+   * - L2
+     - residual_pct compared two 10-cycle means five blocks apart. A loop ringing at ±0.5 ns and 2 MHz read 0.01 %, because the two means lie a whole ringing period apart, and the modulator's 20-cycle pattern aliased into it.
+     - high
+     - The residual is the peak-to-peak of the 20-cycle running means of the phase error over the final 0.5 µs, as a share of the applied 2 ns. The start error is printed beside the applied one and a run whose start error lies outside half to one and a half times the applied one is refused.
+     - Measurement tests in tests/test_lockmeas.py: a ±0.5 ns ringing at 2 MHz must fail at every phase, a settled dithered loop reads under 1 %, a known drift reads 10 % for either sign, a start error unlike the applied one is reported. Rows lock_typical and lock_corners.
+   * - L3
+     - The settling run's counting divider compared its count with ratio after bit 0 had moved to the next cycle, so a 7 to 8 change counted 6 and an 8 to 7 change counted 9. At tt 68 of 298 periods differed from the ratio record.
+     - high
+     - The counter takes each cycle's ratio at the first oscillator edge after the logic has seen that cycle's div edge and holds it to the end of the cycle. The time-step failure of the earlier attempt did not return at any corner, so its cause stays unknown.
+     - Row lock_settle_periods (0 wrong periods) and an Icarus test that gives the old counter's wrong lengths back (tests/test_settle_divider.py).
+   * - L4
+     - The behavioural oscillator was fitted on rising edges 4 to 12, before the bias settled, so the whole pll_core ran 0.25 % (about 12 mV of vctrl) above the fit. The behavioural divider's delay was 0.405 ns against 0.80 to 0.86 ns for the chain.
+     - medium
+     - The oscillator points are read after the bias, the converters' coupling and the bank have settled, and the divider delay comes from a transistor chain run at the same corner. The delay is the shortest one that two bands agree on, since a later edge can agree by chance.
+     - Lock bench: the settling run's own div delay against the chain's, printed side by side. Model tests on the delay choice.
+   * - L5
+     - The pump bench fed every pump copy from an ideal 10 µA source and never saw ib_cp at 7.1 µA at ss and -40 °C. Row pump_reset compared the reset pulse with a fixed 0.5 ns although it stands for the pump's turn-on.
+     - medium
+     - Every pump copy of the pump bench is fed by its own bias_beta. A row holds the reset pulse against the pump's turn-on to 90 % of its current.
+     - Rows pump_reset and pump_reset_margin at every corner. The pump at ss and -40 °C gives 32 to 34 µA with every pump row met (crossing record).
+   * - L6
+     - The whole-run record came from a commit before the oscillator, pump and filter existed. Drift, band-step and loop-gain figures came from scratch decks, and the datasheet cited KVCO from a bench that did not print it.
+     - medium
+     - make lock-whole was run to its end at tt and recorded. Every figure in the datasheet names its bench and run. make lock leaves the tree clean and stops on a failed bench.
+     - doc/runs/lock-whole-tt.txt (3 µs, 91.5 CPU minutes, no slip, on the first loop's circuits). Datasheet.
+   * - L7
+     - The bias current was mirrored 69 times into the ring without filtering, so iosc carried 0.95 nA/√Hz at 1 MHz at ss (about 90 % from bias_beta), about -75 dBc/Hz at 1 MHz and 30 to 39 ps rms from this source alone against 25 ps for the whole jitter row.
+     - critical
+     - I0 and the V-to-I tails come from one gate filtered by 600 kΩ of high_po poly into about 40 pF of mirror gates (pole near 7 kHz). A switch driven by preset shorts the resistor, so the band search sees a settled current and the filter node holds its value at the release. The tuning path stays unfiltered and runs at 80 µA a side into a 3.6 times mirror. The ring's NMOS length stays at 0.15 µm, because the top band at ss has only about 4 % in hand.
+     - Rows iosc_noise (at most 0.1 nA/√Hz at 1 MHz), iosc_start and iosc_preset_release at every corner. The model's jitter by source at ss.
+   * - L8
+     - Pump noise was about 12 pA/√Hz at 1 MHz averaged over the cycle (7 ps rms), mostly from the 1:5 mirror.
+     - medium
+     - The pump mirrors a 50 µA reference 1:1 with long, low gm/ID sources, and a 1.3 µs filter on the NMOS mirror gates keeps the bias core's noise off the output.
+     - Row pump_noise (at most 10 pA/√Hz at 1 MHz, averaged with the lock duty) at every corner. The model's jitter by source.
+   * - L9
+     - Pump current times KVCO/f ran from 5.5 to 15.5 µA/V, a spread of 2.8 times, because the ring's frequency goes about as I^0.62 and the pump mirrored the PTAT bias while I0 does not. The phase margin at ss came to 51.4°.
+     - high
+     - The pump takes 50 µA of the same PTAT and CTAT mix as I0. A second degenerated pair centred at 1.05 V adds slope in the upper half of the window. The filter was re-derived from the measured pump and gain (R1 11.1 kΩ, C1 71.7 pF, C2 0.86 pF, R3 35.7 kΩ, C3 0.28 pF) with the loaded poles at 4 fc and 12 fc, because the kit's passive corners lengthen every RC by about a third at ss.
+     - Rows kvco_low and kvco_high (KVCO/f between 0.2 and 0.3 per volt in each half of the window). Row phase_margin over bands, ratios and the window at every corner, which prints the gain spread. Fault filter_r1_slip moves it.
+   * - L10
+     - Band 16 at 0.85 V moved -6.2 % at -40 °C and +3.7 % at 125 °C from 27 °C, and ±1.5 % over supply. Calibrated at 125 °C and cooled to -40 °C, band 16 reached only 0.888 GHz at 1.2 V against its 0.913 GHz target, so lock is lost as the chip cools.
+     - high
+     - I0 and the pump's reference are 81 % PTAT and 19 % CTAT (the kit's pnp Vbe over high_po), and the beta multiplier is cascoded. The final band decision counts 256 reference cycles and cal_fail compares that count with 256 and a reach threshold of 16.
+     - Row vco_drift_margin: for each process corner and targets 0.8, 1.0 and 1.2 GHz, the band chosen at one temperature and supply extreme keeps the target inside the window at the other. The first loop's circuits fail it (doc/runs/vco-drift-first-loop-tt.txt). The band centre still moves up to 3.6 % at ss against the design's 2 %, listed as vco_centre_drift.
+   * - L11
+     - At ff, 125 °C and 1.89 V band 0 ran at 0.804 GHz at 0.5 V, above the lowest frequency that the range row asks for.
+     - medium
+     - The V-to-I rework moved band 0 down.
+     - Row range_low_ff_hot (band 0 at 0.5 V at most 0.776 GHz at ff, 125 °C, 1.89 V), which keeps the 3 % held for drift after calibration.
+   * - L12
+     - With band bits 3 and 4 swapped, bands 16 to 22 never start, the vco bench ends in error, and a crash is no catch for a planted fault.
+     - medium
+     - The vco bench prints a band that does not start as 0 in its table and counts it in stalled_bands, and finishes its run.
+     - Row vco_stalled_bands and fault band_bits_swapped, which stalls bands 16 to 22 (doc/runs/fault-band-bits-tt.txt).
+   * - L13
+     - Falling-edge slip sampling alone flags wander: with the lock bench's 2 ns start error and the modulator, div edges fall 5.1 ns and then 4.9 ns after ref, on both sides of the falling edge.
+     - high
+     - pll_ctrl counts div edges in the div domain and samples the Gray-coded count on both reference edges. A slip is a lasting change by one in the difference of edge counts, seen at both sampling edges within two cycles. The lock bench runs pll_ctrl in both of its runs.
+     - Logic bench slip and wander cases. Rows lock_locked and lock_slips_flagged in the lock bench at every corner.
+   * - L14
+     - The first loop was slower than designed. A linear check with the measured 45 µA and 155 MHz/V gave 1.63 MHz and 54° at tt, and the tt settling run undershot by 16 % with a 0.55 µs tail.
+     - medium
+     - Filter re-derived from the measured gain (L9).
+     - doc/loop_dynamics.md compares the model's crossover and margin with the settling run's step response at every corner.

@@ -684,7 +684,7 @@ def filter_values(corner, folder):
 DELAY_POINTS = ((12, 0.85), (28, 0.85))
 
 
-DELAY_STOP_S = 32.5e-9
+DELAY_STOP_S = 45e-9
 DELAY_KEEP_PERIODS = 26
 
 
@@ -743,13 +743,20 @@ def divider_runs(corner, folder):
     return found
 
 
+# The delay is the one fixed time that both bands agree on. Counting back further
+# edges can make two candidates agree by chance at a whole number of periods, so
+# the shortest delay that agrees within the tolerance is taken.
+DELAY_AGREEMENT = 0.1
+
+
 def pick_delay(low, high):
-    pairs = [(abs(low[key_low] - high[key_high]), key_low, key_high)
+    pairs = [(0.5 * (low[key_low] + high[key_high]), abs(low[key_low] - high[key_high]), key_low)
              for key_low in low for key_high in high if key_low[0] == key_high[0]]
-    spread, key_low, key_high = min(pairs)
-    delay = 0.5 * (low[key_low] + high[key_high])
-    if spread > 0.1 * delay:
+    agreed = [pair for pair in pairs if pair[1] <= DELAY_AGREEMENT * pair[0]]
+    if not agreed:
+        spread = min(pair[1] for pair in pairs)
         raise BenchError(f"divider delay differs by {spread * 1e12:.0f} ps between a low and a high band")
+    delay, spread, key_low = min(agreed)
     return delay, (0.0 if key_low[0] == "rise" else 0.5), spread
 
 

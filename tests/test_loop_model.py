@@ -317,3 +317,30 @@ def test_filter_design_places_the_crossover_and_the_zero():
     assert 50 < pm < 70
     doubled = filter_design.design(2 * gain)
     assert doubled.c1 == pytest.approx(2 * filt.c1, rel=0.02)
+
+
+# DIVIDER DELAY CHOICE
+
+def _rising_candidates(delay, period):
+    first = delay - period if delay > period else delay
+    return {("rise", back): first + (back - 1) * period for back in (1, 2, 3)}
+
+
+def test_pick_delay_takes_the_delay_both_bands_share():
+    from model.blocks import pick_delay
+    delay, phase, _ = pick_delay(_rising_candidates(1.0e-9, 1.43e-9), _rising_candidates(1.0e-9, 0.9e-9))
+    assert abs(delay - 1.0e-9) < 1e-12 and phase == 0.0
+
+
+def test_pick_delay_ignores_a_later_chance_agreement():
+    from model.blocks import pick_delay
+    low = {("rise", 1): 1.0e-9, ("rise", 2): 2.565e-9, ("rise", 3): 4.0e-9}
+    high = {("rise", 1): 0.1e-9, ("rise", 2): 1.0e-9, ("rise", 3): 2.57e-9}
+    assert abs(pick_delay(low, high)[0] - 1.0e-9) < 1e-12
+    assert abs(pick_delay(high, low)[0] - 1.0e-9) < 1e-12
+
+
+def test_pick_delay_fails_without_agreement():
+    from model.blocks import BenchError, pick_delay
+    with pytest.raises(BenchError):
+        pick_delay({("rise", 1): 1.0e-9}, {("rise", 1): 1.5e-9})

@@ -69,19 +69,29 @@ Two commands do everything on a fresh clone. Both make the Python environment in
 
 | Command | What it does |
 |---|---|
-| `make lock` | The lock bench at the typical corner: lock point, settling run, ten reference cycles on transistors. It prints the figures and writes `doc/plots/lock_transient.png` |
-| `make test` | The project's own tests: the modulator against its reference in Icarus, the measurements, the sizing script |
+| `make lock` | The lock bench at the typical corner: lock point, settling run under pll_ctrl, forty reference cycles on transistors and the loop model from the same start. It prints the figures and writes `build/plots/lock_transient.png` (`make lock-plot` copies it into `doc/plots/`) |
+| `make test` | The project's own tests: the modulator and pll_ctrl in Icarus, the measurements, the loop model and noise relations, the sizing script |
 
-Other targets: `make sizing` prints the CML cell's sizing, `make tables` writes the gm/ID and delay tables into `build/tables/`, `make signoff` runs the whole sign-off, and `make lock-whole` runs the whole closed loop on transistors for 3 µs (about two hours of CPU).
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make logic` | the logic bench: pll_ctrl in Icarus with cocotb, closed around the loop model |
+| `make loop-params` | the model bench at tt, which writes `tests/cases/loop_params_tt.json` for the logic bench |
+| `make plots` | the tuning curves of every band from the model bench |
+| `make sizing`, `make tables` | the CML cell's sizing, and the gm/ID and delay tables in `build/tables/` |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in `doc/runs/crossings.txt` (1 to 2 hours of CPU) |
+| `make lock-whole` | the whole closed loop on transistors for 3 µs at tt (about 90 minutes of CPU), recorded in `doc/runs/lock-whole-tt.txt` |
+| `make signoff` | the whole sign-off |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the non-leaf tops `pll_core` and `div_chain` |
-| rtl/ | the MASH 1-1 modulator and its co-simulation shell |
-| benches/ | ngspice decks and command benches named as in the limits file, and bring-up decks |
-| model/ | the modulator reference and the lock measurement |
-| tools/ | sizing tables, CML sizing, sequence generator, plots |
+| rtl/ | pll_ctrl (sequencer, band search, lock and slip detector, registers), the MASH 1-1 modulator and their co-simulation shells |
+| benches/ | ngspice decks and command benches named as in the configuration, the logic bench and bring-up decks |
+| model/ | block runs, the edge-by-edge loop model, the linear loop, the noise estimate, the modulator reference and the lock measurement |
+| tools/ | sizing tables, CML sizing, filter design, sequence generator, crossings, plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and failure notes |
+| doc/ | design review, datasheet, pll_ctrl registers, loop notes, failure notes and run records |
