@@ -725,6 +725,10 @@ def delay_candidates(time, ring, div, vdd, name, after_s=12e-9):
     if len(div_edges) < 2:
         raise BenchError(f"{name}: {len(div_edges)} div edges with three oscillator edges ahead of them")
     counts = [int(np.sum((rising > a) & (rising <= b))) for a, b in zip(div_edges, div_edges[1:])]
+
+    # A fast band can still finish a start-up period after the first oscillator edges
+    while len(counts) > 1 and counts[0] != 8:
+        counts, div_edges = counts[1:], div_edges[1:]
     if any(count != 8 for count in counts):
         raise BenchError(f"{name}: div periods of {counts} oscillator periods at ratio 8")
     candidates = {}
