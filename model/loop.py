@@ -90,7 +90,8 @@ class Tuning:
 # div_phase + the cycle's ratio, and its div edge follows div_delay_s later.
 # ratio is read when the cycle begins, at the first call after the div edge
 # that starts it, so it is set in answer to that edge as the modulator's
-# flops do.
+# flops do. A call that runs on past a div edge reads the ratio in place, so
+# a caller that changes it every cycle must step with advance(next_event()).
 class Loop:
     def __init__(self, params, band, vctrl, t=0.0, ref_first=REF_FIRST, enabled=True, preset=False,
                  div_first=None, ratio=8):
@@ -182,18 +183,22 @@ class Loop:
                     raise LoopError(f"ratio {self.ratio} is not a divider setting")
                 self.boundary = self.last_boundary + int(self.ratio)
 
-            candidates = [t_end, self.next_ref()]
+            candidates = [self.next_ref()]
             if self.pending_div is not None:
                 candidates.append(self.pending_div)
             if self.reset_end is not None:
                 candidates.append(self.reset_end)
-            t_next = min(candidates)
+            t_edge = min(candidates)
+            t_next = min(t_end, t_edge)
             current = self.pump_current()
 
-            # a crossing inside the interval schedules its div edge
+            # The crossing is searched up to the next edge whatever t_end is,
+            # so that advance(next_event()) repeats the trial bit for bit.
+            # A div edge found a rounding step early would otherwise pass
+            # inside this call and start its cycle on the old ratio.
             if self.pending_div is None and self.boundary is not None:
-                tau = self._crossing(current, t_next - self.t, self.boundary)
-                if tau is not None:
+                tau = self._crossing(current, t_edge - self.t, self.boundary)
+                if tau is not None and self.t + tau <= t_next:
                     self.pending_div = self.t + tau + self.delay
                     self.last_boundary, self.boundary = self.boundary, None
                     t_next = min(t_next, self.pending_div)
@@ -260,7 +265,11 @@ def phase_step_response(params, band, vctrl, lag_s, ratios, cycles):
                 ratio=ratios[0])
     ref_edges, div_edges, vctrl_at_ref = [], [], []
     while len(ref_edges) < cycles + 1 or len(div_edges) < cycles + 1:
-        for kind, time in loop.advance(loop.next_event()):
+        target = loop.next_event()
+        events = loop.advance(target)
+        if not events or any(time != target for _, time in events):
+            raise LoopError(f"the loop missed its predicted edge at {target}")
+        for kind, time in events:
             if kind == "ref":
                 ref_edges.append(time)
                 vctrl_at_ref.append(loop.vctrl)

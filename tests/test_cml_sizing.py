@@ -13,7 +13,7 @@ import cml_sizing  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "cml_sizing"
 
 
-# PAPER EQUATIONS BY HAND
+# PAPER EQUATIONS IN CLOSED FORM
 def test_self_oscillation_divide_by_2():
     # alpha = 1, R = 400 Ohm, C = 30 fF: sin 90 / (cos 90 + 1) / RC = 8.333e10 rad/s
     omega = cml_sizing.self_oscillation(1.0, 400.0, 30e-15, n=2)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, linear, loop  # noqa: E402
+from model import blocks, linear, lockmeas, loop, mash  # noqa: E402
 from model.blocks import BenchError, FilterValues, LoopParams, PumpFigures  # noqa: E402
 
 VOLTS = np.array([0.5, 0.675, 0.85, 1.025, 1.2])
@@ -157,6 +157,41 @@ def test_loop_runs_edge_by_edge_with_preset_and_enable():
     model.enabled = False
     events = model.advance(model.t + 100e-9)
     assert all(kind == "ref" for kind, _ in events)
+
+
+# Loop figures of the tt lock bench at band 14. With the long reset pulse
+# and the curved pump currents, a crossing searched over two different
+# intervals lands a few 1e-22 s apart, which once started a cycle on the
+# previous ratio.
+def lock_bench_params():
+    pump = PumpFigures(np.array([0.5, 0.85, 1.2]), np.array([45.61e-6, 47.59e-6, 46.94e-6]),
+                       np.array([47.13e-6, 48.08e-6, 47.62e-6]), np.array([10.02e-6, 10.27e-6, 10.83e-6]),
+                       0.8837e-9, 0.8554)
+    filt = FilterValues(r1=11.10e3, c1=71.69e-12, c2=0.904e-12, r3=35.64e3, c3=0.357e-12, r_preset=3.818e3)
+    table = {14: np.array([772.53e6, 808.51e6, 854.04e6])}
+    return LoopParams("tt", 100e6, np.array([0.65, 0.85, 1.05]), table, pump, filt, 0.2417e-9, 0.5)
+
+
+def test_advance_stops_at_the_predicted_edge():
+    ratios = mash.ratios(8, 6554, 320)
+    model = loop.Loop(lock_bench_params(), 14, 0.8565, t=9e-9, ref_first=10e-9, div_first=12e-9, ratio=ratios[0])
+    count = 0
+    while count < 300:
+        target = model.next_event()
+        events = model.advance(target)
+        assert events and all(time == target for _, time in events)
+        for kind, _ in events:
+            if kind == "div":
+                count += 1
+                model.ratio = ratios[count - 1]
+
+
+def test_every_cycle_counts_its_own_ratio():
+    ratios = mash.ratios(8, 6554, 302)
+    result = loop.phase_step_response(lock_bench_params(), 14, 0.8565, 2e-9, ratios, 300)
+    period = 10e-9 / (8 + 6554 / 65536)
+    error = result["lag_s"] - lockmeas.displacement(ratios[:300], 8, 6554 / 65536, period)
+    assert np.max(np.diff(error)) < 0.25 * period
 
 
 # PARAMETER FILES

@@ -47,7 +47,7 @@ def test_model_integer_setting_is_constant():
 
 
 def test_model_known_sequence():
-    # worked by hand through both accumulators from reset
+    # expected values stepped through both accumulators from reset
     assert ratios(8, 0x8000, 8) == [8, 8, 9, 9, 8, 8, 9, 9]
     assert ratios(8, 0xC000, 8) == [8, 8, 10, 8, 9, 9, 8, 10]
 
