@@ -8,10 +8,10 @@ ravel-clk is the core clock generator of a many-core accelerator on SKY130. A fr
       │    │ div                                          │ AC                     │ sel └── ref
       │    └── cml2cmos ◄─ CML 2/3 ◄──► TSPC 2/3 ◄──► TSPC 2/3 ◄──► extension
       │                      ▲ ratio[3:0]
-      └──────────────► logic: MASH 1-1 modulator (clocked by div)
+      └──────────────► pll_ctrl: sequencer, band search, lock and slip detector, registers, MASH 1-1 (clocked by div)
 ```
 
-The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A MASH 1-1 modulator clocked by div moves the ratio by -1 to +2, so the divider spans 7 to 14. The first 2/3 cell runs at the oscillator rate as CML latches with poly loads, sized by the geometric current-vector method. The later cells and the range extension are TSPC.
+The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A MASH 1-1 modulator clocked by div moves the ratio by -1 to +2, so the divider spans 7 to 14. The first 2/3 cell runs at the oscillator rate as CML latches with poly loads, sized by the geometric current-vector method. The later cells and the range extension are TSPC. The control logic, pll_ctrl, calibrates the band from a count of div against the reference, detects lock and slips, and hands the spine to the reference on loss of lock.
 
 ## Results
 
@@ -57,11 +57,11 @@ From the sign-off run of .ci/run on a clean clone of commit b6c3869 (2026-12-21)
 | vctrl held by preset | at least 0.78, at most 0.92 | 0.8006 | V | ss | 0.8006 | 0.89628 | met on the schematic |
 <!-- end of results -->
 
-The lock rows above carry a known flaw: the settling run's counting divider takes ratio bit 0 after it has moved to the next cycle, so about a fifth of its cycles differ from the ratio record. The item stands open in `signoff/pending` (settle_divider_bit0) and is described in `doc/failures/settle-divider-bit0.md`.
+The rows that are not met, and every part of the specification not built yet, stand in `signoff/pending` with their reasons. The loop's dynamics at each corner are compared with the model in `doc/loop_dynamics.md`, and the control logic's registers and sequence are in `doc/pll_ctrl.md`.
 
 ## Tools
 
-The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Python 3 with `venv`, and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
+The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Python 3 with `venv` (numpy, matplotlib, pytest and cocotb come from PyPI through `requirements.txt`), and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # ravel-clk datasheet
 
-ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a 16-bit fraction, for a 0.8 to 1.2 GHz core clock. Every figure below is from schematic simulation (transistor netlists with junction areas and estimated wire loads, no layout) and names the bench that made it. The sign-off rows themselves are in the README's results table.
+ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a 16-bit fraction, for a 0.8 to 1.2 GHz core clock. Unless a line says otherwise, every figure below comes from the sign-off run of .ci/run on a clean clone of commit 6de1c20 (2026-12-22) and names its bench. "Schematic" means transistor netlists with junction areas and estimated wire loads, no layout. "Model" means the loop model fed by block runs at the same corner, and its noise figures are estimates from device noise and simulated sensitivities. The sign-off rows themselves are in the README's results table.
 
 ## Ports of pll_core
 
@@ -12,58 +12,92 @@ ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a
 | b0 to b4 | in | oscillator band, 0 is the lowest frequency |
 | r0 to r3 | in | division ratio 4 to 15 for the next div cycle. r1 to r3 change after the rising edge of div, r0 after its falling edge |
 | div | out | divided clock to the phase detector and the logic |
-| preset | in | phase detector and pump idle, vctrl held at 0.472 × vdd |
+| preset | in | phase detector and pump idle, vctrl held at 0.472 × vdd, oscillator fixed-current filter shorted |
 | sel_pll | in | 1 routes the PLL to the spine, 0 the reference |
 | clk_out | out | spine end, 1 pF |
 
+The control logic, pll_ctrl, drives en, the band, the ratio, preset and sel_pll. Its ports, registers with reset values, sequence and clock crossings are in `doc/pll_ctrl.md`. Out of reset it enables the loop and locks at 1 GHz with no software.
+
+## Start-up and loss of lock
+
+| Step | Time | Spine |
+|---|---|---|
+| bias start, preset held | 1 µs | reference |
+| setting taken into the div domain | 0.16 µs | reference |
+| band search, five 64-cycle trials and two 256-cycle counts | 9.72 µs | reference |
+| acquisition and four 64-cycle lock windows | 2.6 µs and more | reference |
+| locked | | PLL |
+
+Lock from power-up takes 14.17 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 50 ns (logic bench, model). STATUS.lost and irq are set, and with auto_return the sequence restarts at the band search. A write to FREQ restarts it with the spine on the reference.
+
 ## Loop
 
-| Quantity | Value | Source |
-|---|---|---|
-| Pump current | 46 µA near lock, 43 µA at vctrl 0.5 V (50 µA designed) | pump bench, tt |
-| Bleed | 10 µA sunk, so div lags ref by 2.1 to 2.4 ns in lock | pump bench, tt, ss, ff |
-| Phase detector reset pulse | 0.88 ns (tt), 1.18 ns (ss), 0.67 ns (ff), longer than the pump turn-on | pump bench |
-| Filter | R1 13.66 kΩ, C1 58.25 pF, C2 1.51 pF, R3 35.15 kΩ, C3 0.30 pF, all capacitors MIM m3 and m4 stacked | loop_filter.sp |
-| Crossover and phase margin, filter at nominal gain | 2.00 MHz and 60.5° (tt), 2.24 MHz and 51.4° (ss), 1.74 MHz and 65.7° (ff) | pump bench |
-| KVCO/f over 0.5 to 1.2 V | 0.195 to 0.210 per volt (tt), 0.157 to 0.168 (ss), 0.210 to 0.228 (ff) | vco bench |
+| Quantity | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Pump up current at 0.5, 0.85, 1.2 V | 45.6, 47.6, 46.9 µA | 43.5, 44.8, 43.7 µA | 50.5, 51.9, 52.3 µA | model bench, schematic |
+| Bleed, sunk | 10.3 µA | 9.3 µA | 11.3 µA | model bench, schematic |
+| Phase detector reset pulse | 0.88 ns | 1.18 ns | 0.66 ns | model bench, schematic |
+| Pump noise at 1 MHz, cycle average in lock | 3.80 pA/√Hz | 3.74 pA/√Hz | 4.08 pA/√Hz | pump_noise bench, schematic |
+| Filter R1, C1, C2, R3, C3 (fitted from .ac) | 11.1 kΩ, 71.7 pF, 0.90 pF, 35.6 kΩ, 0.36 pF | 13.3 kΩ, 80.2 pF, 1.02 pF, 42.8 kΩ, 0.45 pF | 9.27 kΩ, 63.6 pF, 0.79 pF, 29.7 kΩ, 0.33 pF | model bench, schematic |
+| KVCO/f, lower and upper half of 0.5 to 1.2 V | 0.21 to 0.27, 0.25 to 0.28 per volt | 0.21 to 0.28, 0.19 to 0.24 per volt | 0.19 to 0.24, 0.23 to 0.31 per volt | model bench, schematic |
+| Spread of Icp · KVCO/f | 1.34 | 1.50 | 1.69 | model |
+| Crossover and phase margin at the centre band | 2.18 MHz, 64.4° | 1.86 MHz, 60.3° | 1.94 MHz, 68.2° | model |
+| Least phase margin over bands, ratios and window | 64.1° | 56.3° | 66.9° | model |
+| Lock point of the lock bench (810 MHz): crossover, phase margin | 2.23 MHz, 64.1° | 2.01 MHz, 58.8° | 2.01 MHz, 68.0° | lock bench, model |
 
-The phase margin above uses the filter's impedance with the nominal pump current and KVCO. The loop model, which will combine the measured pump, KVCO and filter at every corner, is not built yet.
+Every filter capacitor is MIM, m3 and m4 stacked, and R1 is the same high_po poly and width as the V-to-I's Rv. The loop's step response against the model is in `doc/loop_dynamics.md`.
+
+## Jitter at ss
+
+| Source | 0.81 GHz | Source of the figure |
+|---|---|---|
+| modulator quantization | 19.28 ps | the MASH 1-1 sequence through the closed loop |
+| oscillator current path (V-to-I and bias) | 4.16 ps | .noise of iosc and the tuning slope |
+| pump and bleed | 2.81 ps | .noise of the pump in each state, weighted with the lock duty |
+| ring flicker, ring white | 1.85 ps, 1.46 ps | impulse sensitivity from charge kicks and .noise at the cycle's bias points |
+| filter resistors | 1.22 ps | 4kTR through the filter |
+| reference, divider | 0.15 ps each | an assumed -150 dBc/Hz floor |
+| total, 10 kHz to 50 MHz | 20.10 ps | model bench, model |
+
+The total is 14.8 ps at 1.03 GHz and 13.3 ps at 1.19 GHz. The oscillator's phase noise is -95.9 dBc/Hz at 1 MHz at 0.81 GHz. These are estimates, not the jitter of a transient, and they leave out the quantization folded by pump mismatch. `doc/plots/phase_noise.png` shows each source.
 
 ## Oscillator
 
-| Corner | Lowest band at 0.5 V | Highest band at 1.2 V | Least overlap | Largest band step | Clamp |
-|---|---|---|---|---|---|
-| tt | 0.561 GHz | 1.565 GHz | 71.9 % | 4.23 % | 1.63 GHz |
-| ss | 0.467 GHz | 1.334 GHz | 57.4 % | 4.85 % | 1.38 GHz |
-| ff | 0.710 GHz | 1.876 GHz | 75.0 % | 4.12 % | 1.96 GHz |
+| Corner | Lowest band at 0.5 V | Highest band at 1.2 V | Least overlap | Largest band step | KVCO/f range | Clamp | Floor |
+|---|---|---|---|---|---|---|---|
+| tt | 0.546 GHz | 1.577 GHz | 76.7 % | 4.29 % | 0.235 to 0.271 per volt | 1.655 GHz | 0.535 GHz |
+| ss | 0.436 GHz | 1.310 GHz | 69.7 % | 5.08 % | 0.207 to 0.247 per volt | 1.358 GHz | 0.421 GHz |
+| ff | 0.711 GHz | 1.901 GHz | 77.3 % | 4.18 % | 0.212 to 0.283 per volt | 2.024 GHz | 0.703 GHz |
+| ff, 125 °C | 0.737 GHz | 1.724 GHz | 72.3 % | 3.62 % | 0.159 to 0.197 per volt | 1.835 GHz | 0.708 GHz |
 
-Source: vco bench (`signoff sim signoff/pll.toml vco --corner C`). The oscillator draws 3.3 mW at tt (bias, V-to-I, ring and bank at band 16). With the band fixed, band 16 at 0.85 V moves by -6.2 % at -40 °C and +3.7 % at 125 °C from 27 °C (scratch run at tt process), more than the 3 % that calibration leaves. This is listed as open.
+Source: vco bench, schematic. No band fails to start at any corner. The oscillator draws 3.85 mW at tt at band 16 and 0.85 V. The noise of iosc at 1 MHz is 0.061, 0.060 and 0.063 nA/√Hz at tt, ss and ff (iosc_noise bench), and the fixed share settles within 0.45 µs of enable with a step under 0.2 % at the release of preset (iosc_start bench).
+
+With the band chosen at one temperature and supply extreme, the targets 0.8, 1.0 and 1.2 GHz stay at least 77.7 mV (tt), 152.3 mV (ss) and 221.0 mV (ff) inside the control window at the other extreme (vco_drift bench). A band at the window centre still moves by up to -2.9 % (tt), -3.6 % (ss) and -2.9 % (ff) between those extremes, more than the design's target of 2 %.
 
 ## Prescaler cell
 
-| Corner | Lowest input | Highest input | Self-oscillation | Power | Swing |
-|---|---|---|---|---|---|
-| tt | 0.310 GHz | 2.527 GHz | 0.847 GHz | 4.61 mW | 408 mV |
-| ss | 0.295 GHz | 1.796 GHz | 0.640 GHz | 3.54 mW | 368 mV |
-| ff | 0.243 GHz or lower | 3.225 GHz | 0.858 GHz | 6.28 mW | 479 mV |
+| Corner | Lowest input | Highest input |
+|---|---|---|
+| tt | DIV_TT |
+| ss | DIV_SS |
+| ff | DIV_FF |
 
-Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the design's target of 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss.
+Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters, schematic. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the design's target of 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss. At the crossings with hot silicon and low passives the cell's lowest dividing input rises to 0.91 to 0.95 GHz (doc/runs/crossings.txt, on the first loop's oscillator), which is open.
 
 ## Divider chain
 
-The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at the clamp lane (1.4, 1.65 and 2.0 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle 615 to 789 ps before the earliest cell takes them. Source: chain bench at tt, ss and ff.
+The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle CHAIN_MARGINS before the earliest cell takes them (chain bench, schematic).
 
 ## Output
 
 | Quantity | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Shortest pulse at hand-over | 407 ps | 399 ps | 399 ps | switch bench |
-| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz | 48.9 % worst | 47.66 % worst | 50.81 % worst (8 samples) | duty bench, development runs |
-| Switch power | 0.14 mW | 0.13 mW | 0.15 mW | switch bench |
-| Spine power at 1.22 GHz | 6.63 mW | 6.48 mW | 6.64 mW | switch bench |
-
-In the sign-off run that the README names, the duty cycle over all 48 samples of the three corners lay between 47.57 % (ss) and 51.15 %.
+| Shortest pulse at hand-over | SW_TT | SW_SS | SW_FF | switch bench |
+| Reference at the spine end after power-up | 22.47 ns | 22.59 ns | 22.38 ns | switch bench |
+| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz | DUTY_TT | DUTY_SS | DUTY_FF | duty bench |
+| Switch power | 0.14 mW | 0.13 mW | 0.16 mW | switch bench |
+| Spine power at 1.22 GHz | 6.62 mW | 6.32 mW | 6.72 mW | switch bench |
 
 ## Power
 
-The whole pll_core draws 20.9 mW at tt with the oscillator in its top band at the preset voltage, every block running and the spine driving 1 pF (power bench, in the sign-off run that the README names). An earlier oscillator version drew 26.4 mW in the same bench.
+The whole pll_core draws 21.2 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic).
