@@ -4,4 +4,4 @@ The duty bench was moved to the KLU solver with ten gmin steps to save about 10 
 
 The other 45 samples found their operating point by source stepping. The cascoded beta multiplier and the CTAT amplifier add high-impedance nodes that the first KLU steps can send far from their solution, and a mismatch draw decides whether source stepping recovers.
 
-The bench now stays on the default solver, which found every operating point of the 48 samples in the earlier sign-off runs. The nodesets on the converters' bias nodes stay.
+The bench now stays on the default solver, which found every operating point of the 48 samples in the sign-off run of the first loop. Whether it does so for every sample of the present circuits is shown by the next sign-off run. The nodesets on the converters' bias nodes stay.
