@@ -16,7 +16,7 @@ Rw2 t1 t2 12
 Cw2 t2 vss 50f
 
 * ARRAY DRIVER
-Xp4 out t2 vdd vdd sky130_fd_pr__pfet_01v8 w=115 l=0.15 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88 $ 2.6 times the nfet, centres the duty between ss and ff, 20 fingers
+Xp4 out t2 vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=20 ad=19.575 as=21.5325 pd=140.8 ps=154.88 $ 3.1 times the nfet, centres the duty between ss and ff under mismatch, 20 fingers
 Xn4 out t2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=20 ad=6.38 as=7.018 pd=49.8 ps=54.78 $ fan-out 5 into the 1 pF array, 20 fingers
 
 .ends spine

@@ -1,6 +1,6 @@
 # ravel-clk datasheet
 
-ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a 16-bit fraction, for a 0.8 to 1.2 GHz core clock. Unless a line says otherwise, every figure below comes from the sign-off run of .ci/run on a clean clone of commit 6de1c20 (2026-12-22) and names its bench. "Schematic" means transistor netlists with junction areas and estimated wire loads, no layout. "Model" means the loop model fed by block runs at the same corner, and its noise figures are estimates from device noise and simulated sensitivities. The sign-off rows themselves are in the README's results table.
+ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a 16-bit fraction, for a 0.8 to 1.2 GHz core clock. Unless a line says otherwise, every figure below comes from the two clean-clone runs of .ci/run recorded in doc/runs/signoff-partial.txt (commits 6de1c20 and eac3cff, 2026-12-22, neither run to its end) and names its bench. "Schematic" means transistor netlists with junction areas and estimated wire loads, no layout. "Model" means the loop model fed by block runs at the same corner, and its noise figures are estimates from device noise and simulated sensitivities. The sign-off rows themselves are in the README's results table.
 
 ## Ports of pll_core
 
@@ -76,28 +76,31 @@ With the band chosen at one temperature and supply extreme, the targets 0.8, 1.0
 
 ## Prescaler cell
 
-| Corner | Lowest input | Highest input |
-|---|---|---|
-| tt | DIV_TT |
-| ss | DIV_SS |
-| ff | DIV_FF |
+| Corner | Lowest input | Highest input | Self-oscillation | Power | Swing |
+|---|---|---|---|---|---|
+| tt | 0.310 GHz | 2.527 GHz | 0.847 GHz | 4.61 mW | 408 mV |
+| ss | 0.295 GHz | 1.796 GHz | 0.640 GHz | 3.54 mW | 368 mV |
+| ff | 0.243 GHz | 3.225 GHz | 0.858 GHz | 6.28 mW | 479 mV |
 
 Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters, schematic. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the design's target of 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss. At the crossings with hot silicon and low passives the cell's lowest dividing input rises to 0.91 to 0.95 GHz (doc/runs/crossings.txt, on the first loop's oscillator), which is open.
 
 ## Divider chain
 
-The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle CHAIN_MARGINS before the earliest cell takes them (chain bench, schematic).
+The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle 620 ps (tt) and 750 ps (ss) before the earliest cell takes them (chain bench, schematic). The ff run of the chain bench was not read.
 
 ## Output
 
 | Quantity | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Shortest pulse at hand-over | SW_TT | SW_SS | SW_FF | switch bench |
+| Shortest pulse at hand-over | 407 ps | 399 ps | not read | switch bench, before the spine change below |
 | Reference at the spine end after power-up | 22.47 ns | 22.59 ns | 22.38 ns | switch bench |
-| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz | DUTY_TT | DUTY_SS | DUTY_FF | duty bench |
+| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz, array driver pfet 115 um | 48.48 to 50.61 % | 46.92 to 50.4 % | 50.28 to 51.40 % (samples 1 to 6) | duty bench |
+| Duty cycle, array driver pfet 135 um | not rerun | 49.2 to 51.4 % (samples 1 to 9) | 51.4 to 52.1 % (samples 1 and 2) | duty bench, `signoff sim` at one corner |
 | Switch power | 0.14 mW | 0.13 mW | 0.16 mW | switch bench |
-| Spine power at 1.22 GHz | 6.62 mW | 6.32 mW | 6.72 mW | switch bench |
+| Spine power at 1.22 GHz | 6.62 mW | 6.32 mW | 6.72 mW | switch bench, before the spine change |
 
 ## Power
 
-The whole pll_core draws 21.2 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic).
+The whole pll_core draws 21.2 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic, before the spine change).
+
+The array driver's pfet was widened from 115 to 135 um after ss sample 10 read 46.92 % (doc/failures/spine-duty-ss-mismatch.md). The duty rows after that change come from the single-corner runs named in the table, and the switch, power and duty benches were not rerun in a whole sign-off run.

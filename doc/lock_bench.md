@@ -53,30 +53,30 @@ The measurement refuses a run whose start error (first phase error less the fina
 
 ## Results
 
-Runs of `signoff sim build/cfg/lock.toml lock --corner C` on the schematic, with the rows of this bench added to a copy of `signoff/pll.toml`. The tt and ff runs were made before the counter learned to wait for a divider delay longer than one oscillator period, which neither corner has, and before ratio records of the run's last nanosecond were set aside, which neither run had. The ss run was made with the bench as it stands.
+From the lock bench at each corner in the sign-off run of .ci/run on a clean clone of commit eac3cff (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock voltage | 13, 0.814 V | 19, 0.906 V | 2, 0.917 V |
-| Icp, KVCO at the lock voltage | 46.5 uA, 167.5 MHz/V | 47.1 uA, 109.4 MHz/V | 49.7 uA, 173.5 MHz/V |
-| crossover, phase margin (model) | 1.93 MHz, 60.0 deg | 1.50 MHz, 57.0 deg | 1.84 MHz, 64.3 deg |
-| lock lag, charge balance and settled | 2.225 ns, 2.267 ns | 2.178 ns, 2.116 ns | 2.248 ns, 2.304 ns |
-| divider delay, chain and settling run | 0.861 ns, 0.863 ns | 2.565 ns, 0.098 ns | 0.845 ns, 0.847 ns |
-| start error, settling run and transistors | 1.968 ns, 2.004 ns | 2.027 ns, 2.003 ns | 1.950 ns, 2.004 ns |
-| residual_pct | 0.630 % | 0.479 % | 0.531 % |
-| undershoot, at | 17.8 %, 0.24 us | 13.5 %, 0.29 us | 12.7 %, 0.24 us |
-| tail | 0.64 us | 0.40 us | 0.59 us |
+| band, lock voltage | 14, 0.857 V | 21, 0.883 V | 3, 0.884 V |
+| Icp, KVCO at the lock voltage | 47.6 uA, 227.6 MHz/V | 44.7 uA, 188.6 MHz/V | 51.9 uA, 219.2 MHz/V |
+| crossover, phase margin (model) | 2.23 MHz, 64.1 deg | 2.01 MHz, 58.8 deg | 2.01 MHz, 68.0 deg |
+| lock lag, charge balance and settled | 2.170 ns, 2.195 ns | 2.121 ns, 2.100 ns | 2.193 ns, 2.240 ns |
+| divider delay, chain and settling run | 0.866 ns, 0.868 ns | 1.025 ns, 1.027 ns | 0.787 ns, 0.789 ns |
+| start error, settling run and transistors | 1.980 ns, 2.006 ns | 2.018 ns, 2.004 ns | 1.962 ns, 2.005 ns |
+| residual_pct | 0.684 % | 0.666 % | 0.576 % |
+| undershoot, at | 12.8 %, 0.22 us | 12.6 %, 0.23 us | 13.3 %, 0.23 us |
+| tail | 0.47 us | 0.24 us | 0.63 us |
 | locked rises after the first reference edge | 2.59 us | 2.59 us | 2.59 us |
-| settling run against the model from the same start | 1.31 % | 14.77 % | 2.90 % |
+| settling run against the model from the same start | 2.60 % | 14.40 % | 1.61 % |
 | settle_wrong_periods, transistor_wrong_counts, slips, slips_flagged | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
-| transistor_error_shrink_ps | 1807 ps | 1679 ps | 1798 ps |
-| transistor_vctrl_rise_mv | 90.2 mV | 151.7 mV | 100.2 mV |
-| transistor_model_ratio | 0.988 | 1.372 | 1.040 |
-| model_error_pct | 5.70 % | 23.0 % (misses 20 %) | 6.71 % |
+| transistor_error_shrink_ps | 1843 ps | 1845 ps | 1974 ps |
+| transistor_vctrl_rise_mv | 89.2 mV | 123.3 mV | 90.3 mV |
+| transistor_model_ratio | 1.047 | 1.342 | 0.930 |
+| model_error_pct | 7.45 % | 30.98 % (misses 20 %) | 12.36 % |
 
-At ss the transistors correct faster than the model (ratio 1.37), and model_agreement misses its 20 % with 23.0 %. The settling run also departs further from the model there (14.8 %). At ss `model/blocks.py` gives a divider delay of 2.565 ns, against 0.861 ns at tt and 0.845 ns at ff, and the settling run and the model use it as given. The settling run's own delay is read from the oscillator edge just before each div edge, so it shows that delay less two oscillator periods (0.098 ns).
+At ss the transistors correct faster than the model (ratio 1.34), and model_agreement misses its 20 % with 31.0 %. The settling run, whose pump and filter are the same transistors, also departs from the model there (14.4 %), so part of the gap lies in the oscillator and divider figures that the model takes from the block runs. The cause is not found yet.
 
-With the V-to-I fed from a fixed 0.8242 V on a copy of the tree, the transistor run at tt reads a ratio of 0.378 against the model and fails lock_transistor_model, while shrink and vctrl rise still pass. That run is recorded in `doc/runs/lock-open-loop-tt.txt`.
+With the V-to-I fed from a fixed 0.8242 V on a copy of the tree, the transistor run at tt reads a ratio of 0.378 against the model and fails lock_transistor_model, while shrink and vctrl rise still pass. That run was made on the first loop's oscillator and is recorded in `doc/runs/lock-open-loop-tt.txt`.
 
 ## Run time
 
