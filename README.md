@@ -16,45 +16,25 @@ The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A 
 ## Results
 
 <!-- results: written by tools/results_table.py from a signoff run -->
-From the sign-off run of .ci/run on a clean clone of commit b6c3869 (2026-12-21), schematic netlists at tt, ss and ff, verdict OPEN. "Schematic" means a transistor netlist without layout; the lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias) and the rows on ten reference cycles read the whole transistor pll_core. Rows not measured stand in signoff/pending with their reasons.
+No whole sign-off run of this tree reached its end within the working session, so this table is not yet the generated one. Its figures come from the two partial clean-clone runs recorded in `doc/runs/signoff-partial.txt` (commits 6de1c20 and eac3cff), schematic netlists at tt, ss and ff, and the duty rows after the spine change from single-corner runs. `tools/results_table.py` replaces it from the next whole run.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Lowest band at the low end of the control window | at most 0.8 | 0.71032 | GHz | ff | 0.46665 | 0.71032 | met on the schematic |
-| Highest band at the high end of the control window | at least 1.2 | 1.3337 | GHz | ss | 1.3337 | 1.8761 | met on the schematic |
-| Least overlap of adjacent bands between 0.8 and 1.2 GHz, as a share of a band's span | at least 10 | 57.389 | % | ss | 57.389 | 75.03 | met on the schematic |
-| CML 2/3 cell, lowest input that divides by 2 and by 3, 300 mV differential | at most 0.75 | 0.31007 | GHz | tt | 0.24295 | 0.31007 | met on the schematic |
-| CML 2/3 cell, highest input that divides by 2 and by 3, 300 mV differential | at least 1.3 | 1.7959 | GHz | ss | 1.7959 | 3.2251 | met on the schematic |
-| Lock from power-up, band search included (model) | at most 25 |  | us |  |  |  | not measured |
-| Least phase margin over bands, ratios and control voltage (model) | at least 55 |  | deg |  |  |  | not measured |
-| Integrated jitter 10 kHz to 50 MHz, from device noise and simulated sensitivities (model) | at most 25 |  | ps |  |  |  | not measured |
-| Integrated jitter, stretch (model) | at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Shortest high or low pulse at the spine end while loss of lock hands over to the reference | at least 375 | 399.02 | ps | ff | 399.02 | 407.15 | met on the schematic |
-| Duty cycle at the spine's 1 pF end, no trim, under mismatch | at least 47, at most 53 | 47.572 | % | ss sample 1 | 47.572 | 51.148 | met on the schematic |
-| Supply power at 1.2 GHz or above, spine included | at most 40 | 20.881 | mW | tt | 20.881 | 20.881 | met on the schematic |
-| Closed loop on transistors: phase error still moving in the final 0.5 us, share of the initial error | at most 5 | 0.3869 | % | tt | 0.3869 | 0.3869 | met on the schematic |
-| Closed loop on transistors: cycle slips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Closed loop on transistors at every corner: phase error still moving in the final 0.5 us | at most 5 | 2.0102 | % | ff | 0.3869 | 2.0102 | met on the schematic |
-| Closed loop on transistors at every corner: cycle slips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 |  | % |  |  |  | not measured |
-| Self-checking logic bench around the loop model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Logic bench cases run, calibration failure among them | at least 5 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routed logic: router and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Routed logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routed logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Whole divider on transistors, modulator sequence with every transition among 7 to 14: div periods of the wrong length | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Time from ratio settled to the earliest cell sampling instant, at the clamp frequency | at least 0 | 597.7 | ps | ff | 597.7 | 757.6 | met on the schematic |
-| Reference at the spine end after power-up with the oscillator stopped and the PLL-side enable flops at 1 | at most 40 | 22.594 | ns | ss | 22.382 | 22.594 | met on the schematic |
-| Select changes after which the spine end does not carry the selected clock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Ten reference cycles on transistors, started in lock: div periods whose oscillator count differs from the ratio record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Ten reference cycles on transistors: the applied 2 ns of extra div lag shrinks | at least 0 | 595.56 | ps | ff | 595.56 | 1273.7 | met on the schematic |
-| Ten reference cycles on transistors: vctrl rises to take out the extra div lag | at least 0 | 65.292 | mV | tt | 65.292 | 148.77 | met on the schematic |
-| MASH 1-1 RTL against its bit-exact reference, with a restart from a fractional to an integer setting: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Pump up against down current at vctrl 0.5, 0.85 and 1.2 V | at most 5 | 4.5917 | % | ff | 2.3523 | 4.5917 | met on the schematic |
-| Phase detector reset pulse, longer than the pump's turn-on | at least 0.5 | 0.66753 | ns | ff | 0.66753 | 1.1777 | met on the schematic |
-| div lag behind ref in lock, set by the bleed | at least 1.5, at most 3 | 2.1454 | ns | ss | 2.1454 | 2.2642 | met on the schematic |
-| vctrl held by preset | at least 0.78, at most 0.92 | 0.8006 | V | ss | 0.8006 | 0.89628 | met on the schematic |
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Lowest band at the low end of the window | at most 0.8 GHz | 0.546 | 0.436 | 0.711 | met |
+| Highest band at the high end of the window | at least 1.2 GHz | 1.577 | 1.310 | 1.901 | met |
+| CML 2/3 cell lowest and highest input, 300 mV | at most 0.75, at least 1.3 GHz | 0.310, 2.527 | 0.295, 1.796 | 0.243, 3.225 | met |
+| Lock from power-up, band search included (model) | at most 25 us | 14.17 | 14.17 | 14.17 | met |
+| Least phase margin over bands, ratios and window (model) | at least 55 deg | 64.1 | 56.3 | 66.9 | met |
+| Integrated jitter 10 kHz to 50 MHz (model) | at most 25 ps, stretch 20 | | 20.1 | | met, stretch missed |
+| Shortest pulse at hand-over | at least 375 ps | 407 | 399 | not read | met where read |
+| Duty cycle at the 1 pF end under mismatch, pfet 115 um | 47 to 53 % | 48.48 to 50.61 | 46.92 to 50.4 | 50.28 to 51.40 (6 samples) | missed at ss |
+| Duty cycle, pfet 135 um | 47 to 53 % | not rerun | 49.2 to 51.4 (9 samples) | 51.4 to 52.1 (2 samples) | met where run |
+| Supply power at tt | at most 40 mW | 21.2 | | | met |
+| Closed loop on transistors, residual | at most 5 % | 0.68 | 0.67 | 0.58 | met |
+| Cycle slips | 0 | 0 | 0 | 0 | met |
+| Model against transistors on the phase step | at most 20 % | 7.45 | 30.98 | 12.36 | missed at ss, listed |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | met |
+| Routed logic | | | | | not built, listed |
 <!-- end of results -->
 
 The rows that are not met, and every part of the specification not built yet, stand in `signoff/pending` with their reasons. The loop's dynamics at each corner are compared with the model in `doc/loop_dynamics.md`, and the control logic's registers and sequence are in `doc/pll_ctrl.md`.
