@@ -92,7 +92,7 @@ The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a c
 
 | Quantity | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Shortest pulse at hand-over | 407 ps | 399 ps | not read | switch bench, before the spine change below |
+| Shortest pulse at hand-over | 407 ps (before the spine change) | 404 ps | 392 ps | switch bench; ss and ff with the spine change, `signoff sim` at one corner |
 | Reference at the spine end after power-up | 22.47 ns | 22.59 ns | 22.38 ns | switch bench |
 | Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz, array driver pfet 115 um | 48.48 to 50.61 % | 46.92 to 50.4 % | 50.28 to 51.40 % (samples 1 to 6) | duty bench |
 | Duty cycle, array driver pfet 135 um | not rerun | 48.40 to 51.41 % (samples 1 to 10) | 51.43 to 52.29 % (samples 1 and 2) | duty bench, `signoff sim` at one corner |
@@ -101,6 +101,6 @@ The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a c
 
 ## Power
 
-The whole pll_core draws 21.2 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic, before the spine change).
+The whole pll_core draws 21.2 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic). With the wider array driver it draws 21.4 mW (`signoff sim` of the power bench at tt).
 
-The array driver's pfet was widened from 115 to 135 um after ss sample 10 read 46.92 % (doc/failures/spine-duty-ss-mismatch.md). The duty rows after that change come from the single-corner runs named in the table, and the switch, power and duty benches were not rerun in a whole sign-off run.
+The array driver's pfet was widened from 115 to 135 um after ss sample 10 read 46.92 % (doc/failures/spine-duty-ss-mismatch.md). The figures after that change come from single-corner runs (duty at ss and ff, switch at ss and ff, power at tt), not from a whole sign-off run.
