@@ -54,8 +54,8 @@ abridge_in [div] [div_d] bridge_in
 alow low_d pulldown
 .model pulldown d_pulldown (load=1e-15)
 aplayer [low_d] div_d low_d [d3_d d2_d d1_d d0_d] player
-* The player starts at state 12, four periods of its lead-in before the sequence proper, since the chain
-* divides right from its first div period and the lead-in's other twelve only cost time.
+* The player starts at state 12, four periods of its run-in before the sequence proper, since the chain
+* divides right from its first div period and the run-in's other twelve only cost time.
 .model player d_state (state_file="$ROOT/tests/cases/chain_states.in" clk_delay=50p reset_delay=50p reset_state=12)
 abridge_out [d3_d d2_d d1_d d0_d] [d3_src d2_src d1_src d0_src] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p)
