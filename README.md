@@ -28,7 +28,7 @@ No whole sign-off run of this tree reached its end within the working session, s
 | Integrated jitter 10 kHz to 50 MHz (model) | at most 25 ps, stretch 20 | | 20.1 | | met, stretch missed |
 | Shortest pulse at hand-over | at least 375 ps | 407 (before the spine change) | 404 | 392 | met |
 | Duty cycle at the 1 pF end under mismatch, pfet 115 um | 47 to 53 % | least 48.48, at 1.2 GHz | least 46.92, at 1.2 GHz | 50.28 to 51.40 (6 samples) | missed at ss |
-| Duty cycle, pfet 135 um | 47 to 53 % | not rerun | 48.40 to 51.41 (10 samples) | 50.84 to 52.29 (samples 1 to 8) | met where run |
+| Duty cycle, pfet 135 um | 47 to 53 % | not rerun | 48.40 to 51.41 (10 samples) | 50.24 to 52.29 (samples 1 to 11) | met where run |
 | Supply power at tt | at most 40 mW | 21.4 | | | met |
 | Closed loop on transistors, residual | at most 5 % | 0.68 | 0.67 | 0.58 | met |
 | Cycle slips | 0 | 0 | 0 | 0 | met |

@@ -95,7 +95,7 @@ The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a c
 | Shortest pulse at hand-over | 407 ps (before the spine change) | 404 ps | 392 ps | switch bench; ss and ff with the spine change, `signoff sim` at one corner |
 | Reference at the spine end after power-up | 22.47 ns | 22.59 ns | 22.38 ns | switch bench |
 | Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz, array driver pfet 115 um | least 48.48 %, at 1.2 GHz | least 46.92 %, at 1.2 GHz | 50.28 to 51.40 % (samples 1 to 6) | duty bench |
-| Duty cycle, array driver pfet 135 um | not rerun | 48.40 to 51.41 % (samples 1 to 10) | 50.84 to 52.29 % (samples 1 to 8) | duty bench, `signoff sim` at one corner |
+| Duty cycle, array driver pfet 135 um | not rerun | 48.40 to 51.41 % (samples 1 to 10) | 50.24 to 52.29 % (samples 1 to 11) | duty bench, `signoff sim` at one corner |
 | Switch power | 0.14 mW | 0.13 mW | 0.16 mW | switch bench |
 | Spine power at 1.22 GHz | 6.62 mW | 6.32 mW | 6.72 mW | switch bench, before the spine change |
 
