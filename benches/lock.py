@@ -25,6 +25,10 @@ PRESET_LEAD = 1e-9  # preset is released this long before the first reference ed
 TUNING_POINTS = (0.65, 0.85, 1.05)
 QUICK_STOP = 20e-9
 
+# The settling run ends this long after locked rises, so that the residual
+# window follows lock, or 1 us after the settling time if locked never rises.
+SETTLE_HOLD = 0.5e-6
+
 # LONGEST TIME STEPS
 # The ring takes about 120 steps a cycle at 10 ps, the step at which the
 # model's tuning table is read.
@@ -145,6 +149,19 @@ def control_flags(time, locked, slip, vdd):
     return len(lockmeas.rising_edges(time[after], locked[after], vdd / 2)), int(np.max(slip[after]) > vdd / 2)
 
 
+# START STATE
+# While preset is high its switches tie cpout and vctrl to the preset tap
+# within nanoseconds, but C1 moves with a 0.18 us time constant, so at the
+# release the three filter nodes differ (by 45 mV at ss). The model starts
+# from all three, read where it starts: PRESET_LEAD before the first
+# paired reference edge.
+def start_state(time, nc1, cpout, vctrl, first_ref):
+    at = first_ref - PRESET_LEAD
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"the start state at {at * 1e9:.3f} ns lies outside the wave")
+    return np.array([np.interp(at, time, node) for node in (nc1, cpout, vctrl)])
+
+
 # LOOP EDGES
 # Div edges ahead of the first reference edge come from the divider's
 # start-up state. They are dropped before pairing, so that the first
@@ -192,11 +209,22 @@ adivout [div_d] [div_a] ratio_bridge
 xdivbuffer div_a 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 cdiv div 0 5f
 .ic v(xfilter.nc1)={vlock:.5f} v(cpout)={vlock:.5f} v(vctrl)={vlock:.5f}
-.save v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a)
+.save v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
 .control
 set num_threads=1
+stop when v(locked_a) > {corner["vdd"] / 2:.3f}
 tran 5p {stop:.4e} 0 {SETTLE_STEP:.0e}
-wrdata settle_wave.txt v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a)
+let locked_stop = time[length(time) - 1]
+echo "locked_stop = $&locked_stop"
+if locked_stop < {stop - 1e-9:.4e}
+  delete all
+  let hold_end = locked_stop + {SETTLE_HOLD:.4e}
+  stop when time > $&hold_end
+  resume
+end
+let settle_end = time[length(time) - 1]
+echo "settle_end = $&settle_end"
+wrdata settle_wave.txt v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
 rusage all
 echo "settle_done = 1"
 quit
@@ -208,7 +236,7 @@ quit
 def probe(corner, folder, name, deck_for, times):
     """First regular div edge, the reference buffer's delay and the probe's wave, from a run with one late reference edge."""
     reference, stop = times
-    run_deck(folder, name, deck_for(first_ref=reference, stop=stop))
+    run_deck(folder, name, deck_for(first_ref=reference, stop=stop), pauses=True)
     time, vectors = lockmeas.read_wrdata(folder / f"{name.split('_')[0]}_wave.txt")
     half = corner["vdd"] / 2
     ref_edges = lockmeas.rising_edges(time, vectors[0], half)
@@ -246,17 +274,19 @@ def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay,
     first_div += cosim_delay - PROBE_DELAY
 
     first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
-    output = run_deck(folder, "settle", deck(first_ref, stop, cosim_delay))
+    output = run_deck(folder, "settle", deck(first_ref, stop, cosim_delay), pauses=True)
     time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "settle_wave.txt", record, vdd, first_ref)
     vco_edges = lockmeas.rising_edges(time, vectors[3], vdd / 2)
     result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=first_ref - 1e-9)
     result["wrong_periods"] = lockmeas.count_errors(vco_edges, div_edges, ratios, start=first_ref)
     result["divider_delay_s"] = path_delay(vco_edges, div_edges)
     result["vctrl_v"] = np.interp(result["edge_s"], time, vectors[2])
+    result["state_v"] = start_state(time, vectors[6], vectors[7], vectors[2], result["edge_s"][0])
     result["locked_rises"], result["slips_flagged"] = control_flags(time, vectors[4], vectors[5], vdd)
     locked = lockmeas.rising_edges(time, vectors[4], vdd / 2)
     result["locked_s"] = locked[0] - first_ref if len(locked) else None
     result["timepoints"] = timepoints(output)
+    result["end_s"] = figures(output, ["settle_end"])["settle_end"] - first_ref
     return result
 
 
@@ -288,11 +318,11 @@ xr1 r1_a 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
 xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .ic v(xpll.xfilter.nc1)={vlock:.5f} v(xpll.cpout)={vlock:.5f} v(xpll.vctrl)={vlock:.5f}
 .ic v(xpll.p1)={{vdd}} v(xpll.n1)=0.5
-.save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a)
+.save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a) v(xpll.xfilter.nc1) v(xpll.cpout)
 .control
 set num_threads=1
 tran 5p {stop:.4e} 0 {TRANSISTOR_STEP:.0e}
-wrdata transistor_wave.txt v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a)
+wrdata transistor_wave.txt v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a) v(xpll.xfilter.nc1) v(xpll.cpout)
 rusage all
 echo "transistor_done = 1"
 quit
@@ -347,6 +377,7 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=F
         "error_s": error,
         "ratios": cycle_ratios,
         "vctrl_v": vctrl,
+        "state_v": start_state(time, vectors[7], vectors[8], vectors[2], ref[0]),
         "timepoints": points,
     }
 
@@ -359,12 +390,12 @@ def loop_params(corner, folder, band, volts, hertz):
 
 
 def model_error(params, band, run):
-    """The model's phase error over the run's cycles, started from its vctrl, lag and ratio record."""
+    """The model's phase error over the run's cycles, started from its filter state, lag and ratio record."""
     cycles = len(run["ratios"])
 
     # the cycle after the last timed edge needs a ratio too, and never reaches the lags
     ratios = np.append(run["ratios"], run["ratios"][-1])
-    response = loop.phase_step_response(params, band, float(run["vctrl_v"][0]), float(run["lag_s"][0]),
+    response = loop.phase_step_response(params, band, run["state_v"], float(run["lag_s"][0]),
                                         ratios, cycles)
     lag = np.asarray(response["lag_s"], dtype=float)
     if len(lag) < cycles + 1:
@@ -432,7 +463,7 @@ def main(argv=None):
 
         # SETTLING RUN
         if not args.skip_settle:
-            settle = settling_run(corner, folder, band, volts, hertz, vlock, args.settle_us * 1e-6,
+            settle = settling_run(corner, folder, band, volts, hertz, vlock, args.settle_us * 1e-6 + 2 * SETTLE_HOLD,
                                   rising_delay(params), lock_lag, shift)
             settle["cpu_s"] = cpu_seconds() - spent
             spent += settle["cpu_s"]
@@ -454,6 +485,7 @@ def main(argv=None):
             print(f"settle_model_error_pct = {agreement['error_pct']:.2f}")
             print(f"settle_cpu_s = {settle['cpu_s']:.1f}")
             print(f"settle_timepoints = {settle['timepoints']}")
+            print(f"settle_end_us = {settle['end_s'] * 1e6:.3f}")
             print(f"residual_pct = {settle['residual_pct']:.4f}")
             slips += settle["slips"]
             flagged += settle["slips_flagged"]

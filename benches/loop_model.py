@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, linear  # noqa: E402
+from model import blocks, linear, search  # noqa: E402
 from model.blocks import BenchError, LoopParams  # noqa: E402
 
 # LOCK SETTINGS
@@ -110,6 +110,15 @@ def block_lines(params):
     return lines
 
 
+# BAND SEARCH
+# The search is replayed for every target on this corner's own table, each
+# band counted at the preset level that the pump run measured.
+def band_search_lines(params, folder):
+    results = search.sweep(params.volts, params.tuning_hz, params.pump.preset_v, params.fref_hz)
+    (folder / "band_search.txt").write_text(search.sweep_table(results))
+    return search.sweep_lines(results)
+
+
 # LOCK TIME
 # Each setting is a cocotb run of pll_ctrl closed around the loop model, from
 # power-up. A runner that is missing or fails prints no figure, so the row
@@ -163,6 +172,14 @@ def main(argv=None):
     sys.stdout.flush()
 
     status = 0
+    try:
+        for line in band_search_lines(params, folder):
+            print(line)
+    except BenchError as error:
+        print(f"model: band search sweep: {error}", file=sys.stderr)
+        status = 1
+    sys.stdout.flush()
+
     if not args.skip_lock:
         try:
             times = lock_time(params_path, folder)

@@ -38,7 +38,7 @@ def corner_from_environment():
 
 
 # NGSPICE
-def run_deck(folder, name, text, minutes=30):
+def run_deck(folder, name, text, minutes=30, pauses=False):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -52,12 +52,26 @@ def run_deck(folder, name, text, minutes=30):
         raise BenchError("ngspice is not installed") from None
     output = done.stdout + done.stderr
     log.write_text(output)
-    fatal = [line for line in output.splitlines()
+    lines = output.splitlines()
+    fatal = [line for index, line in enumerate(lines)
              if re.search(r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|no such vector"
-                          r"|measure .* failed|failed to converge", line)]
+                          r"|measure .* failed|failed to converge", line)
+             and not (pauses and requested_pause(lines, index))]
     if done.returncode != 0 or fatal:
         raise BenchError(f"{name}: ngspice failed ({fatal[:2] or done.returncode}); see {log}")
     return done.stdout
+
+
+# A deck that stops itself on a condition ("stop when") and then resumes or
+# quits makes ngspice print "condition met" and then "simulation
+# interrupted". A stop that falls inside a time step is reported as "Too many
+# iterations without convergence" between the two, so only the pair within
+# three lines is taken as intended.
+def requested_pause(lines, index):
+    if re.match(r"^\s*(tran )?simulation interrupted\s*$", lines[index]) is None:
+        return False
+    before = [line.strip() for line in lines[:index] if line.strip()][-3:]
+    return any(re.match(r"^\d+\s*: condition met: stop\b", line) for line in before)
 
 
 def figures(text, names):

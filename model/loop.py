@@ -85,6 +85,17 @@ class Tuning:
         return (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
 
 
+# A loop starts settled at one vctrl, or from the three filter nodes
+# (nc1, cpout, vctrl) that a transistor run measured.
+def filter_state(vctrl):
+    state = np.atleast_1d(np.asarray(vctrl, dtype=float))
+    if state.shape == (1,):
+        return np.full(3, float(state[0]))
+    if state.shape != (3,) or not np.all(np.isfinite(state)):
+        raise LoopError(f"a filter state is one voltage or three (nc1, cpout, vctrl), not {vctrl!r}")
+    return state.copy()
+
+
 # LOOP
 # The divider counts oscillator periods: a cycle ends at the crossing
 # div_phase + the cycle's ratio, and its div edge follows div_delay_s later.
@@ -103,7 +114,8 @@ class Loop:
         self.t = float(t)
         self.filter = Filter(params.filt, params.pump.preset_v)
         self.tuning = Tuning(params.volts, params.tuning_hz)
-        self.x = np.full(3, float(vctrl))
+        self.x = filter_state(vctrl)
+        vctrl = float(self.x[2])
         self.ref_period = 1 / params.fref_hz
         self.ref_first = float(ref_first)
         self.ref_count = max(0, int(np.floor((self.t - self.ref_first) / self.ref_period)) + 1)
@@ -250,9 +262,9 @@ class Loop:
 
 # PHASE STEP
 # div edge k starts the cycle of ratios[k]; ratios may be a list or (n, f)
-# for the MASH 1-1 sequence. The loop starts settled at vctrl, preset is
-# released 1 ns before the first reference edge and the first div edge lags
-# it by lag_s.
+# for the MASH 1-1 sequence. The loop starts settled at vctrl, or from the
+# three filter nodes when vctrl holds three voltages; preset is released 1 ns
+# before the first reference edge and the first div edge lags it by lag_s.
 def phase_step_response(params, band, vctrl, lag_s, ratios, cycles):
     count = cycles + 2
     if isinstance(ratios, tuple) and len(ratios) == 2:

@@ -135,6 +135,42 @@ def test_edge_model_counts_the_ratio_sequence():
     assert list(result["ratios"]) == ratios[:101]
 
 
+def test_start_state_is_nc1_cpout_vctrl():
+    # With the pump all but off, the filter shares the start charge: vctrl
+    # ends at the capacitance-weighted mean of the three start voltages.
+    params = make_params(icp=1e-15)
+    start = np.array([0.90, 0.86, 0.85])
+    run = loop.Loop(params, 10, start, t=0.0)
+    run.advance(2e-6)
+    c = np.array([FILTER.c1, FILTER.c2, FILTER.c3])
+    assert run.vctrl == pytest.approx(float(c @ start / c.sum()), abs=2e-4)
+    assert abs(run.vctrl - 0.85) > 0.04
+
+
+def test_start_state_one_voltage_is_a_settled_start():
+    params = make_params(bleed=10e-6, reset=0.5e-9)
+    ratios = [8, 9, 7, 10] * 20
+    one = loop.phase_step_response(params, 6, 0.85, 2e-9, ratios, 40)
+    three = loop.phase_step_response(params, 6, [0.85, 0.85, 0.85], 2e-9, ratios, 40)
+    assert np.array_equal(one["lag_s"], three["lag_s"])
+
+
+def test_start_state_with_c1_high_pulls_the_lag_in():
+    params = make_params(bleed=10e-6, reset=0.5e-9)
+    ratios = [8] * 60
+    settled = loop.phase_step_response(params, 6, 0.85, 2e-9, ratios, 40)
+    high = loop.phase_step_response(params, 6, [0.89, 0.85, 0.85], 2e-9, ratios, 40)
+    low = loop.phase_step_response(params, 6, [0.81, 0.85, 0.85], 2e-9, ratios, 40)
+    assert high["lag_s"][20] < settled["lag_s"][20] - 0.2e-9
+    assert low["lag_s"][20] > settled["lag_s"][20] + 0.2e-9
+
+
+@pytest.mark.parametrize("state", [[0.85, 0.85], [0.85, float("nan"), 0.85], [[0.85] * 3]])
+def test_start_state_garbled_fails(state):
+    with pytest.raises(loop.LoopError):
+        loop.Loop(make_params(), 10, state)
+
+
 def test_bleed_sets_the_lock_lag():
     bleed, icp = 10e-6, 50e-6
     params = make_params(bleed=bleed, icp=icp, reset=0.5e-9)

@@ -1,0 +1,34 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import lock  # noqa: E402
+from model.blocks import BenchError  # noqa: E402
+
+
+def test_start_state_is_read_one_preset_lead_before_the_first_edge():
+    time = np.linspace(0, 20e-9, 2001)
+    nc1 = 0.90 + 0 * time
+    cpout = 0.80 + 1e6 * time          # 0.81 V at 10 ns
+    vctrl = 0.70 + 2e6 * time          # 0.72 V at 10 ns
+    state = lock.start_state(time, nc1, cpout, vctrl, 10e-9 + lock.PRESET_LEAD)
+    assert state == pytest.approx([0.90, 0.81, 0.72], abs=1e-6)
+
+
+def test_start_state_keeps_the_node_order():
+    time = np.linspace(0, 20e-9, 201)
+    state = lock.start_state(time, 0.9 + 0 * time, 0.8 + 0 * time, 0.7 + 0 * time, 12e-9)
+    assert list(np.round(state, 6)) == [0.9, 0.8, 0.7]
+
+
+def test_start_state_outside_the_wave_fails():
+    time = np.linspace(5e-9, 20e-9, 151)
+    flat = 0.85 + 0 * time
+    with pytest.raises(BenchError):
+        lock.start_state(time, flat, flat, flat, 5.5e-9)

@@ -26,11 +26,11 @@ A short probe run of each deck, with a single late reference edge, gives the fir
 
 Bias, phase detector, pump and filter are transistors. The oscillator is a d_osc on the three-point table, and the divider is a counting model in Icarus (`benches/lock/settle_divider.sv`) under `pll_ctrl`. The counter takes each cycle's ratio at the first oscillator edge after `pll_ctrl` has seen the div edge that starts the cycle, and holds it to the end of the cycle (see `doc/failures/settle-divider-bit0.md`). When the divider delay is under one oscillator period, as at tt and ff, this is the first oscillator edge of the cycle. The co-simulation delay is trimmed in the probe run so that div follows the d_osc edge by the chain's divider delay, counted from the rising ring crossing. `pll_ctrl` sees div as late as the phase detector does, so its lock detector and the ratio record see the deck's div edges.
 
-The run lasts 300 reference cycles. With every 64-cycle window at exactly 64 counts, locked rises 260 cycles after the release of preset, so a loop that misses one window does not lock within the run.
+The run stops 0.5 us after locked rises, so that the residual window follows lock, and at 4 us after the first reference edge if locked never rises. ngspice's `stop when` ends the transient at the rise of locked, and the deck then sets a second stop 0.5 us later and resumes. The block-run helper takes the interruption that a `stop when` condition causes as intended and every other one as a failure. With every 64-cycle window at exactly 64 counts, locked rises about 260 cycles after the release of preset, and the run ends near 3.1 us.
 
 ## Forty cycles on transistors
 
-The whole `pll_core` runs on transistors, with `pll_ctrl` driving the ratio, preset and select pins through kit buffers. The filter starts at the lock voltage and the run lasts forty reference cycles, long enough to pass the undershoot. Every div period is counted in ring periods against the ratio record. The loop model (`model.loop.phase_step_response`) is then started from the same state (vctrl at the first reference edge, the first lag and the ratio record) and run for the same cycles.
+The whole `pll_core` runs on transistors, with `pll_ctrl` driving the ratio, preset and select pins through kit buffers. The filter starts at the lock voltage and the run lasts forty reference cycles, long enough to pass the undershoot. Every div period is counted in ring periods against the ratio record. The loop model (`model.loop.phase_step_response`) is then started from the same state and run for the same cycles. The state is the first lag, the ratio record and all three filter nodes (nc1, cpout and vctrl) read 1 ns before the first paired reference edge, where preset is released. While preset is high its switches pull cpout and vctrl to the preset tap within nanoseconds but move C1 only slowly, so the three nodes differ at the release (see `doc/failures/lock-model-start-state.md`). The settling run's model starts the same way.
 
 ## Figures
 
@@ -74,9 +74,9 @@ From the lock bench at each corner in the sign-off run of .ci/run on a clean clo
 | transistor_model_ratio | 1.047 | 1.342 | 0.930 |
 | model_error_pct | 7.45 % | 30.98 % (misses 20 %) | 12.36 % |
 
-At ss the transistors correct faster than the model (ratio 1.34), and model_agreement misses its 20 % with 31.0 %. The settling run, whose pump and filter are the same transistors, also departs from the model there (14.4 %), so part of the gap lies in the oscillator and divider figures that the model takes from the block runs. The cause is not found yet.
+These figures come from a model started with all three filter nodes at the vctrl of the first reference edge. At ss the transistors then corrected faster than the model (ratio 1.34) and model_agreement missed its 20 % with 31.0 %. The cause was the filter state that preset leaves (see `doc/failures/lock-model-start-state.md`). With the model started from the three measured nodes, the lock bench at ss (signoff sim, schematic, working tree after 719fcce) reads settle_model_error_pct 1.74 %, transistor_model_ratio 1.045 and model_error_pct 8.37 %. The figures of all three corners after the change are those of the README's run.
 
-With the V-to-I fed from a fixed 0.8242 V on a copy of the tree, the transistor run at tt reads a ratio of 0.378 against the model and fails lock_transistor_model, while shrink and vctrl rise still pass. That run was made on the first loop's oscillator and is recorded in `doc/runs/lock-open-loop-tt.txt`.
+With the V-to-I fed from a fixed 0.8242 V on a copy of the tree, the transistor run at tt reads a ratio of 0.378 against the model and fails lock_transistor_model, while shrink and vctrl rise still pass. That run was made on the first loop's oscillator, before the model started from the three filter nodes, and is recorded in `doc/runs/lock-open-loop-tt.txt`. It is not repeated on the present tree.
 
 ## Run time
 
