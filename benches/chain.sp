@@ -3,8 +3,9 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 .include $ROOT/circuits/div_chain.sp
 
 * fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.36 GHz at ss,
-* 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12 (707 input periods).
-.param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=726
+* 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12
+* (707 input periods, the last judged div edge near 707) and a few more for the divider's delay.
+.param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=712
 .param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.7g : 2.1g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods}
 
@@ -66,8 +67,8 @@ rdata0 d0_src d0 1k
 
 .control
 set num_threads=1
-option method=trap
-option klu
+* The XSPICE player would pull trtol down to 1 and the step with it.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
@@ -81,7 +82,10 @@ foreach lane 0 1 2 3
   let f = freqs[$lane]
   alterparam fin = $&f
   reset
-  let tmax = 1/(50*f)
+  * reset drops every option set before it, so the solver options follow it.
+  option method=trap
+  option klu
+  let tmax = 1/(25*f)
   let tstop = periods/f
   tran $&tmax $&tstop 0 $&tmax
   wrdata chain_lane$lane v(div) v(r0) v(r1) v(r2) v(r3) v(xchain.mop) v(xchain.mon) v(xchain.xcell1.ckp) v(xchain.xcell1.ckn) v(xchain.clk2) v(xchain.xcell2.sb) v(xchain.clk3) v(xchain.xcell3.sb)

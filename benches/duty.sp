@@ -81,9 +81,7 @@ carray clk_out 0 1p
 * CONVERTER BIAS NODES
 * The inputs behind the coupling capacitors have no DC path but their 370 kOhm resistors, and at hot
 * corners with low passives the first Newton steps sent them far enough to overflow the resistor
-* model. The nodesets hold them at mid-rail until the operating point is found. The deck stays on the
-* default solver, because with KLU some mismatch samples lost source stepping and spent over 30 minutes
-* in the transient operating point.
+* model. The nodesets hold them at mid-rail until the operating point is found.
 .nodeset v(xdivider.xclock2.a)={vdd/2} v(xdivider.xclock2.b)={vdd/2} v(xdivider.xclock2.vb)={vdd/2}
 .nodeset v(xdivider.xdivout.a)={vdd/2} v(xdivider.xdivout.b)={vdd/2} v(xdivider.xdivout.vb)={vdd/2}
 .nodeset v(xbuffer.a)={vdd/2} v(xbuffer.b)={vdd/2} v(xbuffer.vb)={vdd/2}
@@ -91,7 +89,15 @@ carray clk_out 0 1p
 
 .control
 set num_threads=1
+
+* SOLVER
+* KLU keeps the default dynamic gmin stepping, which falls back to true gmin stepping at ss and ff.
+* Plain gmin stepping (gminsteps=10) is never set, because under KLU it goes on to source stepping,
+* which fails on some mismatch samples with a singular matrix at xdivider.xclock2.a. The reset after
+* the end bands drops every option, so they are set again there.
 option method=trap
+option klu
+set xtrtol=7
 
 * SETTINGS
 * Targets run from the middle out, so that the correction learnt at 1.0 GHz serves the other two.
@@ -210,6 +216,8 @@ alterparam vring = $&ringmean
 alterparam viosc = $&footmean
 reset
 option method=trap
+option klu
+set xtrtol=7
 let periodstep = (1/fend[0] - 1/fend[1])/31
 if periodstep <= 0
   echo "error: duty: band 31 is not faster than band 0"

@@ -30,10 +30,23 @@ QUICK_STOP = 20e-9
 SETTLE_HOLD = 0.5e-6
 
 # LONGEST TIME STEPS
-# The ring takes about 120 steps a cycle at 10 ps, the step at which the
-# model's tuning table is read.
-SETTLE_STEP = 10e-12
-TRANSISTOR_STEP = 10e-12
+# The transistor ring takes about 60 steps a cycle at 20 ps, where the
+# trapezoidal rule runs it 0.1 % slow against the tuning table. Over forty
+# cycles that offset moves the loop model's phase error by 1.8 % (rms) of the
+# applied error. The settling run has no ring, since d_osc and the bridges
+# put a breakpoint on every edge, so its step only has to follow the pump and
+# filter.
+SETTLE_STEP = 50e-12
+TRANSISTOR_STEP = 20e-12
+
+# SOLVER
+# ngspice lowers trtol to 1 in any deck with XSPICE devices, which makes it
+# take steps far shorter than the analog blocks need. Both loop decks set it
+# back to the usual 7. Only the settling run uses KLU, because with KLU the
+# operating point of the whole pll_core at ff overflows a kit resistor's body
+# expression during gmin stepping.
+SOLVER_OPTION = ".options klu"
+SOLVER_CONTROL = "set xtrtol=7"
 
 # PROBE RUNS
 # Each probe has one reference edge, late enough to follow the first regular
@@ -189,6 +202,7 @@ def settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosi
     vvp = ROOT / "build/rtl/settle_divider.vvp"
     return f"""settling run, behavioural oscillator and divider
 {header(corner)}
+{SOLVER_OPTION}
 vsupply vdd 0 {{vdd}}
 {control_sources(first_ref - PRESET_LEAD - cosim_delay, counter=True)}
 {reference_source(first_ref)}
@@ -212,6 +226,7 @@ cdiv div 0 5f
 .save v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
 .control
 set num_threads=1
+{SOLVER_CONTROL}
 stop when v(locked_a) > {corner["vdd"] / 2:.3f}
 tran 5p {stop:.4e} 0 {SETTLE_STEP:.0e}
 let locked_stop = time[length(time) - 1]
@@ -321,6 +336,7 @@ xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a) v(xpll.xfilter.nc1) v(xpll.cpout)
 .control
 set num_threads=1
+{SOLVER_CONTROL}
 tran 5p {stop:.4e} 0 {TRANSISTOR_STEP:.0e}
 wrdata transistor_wave.txt v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a) v(xpll.xfilter.nc1) v(xpll.cpout)
 rusage all

@@ -90,9 +90,13 @@ Xfilterz vdd 0 cpoutz vctrlz prez loop_filter
 .control
 set num_threads=1
 option method=trap
+option klu
+save v(vdd) v(ref) v(upa2) v(dnd2) v(dnl) v(vctrlp) v(cpoutp) v(vctrlz) i(vddp) i(vddc) i(voute)
+save i(vouta1) i(voutb1) i(voutc1) i(voutd1) i(vouta2) i(voutb2) i(voutc2) i(voutd2)
+save i(vouta3) i(voutb3) i(voutc3) i(voutd3)
 
 * FILTER
-ac dec 100 1k 1g
+ac dec 100 1meg 4meg
 let zmag = mag(v(vctrlz))
 let zfc = 1e99
 meas ac zfc find zmag at=2e6
@@ -104,7 +108,8 @@ let fig = zfc/1e3
 set zfc_text = "$&fig"
 
 * TRANSIENT
-tran 10p 120n
+* The step stays at 10 ps. With longer steps trap rings on the currents into the held outputs, which moves the slopes and the turn-on.
+tran 10p 100n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
 let missing = 0
@@ -114,19 +119,19 @@ foreach name $tranlist
 end
 foreach k 1 2 3
   foreach key a b c d
-    meas tran $key$k avg i(vout$key$k) from=70n to=120n
+    meas tran $key$k avg i(vout$key$k) from=60n to=100n
   end
 end
-meas tran bleed avg i(voute) from=70n to=120n
+meas tran bleed avg i(voute) from=60n to=100n
 meas tran tref when v(ref)=$&half rise=1 from=79n
 meas tran upon when v(upa2)=$&half rise=1 from=79n
 meas tran dnon when v(dnd2)=$&half rise=1 from=76n
 meas tran dnrise when v(dnl)=$&half rise=3
 meas tran dnfall when v(dnl)=$&half fall=3
-meas tran ipfd avg i(vddp) from=70n to=120n
-meas tran icp avg i(vddc) from=70n to=120n
-meas tran vpre avg v(vctrlp) from=100n to=120n
-meas tran vprecp avg v(cpoutp) from=100n to=120n
+meas tran ipfd avg i(vddp) from=60n to=100n
+meas tran icp avg i(vddc) from=60n to=100n
+meas tran vpre avg v(vctrlp) from=80n to=100n
+meas tran vprecp avg v(cpoutp) from=80n to=100n
 foreach name $tranlist
   if $name > 1e98
     echo "error: measure $name failed"

@@ -1,8 +1,5 @@
 vco tuning bench: every band at 0.5, 0.85 and 1.2 V, plus the floor and the clamp
 
-.param vc=0.85 vcfull=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
-.options method=trap
-
 * SUPPLIES
 * The loads have their own supply so that the oscillator power is read alone.
 Vvco vdd 0 {vdd}
@@ -14,16 +11,16 @@ Rpreset presetsrc preset 2k
 
 * CONTROL VOLTAGE
 * 13.7 kOhm is the filter R1, and 2 pF stands for C2.
-Vvc vcsrc 0 {vc + vcfull*vdd}
+Vvc vcsrc 0 0.85
 Rvc vcsrc vctrl 13.7k
 Cvc vctrl 0 2p
 
 * BAND BITS
-Vb0 b0src 0 {bit0*vdd}
-Vb1 b1src 0 {bit1*vdd}
-Vb2 b2src 0 {bit2*vdd}
-Vb3 b3src 0 {bit3*vdd}
-Vb4 b4src 0 {bit4*vdd}
+Vb0 b0src 0 0
+Vb1 b1src 0 0
+Vb2 b2src 0 0
+Vb3 b3src 0 0
+Vb4 b4src 0 0
 Rb0 b0src b0 2k
 Rb1 b1src b1 2k
 Rb2 b2src b2 2k
@@ -55,6 +52,10 @@ Cdummy dummy_out 0 5f
 
 .control
 set num_threads=1
+* Plain Newton never finds the operating point here, so every run goes straight to gmin stepping.
+option method=trap noopiter
+save p1 n1 vdd vvco#branch
+let vsupply = @vvco[dc]
 let vlist = vector(3)
 let vlist[0] = 0.5
 let vlist[1] = 0.85
@@ -70,30 +71,39 @@ let flast[1] = 0.35
 let flast[2] = 0.35
 
 * TUNING TABLE
-* Each run lasts 8.5 periods of the band below at the same control voltage, rounded up to 0.1 ns. An end time off
-* the 10 ps grid once left ngspice a last step too small to take.
+* The sources are altered instead of the parameters, because every reset costs about 2 s.
+* Each run steps at 1/52 of a period of the band below at the same control voltage, so every band gets
+* about 50 steps a cycle, and ends on that step grid after 8.5 of those periods. Rise 7 comes at 6.6, and
+* a band that has not reached it by then counts as stalled. Band 0 steps as if it ran at 0.9 GHz and ends
+* as if at 0.35 GHz.
 while code < 32
   let bit = code - 2*floor(code/2)
-  alterparam bit0 = $&bit
+  let vbit = bit*vsupply
+  alter vb0 = $&vbit
   let bit = floor(code/2) - 2*floor(code/4)
-  alterparam bit1 = $&bit
+  let vbit = bit*vsupply
+  alter vb1 = $&vbit
   let bit = floor(code/4) - 2*floor(code/8)
-  alterparam bit2 = $&bit
+  let vbit = bit*vsupply
+  alter vb2 = $&vbit
   let bit = floor(code/8) - 2*floor(code/16)
-  alterparam bit3 = $&bit
+  let vbit = bit*vsupply
+  alter vb3 = $&vbit
   let bit = floor(code/16)
-  alterparam bit4 = $&bit
+  let vbit = bit*vsupply
+  alter vb4 = $&vbit
   let index = 0
   while index < 3
     let vnow = vlist[index]
-    alterparam vc = $&vnow
+    alter vvc = $&vnow
     let fprev = flast[index]
-    let tend = 1e-10*floor(85/fprev + 1)
-    if tend > 25e-9
-      let tend = 25e-9
+    let fstep = fprev
+    if code = 0
+      let fstep = 0.9
     end
-    reset
-    tran 10p $&tend 0 10p
+    let tstep = 1e-12*floor(1000/(52*fstep))
+    let tend = tstep*floor(8.5e-9/(fprev*tstep) + 1)
+    tran $&tstep $&tend 0 $&tstep
     let tstart = 0
     let tstop = 0
     meas tran tstart when v(p1)=v(n1) rise=3
@@ -139,6 +149,7 @@ while code < 32
         let fmax = fghz
       end
     end
+    destroy all
     let index = index + 1
   end
   let code = code + 1
@@ -166,15 +177,20 @@ end
 echo "vco: bands that do not start:$stalledlist"
 
 * FLOOR AND CLAMP
-alterparam bit0 = 0
-alterparam bit1 = 0
-alterparam bit2 = 0
-alterparam bit3 = 0
-alterparam bit4 = 0
-alterparam vc = 0
-alterparam vcfull = 0
-reset
-tran 10p 25n 0 10p
+* The windows stay at 25 and 10 ns, and the steps follow fmin and fmax, which lie just above the floor
+* and just below the clamp.
+alter vb0 = 0
+alter vb1 = 0
+alter vb2 = 0
+alter vb3 = 0
+alter vb4 = 0
+alter vvc = 0
+let tstep = 10e-12
+if fmin > 0
+  let tstep = 1e-12*floor(1000/(52*fmin))
+end
+let tend = tstep*floor(25e-9/tstep)
+tran $&tstep $&tend 0 $&tstep
 let tstart = 0
 let tstop = 0
 meas tran tstart when v(p1)=v(n1) rise=3
@@ -186,15 +202,20 @@ else
   echo "vco: no oscillation at the floor"
   let fail = fail + 1
 end
+destroy all
 
-alterparam bit0 = 1
-alterparam bit1 = 1
-alterparam bit2 = 1
-alterparam bit3 = 1
-alterparam bit4 = 1
-alterparam vcfull = 1
-reset
-tran 10p 10n 0 10p
+alter vb0 = $&vsupply
+alter vb1 = $&vsupply
+alter vb2 = $&vsupply
+alter vb3 = $&vsupply
+alter vb4 = $&vsupply
+alter vvc = $&vsupply
+let tstep = 10e-12
+if fmax > 0
+  let tstep = 1e-12*floor(1000/(52*fmax))
+end
+let tend = tstep*floor(10e-9/tstep)
+tran $&tstep $&tend 0 $&tstep
 let tstart = 0
 let tstop = 0
 meas tran tstart when v(p1)=v(n1) rise=3

@@ -230,7 +230,7 @@ class Point:
     snapshot: str = ""   # binary raw file of every node over those last periods
 
 
-def sweep_deck(corner, points, chain=False, start=None):
+def sweep_deck(corner, points, chain=False, start=None, options=""):
     steps = []
     for k, point in enumerate(points):
         steps.append(f"* point {k}: band {point.band}, vctrl {point.vctrl}")
@@ -259,6 +259,7 @@ def sweep_deck(corner, points, chain=False, start=None):
     first = points[0]
     return f"""oscillator sweep
 {header(corner)}
+{options}
 {OSCILLATOR_INCLUDE if chain else ""}
 vsupply vdd 0 {{vdd}}
 ven ens 0 {{vdd}}
@@ -290,8 +291,8 @@ def sweep_frequencies(output, points, name):
     return result
 
 
-def run_sweep(corner, folder, name, points, chain=False, start=None):
-    return sweep_frequencies(run_deck(folder, name, sweep_deck(corner, points, chain, start)), points, name)
+def run_sweep(corner, folder, name, points, chain=False, start=None, options=""):
+    return sweep_frequencies(run_deck(folder, name, sweep_deck(corner, points, chain, start, options)), points, name)
 
 
 # Trapezoidal integration runs an oscillator slow by (2 pi f h)^2 / 12. At
@@ -381,6 +382,20 @@ REFERENCE_BAND = 16
 REFERENCE_OPEN_BIT = 4
 CALIBRATION_VOLTS = (0.5, 0.85, 1.2)
 
+# Every level of a band run solves its own operating point from the
+# snapshot, where plain Newton runs out its iterations before gmin stepping
+# converges, so noopiter goes to gmin stepping at once. KLU halves the device
+# load time. Together they cut a band run by about 40 % and move its
+# readings by less than 1e-4. The snapshot run takes the same options. The
+# settled runs with the divider chain keep the default solver, because KLU
+# there gains a twentieth and moves the divider delay by 10 ps.
+TABLE_OPTIONS = ".options klu noopiter"
+
+# The first level of a band lasts 5.5 periods of FIRST_LOW 1.03^band times
+# band 16 at 0.85 V. The true ratio is 0.57 to 0.65 at tt, and edge 4 comes
+# at 4 periods, so the run still reaches it at a ratio of 0.42.
+FIRST_LOW = 0.52
+
 
 def band_run(corner, folder, band, volts, start, centre_hz=None):
     """centre_hz, the reference band at 0.85 V, bounds the first level from below."""
@@ -388,12 +403,12 @@ def band_run(corner, folder, band, volts, start, centre_hz=None):
     for k, v in enumerate(volts):
         point = Point(int(band), float(v), *QUICK_EDGES, QUICK_STEP_S)
         if k == 0:
-            low = 0.45 * 1.03 ** band * centre_hz if centre_hz else 0.6 * guess_hz(band, v)
+            low = FIRST_LOW * 1.03 ** band * centre_hz if centre_hz else 0.6 * guess_hz(band, v)
             point.stop_s = (QUICK_EDGES[1] + 1.5) / low
         else:
             point.after = k - 1
         points.append(point)
-    return np.array(run_sweep(corner, folder, f"tuning_b{band}", points, start=start))
+    return np.array(run_sweep(corner, folder, f"tuning_b{band}", points, start=start, options=TABLE_OPTIONS))
 
 
 def tuning_runs(corner, folder, bands, volts, workers=WORKERS, snapshot=None):
@@ -427,7 +442,7 @@ def characterised_tuning(corner, folder, bands=range(32), volts=TUNING_VOLTS, wo
     with ThreadPoolExecutor(workers) as pool:
         name = f"snapshot_b{REFERENCE_BAND}"
         reference = pool.submit(run_sweep, corner, folder, name,
-                                settled_points(REFERENCE_BAND, 0.85, snapshot=f"{name}.raw"))
+                                settled_points(REFERENCE_BAND, 0.85, snapshot=f"{name}.raw"), options=TABLE_OPTIONS)
         waves = [f"settled_b16_{k}_wave.txt" for k in range(len(others))]
         points = sum((settled_points(REFERENCE_BAND, v, offset=2 * k, wave=wave)
                       for k, (v, wave) in enumerate(zip(others, waves))), [])
@@ -475,6 +490,7 @@ OFFSETS_NS = {"lag3": 3, "lag1": 1, "lead1": -1, "lead3": -3}
 PUMP_WINDOWS = ((20e-9, 40e-9), (40e-9, 60e-9), (60e-9, 80e-9))
 PUMP_STOP_S = 80e-9
 PUMP_STEP_S = 50e-12
+PUMP_OPTIONS = ".options klu"  # a fifth less time, the same currents to 1e-6
 REF_PERIOD = 1 / REF_HZ
 FIRST_REF = 10e-9
 
@@ -531,6 +547,7 @@ def pump_deck(corner):
         steps.append("destroy all")
     return f"""pump currents fed by bias_beta
 {header(corner)}
+{PUMP_OPTIONS}
 vsupply vdd 0 {{vdd}}
 ven ens 0 {{vdd}}
 xenbuffer ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2

@@ -7,7 +7,11 @@ import numpy as np
 from model import blocks
 
 RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3")
-STEPS_PER_PERIOD = 200
+
+# The kick transient is most of the jitter estimate's run time. At 150 steps a period rather
+# than 200 it costs 28 % less, and every source at ss moves by under 1 %. At 100 steps the
+# ring's flicker share moved by 4 %.
+STEPS_PER_PERIOD = 150
 START_PERIODS = 12
 KICK_WIDTH_S = 10e-12
 KICK_NODE = "p1"
