@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup build rtl logic tables sizing test lock lock-plot lock-whole crossings loop-params plots signoff clean
+.PHONY: setup layout layout-plot build rtl logic tables sizing test lock lock-plot lock-whole crossings loop-params plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -85,3 +85,13 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+layout: build/gds/cml_div23.gds
+
+build/gds/cml_div23.gds: layout/cml_div23.py setup
+	mkdir -p build/gds
+	$(PY) layout/cml_div23.py $@
+
+layout-plot: layout
+	$(PY) tools/plot_layout.py build/gds/cml_div23.gds doc/plots/cml_div23_layout.png \
+	  --title "cml_div23 drawn layout (make layout, commit $$(git describe --always --dirty))"

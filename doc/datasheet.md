@@ -1,6 +1,6 @@
 # ravel-clk datasheet
 
-ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a 16-bit fraction, for a 0.8 to 1.2 GHz core clock. Unless a line says otherwise, every figure below comes from the two clean-clone runs of .ci/run recorded in doc/runs/signoff-partial.txt (commits 6de1c20 and eac3cff, 2026-12-22, neither run to its end) and names its bench. "Schematic" means transistor netlists with junction areas and estimated wire loads, no layout. "Model" means the loop model fed by block runs at the same corner, and its noise figures are estimates from device noise and simulated sensitivities. The sign-off rows themselves are in the README's results table.
+ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a 16-bit fraction, for a 0.8 to 1.2 GHz core clock. Unless a line says otherwise, every figure below comes from the clean-clone run of .ci/run of commit f72781c, 2026-12-22, schematic, and names its bench. "Schematic" means transistor netlists with junction areas and estimated wire loads, no layout. "Model" means the loop model fed by block runs at the same corner, and its noise figures are estimates from device noise and simulated sensitivities. The sign-off rows themselves are in the README's results table.
 
 ## Ports of pll_core
 
@@ -12,7 +12,7 @@ ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a
 | b0 to b4 | in | oscillator band, 0 is the lowest frequency |
 | r0 to r3 | in | division ratio 4 to 15 for the next div cycle. r1 to r3 change after the rising edge of div, r0 after its falling edge |
 | div | out | divided clock to the phase detector and the logic |
-| preset | in | phase detector and pump idle, vctrl held at 0.472 × vdd, oscillator fixed-current filter shorted |
+| preset | in | phase detector and pump idle, vctrl held at 0.473 to 0.476 × vdd, oscillator fixed-current filter shorted |
 | sel_pll | in | 1 routes the PLL to the spine, 0 the reference |
 | clk_out | out | spine end, 1 pF |
 
@@ -28,7 +28,7 @@ The control logic, pll_ctrl, drives en, the band, the ratio, preset and sel_pll.
 | acquisition and four 64-cycle lock windows | 2.6 µs and more | reference |
 | locked | | PLL |
 
-Lock from power-up takes 14.17 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 50 ns (logic bench, model). STATUS.lost and irq are set, and with auto_return the sequence restarts at the band search. A write to FREQ restarts it with the spine on the reference.
+Lock from power-up takes at most 14.17 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus). It is shorter at 1.0 GHz at tt (13.53 µs) and at 1.2 GHz at ss (11.41 µs). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 50 ns (logic bench, model). STATUS.lost and irq are set, and with auto_return the sequence restarts at the band search. A write to FREQ restarts it with the spine on the reference.
 
 ## Loop
 
@@ -54,7 +54,7 @@ Every filter capacitor is MIM, m3 and m4 stacked, and R1 is the same high_po pol
 | modulator quantization | 19.28 ps | the MASH 1-1 sequence through the closed loop |
 | oscillator current path (V-to-I and bias) | 4.16 ps | .noise of iosc and the tuning slope |
 | pump and bleed | 2.81 ps | .noise of the pump in each state, weighted with the lock duty |
-| ring flicker, ring white | 1.85 ps, 1.46 ps | impulse sensitivity from charge kicks and .noise at the cycle's bias points |
+| ring flicker, ring white | 1.84 ps, 1.46 ps | impulse sensitivity from charge kicks and .noise at the cycle's bias points |
 | filter resistors | 1.22 ps | 4kTR through the filter |
 | reference, divider | 0.15 ps each | an assumed -150 dBc/Hz floor |
 | total, 10 kHz to 50 MHz | 20.10 ps | model bench, model |
@@ -65,14 +65,14 @@ The total is 14.8 ps at 1.03 GHz and 13.3 ps at 1.19 GHz. The oscillator's phase
 
 | Corner | Lowest band at 0.5 V | Highest band at 1.2 V | Least overlap | Largest band step | KVCO/f range | Clamp | Floor |
 |---|---|---|---|---|---|---|---|
-| tt | 0.546 GHz | 1.577 GHz | 76.7 % | 4.29 % | 0.235 to 0.271 per volt | 1.655 GHz | 0.535 GHz |
-| ss | 0.436 GHz | 1.310 GHz | 69.7 % | 5.08 % | 0.207 to 0.247 per volt | 1.358 GHz | 0.421 GHz |
-| ff | 0.711 GHz | 1.901 GHz | 77.3 % | 4.18 % | 0.212 to 0.283 per volt | 2.024 GHz | 0.703 GHz |
-| ff, 125 °C | 0.737 GHz | 1.724 GHz | 72.3 % | 3.62 % | 0.159 to 0.197 per volt | 1.835 GHz | 0.708 GHz |
+| tt | 0.546 GHz | 1.576 GHz | 76.8 % | 4.28 % | 0.236 to 0.272 per volt | 1.654 GHz | 0.534 GHz |
+| ss | 0.436 GHz | 1.309 GHz | 69.7 % | 5.09 % | 0.207 to 0.247 per volt | 1.357 GHz | 0.421 GHz |
+| ff | 0.710 GHz | 1.901 GHz | 77.2 % | 4.17 % | 0.212 to 0.283 per volt | 2.024 GHz | 0.702 GHz |
+| ff, 125 °C | 0.737 GHz | 1.723 GHz | 72.3 % | 3.62 % | 0.159 to 0.197 per volt | 1.835 GHz | 0.707 GHz |
 
 Source: vco bench, schematic. No band fails to start at any corner. The oscillator draws 3.85 mW at tt at band 16 and 0.85 V. The noise of iosc at 1 MHz is 0.061, 0.060 and 0.063 nA/√Hz at tt, ss and ff (iosc_noise bench), and the fixed share settles within 0.45 µs of enable with a step under 0.2 % at the release of preset (iosc_start bench).
 
-With the band chosen at one temperature and supply extreme, the targets 0.8, 1.0 and 1.2 GHz stay at least 77.7 mV (tt), 152.3 mV (ss) and 221.0 mV (ff) inside the control window at the other extreme (vco_drift bench). A band at the window centre still moves by up to -2.9 % (tt), -3.6 % (ss) and -2.9 % (ff) between those extremes, more than the design's target of 2 %.
+With the band chosen at one temperature and supply extreme, the targets 0.8, 1.0 and 1.2 GHz stay at least 79.0 mV (tt), 154.5 mV (ss) and 222.2 mV (ff) inside the control window at the other extreme (vco_drift bench). A band at the window centre still moves by up to -2.91 % (tt), -3.57 % (ss) and -2.95 % (ff) between those extremes, more than the design's target of 2 %.
 
 ## Prescaler cell
 
@@ -86,21 +86,20 @@ Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, load
 
 ## Divider chain
 
-The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle 620 ps (tt) and 750 ps (ss) before the earliest cell takes them (chain bench, schematic). The ff run of the chain bench was not read.
+The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle 660 ps (tt), 740 ps (ss) and 550 ps (ff) before the earliest cell takes them (chain bench, schematic).
 
 ## Output
 
 | Quantity | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Shortest pulse at hand-over | 407 ps (before the spine change) | 404 ps | 392 ps | switch bench; ss and ff with the spine change, `signoff sim` at one corner |
+| Shortest pulse at hand-over | 397 ps | 404 ps | 392 ps | switch bench |
 | Reference at the spine end after power-up | 22.47 ns | 22.59 ns | 22.38 ns | switch bench |
-| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz, array driver pfet 115 um | least 48.48 %, at 1.2 GHz | least 46.92 %, at 1.2 GHz | 50.28 to 51.40 % (samples 1 to 6) | duty bench |
-| Duty cycle, array driver pfet 135 um | not rerun | 48.40 to 51.41 % (samples 1 to 10) | 50.24 to 52.29 % (samples 1 to 11) | duty bench, `signoff sim` at one corner |
+| Duty cycle at the 1 pF end, 16 mismatch samples at 0.8, 1.0 and 1.2 GHz, array driver pfet 135 um | 49.56 to 51.83 %, least at 1.0 GHz | 48.40 to 51.41 %, least at 1.2 GHz | 50.30 to 52.27 %, least at 0.8 GHz | duty bench |
 | Switch power | 0.14 mW | 0.13 mW | 0.16 mW | switch bench |
-| Spine power at 1.22 GHz | 6.62 mW | 6.32 mW | 6.72 mW | switch bench, before the spine change |
+| Spine power at 1.22 GHz | 6.75 mW | 6.46 mW | 6.86 mW | switch bench |
 
 ## Power
 
-The whole pll_core draws 21.2 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic). With the wider array driver it draws 21.4 mW (`signoff sim` of the power bench at tt).
+The whole pll_core draws 21.4 mW at tt with the oscillator at 1.45 GHz, every block running and the spine driving 1 pF (power bench, schematic).
 
-The array driver's pfet was widened from 115 to 135 um after ss sample 10 read 46.92 % (doc/failures/spine-duty-ss-mismatch.md). The figures after that change come from single-corner runs (duty at ss and ff, switch at ss and ff, power at tt), not from a whole sign-off run.
+The array driver's pfet was widened from 115 to 135 um after ss sample 10 read 46.92 % at 1.2 GHz in the earlier clean-clone run of commit eac3cff (doc/runs/signoff-partial.txt, doc/failures/spine-duty-ss-mismatch.md). With 115 um that run read a least duty of 48.48 % at tt and 50.28 to 51.40 % over ff samples 1 to 6.
