@@ -80,8 +80,9 @@ loop-params: build
 plots: loop-params
 	$(PY) tools/plot_tuning.py $(MODEL_RUN)/params.json doc/plots/tuning_curves.png
 
-signoff: setup
+signoff: build layout
 	signoff run signoff/pll.toml
+	signoff run signoff/cml_div23.toml
 
 clean:
 	rm -rf build

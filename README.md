@@ -77,7 +77,7 @@ The rows that are not met, and every part of the specification not built yet, st
 
 ## Tools
 
-The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Python 3 with `venv` (numpy, matplotlib, pytest and cocotb come from PyPI through `requirements.txt`), and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
+The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Magic, Netgen and KLayout for the drawn cell, Python 3 with `venv` (numpy, matplotlib, pytest, cocotb and gdstk come from PyPI through `requirements.txt`), and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` and of `signoff/cml_div23.toml` (DRC, LVS and the divider rows of the drawn CML cell) against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
 
 ## Use
 
@@ -98,6 +98,7 @@ Other targets:
 | `make sizing`, `make tables` | the CML cell's sizing, and the gm/ID and delay tables in `build/tables/` |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in `doc/runs/crossings.txt` (1 to 2 hours of CPU) |
 | `make lock-whole` | the whole closed loop on transistors for 3 µs at tt (about 90 minutes of CPU), recorded in `doc/runs/lock-whole-tt.txt` |
+| `make layout` | the drawn CML 2/3 cell, `build/gds/cml_div23.gds` from `layout/cml_div23.py` (`make layout-plot` writes `doc/plots/cml_div23_layout.png`) |
 | `make signoff` | the whole sign-off |
 
 ## Layout
@@ -105,9 +106,10 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the non-leaf tops `pll_core` and `div_chain` |
+| layout/ | the gdstk script of the drawn CML 2/3 cell |
 | rtl/ | pll_ctrl (sequencer, band search, lock and slip detector, registers), the MASH 1-1 modulator and their co-simulation shells |
 | benches/ | ngspice decks and command benches named as in the configuration, the logic bench and bring-up decks |
 | model/ | block runs, the edge-by-edge loop model, the linear loop, the noise estimate, the modulator reference and the lock measurement |
 | tools/ | sizing tables, CML sizing, filter design, sequence generator, crossings, plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the loop, and the drawn CML cell of kind analog), the locked limits and the pending list |
 | doc/ | design review, datasheet, pll_ctrl registers, loop notes, failure notes and run records |

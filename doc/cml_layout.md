@@ -13,7 +13,7 @@ The prescaler cell is drawn by `layout/cml_div23.py` with gdstk, and `make layou
 
 ## Figures
 
-The cell measures 108.6 × 56.1 µm, 6093.4 µm² (`signoff run signoff/cml_div23.toml --only drc,lvs` on the working tree after commit f72781c). DRC is clean in the kit's KLayout deck and in Magic's full rules. Magic extracts 571.7 fF of wiring capacitance in all (capacitance only).
+The cell measures 108.6 × 56.1 µm, 6093.4 µm², and Magic extracts 571.7 fF of wiring capacitance in all (capacitance only), both from the clean-clone run of .ci/run of commit 31acca7. DRC is clean in the kit's KLayout deck and in Magic's full rules in that run.
 
 The schematic still carries the estimated wire loads of the cell (ideal capacitors), because the loop's benches in signoff/pll.toml still simulate the schematic (see below), and lvs refuses ideal elements, so the lvs item stands open in signoff/pending. On a copy of the schematic with those eleven capacitors taken out, LVS matches the drawn cell with 87 devices and 40 nets, and the planted fault (tests/faults/cml_contact_dropped.patch, one poly contact left out) fails lvs there with one nfet more and five unmatched nets in the layout (`signoff run signoff/cml_div23.toml --only faults` on the working tree after commit f72781c with the wire loads taken out).
 
@@ -32,7 +32,7 @@ About 25 fF of each clock net is the edge capacitance between the coupling capac
 
 ## Against the schematic and the sizing method
 
-Divider bench, 300 mV differential through 50 Ω, both moduli, loaded by its converters. The extracted figures come from `signoff sim signoff/cml_div23.toml divider` at each corner on the working tree after commit f72781c, and the schematic's from the clean-clone run of commit db8bca6. The lowest input of 0.243 GHz is the sweep's lowest point.
+Divider bench, 300 mV differential through 50 Ω, both moduli, loaded by its converters. The extracted figures come from `signoff sim signoff/cml_div23.toml divider` at each corner on the working tree after commit f72781c, and the run of commit 31acca7 printed the same, and the schematic's come from the clean-clone run of commit db8bca6. signoff still marks these rows as met on the schematic, because the bench's bias block, converters and diode loads are not drawn, so they stand in signoff/pending. The lowest input of 0.243 GHz is the sweep's lowest point.
 
 | Corner | Lowest input, schematic / extracted | Highest input, schematic / extracted | Self-oscillation, schematic / extracted |
 |---|---|---|---|

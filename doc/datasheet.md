@@ -84,6 +84,8 @@ With the band chosen at one temperature and supply extreme, the targets 0.8, 1.0
 
 Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters, schematic. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the design's target of 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss. At the crossings with hot silicon and low passives the cell's lowest dividing input rises to 0.91 to 0.95 GHz (doc/runs/crossings.txt, on the first loop's oscillator), which is open.
 
+The drawn cell measures 108.6 × 56.1 µm (6093.4 µm²) and carries 571.7 fF of extracted wiring capacitance (clean-clone run of .ci/run of commit 31acca7). On its own bench the extracted cell divides from 0.255, 0.243 and 0.243 GHz up to 2.079, 1.551 and 2.653 GHz at tt, ss and ff, with its self-oscillation at 0.699, 0.533 and 0.702 GHz (extracted layout, same run and `signoff sim` of the divider bench). The loop's benches still simulate the schematic above, because the extracted cell misdivides in the divider chain at ss (`doc/failures/cml-extracted-cell-in-loop.md`). The drawing and its figures are in `doc/cml_layout.md`.
+
 ## Divider chain
 
 The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle 660 ps (tt), 740 ps (ss) and 550 ps (ff) before the earliest cell takes them (chain bench, schematic).

@@ -80,13 +80,15 @@ With the V-to-I fed from a fixed 0.8242 V on a copy of the tree, the transistor 
 
 ## Run time
 
-CPU seconds, from the resource use of the bench's ngspice processes:
+CPU seconds, from the resource use of the bench's ngspice processes, in the clean-clone run of .ci/run of commit f72781c (schematic). That run shared the machine with seven other runs at a time, and on that day a bench left unchanged (divider) took 2.3 times its CPU of the run of 719fcce, so the figures are high against earlier records.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| block figures | 122 | 119 | 173 |
-| settling run with its probe (321,000 time points) | 266 | 268 | 233 |
-| transistor run with its probe (43,000 to 44,000 time points) | 470 | 444 | 537 |
-| whole bench | 857 | 831 | 943 |
+| block figures | 421 | 370 | 521 |
+| settling run with its probe (83,000 to 85,000 time points, 50 ps longest step) | 190 | 232 | 315 |
+| transistor run with its probe (21,500 to 21,650 time points, 20 ps longest step) | 654 | 669 | 762 |
+| whole bench | 1265 | 1271 | 1597 |
+
+The settling run has no transistor ring, since the behavioural oscillator and the bridges put a breakpoint on every edge, so its step only follows the pump and filter. In the forty transistor cycles the trapezoidal rule at 20 ps runs the ring 0.1 % slow against the tuning table, which moves the model's phase error over the forty cycles by 1.8 % (rms) of the applied error. Both decks set xtrtol back to 7, which ngspice lowers to 1 in a deck with XSPICE devices. Only the settling run uses KLU, because with KLU the operating point of the whole pll_core at ff overflows a kit resistor's body expression during gmin stepping.
 
 The whole closed loop on transistors for 3 us was measured at tt with `make lock-whole`, and `doc/runs/lock-whole-tt.txt` holds its record.
