@@ -29,7 +29,7 @@ First review
      - With a target between two bands the search kept the lower band, which could not reach, and vctrl ran past the window.
      - high
      - Bands b and b + 1 are both counted and the count nearer 64 wins. Band steps are 5 % or less, and acquisition has a timeout.
-     - Logic bench case with the target 70 % of the way up a band step, which keeps the upper band and locks. Band steps are printed by the vco bench. The model sweep of targets in 5 MHz steps at every corner is not run.
+     - Logic bench case with the target 70 % of the way up a band step, which keeps the upper band and locks. Band steps are printed by the vco bench. The model bench replays the search on the corner's tuning table for 81 targets from 0.80 to 1.20 GHz in 5 MHz steps at every corner (rows band_search_sweep and band_search_margin, doc/runs/band-search-sweep.txt).
    * - R4
      - The jitter budget closed only at nominal loop gain, and a pump fed from the beta multiplier drifts as 1/(uCox R^2).
      - high
