@@ -66,16 +66,16 @@ let fmin = 0
 let fmax = 0
 let stalled = vector(32)*0
 let flast = vector(3)
-let flast[0] = 0.35
-let flast[1] = 0.35
-let flast[2] = 0.35
+let flast[0] = 0.4
+let flast[1] = 0.4
+let flast[2] = 0.4
 
 * TUNING TABLE
 * The sources are altered instead of the parameters, because every reset costs about 2 s.
-* Each run steps at 1/52 of a period of the band below at the same control voltage, so every band gets
-* about 50 steps a cycle, and ends on that step grid after 8.5 of those periods. Rise 7 comes at 6.6, and
-* a band that has not reached it by then counts as stalled. Band 0 steps as if it ran at 0.9 GHz and ends
-* as if at 0.35 GHz.
+* Each run steps at 1/40 of a period of the band below at the same control voltage, so every band gets
+* about 40 steps a cycle, and ends on that step grid after 7.5 of those periods. Rise 7 comes at 6.3 to
+* 6.8 of its own periods, and a band that has not reached it by then counts as stalled. Band 0 steps as if
+* it ran at 0.9 GHz and ends as if at 0.4 GHz, below the least floor of the corners (0.42 GHz at ss).
 while code < 32
   let bit = code - 2*floor(code/2)
   let vbit = bit*vsupply
@@ -101,8 +101,8 @@ while code < 32
     if code = 0
       let fstep = 0.9
     end
-    let tstep = 1e-12*floor(1000/(52*fstep))
-    let tend = tstep*floor(8.5e-9/(fprev*tstep) + 1)
+    let tstep = 1e-12*floor(1000/(40*fstep))
+    let tend = tstep*floor(7.5e-9/(fprev*tstep) + 1)
     tran $&tstep $&tend 0 $&tstep
     let tstart = 0
     let tstop = 0
@@ -177,8 +177,9 @@ end
 echo "vco: bands that do not start:$stalledlist"
 
 * FLOOR AND CLAMP
-* The windows stay at 25 and 10 ns, and the steps follow fmin and fmax, which lie just above the floor
-* and just below the clamp.
+* The windows are 20 and 8 ns, above rise 7 at the least floor and clamp of the corners (0.42 and
+* 1.36 GHz at ss), and the steps follow fmin and fmax, which lie just above the floor and just below
+* the clamp.
 alter vb0 = 0
 alter vb1 = 0
 alter vb2 = 0
@@ -187,9 +188,9 @@ alter vb4 = 0
 alter vvc = 0
 let tstep = 10e-12
 if fmin > 0
-  let tstep = 1e-12*floor(1000/(52*fmin))
+  let tstep = 1e-12*floor(1000/(40*fmin))
 end
-let tend = tstep*floor(25e-9/tstep)
+let tend = tstep*floor(20e-9/tstep)
 tran $&tstep $&tend 0 $&tstep
 let tstart = 0
 let tstop = 0
@@ -212,9 +213,9 @@ alter vb4 = $&vsupply
 alter vvc = $&vsupply
 let tstep = 10e-12
 if fmax > 0
-  let tstep = 1e-12*floor(1000/(52*fmax))
+  let tstep = 1e-12*floor(1000/(40*fmax))
 end
-let tend = tstep*floor(10e-9/tstep)
+let tend = tstep*floor(8e-9/tstep)
 tran $&tstep $&tend 0 $&tstep
 let tstart = 0
 let tstop = 0
