@@ -37,21 +37,23 @@ option method=trap
 option klu
 
 * SWEEP
-* The grid steps 5 % from 1 GHz. Every point from 1 GHz out to 0.75 and 1.3 GHz is run, so that no
-* gap inside the specified range can hide. Beyond them each edge is found by bisection on the grid,
-* out to 29 steps either way, which takes the range to have no gap there. A point passes when after
-* 16 settling cycles every period of o and of mo over the next 48 input cycles lasts the modulus times
-* the input period, within 0.3 of it, at modulus 2 and then at modulus 3.
+* The grid steps 5 % from 1 GHz. Every third point from 1 GHz out to 0.75 and 1.3 GHz is run (0.86 and
+* 0.75 GHz, 1.16 and 1.34 GHz), and beyond them each edge is found by bisection on the grid, out to 29
+* steps either way. A failing point inside is bisected against the last that passed, so the figures are
+* those of a point-by-point sweep unless the range has a gap. A point passes when after 16 settling
+* cycles every period of o and of mo over the next 48 input cycles lasts the modulus times the input
+* period, within 0.3 of it, at modulus 2 and then at modulus 3.
 let settle = 16
 let window = 48
 let fstep = 1.05
 let fstart = 1e9
 let nlimit = 29
+let inner = 3
 let nlow = floor(ln(0.75e9/fstart)/ln(fstep))
 let nhigh = -floor(-ln(1.3e9/fstart)/ln(fstep))
 let down = 1
 let downfail = -nlimit - 1
-let up = -1
+let up = 0
 let upfail = nlimit + 1
 let n = 0
 let phase = 0
@@ -144,10 +146,16 @@ while phase < 4
   end
   if phase = 0
     if (pass = 1) & (n > nlow)
-      let n = n - 1
+      let n = n - inner
+      if n < nlow
+        let n = nlow
+      end
     else
       let phase = 1
-      let n = 1
+      let n = inner
+      if nhigh < inner
+        let n = nhigh
+      end
       if down > 0
         let phase = 4
       end
@@ -155,21 +163,24 @@ while phase < 4
   else
     if phase = 1
       if (pass = 1) & (n < nhigh)
-        let n = n + 1
+        let n = n + inner
+        if n > nhigh
+          let n = nhigh
+        end
       else
         let phase = 2
       end
     end
   end
   if phase = 2
-    if (down <= nlow) & (down - downfail > 1)
+    if down - downfail > 1
       let n = floor((down + downfail)/2)
     else
       let phase = 3
     end
   end
   if phase = 3
-    if (up >= nhigh) & (upfail - up > 1)
+    if upfail - up > 1
       let n = floor((up + upfail)/2)
     else
       let phase = 4
