@@ -1,11 +1,9 @@
-ravel-clk duty: oscillator, output buffer, clock switch and spine at 0.8, 1.0 and 1.2 GHz, under mismatch
+ravel-clk duty: oscillator, output buffer, clock switch and spine, 1.2 GHz in every sample, 0.8 and 1.0 GHz too in sample 1 and the nominal run
 
-.include $ROOT/circuits/div_chain.sp
-
-.param mc_mm_switch=1
 .param vring=1.1
 .param viosc={0.37*vdd}
 .csparam supply={vdd}
+.csparam sampled={mc_mm_switch}
 
 * SUPPLIES
 * The kit buffers stand for the logic and have their own supply.
@@ -13,15 +11,13 @@ vcore vdd 0 {vdd}
 vlogic vddl 0 {vdd}
 
 * CONTROLS
-* Ratio 8 keeps all three divider cells running. sel_pll = 1 routes the oscillator to the spine.
+* sel_pll = 1 routes the oscillator to the spine. The prescaler divides by 2 (r0 low, mi low).
 vhigh highs 0 {vdd}
 vlow lows 0 0
 xenbuffer highs 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 xselbuffer highs 0 0 vddl vddl sel_pll sky130_fd_sc_hd__buf_2
 xr0 lows 0 0 vddl vddl r0 sky130_fd_sc_hd__buf_2
-xr1 lows 0 0 vddl vddl r1 sky130_fd_sc_hd__buf_2
-xr2 lows 0 0 vddl vddl r2 sky130_fd_sc_hd__buf_2
-xr3 highs 0 0 vddl vddl r3 sky130_fd_sc_hd__buf_2
+xmi1 lows 0 0 vddl vddl mi1 sky130_fd_sc_hd__buf_2
 xpresetbuffer lows 0 0 vddl vddl preset sky130_fd_sc_hd__buf_2
 
 * REFERENCE
@@ -56,7 +52,15 @@ xring vdd 0 iosc p1 n1 p2 n2 p3 n3 vco_ring
 xband vdd 0 b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vco_band
 
 * RING LOADS
-xdivider vdd 0 ib_cml p1 n1 r0 r1 r2 r3 div div_chain
+* Of the divider only the prescaler and its two converters load the ring, so cells 2 and 3 and
+* div_ext are left out, with 5 fF standing for the clock input of cell 2. Leaving them out also
+* shifts the mismatch draws of the devices listed after them, so a sample here is another draw
+* than the sample of the same number in a deck with the whole divider.
+xprescaler vdd 0 ib_cml p1 n1 r0 mi1 op on mop mon cml_div23
+xclock2 vdd 0 op on clk2 cml2cmos
+xdivout vdd 0 mop mon div cml2cmos
+cclk2 clk2 0 5f
+cdiv div 0 5f
 xpfdload div 0 0 vdd vdd pfd_in sky130_fd_sc_hd__inv_1
 xbuffer vdd 0 p2 n2 clk_pll cml2cmos
 xdummy vdd 0 p3 n3 dummy_out cml2cmos
@@ -82,8 +86,8 @@ carray clk_out 0 1p
 * The inputs behind the coupling capacitors have no DC path but their 370 kOhm resistors, and at hot
 * corners with low passives the first Newton steps sent them far enough to overflow the resistor
 * model. The nodesets hold them at mid-rail until the operating point is found.
-.nodeset v(xdivider.xclock2.a)={vdd/2} v(xdivider.xclock2.b)={vdd/2} v(xdivider.xclock2.vb)={vdd/2}
-.nodeset v(xdivider.xdivout.a)={vdd/2} v(xdivider.xdivout.b)={vdd/2} v(xdivider.xdivout.vb)={vdd/2}
+.nodeset v(xclock2.a)={vdd/2} v(xclock2.b)={vdd/2} v(xclock2.vb)={vdd/2}
+.nodeset v(xdivout.a)={vdd/2} v(xdivout.b)={vdd/2} v(xdivout.vb)={vdd/2}
 .nodeset v(xbuffer.a)={vdd/2} v(xbuffer.b)={vdd/2} v(xbuffer.vb)={vdd/2}
 .nodeset v(xdummy.a)={vdd/2} v(xdummy.b)={vdd/2} v(xdummy.vb)={vdd/2}
 
@@ -93,24 +97,39 @@ set num_threads=1
 * SOLVER
 * KLU keeps the default dynamic gmin stepping, which falls back to true gmin stepping at ss and ff.
 * Plain gmin stepping (gminsteps=10) is never set, because under KLU it goes on to source stepping,
-* which fails on some mismatch samples with a singular matrix at xdivider.xclock2.a. The reset after
+* which fails on some mismatch samples with a singular matrix at xclock2.a. The reset after
 * the end bands drops every option, so they are set again there.
 option method=trap
 option klu
 set xtrtol=7
 
-* SETTINGS
-* Targets run from the middle out, so that the correction learnt at 1.0 GHz serves the other two.
-* The start means are those of the end bands, so the spine end settles over about 10 periods. The
-* window then spans one cycle of the ratio-8 divider, whose kickback repeats every 8 periods.
+* TARGETS
+* A fixed edge error of so many ps weighs most as a share of the period at 1.2 GHz, so the mismatch
+* samples run at 1.2 GHz alone. The nominal run and sample 1 also run 0.8 and 1.0 GHz, from the middle
+* out, so that the correction learnt at 1.0 GHz serves the other two.
 let target = vector(3)
 let target[0] = 1.0e9
 let target[1] = 0.8e9
 let target[2] = 1.2e9
+let order = vector(3)
+let count = 3
+let seed = 1
+if $?rndseed
+  let seed = $rndseed
+end
+if (sampled > 0) & (seed > 1)
+  let order[0] = 2
+  let count = 1
+end
+let measured = vector(3)*0
 let reached = vector(3)
 let duty = vector(3)
 let dutybuffer = vector(3)
 let dutyswitch = vector(3)
+
+* SETTINGS
+* The start means are those of the end bands, so the spine end settles over about 10 periods. The
+* window then spans 8 periods, four cycles of the prescaler, whose kickback repeats every 2 periods.
 let fend = vector(2)
 let settleperiods = 10
 let periods = 8
@@ -122,6 +141,7 @@ let ratio = 1
 * Every vector is made here, before the first run, so that it lives in the constants plot
 * and outlasts destroy all.
 let index = 0
+let position = 0
 let side = 0
 let ftarget = 0
 let aim = 0
@@ -224,7 +244,8 @@ if periodstep <= 0
   quit 1
 end
 
-while index < 3
+while position < count
+  let index = order[position]
   let ftarget = target[index]
 
   * BAND AND VCTRL
@@ -355,6 +376,7 @@ while index < 3
     destroy all
 
     let error = fout/ftarget - 1
+    echo "duty: run $&runs for $&ftarget Hz on band $&code at vctrl $&vnow V gave $&fout Hz"
     if ((abs(error) <= tolerance) & (short = 0)) | (runs >= 4)
       let done = 1
     else
@@ -405,41 +427,50 @@ while index < 3
   let bufferduty = dutybuffer[index]
   let switchduty = dutyswitch[index]
   echo "duty: $&fout Hz on band $&code at vctrl $&vnow V after $&runs runs, duty at buffer $&bufferduty, switch $&switchduty, spine end $&spineduty %"
-  let index = index + 1
+  let measured[index] = 1
+  let position = position + 1
 end
 
 * FIGURES
-let worst = duty[0]
-let index = 1
+let worst = 50
+let index = 0
 while index < 3
-  if abs(duty[index] - 50) > abs(worst - 50)
-    let worst = duty[index]
+  if measured[index] > 0
+    if abs(duty[index] - 50) >= abs(worst - 50)
+      let worst = duty[index]
+    end
   end
   let index = index + 1
 end
-let f0p8 = reached[1]/1e9
-let f1p0 = reached[0]/1e9
+if measured[2] = 0
+  echo "error: duty: 1.2 GHz was not measured"
+  quit 1
+end
+if measured[0] > 0
+  let f0p8 = reached[1]/1e9
+  let f1p0 = reached[0]/1e9
+  let d0p8 = duty[1]
+  let d1p0 = duty[0]
+  let b0p8 = dutybuffer[1]
+  let b1p0 = dutybuffer[0]
+  let s0p8 = dutyswitch[1]
+  let s1p0 = dutyswitch[0]
+  echo "duty_0p8_pct = $&d0p8"
+  echo "duty_1p0_pct = $&d1p0"
+  echo "f_0p8_ghz = $&f0p8"
+  echo "f_1p0_ghz = $&f1p0"
+  echo "buffer_0p8_pct = $&b0p8"
+  echo "buffer_1p0_pct = $&b1p0"
+  echo "switch_0p8_pct = $&s0p8"
+  echo "switch_1p0_pct = $&s1p0"
+end
 let f1p2 = reached[2]/1e9
-let d0p8 = duty[1]
-let d1p0 = duty[0]
 let d1p2 = duty[2]
-let b0p8 = dutybuffer[1]
-let b1p0 = dutybuffer[0]
 let b1p2 = dutybuffer[2]
-let s0p8 = dutyswitch[1]
-let s1p0 = dutyswitch[0]
 let s1p2 = dutyswitch[2]
-echo "duty_0p8_pct = $&d0p8"
-echo "duty_1p0_pct = $&d1p0"
 echo "duty_1p2_pct = $&d1p2"
-echo "f_0p8_ghz = $&f0p8"
-echo "f_1p0_ghz = $&f1p0"
 echo "f_1p2_ghz = $&f1p2"
-echo "buffer_0p8_pct = $&b0p8"
-echo "buffer_1p0_pct = $&b1p0"
 echo "buffer_1p2_pct = $&b1p2"
-echo "switch_0p8_pct = $&s0p8"
-echo "switch_1p0_pct = $&s1p0"
 echo "switch_1p2_pct = $&s1p2"
 echo "duty_pct = $&worst"
 .endc
