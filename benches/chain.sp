@@ -5,8 +5,10 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 * fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.36 GHz at ss,
 * 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12
 * (707 input periods, the last judged div edge near 707) and a few more for the divider's delay.
-* Only the clamp lane gives the settling figures, so it alone runs at 25 steps an input period, and
-* the other lanes, which are judged by period length alone, at 12.
+* Only the clamp lane gives the settling figures, so it alone runs at 25 steps an input period. The
+* other lanes, which are judged by period length alone, step at most 64 ps, 1/12 of a 1.3 GHz period.
+* At 139 ps (12 steps at 0.6 GHz) the 0.6 GHz lane lost two input periods in ten div periods at ff, and
+* at 25 steps or at 64 ps it divides right.
 .param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=712 steps=12 clampsteps=25
 .param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.7g : 2.1g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods} steps={steps} clampsteps={clampsteps}
@@ -80,17 +82,16 @@ let freqs[0] = fslow
 let freqs[1] = flow
 let freqs[2] = fhigh
 let freqs[3] = fclamp
-let stepcounts = vector(4)*0 + steps
-let stepcounts[3] = clampsteps
+let steptimes = vector(4)*0 + 1/(steps*fhigh)
+let steptimes[3] = 1/(clampsteps*fclamp)
 foreach lane 0 1 2 3
   let f = freqs[$lane]
-  let count = stepcounts[$lane]
+  let tmax = steptimes[$lane]
   alterparam fin = $&f
   reset
   * reset drops every option set before it, so the solver options follow it.
   option method=trap
   option klu
-  let tmax = 1/(count*f)
   let tstop = periods/f
   tran $&tmax $&tstop 0 $&tmax
   wrdata chain_lane$lane v(div) v(r0) v(r1) v(r2) v(r3) v(xchain.mop) v(xchain.mon) v(xchain.xcell1.ckp) v(xchain.xcell1.ckn) v(xchain.clk2) v(xchain.xcell2.sb) v(xchain.clk3) v(xchain.xcell3.sb)
