@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import json
 import resource
 import sys
@@ -24,6 +25,7 @@ PRESET_V = 0.85
 PRESET_LEAD = 1e-9  # preset is released this long before the first reference edge
 TUNING_POINTS = (0.65, 0.85, 1.05)
 QUICK_STOP = 20e-9
+WINDOW_CYCLES = 50  # the final 0.5 us
 
 # The settling run ends this long after locked rises, so that the residual
 # window follows lock, or 1 us after the settling time if locked never rises.
@@ -107,6 +109,18 @@ def loop_gain(params, band, vlock):
 def rising_delay(params):
     """Divider delay from the rising oscillator crossing, which is where the d_osc edge lies."""
     return params.div_delay_s + params.div_phase / TARGET_HZ
+
+
+# The model bench reads the pump at three levels for its tables. The loop
+# here stays within 0.1 V of the preset level, where the currents move by a
+# fraction of a percent, so the pump deck runs at that level alone.
+def pump_at_preset(corner, folder):
+    levels = blocks.PUMP_VOLTS
+    blocks.PUMP_VOLTS = (PRESET_V,)
+    try:
+        return blocks.pump_currents(corner, folder)
+    finally:
+        blocks.PUMP_VOLTS = levels
 
 
 def lag_estimate(pump, vlock):
@@ -273,7 +287,7 @@ def path_delay(vco_edges, div_edges):
     return float(np.median(div_edges - vco_edges[before]))
 
 
-def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay, lock_lag, shift):
+def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay, lock_lag, shift, response):
     record = folder / "settle_ratio.txt"
     vdd = corner["vdd"]
 
@@ -292,7 +306,7 @@ def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay,
     output = run_deck(folder, "settle", deck(first_ref, stop, cosim_delay), pauses=True)
     time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "settle_wave.txt", record, vdd, first_ref)
     vco_edges = lockmeas.rising_edges(time, vectors[3], vdd / 2)
-    result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=first_ref - 1e-9)
+    result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, response, start=first_ref - 1e-9)
     result["wrong_periods"] = lockmeas.count_errors(vco_edges, div_edges, ratios, start=first_ref)
     result["divider_delay_s"] = path_delay(vco_edges, div_edges)
     result["vctrl_v"] = np.interp(result["edge_s"], time, vectors[2])
@@ -347,7 +361,7 @@ quit
 """
 
 
-def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=False):
+def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, response=None):
     record = folder / "transistor_ratio.txt"
     vdd = corner["vdd"]
 
@@ -357,13 +371,14 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=F
     first_div, ref_delay, _, _ = probe(corner, folder, "transistor_probe", deck, TRANSISTOR_PROBE)
     first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
     stop = first_ref + (cycles + 0.5) * REF_PERIOD
+    whole = response is not None
     output = run_deck(folder, "transistor", deck(first_ref, stop), minutes=600 if whole else 60)
     points = timepoints(output)
     time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "transistor_wave.txt", record, vdd, first_ref)
     start = first_ref - 1e-9
     locked_rises, slips_flagged = control_flags(time, vectors[5], vectors[6], vdd)
     if whole:
-        result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=start)
+        result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, response, start=start)
         result["timepoints"] = points
         result["locked_rises"], result["slips_flagged"] = locked_rises, slips_flagged
         return result
@@ -401,8 +416,32 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=F
 # MODEL FROM THE SAME START
 def loop_params(corner, folder, band, volts, hertz):
     delay, phase, _ = blocks.divider_timing(corner, folder)
-    return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, blocks.pump_currents(corner, folder),
+    return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, pump_at_preset(corner, folder),
                              blocks.filter_values(corner, folder), delay, phase)
+
+
+def scaled_pump(params, gain):
+    pump = params.pump
+    return dataclasses.replace(params, pump=dataclasses.replace(
+        pump, i_up_a=gain * pump.i_up_a, i_dn_a=gain * pump.i_dn_a, i_bleed_a=gain * pump.i_bleed_a))
+
+
+def modulator_ratios(count, record):
+    """The MASH sequence from reset, which the run's ratio record must begin."""
+    sequence = np.array(mash.ratios(N, F_CODE, max(count, len(record))))
+    if not np.array_equal(sequence[:len(record)], record):
+        raise BenchError("the ratio record is not the modulator's sequence from reset")
+    return sequence
+
+
+def model_phase_error(params, band, state, lag, ratios, cycles):
+    """Lag less displacement of the loop model over cycles, started from state and lag on ratios."""
+    if len(ratios) < cycles + 1:
+        raise BenchError(f"{len(ratios)} ratios for {cycles} cycles of the model")
+    lags = np.asarray(loop.phase_step_response(params, band, state, lag, list(ratios), cycles)["lag_s"], dtype=float)
+    if len(lags) < cycles + 1:
+        raise BenchError(f"the model gave {len(lags)} lags for {cycles} cycles")
+    return lags[:cycles + 1] - lockmeas.displacement(ratios[:cycles], N, FRAC, REF_PERIOD / (N + FRAC))
 
 
 def model_error(params, band, run):
@@ -411,14 +450,61 @@ def model_error(params, band, run):
 
     # the cycle after the last timed edge needs a ratio too, and never reaches the lags
     ratios = np.append(run["ratios"], run["ratios"][-1])
-    response = loop.phase_step_response(params, band, run["state_v"], float(run["lag_s"][0]),
-                                        ratios, cycles)
-    lag = np.asarray(response["lag_s"], dtype=float)
-    if len(lag) < cycles + 1:
-        raise BenchError(f"the model gave {len(lag)} lags for {cycles} cycles")
+    return model_phase_error(params, band, run["state_v"], float(run["lag_s"][0]), ratios, cycles)
 
-    # the run's own displacement, so that both are corrected alike
-    return lag[:cycles + 1] - (run["lag_s"] - run["error_s"])
+
+# RESPONSE TO THE RATIO RECORD
+# The residual is judged on the phase error less the model's response to the
+# same ratio record. That model starts in lock, so a loop still settling from
+# the step, or ringing, keeps its motion.
+def record_response(params, band, vlock):
+    lag = lag_estimate(params.pump, vlock)
+
+    def response(ratios):
+        return model_phase_error(params, band, vlock, lag, np.append(ratios, ratios[-1]), len(ratios))
+    return response
+
+
+# GAIN AND DELAY FIT
+# The model runs 300 cycles on the modulator's sequence from the run's start
+# to find the level that it settles to, and is then started from that level
+# with the run's own step. Every pump current is scaled by the gain, which
+# leaves the charge balance, and with it the settled lag, in place.
+SETTLED_CYCLES = 300
+
+
+def model_simulator(params, band, run):
+    record = np.asarray(run["ratios"])
+    ratios = modulator_ratios(SETTLED_CYCLES + 1, record)
+    settled = float(model_phase_error(params, band, run["state_v"], float(run["lag_s"][0]), ratios,
+                                      SETTLED_CYCLES)[-WINDOW_CYCLES:].mean())
+
+    def simulate(gain, step, count):
+        sequence = modulator_ratios(count, record)
+        return model_phase_error(scaled_pump(params, gain), band, run["state_v"], settled + step, sequence,
+                                 count - 1) - settled
+    return simulate, settled
+
+
+# The transistor run lasts until the undershoot that the model predicts has
+# passed its peak by a few cycles, and never less than ten cycles. The step
+# response is the model's run with the step less its run from lock on the
+# same sequence, which leaves out the response to the modulator.
+PAST_PEAK = 3
+LEAST_CYCLES = 10
+PEAK_SEARCH_CYCLES = 100
+
+
+def transistor_cycles(params, band, vlock, lock_lag):
+    ratios = modulator_ratios(PEAK_SEARCH_CYCLES + 1, np.array([], dtype=int))
+    stepped, locked = (model_phase_error(params, band, vlock, lag, ratios, PEAK_SEARCH_CYCLES)
+                       for lag in (lock_lag + PHASE_STEP, lock_lag))
+    deviation = stepped - locked
+    below = np.flatnonzero(deviation < 0)
+    if deviation[0] <= 0 or not below.size:
+        raise BenchError("the model's step response never crosses its settled level")
+    peak = below[0] + int(np.argmin(deviation[below[0]:]))
+    return max(LEAST_CYCLES, peak + PAST_PEAK)
 
 
 # ngspice's own analysis time runs with the wall clock on a loaded machine,
@@ -431,7 +517,7 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--settle-us", type=float, default=3.0)
-    parser.add_argument("--cycles", type=int, default=40)
+    parser.add_argument("--cycles", type=int, help="transistor cycles, else past the model's undershoot peak")
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settle", action="store_true")
     parser.add_argument("--whole", action="store_true", help="the whole settling time on transistors alone")
@@ -459,12 +545,13 @@ def main(argv=None):
         print(f"lag_estimate_ns = {lock_lag * 1e9:.4f}")
         print(f"displacement_mean_ns = {shift * 1e9:.4f}")
         print(f"divider_delay_ns = {rising_delay(params) * 1e9:.4f}")
+        response = record_response(params, band, vlock)
         spent = cpu_seconds()
         print(f"characterisation_cpu_s = {spent:.1f}")
 
         if args.whole:
             cycles = int(round(args.settle_us * 1e-6 / REF_PERIOD))
-            whole = transistor_run(corner, folder, band, vlock, cycles, lock_lag, displacement_mean(cycles), whole=True)
+            whole = transistor_run(corner, folder, band, vlock, cycles, lock_lag, displacement_mean(cycles), response)
             whole["cpu_s"] = cpu_seconds() - spent
             print(f"whole_residual_pct = {whole['residual_pct']:.4f}")
             print(f"whole_slips = {whole['slips']}")
@@ -480,7 +567,7 @@ def main(argv=None):
         # SETTLING RUN
         if not args.skip_settle:
             settle = settling_run(corner, folder, band, volts, hertz, vlock, args.settle_us * 1e-6 + 2 * SETTLE_HOLD,
-                                  rising_delay(params), lock_lag, shift)
+                                  rising_delay(params), lock_lag, shift, response)
             settle["cpu_s"] = cpu_seconds() - spent
             spent += settle["cpu_s"]
             settle_model = model_error(params, band, settle)
@@ -519,10 +606,13 @@ def main(argv=None):
 
         # TRANSISTOR RUN
         if not args.skip_transistor:
-            check = transistor_run(corner, folder, band, vlock, args.cycles, lock_lag, shift)
+            cycles = args.cycles or transistor_cycles(params, band, vlock, lag_estimate(params.pump, vlock))
+            check = transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift)
             check["cpu_s"] = cpu_seconds() - spent
             check_model = model_error(params, band, check)
             agreement = lockmeas.step_comparison(check["error_s"], check_model, PHASE_STEP)
+            simulate, model_settled = model_simulator(params, band, check)
+            fit = lockmeas.fit_model(check["error_s"], lock_lag - shift, simulate, PHASE_STEP)
             print(f"transistor_cycles = {check['cycles']}")
             print(f"transistor_wrong_counts = {check['wrong_counts']}")
             print(f"transistor_slips = {check['slips']}")
@@ -530,15 +620,24 @@ def main(argv=None):
             print(f"transistor_vctrl_rise_mv = {check['vctrl_rise_mv']:.3f}")
             print(f"transistor_error_shrink_ps = {check['error_shrink_ps']:.2f}")
             print(f"transistor_model_ratio = {agreement['ratio']:.4f}")
-            print(f"model_error_pct = {agreement['error_pct']:.2f}")
+            print(f"transistor_model_rms_pct = {agreement['error_pct']:.2f}")
+            print(f"settled_error_ns = {(lock_lag - shift) * 1e9:.4f}")
+            print(f"model_settled_error_ns = {model_settled * 1e9:.4f}")
+            print(f"model_fit_gain = {fit['gain']:.4f}")
+            print(f"model_fit_delay_ns = {fit['delay_cycles'] * REF_PERIOD * 1e9:.3f}")
+            print(f"model_fit_rest_pct = {fit['rest_pct']:.2f}")
+            print(f"model_error_pct = {fit['error_pct']:.2f}")
             print(f"transistor_cpu_s = {check['cpu_s']:.1f}")
             print(f"transistor_timepoints = {check['timepoints']}")
             slips += check["slips"]
             flagged += check["slips_flagged"]
+            fitted = simulate(fit["gain"], fit["step_s"], len(check["error_s"]) + 2)
             plot["transistor"] = {
                 "cycle": list(range(check["cycles"] + 1)),
                 "error_ns": list(1e9 * check["error_s"]),
                 "model_error_ns": list(1e9 * check_model),
+                "fitted_ns": list(1e9 * (lock_lag - shift + lockmeas.delayed(fitted, fit["delay_cycles"],
+                                                                             len(check["error_s"])))),
             }
 
         print(f"slips = {slips}")

@@ -1,6 +1,3 @@
-import argparse
-import sys
-
 import numpy as np
 
 RATIO_MIN = 4
@@ -197,8 +194,40 @@ def running_means(values, length):
     return np.convolve(values, np.ones(length) / length, mode="valid")
 
 
-def lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start=0.0, block=20, window=0.5e-6,
-                 band=0.05):
+# The loop's own response to the modulator has its pattern near F = 0.1 at 5
+# and 10 MHz, where block means have nulls. That response is taken out first,
+# and what remains is smoothed by two one-pole sections, which have no null.
+SMOOTHING_CYCLES = 1.5
+
+
+def smoothed(values, cycles=SMOOTHING_CYCLES):
+    gain = 1 - np.exp(-1 / cycles)
+    result = np.asarray(values, dtype=float)
+    for _ in range(2):
+        level, stage = result[0], np.empty_like(result)
+        for index, value in enumerate(result):
+            level += gain * (value - level)
+            stage[index] = level
+        result = stage
+    return result
+
+
+def residual(error, response, tail, applied_error):
+    """Peak-to-peak over the last tail cycles of the smoothed error less the loop's response to the ratio record."""
+    error = np.asarray(error, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if response.shape != error.shape:
+        raise MeasurementError(f"response to the ratio record has {response.shape} cycles, the run {error.shape}")
+    if not np.all(np.isfinite(response)):
+        raise MeasurementError("response to the ratio record not finite")
+    if not 2 <= tail <= len(error):
+        raise MeasurementError(f"a {tail}-cycle window in {len(error)} cycles")
+    return 100.0 * np.ptp(smoothed(error - response)[-tail:]) / abs(applied_error)
+
+
+def lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, response, start=0.0, block=20,
+                 window=0.5e-6, band=0.05):
+    """response(cycle_ratios) gives the phase error of the loop started in lock on that ratio record."""
     if not np.isfinite(applied_error) or applied_error == 0:
         raise MeasurementError(f"applied error {applied_error!r} is not a time")
     ref, div, cycle_ratios = paired_edges(ref_edges, div_edges, ratios, start)
@@ -212,12 +241,12 @@ def lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start=0.0
     means = running_means(error, block)
     ends = ref[block - 1:]
     final = error[-tail:].mean()
-    residual = np.ptp(means[count - tail:])
 
     # The residual is a share of the applied error, so a start that lost most of it would pass unseen.
     initial = error[0] - final
     if not 0.5 <= initial / applied_error <= 1.5:
         raise MeasurementError(f"start error {initial * 1e9:.3f} ns against {applied_error * 1e9:.3f} ns applied")
+    quantization = response(cycle_ratios)
 
     # undershoot and tail of the step
     deviation = (error - final) / initial
@@ -228,7 +257,7 @@ def lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start=0.0
 
     missing, extra = count_slips(ref_edges, div_edges, start)
     return {
-        "residual_pct": 100.0 * residual / abs(applied_error),
+        "residual_pct": residual(error, quantization, tail, applied_error),
         "initial_error_s": initial,
         "applied_error_s": applied_error,
         "final_error_s": final,
@@ -240,6 +269,7 @@ def lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start=0.0
         "lag_s": div - ref,
         "ratios": cycle_ratios,
         "error_s": error,
+        "response_s": np.asarray(quantization, dtype=float),
         "mean_end_s": ends,
         "mean_s": means,
         "missing_slips": missing,
@@ -267,7 +297,79 @@ def step_comparison(measured, modelled, applied_error):
     }
 
 
-def measure(wrdata_path, record_path, n, frac, vdd, applied_error, start=0.0, ref_vector=0, div_vector=1,
+# GAIN AND DELAY FIT
+# Any two loops that have settled agree late in a run, so the rms difference
+# alone passes a model with twice the gain. Each run is referred to its own
+# settled level, and the model is fitted to the measured step with one gain
+# scale and one delay. The figure is the fitted gain's distance from 1 and
+# the rms that the fit leaves, added in quadrature.
+FIT_GAINS = (0.25, 4.0)
+FIT_GRID = 25
+FIT_DELAY_CYCLES = 2.0
+FIT_DELAY_STEP = 0.02
+
+
+def delayed(trajectory, delay, count):
+    """The trajectory delay cycles later, held at its start before it."""
+    cycles = np.arange(len(trajectory))
+    return np.interp(np.arange(count) - delay, cycles, trajectory, left=trajectory[0])
+
+
+def best_delay(measured, modelled):
+    delays = np.arange(-FIT_DELAY_CYCLES, FIT_DELAY_CYCLES + FIT_DELAY_STEP / 2, FIT_DELAY_STEP)
+    rms = [np.sqrt(np.mean((measured - delayed(modelled, delay, len(measured))) ** 2)) for delay in delays]
+    best = int(np.argmin(rms))
+    return float(delays[best]), float(rms[best])
+
+
+def fit_model(measured, settled, simulate, applied_error):
+    """simulate(gain, step, count) gives count cycles of the model's phase error less its own settled
+    level, started step from it, with every current of the pump scaled by gain."""
+    measured = np.asarray(measured, dtype=float) - settled
+    if measured.ndim != 1 or len(measured) < 5 or not np.all(np.isfinite(measured)):
+        raise MeasurementError(f"measured step of shape {measured.shape} does not fit")
+    if not np.isfinite(applied_error) or applied_error == 0:
+        raise MeasurementError(f"applied error {applied_error!r} is not a time")
+    step = measured[0]
+    if not 0.5 <= step / applied_error <= 1.5:
+        raise MeasurementError(f"start error {step * 1e9:.3f} ns against {applied_error * 1e9:.3f} ns applied")
+    count = len(measured) + int(np.ceil(FIT_DELAY_CYCLES))
+
+    trials = {}
+
+    def rms_at(log_gain):
+        if log_gain not in trials:
+            modelled = np.asarray(simulate(float(np.exp(log_gain)), step, count), dtype=float)
+            if modelled.shape != (count,) or not np.all(np.isfinite(modelled)):
+                raise MeasurementError(f"the model gave {modelled.shape} cycles for {count}")
+            trials[log_gain] = best_delay(measured, modelled)
+        return trials[log_gain][1]
+
+    # coarse grid, then golden section around its best point
+    grid = np.linspace(np.log(FIT_GAINS[0]), np.log(FIT_GAINS[1]), FIT_GRID)
+    best = int(np.argmin([rms_at(value) for value in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(16):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if rms_at(left) <= rms_at(right):
+            high = right
+        else:
+            low = left
+    log_gain = min(trials, key=lambda value: trials[value][1])
+    delay, rms = trials[log_gain]
+    gain = float(np.exp(log_gain))
+    rest = 100.0 * rms / abs(applied_error)
+    return {
+        "gain": gain,
+        "delay_cycles": delay,
+        "rest_pct": rest,
+        "error_pct": float(np.hypot(100.0 * (gain - 1), rest)),
+        "step_s": float(step),
+    }
+
+
+def measure(wrdata_path, record_path, n, frac, vdd, applied_error, response, start=0.0, ref_vector=0, div_vector=1,
             tolerance=1e-9):
     time, vectors = read_wrdata(wrdata_path)
     for index in (ref_vector, div_vector):
@@ -278,46 +380,4 @@ def measure(wrdata_path, record_path, n, frac, vdd, applied_error, start=0.0, re
 
     record_times, record_ratios = read_ratio_record(record_path)
     ratios = match_ratios(div_edges, record_times, record_ratios, tolerance)
-    return lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, start)
-
-
-# COMMAND LINE
-
-def _fraction(text):
-    numerator, _, denominator = text.partition("/")
-    try:
-        return float(numerator) / float(denominator) if denominator else float(numerator)
-    except (ValueError, ZeroDivisionError):
-        raise argparse.ArgumentTypeError(f"not a fraction: {text!r}") from None
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m model.lockmeas")
-    parser.add_argument("wrdata", help="ngspice wrdata file holding the ref and div nodes")
-    parser.add_argument("record", help="ratio record, one 'time_s ratio' line per div rising edge")
-    parser.add_argument("--n", type=int, required=True, help="integer part of the ratio")
-    parser.add_argument("--frac", type=_fraction, required=True, help="fraction F as programmed (0.1 or 6554/65536)")
-    parser.add_argument("--applied", type=float, required=True, help="applied phase error (s)")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--start", type=float, default=0.0, help="start of the measurement (s)")
-    parser.add_argument("--ref-vector", type=int, default=0)
-    parser.add_argument("--div-vector", type=int, default=1)
-    parser.add_argument("--tolerance", type=float, default=1e-9, help="record to div edge match (s)")
-    args = parser.parse_args(argv)
-
-    try:
-        figures = measure(args.wrdata, args.record, args.n, args.frac, args.vdd, args.applied, args.start,
-                          args.ref_vector, args.div_vector, args.tolerance)
-    except MeasurementError as error:
-        print(f"lockmeas: {error}", file=sys.stderr)
-        return 1
-
-    print(f"residual_pct = {figures['residual_pct']:.4f}")
-    print(f"slips = {figures['slips']}")
-    print(f"initial_error_ns = {figures['initial_error_s'] * 1e9:.4f}")
-    print(f"applied_error_ns = {figures['applied_error_s'] * 1e9:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return lock_figures(ref_edges, div_edges, ratios, n, frac, applied_error, response, start)
