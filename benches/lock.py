@@ -210,7 +210,8 @@ def loop_edges(wave, record, vdd, first_ref):
 # Bias, phase detector, pump and filter are transistors. The oscillator is a
 # d_osc on this corner's tuning curve at the chosen band, and the divider is
 # a counting model under pll_ctrl.
-def settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, view_delay):
+def settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, view_delay,
+                wave="settle_wave.txt"):
     table_v = " ".join(f"{v:.4f}" for v in volts)
     table_f = " ".join(f"{f:.6e}" for f in hertz)
     vvp = ROOT / "build/rtl/settle_divider.vvp"
@@ -253,7 +254,7 @@ if locked_stop < {stop - 1e-9:.4e}
 end
 let settle_end = time[length(time) - 1]
 echo "settle_end = $&settle_end"
-wrdata settle_wave.txt v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
+wrdata {wave} v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
 rusage all
 echo "settle_done = 1"
 quit
@@ -287,6 +288,18 @@ def path_delay(vco_edges, div_edges):
     return float(np.median(div_edges - vco_edges[before]))
 
 
+def trimmed_start(corner, folder, name, deck, divider_delay):
+    """First regular div edge and reference delay, with the co-simulation delay trimmed so that div follows
+    the oscillator by the chain's delay."""
+    vdd = corner["vdd"]
+    first_div, ref_delay, time, vectors = probe(corner, folder, f"{name}_probe", deck, SETTLE_PROBE)
+    probe_div = lockmeas.rising_edges(time, vectors[1], vdd / 2)
+    probe_div = probe_div[(probe_div > 8e-9) & (probe_div < SETTLE_PROBE[0])]
+    probe_delay = path_delay(lockmeas.rising_edges(time, vectors[3], vdd / 2), probe_div)
+    cosim_delay = PROBE_DELAY + divider_delay - probe_delay
+    return first_div + cosim_delay - PROBE_DELAY, ref_delay, cosim_delay
+
+
 def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay, lock_lag, shift, response):
     record = folder / "settle_ratio.txt"
     vdd = corner["vdd"]
@@ -294,14 +307,7 @@ def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay,
     def deck(first_ref, stop, cosim_delay=PROBE_DELAY):
         return settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, divider_delay)
 
-    # trim the co-simulation delay so that div follows the oscillator by the chain's delay
-    first_div, ref_delay, time, vectors = probe(corner, folder, "settle_probe", deck, SETTLE_PROBE)
-    probe_div = lockmeas.rising_edges(time, vectors[1], vdd / 2)
-    probe_div = probe_div[(probe_div > 8e-9) & (probe_div < SETTLE_PROBE[0])]
-    probe_delay = path_delay(lockmeas.rising_edges(time, vectors[3], vdd / 2), probe_div)
-    cosim_delay = PROBE_DELAY + divider_delay - probe_delay
-    first_div += cosim_delay - PROBE_DELAY
-
+    first_div, ref_delay, cosim_delay = trimmed_start(corner, folder, "settle", deck, divider_delay)
     first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
     output = run_deck(folder, "settle", deck(first_ref, stop, cosim_delay), pauses=True)
     time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "settle_wave.txt", record, vdd, first_ref)
@@ -317,6 +323,46 @@ def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay,
     result["timepoints"] = timepoints(output)
     result["end_s"] = figures(output, ["settle_end"])["settle_end"] - first_ref
     return result
+
+
+# FALLING-EDGE CASE
+# A lag that passes the falling reference edge and rests beyond it is no
+# slip, and the settling run's lag stays nearly 3 ns short of that edge. A
+# short run therefore starts div 7.5 ns behind the reference, so that the
+# loop takes it across the falling edge after the logic's four alignment
+# cycles, with the modulator moving it to and fro as it passes.
+ACROSS_LAG = 7.5e-9
+ACROSS_CYCLES = 30
+ALIGN_CYCLES = 4
+
+
+def crossing_cycle(lags, level):
+    """First cycle whose lag lies below level, which the first lag must lie above."""
+    lags = np.asarray(lags, dtype=float)
+    below = np.flatnonzero(lags < level)
+    if not len(lags) or lags[0] <= level or not below.size:
+        raise BenchError(f"the lag does not pass {level * 1e9:.2f} ns from above: {lags[:5] * 1e9} ns")
+    return int(below[0])
+
+
+def falling_edge_case(corner, folder, band, volts, hertz, vlock, divider_delay):
+    record = folder / "across_ratio.txt"
+    vdd = corner["vdd"]
+
+    def deck(first_ref, stop, cosim_delay=PROBE_DELAY):
+        return settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, divider_delay,
+                           wave="across_wave.txt")
+
+    first_div, ref_delay, cosim_delay = trimmed_start(corner, folder, "across", deck, divider_delay)
+    first_ref = first_div - ACROSS_LAG - ref_delay
+    stop = first_ref + (ACROSS_CYCLES + 0.5) * REF_PERIOD
+    run_deck(folder, "across", deck(first_ref, stop, cosim_delay), pauses=True)
+    time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "across_wave.txt", record, vdd, first_ref)
+    ref, div, _ = lockmeas.paired_edges(ref_edges, div_edges, ratios, first_ref - 1e-9)
+    cycle = crossing_cycle(div - ref, REF_PERIOD / 2)
+    if cycle <= ALIGN_CYCLES + 1:
+        raise BenchError(f"the lag passes the falling reference edge at cycle {cycle}, inside the alignment cycles")
+    return cycle, control_flags(time, vectors[4], vectors[5], vdd)[1]
 
 
 # TRANSISTOR RUN
@@ -597,12 +643,21 @@ def main(argv=None):
                 "edge_us": list(1e6 * (settle["edge_s"] - first)),
                 "error_ns": list(1e9 * settle["error_s"]),
                 "model_error_ns": list(1e9 * settle_model),
-                "mean_end_us": list(1e6 * (settle["mean_end_s"] - first)),
-                "mean_ns": list(1e9 * settle["mean_s"]),
+                "net_ns": list(1e9 * (lockmeas.smoothed(settle["error_s"] - settle["response_s"])
+                                      + settle["response_s"][-WINDOW_CYCLES:].mean())),
             }
 
             # the transistor run starts from the lag that this loop settles to
             lock_lag = settle["final_lag_s"]
+
+            # FALLING-EDGE CASE
+            crossing, across_flagged = falling_edge_case(corner, folder, band, volts, hertz, vlock,
+                                                         rising_delay(params))
+            print(f"across_crossing_cycle = {crossing}")
+            print(f"across_slips_flagged = {across_flagged}")
+            print(f"across_cpu_s = {cpu_seconds() - spent:.1f}")
+            spent = cpu_seconds()
+            flagged += across_flagged
 
         # TRANSISTOR RUN
         if not args.skip_transistor:

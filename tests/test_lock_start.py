@@ -32,3 +32,15 @@ def test_start_state_outside_the_wave_fails():
     flat = 0.85 + 0 * time
     with pytest.raises(BenchError):
         lock.start_state(time, flat, flat, flat, 5.5e-9)
+
+
+# FALLING-EDGE CASE
+def test_crossing_cycle_is_the_first_below_the_level():
+    lags = np.array([7.5, 7.0, 6.2, 5.4, 5.1, 4.9, 5.05, 4.6, 4.0]) * 1e-9
+    assert lock.crossing_cycle(lags, 5e-9) == 5
+
+
+@pytest.mark.parametrize("lags", [[4.9, 4.0, 3.0], [7.5, 6.0, 5.2, 5.1], [], [5.0, 4.0]])
+def test_no_crossing_from_above_fails(lags):
+    with pytest.raises(BenchError):
+        lock.crossing_cycle(np.array(lags) * 1e-9, 5e-9)

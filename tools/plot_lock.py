@@ -32,9 +32,9 @@ def main(argv=None):
 
     # SETTLING RUN
     edges, error, model = series(run, "settle", "edge_us", "error_ns", "model_error_ns")
-    ends, means = series(run, "settle", "mean_end_us", "mean_ns")
+    (net,) = series(run, "settle", "net_ns")
     settle.plot(edges, error, ".", ms=2, color="0.6", label="settling run, div - ref less modulator displacement")
-    settle.plot(ends, means, "-", color="k", lw=1, label="20-cycle mean")
+    settle.plot(edges, net, "-", color="k", lw=1, label="less the response to the ratio record, smoothed")
     settle.plot(edges[:len(model)], model, "-", color="tab:red", lw=1, label="model, same start")
     settle.set_xlabel("time from the first reference edge (us)")
     settle.set_ylabel("phase error (ns)")
@@ -46,7 +46,9 @@ def main(argv=None):
     # TRANSISTOR RUN
     cycles, measured, model = series(run, "transistor", "cycle", "error_ns", "model_error_ns")
     step.plot(cycles, measured, "o-", ms=3, lw=1, color="k", label="pll_core on transistors")
+    (fitted,) = series(run, "transistor", "fitted_ns")
     step.plot(cycles, model, "s-", ms=3, lw=1, color="tab:red", label="model, same start")
+    step.plot(cycles, fitted, "-", lw=1, color="tab:blue", label="model, gain and delay fitted")
     step.set_xlabel("reference cycle")
     step.set_ylabel("phase error (ns)")
     step.set_title(f"{len(cycles) - 1} cycles on transistors against the model", fontsize=10)
