@@ -680,19 +680,20 @@ def main(argv=None):
             print(f"model_settled_error_ns = {model_settled * 1e9:.4f}")
             print(f"model_fit_gain = {fit['gain']:.4f}")
             print(f"model_fit_delay_ns = {fit['delay_cycles'] * REF_PERIOD * 1e9:.3f}")
+            print(f"model_fit_level_ps = {fit['level_s'] * 1e12:.1f}")
             print(f"model_fit_rest_pct = {fit['rest_pct']:.2f}")
             print(f"model_error_pct = {fit['error_pct']:.2f}")
             print(f"transistor_cpu_s = {check['cpu_s']:.1f}")
             print(f"transistor_timepoints = {check['timepoints']}")
             slips += check["slips"]
             flagged += check["slips_flagged"]
-            fitted = simulate(fit["gain"], fit["step_s"], len(check["error_s"]) + 2)
+            level = lock_lag - shift + fit["level_s"]
+            fitted = simulate(fit["gain"], check["error_s"][0] - level, len(check["error_s"]) + 2)
             plot["transistor"] = {
                 "cycle": list(range(check["cycles"] + 1)),
                 "error_ns": list(1e9 * check["error_s"]),
                 "model_error_ns": list(1e9 * check_model),
-                "fitted_ns": list(1e9 * (lock_lag - shift + lockmeas.delayed(fitted, fit["delay_cycles"],
-                                                                             len(check["error_s"])))),
+                "fitted_ns": list(1e9 * (level + lockmeas.delayed(fitted, fit["delay_cycles"], len(check["error_s"])))),
             }
 
         print(f"slips = {slips}")

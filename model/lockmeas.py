@@ -298,15 +298,20 @@ def step_comparison(measured, modelled, applied_error):
 
 
 # GAIN AND DELAY FIT
-# Any two loops that have settled agree late in a run, so the rms difference
-# alone passes a model with twice the gain. Each run is referred to its own
-# settled level, and the model is fitted to the measured step with one gain
-# scale and one delay. The figure is the fitted gain's distance from 1 and
-# the rms that the fit leaves, added in quadrature.
+# Any two loops that have settled agree late in a run, so an rms difference
+# alone passes a model with twice the gain. The model is fitted instead to
+# the measured step with one gain scale and one delay, each run referred to
+# its own settled level. The transistor run ends before it settles, and the
+# whole loop settles up to a few hundred picoseconds from the settling run,
+# whose oscillator draws nothing from vctrl. Its level is therefore fitted
+# too, within a quarter of the applied error of the settling run's. The
+# figure is the fitted gain's distance from 1 and the rms that the fit
+# leaves, added in quadrature.
 FIT_GAINS = (0.25, 4.0)
 FIT_GRID = 25
 FIT_DELAY_CYCLES = 2.0
 FIT_DELAY_STEP = 0.02
+FIT_LEVEL_SHARE = 0.25
 
 
 def delayed(trajectory, delay, count):
@@ -315,35 +320,49 @@ def delayed(trajectory, delay, count):
     return np.interp(np.arange(count) - delay, cycles, trajectory, left=trajectory[0])
 
 
-def best_delay(measured, modelled):
-    delays = np.arange(-FIT_DELAY_CYCLES, FIT_DELAY_CYCLES + FIT_DELAY_STEP / 2, FIT_DELAY_STEP)
-    rms = [np.sqrt(np.mean((measured - delayed(modelled, delay, len(measured))) ** 2)) for delay in delays]
-    best = int(np.argmin(rms))
-    return float(delays[best]), float(rms[best])
-
-
 def fit_model(measured, settled, simulate, applied_error):
-    """simulate(gain, step, count) gives count cycles of the model's phase error less its own settled
-    level, started step from it, with every current of the pump scaled by gain."""
-    measured = np.asarray(measured, dtype=float) - settled
-    if measured.ndim != 1 or len(measured) < 5 or not np.all(np.isfinite(measured)):
-        raise MeasurementError(f"measured step of shape {measured.shape} does not fit")
+    """simulate(gain, step, count) gives count cycles of the model's phase error less its own settled level,
+    started step from it, with every current of the pump scaled by gain. settled is the level that the
+    settling run settled to."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or len(measured) < 5 or not np.all(np.isfinite(measured)) or not np.isfinite(settled):
+        raise MeasurementError(f"measured step of shape {measured.shape} from {settled!r} does not fit")
     if not np.isfinite(applied_error) or applied_error == 0:
         raise MeasurementError(f"applied error {applied_error!r} is not a time")
-    step = measured[0]
+    step = measured[0] - settled
     if not 0.5 <= step / applied_error <= 1.5:
         raise MeasurementError(f"start error {step * 1e9:.3f} ns against {applied_error * 1e9:.3f} ns applied")
     count = len(measured) + int(np.ceil(FIT_DELAY_CYCLES))
+    limit = FIT_LEVEL_SHARE * abs(applied_error)
+    delays = np.arange(-FIT_DELAY_CYCLES, FIT_DELAY_CYCLES + FIT_DELAY_STEP / 2, FIT_DELAY_STEP)
 
+    def model(gain, start):
+        modelled = np.asarray(simulate(gain, start, count), dtype=float)
+        if modelled.shape != (count,) or not np.all(np.isfinite(modelled)):
+            raise MeasurementError(f"the model gave {modelled.shape} cycles for {count}")
+        return modelled
+
+    # The model is linear in its step near the run's, so two runs give it for
+    # every level, and for each delay the best level follows by least squares.
     trials = {}
 
     def rms_at(log_gain):
         if log_gain not in trials:
-            modelled = np.asarray(simulate(float(np.exp(log_gain)), step, count), dtype=float)
-            if modelled.shape != (count,) or not np.all(np.isfinite(modelled)):
-                raise MeasurementError(f"the model gave {modelled.shape} cycles for {count}")
-            trials[log_gain] = best_delay(measured, modelled)
-        return trials[log_gain][1]
+            gain = float(np.exp(log_gain))
+            first, second = model(gain, step), model(gain, step + limit)
+            slope = (second - first) / limit
+            base = first - slope * step
+            best = None
+            for delay in delays:
+                unit, offset = delayed(slope, delay, len(measured)), delayed(base, delay, len(measured))
+                target = measured - settled - offset - unit * step
+                lever = 1 - unit
+                level = float(np.clip(np.dot(lever, target) / max(np.dot(lever, lever), 1e-30), -limit, limit))
+                rms = float(np.sqrt(np.mean((target - level * lever) ** 2)))
+                if best is None or rms < best[0]:
+                    best = (rms, float(delay), level)
+            trials[log_gain] = best
+        return trials[log_gain][0]
 
     # coarse grid, then golden section around its best point
     grid = np.linspace(np.log(FIT_GAINS[0]), np.log(FIT_GAINS[1]), FIT_GRID)
@@ -356,16 +375,16 @@ def fit_model(measured, settled, simulate, applied_error):
             high = right
         else:
             low = left
-    log_gain = min(trials, key=lambda value: trials[value][1])
-    delay, rms = trials[log_gain]
+    log_gain = min(trials, key=lambda value: trials[value][0])
+    rms, delay, level = trials[log_gain]
     gain = float(np.exp(log_gain))
     rest = 100.0 * rms / abs(applied_error)
     return {
         "gain": gain,
         "delay_cycles": delay,
+        "level_s": level,
         "rest_pct": rest,
         "error_pct": float(np.hypot(100.0 * (gain - 1), rest)),
-        "step_s": float(step),
     }
 
 

@@ -44,3 +44,40 @@ def test_crossing_cycle_is_the_first_below_the_level():
 def test_no_crossing_from_above_fails(lags):
     with pytest.raises(BenchError):
         lock.crossing_cycle(np.array(lags) * 1e-9, 5e-9)
+
+
+# MODEL FIT ON THE LOOP MODEL
+@pytest.fixture(scope="module")
+def model_run():
+    from model.blocks import LoopParams
+    from model.mash import ratios as modulator_ratios
+    params = LoopParams.from_json(ROOT / "tests/cases/loop_params_tt.json")
+    band = 14
+    vlock = 0.857
+    lag = lock.lag_estimate(params.pump, vlock)
+    ratios = np.array(modulator_ratios(lock.N, lock.F_CODE, 26))
+    run = {"ratios": ratios[:25], "lag_s": np.full(26, lag + lock.PHASE_STEP), "state_v": np.full(3, vlock)}
+    simulate, settled = lock.model_simulator(params, band, run)
+    return params, band, run, simulate, settled
+
+
+@pytest.mark.parametrize("gain, fails", [(2.0, True), (0.5, True), (1.1, False)])
+def test_pump_scaled_in_the_measured_loop(model_run, gain, fails):
+    _, _, _, simulate, settled = model_run
+    measured = settled + simulate(gain, lock.PHASE_STEP, 26)
+    figures = lock.lockmeas.fit_model(measured, settled, simulate, lock.PHASE_STEP)
+    assert figures["gain"] == pytest.approx(gain, rel=0.02)
+    assert (figures["error_pct"] > 20) == fails
+
+
+def test_scaled_pump_keeps_the_charge_balance(model_run):
+    params = model_run[0]
+    doubled = lock.scaled_pump(params, 2.0)
+    assert doubled.pump.i_up_a == pytest.approx(2 * params.pump.i_up_a)
+    assert lock.lag_estimate(doubled.pump, 0.857) == pytest.approx(lock.lag_estimate(params.pump, 0.857))
+    assert params.pump.i_up_a[0] != doubled.pump.i_up_a[0]
+
+
+def test_record_other_than_the_modulator_refused():
+    with pytest.raises(BenchError):
+        lock.modulator_ratios(30, np.array([8, 8, 8, 9, 9]))

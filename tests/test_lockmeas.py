@@ -473,6 +473,23 @@ def test_settled_lag_offset_does_not_move_the_figure(settled):
     assert moved["gain"] == pytest.approx(alone["gain"], abs=1e-12)
 
 
+@pytest.mark.parametrize("offset", [0.3e-9, -0.3e-9])
+def test_level_away_from_the_settling_run_is_fitted(offset):
+    # the whole loop settles offset from the level that the settling run gives
+    measured = offset + step_response(1.0, START_ERROR - offset, 26)
+    figures = fit_model(measured, 0.0, model, APPLIED)
+    assert figures["level_s"] == pytest.approx(offset, abs=2e-12)
+    assert figures["gain"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["error_pct"] < 0.2
+
+
+def test_level_beyond_a_quarter_of_the_step_is_not_fitted():
+    offset = 0.8e-9
+    measured = offset + step_response(1.0, START_ERROR - offset, 26)
+    figures = fit_model(measured, 0.0, model, APPLIED)
+    assert figures["level_s"] == pytest.approx(0.25 * APPLIED)
+
+
 def test_delay_is_fitted_apart_from_gain():
     figures = fit_model(step_response(1.0, START_ERROR, 26, delay=1), 0.0, model, APPLIED)
     assert figures["delay_cycles"] == pytest.approx(1.0, abs=0.05)
