@@ -303,7 +303,7 @@ def step_comparison(measured, modelled, applied_error):
 # the measured step with one gain scale and one delay, each run referred to
 # its own settled level. The transistor run ends before it settles, and the
 # whole loop settles up to a few hundred picoseconds from the settling run,
-# whose oscillator draws nothing from vctrl. Its level is therefore fitted
+# whose oscillator and divider are behavioural. Its level is therefore fitted
 # too, within a quarter of the applied error of the settling run's. The
 # figure is the fitted gain's distance from 1 and the rms that the fit
 # leaves, added in quadrature.

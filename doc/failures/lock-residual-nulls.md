@@ -4,7 +4,7 @@ The lock bench judges the settled loop by the residual, the motion of the phase 
 
 ## Symptom
 
-The residual was the peak-to-peak of 20-cycle running means. A mean over 20 reference cycles has nulls at every multiple of 5 MHz, so ±0.5 ns of sustained ringing read 26.3 % at 2 MHz but 0.02 % at 5 MHz and 0.06 % at 10 MHz. A loop ringing at 5 MHz would have passed.
+The residual was the peak-to-peak of 20-cycle running means. A mean over 20 reference cycles has nulls at every multiple of 5 MHz, so ±0.5 ns of sustained ringing read 26.3 % at 2 MHz but 0.02 % at 5 MHz and 0.06 % at 10 MHz (Design review of the architecture, section Review of the loop model, the control logic and the drawn cell, finding M9). A loop ringing at 5 MHz would have passed.
 
 ## Cause
 
@@ -18,7 +18,7 @@ Tests in tests/test_lockmeas.py cover ringing at 2, 5 and 10 MHz at four phases 
 
 ## Results
 
-Settling run of the lock bench at tt, schematic, `signoff sim signoff/pll.toml lock --corner tt -j 1` at commit f481fb2. The other readings are the same run's phase error read the other ways.
+Settling run of the lock bench at tt, schematic, `signoff sim signoff/pll.toml lock --corner tt -j 1` at commit f481fb2. The bench printed the residual. The other three readings were recomputed from the same run's saved waves by a scratch script, for comparison only.
 
 | Reading of the final 0.5 us | Share of the applied 2 ns |
 |---|---|
