@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import json
 import resource
 import sys
@@ -24,6 +25,7 @@ PRESET_V = 0.85
 PRESET_LEAD = 1e-9  # preset is released this long before the first reference edge
 TUNING_POINTS = (0.65, 0.85, 1.05)
 QUICK_STOP = 20e-9
+WINDOW_CYCLES = 50  # the final 0.5 us
 
 # The settling run ends this long after locked rises, so that the residual
 # window follows lock, or 1 us after the settling time if locked never rises.
@@ -107,6 +109,18 @@ def loop_gain(params, band, vlock):
 def rising_delay(params):
     """Divider delay from the rising oscillator crossing, which is where the d_osc edge lies."""
     return params.div_delay_s + params.div_phase / TARGET_HZ
+
+
+# The model bench reads the pump at three levels for its tables. The loop
+# here stays within 0.1 V of the preset level, where the currents move by a
+# fraction of a percent, so the pump deck runs at that level alone.
+def pump_at_preset(corner, folder):
+    levels = blocks.PUMP_VOLTS
+    blocks.PUMP_VOLTS = (PRESET_V,)
+    try:
+        return blocks.pump_currents(corner, folder)
+    finally:
+        blocks.PUMP_VOLTS = levels
 
 
 def lag_estimate(pump, vlock):
@@ -196,7 +210,8 @@ def loop_edges(wave, record, vdd, first_ref):
 # Bias, phase detector, pump and filter are transistors. The oscillator is a
 # d_osc on this corner's tuning curve at the chosen band, and the divider is
 # a counting model under pll_ctrl.
-def settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, view_delay):
+def settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, view_delay,
+                wave="settle_wave.txt"):
     table_v = " ".join(f"{v:.4f}" for v in volts)
     table_f = " ".join(f"{f:.6e}" for f in hertz)
     vvp = ROOT / "build/rtl/settle_divider.vvp"
@@ -239,7 +254,7 @@ if locked_stop < {stop - 1e-9:.4e}
 end
 let settle_end = time[length(time) - 1]
 echo "settle_end = $&settle_end"
-wrdata settle_wave.txt v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
+wrdata {wave} v(ref) v(div) v(vctrl) v(vco_a) v(locked_a) v(slip_a) v(xfilter.nc1) v(cpout)
 rusage all
 echo "settle_done = 1"
 quit
@@ -273,26 +288,31 @@ def path_delay(vco_edges, div_edges):
     return float(np.median(div_edges - vco_edges[before]))
 
 
-def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay, lock_lag, shift):
+def trimmed_start(corner, folder, name, deck, divider_delay):
+    """First regular div edge and reference delay, with the co-simulation delay trimmed so that div follows
+    the oscillator by the chain's delay."""
+    vdd = corner["vdd"]
+    first_div, ref_delay, time, vectors = probe(corner, folder, f"{name}_probe", deck, SETTLE_PROBE)
+    probe_div = lockmeas.rising_edges(time, vectors[1], vdd / 2)
+    probe_div = probe_div[(probe_div > 8e-9) & (probe_div < SETTLE_PROBE[0])]
+    probe_delay = path_delay(lockmeas.rising_edges(time, vectors[3], vdd / 2), probe_div)
+    cosim_delay = PROBE_DELAY + divider_delay - probe_delay
+    return first_div + cosim_delay - PROBE_DELAY, ref_delay, cosim_delay
+
+
+def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay, lock_lag, shift, response):
     record = folder / "settle_ratio.txt"
     vdd = corner["vdd"]
 
     def deck(first_ref, stop, cosim_delay=PROBE_DELAY):
         return settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, divider_delay)
 
-    # trim the co-simulation delay so that div follows the oscillator by the chain's delay
-    first_div, ref_delay, time, vectors = probe(corner, folder, "settle_probe", deck, SETTLE_PROBE)
-    probe_div = lockmeas.rising_edges(time, vectors[1], vdd / 2)
-    probe_div = probe_div[(probe_div > 8e-9) & (probe_div < SETTLE_PROBE[0])]
-    probe_delay = path_delay(lockmeas.rising_edges(time, vectors[3], vdd / 2), probe_div)
-    cosim_delay = PROBE_DELAY + divider_delay - probe_delay
-    first_div += cosim_delay - PROBE_DELAY
-
+    first_div, ref_delay, cosim_delay = trimmed_start(corner, folder, "settle", deck, divider_delay)
     first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
     output = run_deck(folder, "settle", deck(first_ref, stop, cosim_delay), pauses=True)
     time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "settle_wave.txt", record, vdd, first_ref)
     vco_edges = lockmeas.rising_edges(time, vectors[3], vdd / 2)
-    result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=first_ref - 1e-9)
+    result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, response, start=first_ref - 1e-9)
     result["wrong_periods"] = lockmeas.count_errors(vco_edges, div_edges, ratios, start=first_ref)
     result["divider_delay_s"] = path_delay(vco_edges, div_edges)
     result["vctrl_v"] = np.interp(result["edge_s"], time, vectors[2])
@@ -303,6 +323,46 @@ def settling_run(corner, folder, band, volts, hertz, vlock, stop, divider_delay,
     result["timepoints"] = timepoints(output)
     result["end_s"] = figures(output, ["settle_end"])["settle_end"] - first_ref
     return result
+
+
+# FALLING-EDGE CASE
+# A lag that passes the falling reference edge and rests beyond it is no
+# slip, and the settling run's lag stays nearly 3 ns short of that edge. A
+# short run therefore starts div 7.5 ns behind the reference, so that the
+# loop takes it across the falling edge after the logic's four alignment
+# cycles, with the modulator moving it to and fro as it passes.
+ACROSS_LAG = 7.5e-9
+ACROSS_CYCLES = 30
+ALIGN_CYCLES = 4
+
+
+def crossing_cycle(lags, level):
+    """First cycle whose lag lies below level, which the first lag must lie above."""
+    lags = np.asarray(lags, dtype=float)
+    below = np.flatnonzero(lags < level)
+    if not len(lags) or lags[0] <= level or not below.size:
+        raise BenchError(f"the lag does not pass {level * 1e9:.2f} ns from above: {lags[:5] * 1e9} ns")
+    return int(below[0])
+
+
+def falling_edge_case(corner, folder, band, volts, hertz, vlock, divider_delay):
+    record = folder / "across_ratio.txt"
+    vdd = corner["vdd"]
+
+    def deck(first_ref, stop, cosim_delay=PROBE_DELAY):
+        return settle_deck(corner, band, volts, hertz, vlock, first_ref, stop, record, cosim_delay, divider_delay,
+                           wave="across_wave.txt")
+
+    first_div, ref_delay, cosim_delay = trimmed_start(corner, folder, "across", deck, divider_delay)
+    first_ref = first_div - ACROSS_LAG - ref_delay
+    stop = first_ref + (ACROSS_CYCLES + 0.5) * REF_PERIOD
+    run_deck(folder, "across", deck(first_ref, stop, cosim_delay), pauses=True)
+    time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "across_wave.txt", record, vdd, first_ref)
+    ref, div, _ = lockmeas.paired_edges(ref_edges, div_edges, ratios, first_ref - 1e-9)
+    cycle = crossing_cycle(div - ref, REF_PERIOD / 2)
+    if cycle <= ALIGN_CYCLES + 1:
+        raise BenchError(f"the lag passes the falling reference edge at cycle {cycle}, inside the alignment cycles")
+    return cycle, control_flags(time, vectors[4], vectors[5], vdd)[1]
 
 
 # TRANSISTOR RUN
@@ -347,7 +407,7 @@ quit
 """
 
 
-def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=False):
+def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, response=None):
     record = folder / "transistor_ratio.txt"
     vdd = corner["vdd"]
 
@@ -357,13 +417,14 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=F
     first_div, ref_delay, _, _ = probe(corner, folder, "transistor_probe", deck, TRANSISTOR_PROBE)
     first_ref = first_div - lock_lag - PHASE_STEP + shift - ref_delay
     stop = first_ref + (cycles + 0.5) * REF_PERIOD
+    whole = response is not None
     output = run_deck(folder, "transistor", deck(first_ref, stop), minutes=600 if whole else 60)
     points = timepoints(output)
     time, vectors, ref_edges, div_edges, ratios = loop_edges(folder / "transistor_wave.txt", record, vdd, first_ref)
     start = first_ref - 1e-9
     locked_rises, slips_flagged = control_flags(time, vectors[5], vectors[6], vdd)
     if whole:
-        result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, start=start)
+        result = lockmeas.lock_figures(ref_edges, div_edges, ratios, N, FRAC, PHASE_STEP, response, start=start)
         result["timepoints"] = points
         result["locked_rises"], result["slips_flagged"] = locked_rises, slips_flagged
         return result
@@ -401,8 +462,32 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, whole=F
 # MODEL FROM THE SAME START
 def loop_params(corner, folder, band, volts, hertz):
     delay, phase, _ = blocks.divider_timing(corner, folder)
-    return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, blocks.pump_currents(corner, folder),
+    return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, pump_at_preset(corner, folder),
                              blocks.filter_values(corner, folder), delay, phase)
+
+
+def scaled_pump(params, gain):
+    pump = params.pump
+    return dataclasses.replace(params, pump=dataclasses.replace(
+        pump, i_up_a=gain * pump.i_up_a, i_dn_a=gain * pump.i_dn_a, i_bleed_a=gain * pump.i_bleed_a))
+
+
+def modulator_ratios(count, record):
+    """The MASH sequence from reset, which the run's ratio record must begin."""
+    sequence = np.array(mash.ratios(N, F_CODE, max(count, len(record))))
+    if not np.array_equal(sequence[:len(record)], record):
+        raise BenchError("the ratio record is not the modulator's sequence from reset")
+    return sequence
+
+
+def model_phase_error(params, band, state, lag, ratios, cycles):
+    """Lag less displacement of the loop model over cycles, started from state and lag on ratios."""
+    if len(ratios) < cycles + 1:
+        raise BenchError(f"{len(ratios)} ratios for {cycles} cycles of the model")
+    lags = np.asarray(loop.phase_step_response(params, band, state, lag, list(ratios), cycles)["lag_s"], dtype=float)
+    if len(lags) < cycles + 1:
+        raise BenchError(f"the model gave {len(lags)} lags for {cycles} cycles")
+    return lags[:cycles + 1] - lockmeas.displacement(ratios[:cycles], N, FRAC, REF_PERIOD / (N + FRAC))
 
 
 def model_error(params, band, run):
@@ -411,14 +496,61 @@ def model_error(params, band, run):
 
     # the cycle after the last timed edge needs a ratio too, and never reaches the lags
     ratios = np.append(run["ratios"], run["ratios"][-1])
-    response = loop.phase_step_response(params, band, run["state_v"], float(run["lag_s"][0]),
-                                        ratios, cycles)
-    lag = np.asarray(response["lag_s"], dtype=float)
-    if len(lag) < cycles + 1:
-        raise BenchError(f"the model gave {len(lag)} lags for {cycles} cycles")
+    return model_phase_error(params, band, run["state_v"], float(run["lag_s"][0]), ratios, cycles)
 
-    # the run's own displacement, so that both are corrected alike
-    return lag[:cycles + 1] - (run["lag_s"] - run["error_s"])
+
+# RESPONSE TO THE RATIO RECORD
+# The residual is judged on the phase error less the model's response to the
+# same ratio record. That model starts in lock, so a loop still settling from
+# the step, or ringing, keeps its motion.
+def record_response(params, band, vlock):
+    lag = lag_estimate(params.pump, vlock)
+
+    def response(ratios):
+        return model_phase_error(params, band, vlock, lag, np.append(ratios, ratios[-1]), len(ratios))
+    return response
+
+
+# GAIN AND DELAY FIT
+# The model runs 300 cycles on the modulator's sequence from the run's start
+# to find the level that it settles to, and is then started from that level
+# with the run's own step. Every pump current is scaled by the gain, which
+# leaves the charge balance, and with it the settled lag, in place.
+SETTLED_CYCLES = 300
+
+
+def model_simulator(params, band, run):
+    record = np.asarray(run["ratios"])
+    ratios = modulator_ratios(SETTLED_CYCLES + 1, record)
+    settled = float(model_phase_error(params, band, run["state_v"], float(run["lag_s"][0]), ratios,
+                                      SETTLED_CYCLES)[-WINDOW_CYCLES:].mean())
+
+    def simulate(gain, step, count):
+        sequence = modulator_ratios(count, record)
+        return model_phase_error(scaled_pump(params, gain), band, run["state_v"], settled + step, sequence,
+                                 count - 1) - settled
+    return simulate, settled
+
+
+# The transistor run lasts until the undershoot that the model predicts has
+# passed its peak by a few cycles, and never less than ten cycles. The step
+# response is the model's run with the step less its run from lock on the
+# same sequence, which leaves out the response to the modulator.
+PAST_PEAK = 3
+LEAST_CYCLES = 10
+PEAK_SEARCH_CYCLES = 100
+
+
+def transistor_cycles(params, band, vlock, lock_lag):
+    ratios = modulator_ratios(PEAK_SEARCH_CYCLES + 1, np.array([], dtype=int))
+    stepped, locked = (model_phase_error(params, band, vlock, lag, ratios, PEAK_SEARCH_CYCLES)
+                       for lag in (lock_lag + PHASE_STEP, lock_lag))
+    deviation = stepped - locked
+    below = np.flatnonzero(deviation < 0)
+    if deviation[0] <= 0 or not below.size:
+        raise BenchError("the model's step response never crosses its settled level")
+    peak = below[0] + int(np.argmin(deviation[below[0]:]))
+    return max(LEAST_CYCLES, peak + PAST_PEAK)
 
 
 # ngspice's own analysis time runs with the wall clock on a loaded machine,
@@ -431,7 +563,7 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--settle-us", type=float, default=3.0)
-    parser.add_argument("--cycles", type=int, default=40)
+    parser.add_argument("--cycles", type=int, help="transistor cycles, else past the model's undershoot peak")
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settle", action="store_true")
     parser.add_argument("--whole", action="store_true", help="the whole settling time on transistors alone")
@@ -459,12 +591,13 @@ def main(argv=None):
         print(f"lag_estimate_ns = {lock_lag * 1e9:.4f}")
         print(f"displacement_mean_ns = {shift * 1e9:.4f}")
         print(f"divider_delay_ns = {rising_delay(params) * 1e9:.4f}")
+        response = record_response(params, band, vlock)
         spent = cpu_seconds()
         print(f"characterisation_cpu_s = {spent:.1f}")
 
         if args.whole:
             cycles = int(round(args.settle_us * 1e-6 / REF_PERIOD))
-            whole = transistor_run(corner, folder, band, vlock, cycles, lock_lag, displacement_mean(cycles), whole=True)
+            whole = transistor_run(corner, folder, band, vlock, cycles, lock_lag, displacement_mean(cycles), response)
             whole["cpu_s"] = cpu_seconds() - spent
             print(f"whole_residual_pct = {whole['residual_pct']:.4f}")
             print(f"whole_slips = {whole['slips']}")
@@ -480,7 +613,7 @@ def main(argv=None):
         # SETTLING RUN
         if not args.skip_settle:
             settle = settling_run(corner, folder, band, volts, hertz, vlock, args.settle_us * 1e-6 + 2 * SETTLE_HOLD,
-                                  rising_delay(params), lock_lag, shift)
+                                  rising_delay(params), lock_lag, shift, response)
             settle["cpu_s"] = cpu_seconds() - spent
             spent += settle["cpu_s"]
             settle_model = model_error(params, band, settle)
@@ -510,19 +643,31 @@ def main(argv=None):
                 "edge_us": list(1e6 * (settle["edge_s"] - first)),
                 "error_ns": list(1e9 * settle["error_s"]),
                 "model_error_ns": list(1e9 * settle_model),
-                "mean_end_us": list(1e6 * (settle["mean_end_s"] - first)),
-                "mean_ns": list(1e9 * settle["mean_s"]),
+                "net_ns": list(1e9 * (lockmeas.smoothed(settle["error_s"] - settle["response_s"])
+                                      + settle["response_s"][-WINDOW_CYCLES:].mean())),
             }
 
             # the transistor run starts from the lag that this loop settles to
             lock_lag = settle["final_lag_s"]
 
+            # FALLING-EDGE CASE
+            crossing, across_flagged = falling_edge_case(corner, folder, band, volts, hertz, vlock,
+                                                         rising_delay(params))
+            print(f"across_crossing_cycle = {crossing}")
+            print(f"across_slips_flagged = {across_flagged}")
+            print(f"across_cpu_s = {cpu_seconds() - spent:.1f}")
+            spent = cpu_seconds()
+            flagged += across_flagged
+
         # TRANSISTOR RUN
         if not args.skip_transistor:
-            check = transistor_run(corner, folder, band, vlock, args.cycles, lock_lag, shift)
+            cycles = args.cycles or transistor_cycles(params, band, vlock, lag_estimate(params.pump, vlock))
+            check = transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift)
             check["cpu_s"] = cpu_seconds() - spent
             check_model = model_error(params, band, check)
             agreement = lockmeas.step_comparison(check["error_s"], check_model, PHASE_STEP)
+            simulate, model_settled = model_simulator(params, band, check)
+            fit = lockmeas.fit_model(check["error_s"], lock_lag - shift, simulate, PHASE_STEP)
             print(f"transistor_cycles = {check['cycles']}")
             print(f"transistor_wrong_counts = {check['wrong_counts']}")
             print(f"transistor_slips = {check['slips']}")
@@ -530,15 +675,25 @@ def main(argv=None):
             print(f"transistor_vctrl_rise_mv = {check['vctrl_rise_mv']:.3f}")
             print(f"transistor_error_shrink_ps = {check['error_shrink_ps']:.2f}")
             print(f"transistor_model_ratio = {agreement['ratio']:.4f}")
-            print(f"model_error_pct = {agreement['error_pct']:.2f}")
+            print(f"transistor_model_rms_pct = {agreement['error_pct']:.2f}")
+            print(f"settled_error_ns = {(lock_lag - shift) * 1e9:.4f}")
+            print(f"model_settled_error_ns = {model_settled * 1e9:.4f}")
+            print(f"model_fit_gain = {fit['gain']:.4f}")
+            print(f"model_fit_delay_ns = {fit['delay_cycles'] * REF_PERIOD * 1e9:.3f}")
+            print(f"model_fit_level_ps = {fit['level_s'] * 1e12:.1f}")
+            print(f"model_fit_rest_pct = {fit['rest_pct']:.2f}")
+            print(f"model_error_pct = {fit['error_pct']:.2f}")
             print(f"transistor_cpu_s = {check['cpu_s']:.1f}")
             print(f"transistor_timepoints = {check['timepoints']}")
             slips += check["slips"]
             flagged += check["slips_flagged"]
+            level = lock_lag - shift + fit["level_s"]
+            fitted = simulate(fit["gain"], check["error_s"][0] - level, len(check["error_s"]) + 2)
             plot["transistor"] = {
                 "cycle": list(range(check["cycles"] + 1)),
                 "error_ns": list(1e9 * check["error_s"]),
                 "model_error_ns": list(1e9 * check_model),
+                "fitted_ns": list(1e9 * (level + lockmeas.delayed(fitted, fit["delay_cycles"], len(check["error_s"])))),
             }
 
         print(f"slips = {slips}")
