@@ -14,7 +14,7 @@ $(VENV)/.done: requirements.txt
 
 build: setup rtl
 
-rtl: build/rtl/mash11_cosim.vvp build/rtl/settle_divider.vvp build/rtl/pll_ctrl_cosim.vvp
+rtl: build/rtl/mash11_cosim.vvp build/rtl/settle_divider.vvp build/rtl/pll_ctrl_cosim.vvp build/rtl/pll_ctrl_switch_cosim.vvp
 
 build/rtl/mash11_cosim.vvp: rtl/mash11_cosim.sv rtl/mash11.sv
 	mkdir -p build/rtl
@@ -25,6 +25,10 @@ PLL_CTRL_RTL := rtl/pll_ctrl.sv rtl/pll_ctrl_edges.sv rtl/mash11.sv
 build/rtl/pll_ctrl_cosim.vvp: rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
+
+build/rtl/pll_ctrl_switch_cosim.vvp: rtl/pll_ctrl_switch_cosim.sv $(PLL_CTRL_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/pll_ctrl_switch_cosim.sv $(PLL_CTRL_RTL)
 
 build/rtl/settle_divider.vvp: benches/lock/settle_divider.sv rtl/pll_ctrl_cosim.sv $(PLL_CTRL_RTL)
 	mkdir -p build/rtl

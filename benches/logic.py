@@ -20,7 +20,10 @@ EDGE_CASES = ["steady_lag", "wander_across_falling_edge", "lag_rests_across_fall
               "wander_across_rising_edge", "late_edge_undone", "missing_edge", "extra_edge"]
 LOOP_CASES = ["cold_start_0p8", "cold_start_1p0", "cold_start_1p2", "beyond_top_band", "acquisition_timeout",
               "between_bands", "bottom_band_high", "top_band_low", "slip_auto_return", "slip_held",
-              "frequency_write_in_lock", "fraction_to_integer", "reset_in_lock", "band_override"]
+              "frequency_write_in_lock", "fraction_to_integer", "reset_in_lock", "band_override",
+              "power_up_order", "disable_in_lock", "loss_of_lock_clears_switch", "below_bottom_band",
+              "force_ref_in_lock", "lock_after_four_windows", "drift_to_loss", "close_final_choice",
+              "search_matches_model", "real_slip_top"]
 
 
 class BenchError(Exception):

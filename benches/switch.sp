@@ -1,8 +1,10 @@
-clock switch and spine, power-up on the reference, then hand-over at 20 phases
+clock switch and spine, hand-over at 20 phases, and a second switch under pll_ctrl
 
 * CLOCKS
-* The PLL clock is parked low until 50 ns, as from a stopped oscillator.
-.param fpll=1.22e9 tpll={1/fpll} tedge=40p
+* The PLL clock runs at the oscillator's highest frequency before preset
+* after a real slip at 1.2 GHz (logic bench, real_slip_top). It is parked low
+* until 50 ns, as from a stopped oscillator.
+.param fpll=1.236e9 tpll={1/fpll} tedge=40p
 .param tref=10n tstep=40.25n
 .csparam tpll={tpll}
 vpll spll vss pulse(0 {vdd} 50.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
@@ -33,21 +35,55 @@ xload arr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
 .ic v(xsw.qp1)={vdd} v(xsw.qp2)={vdd}
 + v(xsw.p1_s)=0 v(xsw.p2_s)=0 v(xsw.p1_b)=0 v(xsw.p2_b)=0
 
+* SWITCH UNDER PLL_CTRL
+* pll_ctrl runs in Icarus (rtl/pll_ctrl_switch_cosim.sv) from the deck's own
+* reference, a div at the reference rate and a reset of three reference
+* cycles, and drives en and sel_pll through kit buffers. After power-up it
+* holds lock while the PLL clock and div stop between 150 and 270 ns, and
+* then goes through ten disables in lock, 16 reference cycles apart.
+.param tstop={50.3n+123*tpll+0.75*tpll} tstart=270.3n
+vpllb spllb_free vss pulse(0 {vdd} 50.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
+vpllc spllb_late vss pulse(0 {vdd} {tstart} {tedge} {tedge} {tpll/2-tedge} {tpll})
+bpllb spllb vss v=v(spllb_free)*(1-u(time-tstop))+v(spllb_late)
+rpllb spllb clk_pllb 500
+vdivb sdivb_free vss pulse(0 {vdd} 4n 100p 100p 3n {tref})
+bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-tstart))
+rdivb sdivb divb 500
+vrstb srstb vss pwl(0 0 25n 0 25.1n {vdd})
+arefin [clk_ref] [ref_d] logic_in
+adivin [divb] [div_d] logic_in
+arstin [srstb] [rst_d] logic_in
+alogic [ref_d div_d rst_d] [en_d sel_d preset_d locked_d] logic
+.model logic d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/pll_ctrl_switch_cosim.vvp"]
+aoutputs [en_d sel_d] [en_a sel_a] logic_out
+.model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+xenbuffer en_a vss vss vdd_lg vdd_lg enb sky130_fd_sc_hd__buf_2
+xselbuffer sel_a vss vss vdd_lg vdd_lg selb sky130_fd_sc_hd__buf_2
+vlg vdd_lg vss {vdd}
+vswb vdd_swb vss {vdd}
+vspb vdd_spb vss {vdd}
+xswb vdd_swb vss clk_pllb clk_ref selb enb sw_outb clk_switch
+xspb vdd_spb vss sw_outb arrb spine
+xloadb arrb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
+.ic v(xswb.qp1)={vdd} v(xswb.qp2)={vdd}
++ v(xswb.p1_s)=0 v(xswb.p2_s)=0 v(xswb.p1_b)=0 v(xswb.p2_b)=0
+
 .control
 set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 10p 1710n 0 12p
-wrdata spine_end.txt v(arr) v(sel) v(vdd_sp)
+tran 10p 1920n 0 12p
+wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)
 
 let half = v(vdd_sp)[0]/2
 set h = $&half
 
-* POWER-UP
+* POWER-UP UNDER PLL_CTRL
 let ref_start = -1
-meas tran ref_start when v(arr)=$h rise=1
+meas tran ref_start when v(arrb)=$h rise=1
 
 * STEADY PLL PATH
 * The first hand-over to the PLL ends within 25 ns of the select change at 60 ns.
@@ -72,7 +108,7 @@ meas tran i_spine avg i(vsp) from=88n to=100n
 
 * CHECK EVERY MEASURE
 if ref_start < 0
-  echo "error: reference never reached the spine end after power-up"
+  echo "error: reference never reached the spine end under pll_ctrl after power-up"
   quit 1
 end
 if clk_rise < 0 | clk_fall < 0 | out_rise < 0 | out_fall < 0

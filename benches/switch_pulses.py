@@ -6,8 +6,12 @@ import numpy as np
 DATA_FILE = "spine_end.txt"
 SETTLE_BEFORE_FIRST_TOGGLE = 20e-9  # start-up of the deck is not judged
 TAIL = 7e-9                         # end of each select interval that must show the new clock
-PLL_MIN_RISES = 6                   # 1.22 GHz gives 8 or 9 rises in the tail
+PLL_MIN_RISES = 6                   # 1.236 GHz gives 8 or 9 rises in the tail
 REF_MAX_RISES = 1                   # 100 MHz gives at most 1
+PHASE_BINS = 20                     # en falls against the PLL clock, in twentieths of its period
+MIN_PHASES = 10
+STOP_GAP = 10                       # PLL periods without a rise that mark the stopped clock
+REF_TO_SPINE = 2e-9                 # a spine edge this soon after a reference edge is the reference's
 
 
 class DataError(Exception):
@@ -122,10 +126,84 @@ def evaluate(table):
     }
 
 
+# SWITCH UNDER PLL_CTRL
+def rises(time, voltage, level):
+    instants, rising = crossings(time, voltage, level)
+    return instants[rising]
+
+
+def falls(time, voltage, level):
+    instants, rising = crossings(time, voltage, level)
+    return instants[~rising]
+
+
+def pll_stop(pll_rises, period):
+    """Last PLL rise before the one long gap, and the rise that ends it."""
+    gaps = np.diff(pll_rises)
+    long = np.nonzero(gaps > STOP_GAP * period)[0]
+    if len(long) != 1:
+        raise DataError(f"{len(long)} stops of the PLL clock, expected one")
+    return pll_rises[long[0]], pll_rises[long[0] + 1]
+
+
+def disable_phases(en_falls, pll_rises, period):
+    """Phase of each en fall after the last PLL rise, for falls with the PLL running."""
+    phases = []
+    for instant in en_falls:
+        before = pll_rises[pll_rises < instant]
+        after = pll_rises[pll_rises > instant]
+        if len(before) == 0 or len(after) == 0 or instant - before[-1] > period or after[0] - instant > period:
+            continue
+        phases.append((instant - before[-1]) / period)
+    return phases
+
+
+def evaluate_logic(table):
+    time = column(table, "time")
+    out = column(table, "v(arrb)")
+    sel = column(table, "v(selb)")
+    en = column(table, "v(enb)")
+    pll = column(table, "v(clk_pllb)")
+    ref = column(table, "v(clk_ref)")
+    level = 0.5 * float(np.median(column(table, "v(vdd_sp)")))
+
+    out_rises = rises(time, out, level)
+    if len(out_rises) == 0:
+        raise DataError("the spine under pll_ctrl never rises")
+    pulse_list = pulses(time, out, level, out_rises[0])
+    _, width, _ = shortest(pulse_list)
+
+    pll_rises = rises(time, pll, level)
+    if len(pll_rises) < 3:
+        raise DataError("the PLL clock of the switch under pll_ctrl does not run")
+    period = float(np.median(np.diff(pll_rises)))
+    last, restart = pll_stop(pll_rises, period)
+    stop = last + 0.5 * period
+    if np.interp(stop, time, sel) < level:
+        raise DataError(f"sel_pll low when the PLL clock stopped at {stop * 1e9:.1f} ns")
+    ref_rises = rises(time, ref, level)
+    from_ref = [t for t in out_rises if t > stop
+                and np.any((ref_rises < t) & (ref_rises > t - REF_TO_SPINE))]
+    stopped_ns = ((from_ref[0] if from_ref else time[-1]) - stop) * 1e9
+
+    phases = disable_phases(falls(time, en, level), pll_rises, period)
+    distinct = len({int(phase * PHASE_BINS) % PHASE_BINS for phase in phases})
+    if distinct < MIN_PHASES:
+        raise DataError(f"en fell at {distinct} phases of the PLL clock, fewer than {MIN_PHASES}")
+    return {
+        "logic_min_pulse_ps": width * 1e12,
+        "logic_pulses": len(pulse_list),
+        "disable_phases": distinct,
+        "stopped_ref_ns": stopped_ns,
+    }
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = evaluate(load(os.path.join(folder, DATA_FILE)))
+        table = load(os.path.join(folder, DATA_FILE))
+        figures = evaluate(table)
+        logic = evaluate_logic(table)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -133,6 +211,10 @@ def main(argv):
     print(f"pulses = {figures['pulses']}")
     print(f"handovers = {figures['handovers']}")
     print(f"missed_handovers = {figures['missed_handovers']}")
+    print(f"logic_min_pulse_ps = {logic['logic_min_pulse_ps']:.2f}")
+    print(f"logic_pulses = {logic['logic_pulses']}")
+    print(f"disable_phases = {logic['disable_phases']}")
+    print(f"stopped_ref_ns = {logic['stopped_ref_ns']:.2f}")
     return 0
 
 

@@ -38,10 +38,13 @@ module pll_ctrl (
         ACQUIRE = 4'd5,
         LOCKED  = 4'd6,
         LOST    = 4'd7,
-        FAIL    = 4'd8
+        FAIL    = 4'd8,
+        HANDOVER = 4'd9
     } state_t;
 
     // TIMING IN REFERENCE CYCLES
+    localparam logic [8:0]  HANDOVER_CYCLES = 9'd3;   // sel_pll low, en high
+    localparam logic [8:0]  OFF_CYCLES    = 9'd2;     // en low at least this long
     localparam logic [8:0]  BIAS_CYCLES   = 9'd100;
     localparam logic [8:0]  CLEAR_CYCLES  = 9'd16;
     localparam logic [8:0]  SETTLE_CYCLES = 9'd20;
@@ -91,6 +94,7 @@ module pll_ctrl (
     logic [7:0]  reach;
     logic        lost, cal_fail;
     logic        request;                  // FREQ written or restart asked, not yet taken
+    logic        parked;                   // lock lost without auto_return, wait in LOST after the bias
 
     logic        write;
     logic        write_ctrl, write_freq, write_loop, write_status;
@@ -148,6 +152,15 @@ module pll_ctrl (
             else if (take_request)
                 cal_fail <= 1'b0;
         end
+    end
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n) begin
+        if (!ref_reset_n)
+            parked <= 1'b0;
+        else if (lose_lock && !auto_return)
+            parked <= 1'b1;
+        else if (take_request || !enable)
+            parked <= 1'b0;
     end
 
     always_comb begin
@@ -236,8 +249,14 @@ module pll_ctrl (
         fail_now   = 1'b0;
 
         case (state)
-            OFF:     state_next = BIAS;
-            BIAS:    if (step == BIAS_CYCLES - 1) state_next = CLEAR;
+            HANDOVER: if (step == HANDOVER_CYCLES - 1) state_next = OFF;
+            OFF:     if (step >= OFF_CYCLES - 1 && enable) state_next = BIAS;
+            BIAS:    if (step == BIAS_CYCLES - 1) begin
+                         if (parked && !request)
+                             state_next = LOST;
+                         else
+                             state_next = CLEAR;
+                     end
             CLEAR:   if (step == CLEAR_CYCLES - 1) begin
                          if (request)
                              state_next = CLEAR;
@@ -263,21 +282,21 @@ module pll_ctrl (
                      end
             LOCKED:  if (slip || (window_end && window_far)) begin
                          lose_lock  = 1'b1;
-                         if (auto_return)
-                             state_next = CLEAR;
-                         else
-                             state_next = LOST;
+                         state_next = HANDOVER;
                      end
             default: ;
         endcase
 
-        // A restart request leaves any state but the bias wait, whose own
-        // CLEAR takes the request. CLEAR itself repeats at its end instead.
-        if (request && !(state == OFF || state == BIAS || state == CLEAR))
+        // A restart request leaves any state but the hand-over and the bias
+        // wait, whose own CLEAR takes the request. CLEAR itself repeats at its
+        // end instead. A loss of lock in the same cycle wins, since the
+        // oscillator may have stopped.
+        if (request && !lose_lock && !(state == HANDOVER || state == OFF || state == BIAS || state == CLEAR))
             state_next = CLEAR;
 
-        if (!enable)
-            state_next = OFF;
+        // Disable hands the spine to the reference before en falls.
+        if (!enable && !(state == HANDOVER || state == OFF))
+            state_next = HANDOVER;
     end
 
     // SEQUENCER
@@ -304,7 +323,10 @@ module pll_ctrl (
             window_slip  <= 1'b0;
         end else begin
             state <= state_next;
-            step  <= step_restart ? '0 : step + 9'd1;
+            if (step_restart)
+                step <= '0;
+            else if (!(state == OFF && step == OFF_CYCLES - 1))
+                step <= step + 9'd1;
 
             case (state)
                 SEARCH: begin
@@ -389,7 +411,28 @@ module pll_ctrl (
         end
     end
 
-    assign en      = enable;
+    // EN THROUGH RESET
+    // en is set by rst_n itself and held high through reset, because a reset
+    // in lock must not stop the oscillator before the switch has taken the
+    // reference. No flop can count reference cycles inside reset and still be
+    // known at power-up, so rst_n must be held low for three reference cycles.
+    // en falls as rst_n rises, through fresh, and stays low until the
+    // sequencer has spent OFF_CYCLES in OFF, which clears the switch's
+    // PLL-side flops even with the oscillator stopped.
+    logic en_q, fresh;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            en_q  <= 1'b1;
+            fresh <= 1'b1;
+        end else begin
+            en_q  <= ref_reset_n && state_next != OFF;
+            if (!en_q)
+                fresh <= 1'b0;
+        end
+    end
+
+    assign en      = en_q && !(rst_n && fresh);
     assign band    = band_q;
     assign preset  = preset_q;
     assign sel_pll = sel_q;

@@ -15,9 +15,10 @@ ADDR_LOOP = 0x8
 ADDR_STATUS = 0xC
 
 STATE = {0: "OFF", 1: "BIAS", 2: "CLEAR", 3: "SEARCH", 4: "FINAL",
-         5: "ACQUIRE", 6: "LOCKED", 7: "LOST", 8: "FAIL"}
+         5: "ACQUIRE", 6: "LOCKED", 7: "LOST", 8: "FAIL", 9: "HANDOVER"}
 
 DIV_HIGH_S = 2e-9        # div pulse width, shorter than the fastest div period
+RESET_NS = 40            # rst_n low at power-up, at least three reference cycles
 WINDOW_V = (0.5, 1.2)    # control window
 
 
@@ -146,6 +147,7 @@ class ClosedLoop:
         self.falls = []
         self.running = False
         self.hide_div = 0          # div edges kept from the RTL, to make a slip
+        self.skip_div = 0          # div edges the divider itself drops, seen by the model's PFD too
         self.ref_times = []
         self.div_times = []
         self.sel_high = []         # model times of rising sel_pll
@@ -154,8 +156,11 @@ class ClosedLoop:
         self.preset_changes = []
         self.vctrl_log = []
         self.ratio_log = []
+        self.en_changes = []       # (time, level) of en, the first entry at the start
+        self.sel_changes = []
         self.last_sel = 0
         self.last_preset = 1
+        self.last_en = None
         self.task = None
         dut.clk_ref.value = 0
         dut.div.value = 0
@@ -182,13 +187,19 @@ class ClosedLoop:
         loop = self.loop
         for name in ("en", "preset", "band", "sel_pll"):
             check(getattr(dut, name).value.is_resolvable, f"{name} unknown at {self.now() * 1e6:.3f} us")
-        loop.enabled = bool(int(dut.en.value))
+        enabled = int(dut.en.value)
+        loop.enabled = bool(enabled)
+        if enabled != self.last_en:
+            self.en_changes.append((self.now(), enabled))
+        self.last_en = enabled
         preset = int(dut.preset.value)
         loop.preset = bool(preset)
         loop.band = int(dut.band.value)
         sel = int(dut.sel_pll.value)
         if sel and not self.last_sel:
             self.sel_high.append(self.now())
+        if sel != self.last_sel:
+            self.sel_changes.append((self.now(), sel))
         if preset != self.last_preset:
             self.preset_changes.append((self.now(), preset))
         self.last_sel = sel
@@ -202,6 +213,10 @@ class ClosedLoop:
         ratio = self.dut.modulator.ratio_load.value
         check(ratio.is_resolvable, f"ratio unknown at {self.now() * 1e6:.3f} us")
         self.loop.ratio = int(ratio)
+        # One cycle twice as long is one div edge that the divider never makes.
+        if self.skip_div > 0:
+            self.skip_div -= 1
+            self.loop.ratio = 2 * int(ratio)
         self.ratio_log.append((self.now(), int(ratio)))
 
     async def run(self):
@@ -252,6 +267,14 @@ class ClosedLoop:
                 self.vctrl_log.append((loop.t, loop.vctrl))
 
     # QUERIES
+    def level_at(self, changes, time):
+        level = None
+        for moment, value in changes:
+            if moment > time:
+                break
+            level = value
+        return level
+
     def div_count(self, start, end):
         return sum(1 for t in self.div_times if start < t <= end)
 
@@ -276,7 +299,7 @@ async def power_up(dut, params, n, code, apb=None, ctrl=None, loop_word=None):
     await Timer(1, "ns")
     closed = ClosedLoop(dut, params)
     closed.start()
-    await Timer(30, "ns")
+    await Timer(RESET_NS, "ns")
     dut.rst_n.value = 1
     if loop_word is not None:
         await apb.write(ADDR_LOOP, loop_word)
