@@ -17,7 +17,8 @@ PARAMS = ROOT / "tests" / "cases" / "loop_params_tt.json"
 # CASES
 # Every case is listed here, so that one that never ran is still a miss.
 EDGE_CASES = ["steady_lag", "wander_across_falling_edge", "lag_rests_across_falling_edge",
-              "wander_across_rising_edge", "late_edge_undone", "missing_edge", "extra_edge"]
+              "wander_across_rising_edge", "lag_rests_across_rising_edge", "late_edge_undone", "missing_edge",
+              "extra_edge"]
 LOOP_CASES = ["cold_start_0p8", "cold_start_1p0", "cold_start_1p2", "beyond_top_band", "acquisition_timeout",
               "between_bands", "bottom_band_high", "top_band_low", "slip_auto_return", "slip_held",
               "frequency_write_in_lock", "fraction_to_integer", "reset_in_lock", "band_override",

@@ -205,3 +205,26 @@ def test_lock_time_runner_fails_without_parameters(tmp_path):
                                "--n", "10", "--folder", str(tmp_path)], capture_output=True, text=True, timeout=300)
         assert done.returncode != 0
         assert "lock_time_us" not in done.stdout
+
+
+# SWITCH BENCH SHELL
+def test_switch_shell_order(tmp_path):
+    program = tmp_path / "switch_shell.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(program), str(ROOT / "tests" / "pll_ctrl_switch_cosim_tb.sv"),
+                    str(ROOT / "rtl" / "pll_ctrl_switch_cosim.sv")] + [str(path) for path in RTL],
+                   check=True, capture_output=True)
+    done = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    changes = [(float(time), int(en), int(sel)) for time, en, sel in
+               re.findall(r"^flags ([\d.]+) en=([01x]) sel=([01x])$", done.stdout, re.M)
+               if "x" not in en + sel]
+    en_falls = [time for (time, en, _), (_, last, _) in zip(changes[1:], changes) if last == 1 and en == 0]
+    sel_falls = [time for (time, _, sel), (_, _, last) in zip(changes[1:], changes) if last == 1 and sel == 0]
+    # power-up: en falls as reset is released at 25 ns
+    assert en_falls[0] == pytest.approx(25.0, abs=0.01)
+    # the stopped clock and ten disables: en three cycles after each fall of sel_pll
+    assert len(sel_falls) == 11
+    assert len(en_falls) == 12
+    for sel_fall, en_fall in zip(sel_falls, en_falls[1:]):
+        assert en_fall - sel_fall == pytest.approx(30.0, abs=0.01)
+    assert sel_falls[0] == pytest.approx(202.0, abs=0.1)

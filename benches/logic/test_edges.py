@@ -106,6 +106,13 @@ async def wander_across_rising_edge(dut):
 
 
 @cocotb.test()
+async def lag_rests_across_rising_edge(dut):
+    # the rising-edge sampler alone sees a lasting change, which is not a slip
+    lags = [9_900] * EVENT + [10_100] * (CYCLES - EVENT)
+    await expect(dut, "lag_rests_across_rising_edge", rises(lags), 0)
+
+
+@cocotb.test()
 async def late_edge_undone(dut):
     # one interval with no edge and the next with two, at both samplers
     lags = steady()
