@@ -39,26 +39,26 @@ xload arr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
 * pll_ctrl runs in Icarus (rtl/pll_ctrl_switch_cosim.sv) from the deck's own
 * reference, a div at the reference rate and a reset of three reference
 * cycles, and drives en and sel_pll through kit buffers. After power-up it
-* holds lock while the PLL clock and div stop between 150 and 270 ns, and
-* then goes through ten disables in lock, 16 reference cycles apart.
-.param tstop={50.3n+123*tpll+0.75*tpll} tstart=270.3n
+* holds lock while the PLL clock stops from 150 to 266 ns and div from 150 to 270 ns, and
+* then goes through ten disables in lock, 12 reference cycles apart.
+.param tstop={50.3n+123*tpll+0.75*tpll} tstart={50.3n+266*tpll}
 vpllb spllb_free vss pulse(0 {vdd} 50.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
 vpllc spllb_late vss pulse(0 {vdd} {tstart} {tedge} {tedge} {tpll/2-tedge} {tpll})
 bpllb spllb vss v=v(spllb_free)*(1-u(time-tstop))+v(spllb_late)
 rpllb spllb clk_pllb 500
 vdivb sdivb_free vss pulse(0 {vdd} 4n 100p 100p 3n {tref})
-bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-tstart))
+bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-270n))
 rdivb sdivb divb 500
 vrstb srstb vss pwl(0 0 25n 0 25.1n {vdd})
 arefin [clk_ref] [ref_d] logic_in
 adivin [divb] [div_d] logic_in
 arstin [srstb] [rst_d] logic_in
-alogic [ref_d div_d rst_d] [en_d sel_d preset_d locked_d] logic
+alogic [ref_d div_d rst_d] [enb_d sel_d preset_d locked_d] logic
 .model logic d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/pll_ctrl_switch_cosim.vvp"]
-aoutputs [en_d sel_d] [en_a sel_a] logic_out
+aoutputs [enb_d sel_d] [enb_a sel_a] logic_out
 .model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
-xenbuffer en_a vss vss vdd_lg vdd_lg enb sky130_fd_sc_hd__buf_2
+xenbuffer enb_a vss vss vdd_lg vdd_lg enb sky130_fd_sc_hd__inv_2 $ the shell sends en inverted
 xselbuffer sel_a vss vss vdd_lg vdd_lg selb sky130_fd_sc_hd__buf_2
 vlg vdd_lg vss {vdd}
 vswb vdd_swb vss {vdd}
@@ -66,8 +66,12 @@ vspb vdd_spb vss {vdd}
 xswb vdd_swb vss clk_pllb clk_ref selb enb sw_outb clk_switch
 xspb vdd_spb vss sw_outb arrb spine
 xloadb arrb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
+* The PLL-side flops start at 1 and the reference-side flops at 0, the worst
+* state at power-up.
 .ic v(xswb.qp1)={vdd} v(xswb.qp2)={vdd}
 + v(xswb.p1_s)=0 v(xswb.p2_s)=0 v(xswb.p1_b)=0 v(xswb.p2_b)=0
++ v(xswb.qr1)=0 v(xswb.qr2)=0 v(xswb.r1_s)={vdd} v(xswb.r2_s)={vdd}
++ v(xswb.r1_m)=0 v(xswb.r2_m)=0 v(xswb.r1_b)={vdd} v(xswb.r2_b)={vdd}
 
 .control
 set num_threads=1
@@ -75,7 +79,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 10p 1920n 0 12p
+tran 10p 1710n 0 12p
 wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)
 
 let half = v(vdd_sp)[0]/2

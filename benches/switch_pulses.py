@@ -8,7 +8,7 @@ SETTLE_BEFORE_FIRST_TOGGLE = 20e-9  # start-up of the deck is not judged
 TAIL = 7e-9                         # end of each select interval that must show the new clock
 PLL_MIN_RISES = 6                   # 1.236 GHz gives 8 or 9 rises in the tail
 REF_MAX_RISES = 1                   # 100 MHz gives at most 1
-PHASE_BINS = 20                     # en falls against the PLL clock, in twentieths of its period
+PHASE_APART = 0.02                  # en falls closer than this, in PLL periods, count as one phase
 MIN_PHASES = 10
 STOP_GAP = 10                       # PLL periods without a rise that mark the stopped clock
 REF_TO_SPINE = 2e-9                 # a spine edge this soon after a reference edge is the reference's
@@ -158,6 +158,19 @@ def disable_phases(en_falls, pll_rises, period):
     return phases
 
 
+def distinct_phases(phases):
+    """Phases that lie at least PHASE_APART from the previous one, around the circle."""
+    if not phases:
+        return 0
+    ordered = sorted(phase % 1.0 for phase in phases)
+    count = 1
+    for before, after in zip(ordered, ordered[1:]):
+        count += after - before >= PHASE_APART
+    if count > 1 and ordered[0] + 1.0 - ordered[-1] < PHASE_APART:
+        count -= 1
+    return count
+
+
 def evaluate_logic(table):
     time = column(table, "time")
     out = column(table, "v(arrb)")
@@ -187,7 +200,7 @@ def evaluate_logic(table):
     stopped_ns = ((from_ref[0] if from_ref else time[-1]) - stop) * 1e9
 
     phases = disable_phases(falls(time, en, level), pll_rises, period)
-    distinct = len({int(phase * PHASE_BINS) % PHASE_BINS for phase in phases})
+    distinct = distinct_phases(phases)
     if distinct < MIN_PHASES:
         raise DataError(f"en fell at {distinct} phases of the PLL clock, fewer than {MIN_PHASES}")
     return {

@@ -4,17 +4,17 @@
 
 module pll_ctrl_switch_cosim (
     input  logic [2:0] pins,     // clk_ref, div, rst_n
-    output logic [3:0] flags     // en, sel_pll, preset, locked
+    output logic [3:0] flags     // en inverted, sel_pll, preset, locked
 );
 
     // SETTINGS
     // Each disable round lasts ROUND_CYCLES reference cycles. Against a PLL
-    // clock of 12.36 reference periods per cycle, every round moves the
-    // disable by 0.76 of a PLL period, so ten rounds fall at ten phases.
+    // clock of 12.36 periods per reference cycle, every round moves the
+    // disable by 0.32 of a PLL period, so ten rounds fall at ten phases.
     localparam int ROUNDS       = 10;
-    localparam int ROUND_CYCLES = 16;
-    localparam int DISABLE_AT   = 5;     // APB write of enable = 0
-    localparam int ENABLE_AT    = 12;    // APB write of enable = 1
+    localparam int ROUND_CYCLES = 12;
+    localparam int DISABLE_AT   = 4;     // enable = 0 after the lock
+    localparam int ENABLE_AT    = 9;     // enable = 1 again
 
     // CORE
     logic        clk_ref, div, rst_n;
@@ -22,8 +22,13 @@ module pll_ctrl_switch_cosim (
     logic [31:0] pwdata;
     logic        en, sel_pll, preset, locked;
 
+    // The deck's bridges start at 0 and follow only changes, and until the
+    // deck's first inputs reach the logic its outputs are unknown. en leaves
+    // inverted, so that the bridge's start shows en high as reset holds it,
+    // and each unknown bit is shown at its reset value.
     assign {clk_ref, div, rst_n} = pins;
-    assign flags = {en, sel_pll, preset, locked};
+    assign flags = {en === 1'bx ? 1'b0 : !en, sel_pll === 1'bx ? 1'b0 : sel_pll,
+                    preset === 1'bx ? 1'b1 : preset, locked === 1'bx ? 1'b0 : locked};
 
     pll_ctrl core (
         .clk_ref(clk_ref), .rst_n(rst_n),
@@ -33,7 +38,10 @@ module pll_ctrl_switch_cosim (
         .ratio(), .locked(locked), .irq()
     );
 
-    // APB WRITES OF CTRL
+    // CTRL.ENABLE
+    // The bit is set in the register itself, half a cycle before the edge
+    // at which a write would take it. The bus cycles would only stretch
+    // every round by four reference cycles, and the transistor run with it.
     initial begin
         psel    = 1'b0;
         penable = 1'b0;
@@ -41,17 +49,14 @@ module pll_ctrl_switch_cosim (
         pwdata  = '0;
     end
 
-    task automatic write_ctrl(input logic [31:0] value);
-        @(posedge clk_ref) #1000;
-        psel   = 1'b1;
-        pwrite = 1'b1;
-        pwdata = value;
-        @(posedge clk_ref) #1000;
-        penable = 1'b1;
-        @(posedge clk_ref) #1000;
-        psel    = 1'b0;
-        penable = 1'b0;
-        pwrite  = 1'b0;
+    task automatic set_enable(input logic value);
+        @(negedge clk_ref);
+        if (value)
+            force core.enable = 1'b1;
+        else
+            force core.enable = 1'b0;
+        #1;
+        release core.enable;
     endtask
 
     // START IN LOCK
@@ -90,12 +95,11 @@ module pll_ctrl_switch_cosim (
         repeat (3) @(posedge div);
         for (int round = 0; round < ROUNDS; round++) begin
             enter_lock();
-            repeat (DISABLE_AT - 1) @(posedge clk_ref);
-            write_ctrl(32'h2);
-            repeat (ENABLE_AT - DISABLE_AT - 3) @(posedge clk_ref);
-            write_ctrl(32'h3);
-            wait (core.state == core.BIAS);
-            repeat (ROUND_CYCLES - ENABLE_AT - 3) @(posedge clk_ref);
+            repeat (DISABLE_AT) @(posedge clk_ref);
+            set_enable(1'b0);
+            repeat (ENABLE_AT - DISABLE_AT) @(posedge clk_ref);
+            set_enable(1'b1);
+            repeat (ROUND_CYCLES - ENABLE_AT) @(posedge clk_ref);
             if (core.state != core.BIAS)
                 $fatal(1, "pll_ctrl_switch_cosim round %0d: state %0d, not BIAS", round, core.state);
         end

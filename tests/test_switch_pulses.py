@@ -37,11 +37,94 @@ def clock_edges(period, start, stop, high=None):
     return edges
 
 
-def write_table(path, time, arr, sel, supply=VDD):
+def write_table(path, time, arr, sel, supply=VDD, logic=None):
+    logic = logic or logic_run()
     with open(path, "w") as handle:
-        handle.write(" time v(arr) v(sel) v(vdd_sp)\n")
-        for row in zip(time, arr, sel, np.full_like(time, supply)):
+        handle.write(" time v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)\n")
+        columns = [time, arr, sel, np.full_like(time, supply)]
+        columns += [np.interp(time, logic["time"], logic[name])
+                    for name in ("v(arrb)", "v(selb)", "v(enb)", "v(clk_pllb)", "v(clk_ref)")]
+        for row in zip(*columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# SWITCH UNDER PLL_CTRL
+PLL_PERIOD = 0.8e-9
+STOP_LAST_RISE = 60e-9 + 0.1e-9      # last PLL rise before the stop
+
+
+def logic_run(short_pulse=False, phases=10, no_reference=False, sel_low_at_stop=False):
+    """Reference from 2 ns, a PLL clock stopped after 60.1 ns, ten en falls at known phases.
+
+    The spine end carries the reference from 12 ns, the PLL clock from 30 ns
+    to its stop, and the reference again from the rise at 92 ns.
+    """
+    stop = 200e-9
+    ref_edges = clock_edges(10e-9, 2e-9, stop)
+    pll_edges = clock_edges(PLL_PERIOD, 20.1e-9, STOP_LAST_RISE + 0.85e-9)
+    pll_edges += clock_edges(PLL_PERIOD, 100.1e-9, stop)
+    out_edges = clock_edges(10e-9, 12e-9, 30e-9)
+    out_edges += [t for t in clock_edges(PLL_PERIOD, 20.1e-9, STOP_LAST_RISE + 0.85e-9) if t > 30.5e-9]
+    if not no_reference:
+        out_edges += clock_edges(10e-9, 92e-9, stop)
+    if short_pulse:
+        out_edges = sorted(out_edges + [65e-9, 65.3e-9])
+    en_edges = []
+    for k in range(phases):
+        fall = 100.1e-9 + 8 * k * PLL_PERIOD + (k / phases) * PLL_PERIOD + 0.02e-9
+        en_edges += [fall, fall + 2e-9]
+    sel_edges = [25e-9, 80e-9] if not sel_low_at_stop else [25e-9, 55e-9]
+    run = {}
+    run["time"], run["v(arrb)"] = trapezoid(out_edges, stop)
+    _, run["v(selb)"] = trapezoid(sel_edges, stop)
+    _, run["v(enb)"] = trapezoid(en_edges, stop, start_high=True)
+    _, run["v(clk_pllb)"] = trapezoid(pll_edges, stop)
+    _, run["v(clk_ref)"] = trapezoid(ref_edges, stop)
+    run["v(vdd_sp)"] = np.full_like(run["time"], VDD)
+    return run
+
+
+def test_logic_known_run():
+    figures = sp.evaluate_logic(logic_run())
+    # the stop is half a period after the last rise, the reference returns at 92 ns
+    assert figures["stopped_ref_ns"] == pytest.approx(92 - 60.1 - 0.4, abs=0.01)
+    assert figures["disable_phases"] == 10
+    # the shortest pulse is the reference's 5 ns before the PLL takes over at 30.5 ns
+    assert figures["logic_min_pulse_ps"] == pytest.approx(400.0, abs=1)
+
+
+def test_logic_short_pulse_caught():
+    figures = sp.evaluate_logic(logic_run(short_pulse=True))
+    assert figures["logic_min_pulse_ps"] == pytest.approx(300.0, abs=1)
+
+
+def test_logic_phases_of_en_falls():
+    phases = sp.disable_phases(np.array([10.1e-9, 10.5e-9, 30e-9]), np.arange(0, 20e-9, 1e-9) + 0.05e-9, 1e-9)
+    assert phases == pytest.approx([0.05, 0.45])
+
+
+def test_distinct_phases():
+    assert sp.distinct_phases([]) == 0
+    assert sp.distinct_phases([0.1, 0.11, 0.5]) == 2
+    assert sp.distinct_phases([0.5, 0.11, 0.1]) == 2
+    assert sp.distinct_phases([0.005, 0.995, 0.5]) == 2
+    assert sp.distinct_phases([0.1 * k for k in range(10)]) == 10
+
+
+def test_logic_too_few_phases_fail():
+    with pytest.raises(sp.DataError):
+        sp.evaluate_logic(logic_run(phases=9))
+
+
+def test_logic_no_reference_after_stop():
+    # without the reference the figure runs to the end of the run, past any bound
+    figures = sp.evaluate_logic(logic_run(no_reference=True))
+    assert figures["stopped_ref_ns"] > 130
+
+
+def test_logic_sel_low_at_stop_fails():
+    with pytest.raises(sp.DataError):
+        sp.evaluate_logic(logic_run(sel_low_at_stop=True))
 
 
 # PULSE MEASUREMENT
@@ -120,6 +203,16 @@ def test_whole_file(tmp_path):
     assert figures["handovers"] == 4
     assert figures["missed_handovers"] == 0
     assert sp.main(["switch_pulses", str(tmp_path)]) == 0
+
+
+def test_missing_logic_column_fails(tmp_path):
+    time, arr, sel = handover_run()
+    path = tmp_path / sp.DATA_FILE
+    with open(path, "w") as handle:
+        handle.write(" time v(arr) v(sel) v(vdd_sp)\n")
+        for row in zip(time, arr, sel, np.full_like(time, VDD)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    assert sp.main(["switch_pulses", str(tmp_path)]) == 1
 
 
 def test_missed_handover_counted(tmp_path):
