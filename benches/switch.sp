@@ -39,15 +39,15 @@ xload arr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
 * pll_ctrl runs in Icarus (rtl/pll_ctrl_switch_cosim.sv) from the deck's own
 * reference, a div at the reference rate and a reset of three reference
 * cycles, and drives en and sel_pll through kit buffers. After power-up it
-* holds lock while the PLL clock stops from 150 to 266 ns and div from 150 to 270 ns, and
+* holds lock while the PLL clock stops from 150 to 400 ns and div from 150 to 400 ns, and
 * then goes through ten disables in lock, 12 reference cycles apart.
-.param tstop={50.3n+123*tpll+0.75*tpll} tstart={50.3n+266*tpll}
+.param tstop={50.3n+123*tpll+0.75*tpll} tstart={50.3n+432*tpll}
 vpllb spllb_free vss pulse(0 {vdd} 50.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
 vpllc spllb_late vss pulse(0 {vdd} {tstart} {tedge} {tedge} {tpll/2-tedge} {tpll})
 bpllb spllb vss v=v(spllb_free)*(1-u(time-tstop))+v(spllb_late)
 rpllb spllb clk_pllb 500
 vdivb sdivb_free vss pulse(0 {vdd} 4n 100p 100p 3n {tref})
-bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-270n))
+bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-400n))
 rdivb sdivb divb 500
 vrstb srstb vss pwl(0 0 25n 0 25.1n {vdd})
 arefin [clk_ref] [ref_d] logic_in

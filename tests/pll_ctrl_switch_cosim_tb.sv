@@ -20,11 +20,11 @@ module pll_ctrl_switch_cosim_tb;
         end
     end
 
-    // div stops between 150 and 270 ns
+    // div stops between 150 and 400 ns
     initial begin
         #4000;
         forever begin
-            if ($realtime < 150000 || $realtime > 270000)
+            if ($realtime < 150000 || $realtime > 400000)
                 div = 1'b1;
             #3000;
             div = 1'b0;
