@@ -1,6 +1,6 @@
 # pll_ctrl
 
-pll_ctrl is the control logic of the clock generator. It holds the APB registers, the sequencer with its band search, the lock and slip detector, and the MASH 1-1 modulator that sets the divider ratio. The RTL is in `rtl/pll_ctrl.sv`, with the div edge counter and the slip detector in `rtl/pll_ctrl_edges.sv` and the modulator in `rtl/mash11.sv`. rst_n clears every flop at once and is released through two flops in each clock domain, because the oscillator can run through a reset.
+pll_ctrl is the control logic of the clock generator. It holds the APB registers, the sequencer with its band search, the lock and slip detector, and the MASH 1-1 modulator that sets the divider ratio. The RTL is in `rtl/pll_ctrl.sv`, with the div edge counter and the slip detector in `rtl/pll_ctrl_edges.sv` and the modulator in `rtl/mash11.sv`. rst_n clears every flop at once, except en, which it sets, and is released through two flops in each clock domain, because the oscillator can run through a reset. rst_n must be held low for at least three reference cycles.
 
 We use three flop groups:
 
@@ -29,23 +29,24 @@ paddr is a byte address. The bus has no wait states (pready is tied high), and r
 | | | 12:8 | band | R | 16 |
 | | | 19:16 | state (table below) | R | 0 |
 
-Because enable and FREQ reset to 1 and 1.0 GHz, the loop starts and locks at 1 GHz after reset without software. A write to FREQ, or a 1 written to CTRL.restart, restarts the sequence at the band search. LOOP is read at the next band search. irq is the lost bit itself, so it stays high until software clears lost. sel_pll is held low while force_ref is set, even in lock.
+Because enable and FREQ reset to 1 and 1.0 GHz, the loop starts and locks at 1 GHz after reset without software. A write to FREQ, or a 1 written to CTRL.restart, restarts the sequence at the band search. LOOP is read at the next band search. irq is the lost bit itself, so it stays high until software clears lost. sel_pll is held low while force_ref is set, even in lock. A 0 written to CTRL.enable hands the spine to the reference and then stops the oscillator, as described below.
 
 ## Sequence
 
-| State | Code | Cycles | preset | sel_pll | Modulator |
-|---|---|---|---|---|---|
-| OFF | 0 | while enable is 0 | 1 | 0 | restart |
-| BIAS | 1 | 100 | 1 | 0 | restart |
-| CLEAR | 2 | 16 | 1 | 0 | restart, new setting taken |
-| SEARCH | 3 | 5 × 84 | 1 | 0 | running |
-| FINAL | 4 | 2 × 276 | 1 | 0 | running |
-| ACQUIRE | 5 | up to 1200 | 0 | 0 | running |
-| LOCKED | 6 | | 0 | 1 | running |
-| LOST | 7 | until restart | 1 | 0 | running |
-| FAIL | 8 | until restart | 1 | 0 | running |
+| State | Code | Cycles | preset | sel_pll | en | Modulator |
+|---|---|---|---|---|---|---|
+| HANDOVER | 9 | 3 | 1 | 0 | 1 | running |
+| OFF | 0 | at least 2, and while enable is 0 | 1 | 0 | 0 | restart |
+| BIAS | 1 | 100 | 1 | 0 | 1 | restart |
+| CLEAR | 2 | 16 | 1 | 0 | 1 | restart, new setting taken |
+| SEARCH | 3 | 5 × 84 | 1 | 0 | 1 | running |
+| FINAL | 4 | 2 × 276 | 1 | 0 | 1 | running |
+| ACQUIRE | 5 | up to 1200 | 0 | 0 | 1 | running |
+| LOCKED | 6 | | 0 | 1 | 1 | running |
+| LOST | 7 | until restart | 1 | 0 | 1 | running |
+| FAIL | 8 | until restart | 1 | 0 | 1 | running |
 
-After reset the bias has 1 us with preset held. CLEAR then copies FREQ into a shadow register and holds the modulator in restart while the div domain takes the shadow. The band search follows with the modulator running:
+After reset, en stays low for at least two cycles and the bias then has 1 us with preset held. CLEAR then copies FREQ into a shadow register and holds the modulator in restart while the div domain takes the shadow. The band search follows with the modulator running:
 
 - For each band bit from the MSB, the bit is set, 20 cycles pass, and div is counted over 64 cycles. The bit is kept if the count is at most 64.
 - The resulting band b and then band b + 1 are each counted over 256 cycles after 20 cycles of settling, and the one whose count is nearer 256 is kept. A tie keeps b. Band 31 has no upper neighbour, so its own count decides.
@@ -53,7 +54,20 @@ After reset the bias has 1 us with preset held. CLEAR then copies FREQ into a sh
 
 With the override enabled, CLEAR goes straight to ACQUIRE on the override band. ACQUIRE releases preset and counts div over 64-cycle windows. Four windows in a row with a count of exactly 64 and no slip give LOCKED, and only then is the spine handed to the loop. If lock is not reached within 1200 cycles (12 us) of releasing preset, cal_fail is set and the sequencer goes to FAIL. In FAIL and LOST the spine stays on the reference, preset is held, and STATUS shows the state until a restart, a FREQ write or a reset.
 
-The time to lock from reset is 1 us of bias, 0.16 us of CLEAR, 9.72 us of search, the acquisition, and 2.6 us for the four windows.
+The time to lock from reset is about 0.05 us with en low, 1 us of bias, 0.16 us of CLEAR, 9.72 us of search, the acquisition, and 2.6 us for the four windows.
+
+## Disable, reset and loss of lock
+
+The clock switch clears its PLL-side enable flops only on PLL clock edges or while en is low. en low also stops the oscillator, so en must not fall while the switch still passes the PLL clock, or the last PLL pulse at the spine is cut short. Every way out of the running loop therefore moves the spine first and stops the oscillator afterwards:
+
+- Disable (CTRL.enable written 0) and loss of lock go to HANDOVER. sel_pll and locked fall and preset rises at the next edge, while en stays high for three reference cycles, more than the switch needs to move to the reference (two PLL edges and two reference edges). en then falls in OFF and stays low for at least two cycles, which clears the PLL-side flops even if the oscillator has stopped. The bias wait follows. After a loss of lock the sequence goes on to CLEAR, or to LOST without auto_return, and after a disable it waits in OFF until enable is written 1.
+- Reset drops sel_pll, locked and preset at once but holds en high while rst_n is low. en falls when rst_n rises and stays low until the sequencer has spent two cycles in OFF, about four reference cycles after the release. The bias wait follows.
+
+A FREQ write or force_ref in lock moves the spine to the reference with the oscillator running, and en stays high.
+
+The reset order has one limit. No flop can count reference cycles while rst_n holds it, and a flop that rst_n does not hold is unknown at power-up, so the logic cannot drop en three cycles into a long reset without leaving en unknown at power-up, which the reset test counts. en therefore stays high through reset and falls at its release. A reset in lock needs rst_n low for three reference cycles, so that the switch has taken the reference before en falls. At power-up the PLL-side flops are cleared by the ring's first edges if the ring starts during reset, and otherwise at the release of reset. The switch sets its first reference-side flop while en and sel_pll are both low, so the reference reaches the spine about one reference cycle after the release. The switch bench runs its power-up under pll_ctrl with a reset of exactly three reference cycles.
+
+en is its flop ANDed with the inverse of (rst_n and fresh), where fresh is set by rst_n and cleared once en has fallen. At the assertion of reset fresh rises while rst_n falls, so rst_n must reach that gate before fresh rises (listed below as a timing exception for the flow).
 
 Note that a 64-cycle trial reads the floor or the ceiling of the true count. A band up to 1/64 above the target can therefore be kept, and the final pair is then that band and the one above it. The chosen band then lies within the larger of half a band step and 1.6%, plus 0.4%, of the target.
 
@@ -75,6 +89,7 @@ In LOCKED a slip, or a window with a count off by 2 or more, is a loss of lock. 
 | fall_event (falling clk_ref) | slip logic (rising clk_ref) | same clock, half cycle | 5 ns |
 | align (rising clk_ref) | falling-edge sampler | same clock, half cycle | 5 ns |
 | rst_n | ref_reset_meta, div_reset_meta | asserted at once, released through two flops | recovery and removal on the synchronised resets |
+| rst_n | en, through fresh | en falls as rst_n rises | rst_n to the en gate faster than through the set of fresh |
 
 ratio comes straight from the modulator's flops, with bit 0 from the falling edge of div.
 
@@ -95,9 +110,11 @@ ratio comes straight from the modulator's flops, with bit 0 from the falling edg
 
 The plusargs are +n=N, +f=F (the 16-bit code), +band=B and +record+PATH. The ratio record has the same format as that of `rtl/mash11_cosim.sv`.
 
+`rtl/pll_ctrl_switch_cosim.sv` (`build/rtl/pll_ctrl_switch_cosim.vvp`) runs pll_ctrl for the switch bench. Its input vector is clk_ref, div and rst_n (first listed is bit 2), its output vector en, sel_pll, preset and locked (first listed is bit 3). The logic runs from the bench's reset through OFF into the bias wait. The shell then forces the sequencer into LOCKED with its lock window started at the present count, because the calibration and acquisition take about 14 us, and holds it there until the bench stops div. After the logic's own loss of lock and bias wait, it runs ten rounds of 12 reference cycles: LOCKED is forced again, CTRL.enable is set to 0 four cycles later and to 1 five cycles after that, each half a cycle before the edge at which an APB write would take it. Everything else on en and sel_pll is the logic's own.
+
 ## Verification
 
-The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with cocotb. Its edge cases drive `pll_ctrl_edges` with fixed div edge patterns. Its loop cases close pll_ctrl around the loop model (`model/loop.py`) with the typical parameters in `tests/cases/loop_params_tt.json`: the model's ref and div edges drive clk_ref and div, and band, preset, en and the next ratio go back to the model. A case that fails stays in the count as a miss. The bench also runs `tests/pll_ctrl_reset_tb.sv`, which counts unknown output bits during and after reset (reset_x).
+The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with cocotb. Its edge cases drive `pll_ctrl_edges` with fixed div edge patterns. Its loop cases close pll_ctrl around the loop model (`model/loop.py`) with the typical parameters in `tests/cases/loop_params_tt.json`: the model's ref and div edges drive clk_ref and div, and band, preset, en and the next ratio go back to the model. A case that fails stays in the count as a miss. The bench also runs `tests/pll_ctrl_reset_tb.sv`, which counts unknown output bits during and after reset (reset_x). The loop cases hold rst_n low for 40 ns at power-up.
 
 | Case | Checks |
 |---|---|
@@ -112,32 +129,60 @@ The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with 
 | slip_auto_return, slip_held | one div edge kept from the logic in lock: hand-over within 60 ns with preset no later, lost and irq set, then a new lock or a wait in LOST until restart |
 | frequency_write_in_lock | 1.0 to 1.1 GHz: spine back on the reference, no lost, new lock |
 | fraction_to_integer | N = 8, F = 0.1 to N = 9, F = 0: ratio constant 9 after the new lock |
-| reset_in_lock | reset values at once, new lock at the reset setting |
+| reset_in_lock | reset values at once, sel_pll at once, en high through the reset and low for two cycles after it, new lock at the reset setting |
 | band_override | lock on the override band with the search skipped |
+| power_up_order | en high in reset, falling at its release and low for two cycles, preset held, sel_pll still |
+| disable_in_lock | CTRL.enable written 0 in lock: sel_pll falls first, en three cycles later and stays low, no irq, and after enable is written back a new lock with the bias wait |
+| loss_of_lock_clears_switch | div kept from the logic for good in lock: sel_pll within 60 ns, en three cycles after it and low for two, lost set |
+| below_bottom_band | every band raised so that band 0 runs 10% above 0.8 GHz at the preset (count 281.6): cal_fail on band 0 from the reach test, before 12 us from power-up and with preset never released |
+| force_ref_in_lock | force_ref set in lock: sel_pll falls, lock, preset and en stay, sel_pll rises again when force_ref is cleared |
+| lock_after_four_windows | band override at 1.0 GHz: lock four or five 64-cycle windows after the release of preset |
+| drift_to_loss | in lock the band falls 1% per us and cannot rise above its 1.2 V figure: loss of lock before the oscillator is 5% slow |
+| close_final_choice | the highest target, on a 0.1 MHz grid, at which the search's Python copy keeps band b: band b kept |
+| search_matches_model | 0.85, 1.03 and 1.17 GHz: band and cal_fail among the outcomes of the search's Python copy (`model/search.py`) |
+| real_slip_top | one div edge dropped by the divider itself at 1.2 GHz in lock, so the model's pump sees it too: highest oscillator frequency before preset |
 
-`benches/logic_loop.py` runs one setting from power-up and prints lock_time_us for the model bench. The planted fault `tests/faults/band_search_inverted.patch` keeps a bit when its count is above 64.
+`benches/logic_loop.py` runs one setting from power-up and prints lock_time_us for the model bench. The planted fault `tests/faults/band_search_inverted.patch` keeps a bit when its count is above 64, and nine more mutations of the logic are kept as patches in `tests/cases/mutations` (results below).
 
 ## Results
 
-We ran the logic bench once at tt (`signoff sim` on the logic bench entry) with `tests/cases/loop_params_tt.json` as written by `make loop-params` at commit ab8c983. Every case passed: failures = 0, cases = 21, reset_x = 0.
+We ran the logic bench once with `signoff sim signoff/pll.toml logic -j 1` (no analog corner, printed as tt) on commit 2fc5a88, with `tests/cases/loop_params_tt.json` as committed there (bands 13, 22 and 27 for 0.8, 1.0 and 1.2 GHz). Every case passed: failures = 0, cases = 32, reset_x = 0. The figures are from the loop model.
 
 | Case | Band | Figures |
 |---|---|---|
-| cold_start_0p8 | 12 | lock 14.17 us from power-up, vctrl 0.863 V |
-| cold_start_1p0 | 20 | lock 14.17 us, vctrl 0.917 V |
-| cold_start_1p2 | 26 | lock 14.17 us, vctrl 0.807 V |
-| beyond_top_band | 31 | cal_fail at 11.31 us, table scaled by 0.831 |
-| acquisition_timeout | | cal_fail 12.01 us after the release of preset |
-| between_bands | 21 | target 1.0079 GHz, vctrl 0.801 V |
-| bottom_band_high | 0 | table scaled by 1.351, vctrl 0.670 V |
-| top_band_low | 31 | table scaled by 0.799, vctrl 0.945 V |
-| slip_auto_return | | hand-over 50 ns after the edge was withheld, new lock 13.09 us later |
+| cold_start_0p8 | 13 | lock 14.19 us from power-up, vctrl 0.904 V |
+| cold_start_1p0 | 22 | lock 14.19 us, vctrl 0.786 V |
+| cold_start_1p2 | 27 | lock 14.19 us, vctrl 0.807 V |
+| beyond_top_band | 31 | cal_fail at 8.29 us, table scaled by 0.859 |
+| acquisition_timeout | | cal_fail 12.02 us after the release of preset |
+| between_bands | 22 | target 1.0057 GHz, vctrl 0.810 V |
+| bottom_band_high | 0 | table scaled by 1.398, vctrl 0.687 V |
+| top_band_low | 31 | table scaled by 0.826, vctrl 0.917 V |
+| slip_auto_return | | hand-over 50 ns after the edge was withheld, new lock 14.14 us later |
 | slip_held | | hand-over 50 ns, new lock 13.13 us after the restart |
-| frequency_write_in_lock | 23 | new lock 13.07 us after the write |
-| fraction_to_integer | | new lock 13.13 us after the write, 1346 div cycles at ratio 9 |
-| reset_in_lock | 20 | new lock 14.15 us after reset |
-| band_override | 20 | lock 4.37 us from power-up |
+| frequency_write_in_lock | 24 | new lock 13.07 us after the write |
+| fraction_to_integer | | new lock 13.13 us after the write, 1339 div cycles at ratio 9 |
+| reset_in_lock | 21 | en high 105 ns from the reset and then low 30 ns, new lock 14.16 us after reset |
+| band_override | 21 | lock 4.38 us from power-up |
+| power_up_order | | en low 30 ns after the release of reset |
+| disable_in_lock | | en falls 30 ns after sel_pll, new lock 14.03 us after enable is written back |
+| loss_of_lock_clears_switch | | sel_pll 49 ns after div stopped, en 30 ns later |
+| below_bottom_band | 0 | cal_fail at 10.96 us, table scaled by 1.480 |
+| lock_after_four_windows | | lock 5.06 windows after the release of preset |
+| drift_to_loss | | loss of lock 13.24 us into the drift, with the oscillator 3.44% slow |
+| close_final_choice | 21 | target 0.99695 GHz |
+| search_matches_model | 16, 22, 26 | each band among the outcomes of `model/search.py` |
+| real_slip_top | 27 | highest frequency 1.2355 GHz before preset, which rose 70 ns after the withheld edge's cycle began |
 
-The hand-over time counts from the moment the next div edge was withheld, so it includes up to one div period before the missing edge. The lock time is set by the sequence. The loop settles during the first window after preset is released, and the next four windows are clean, so lock comes 13.5 us of sequence plus one window after reset. `benches/logic_loop.py` with the same parameters gave lock_time_us = 14.170 at N = 8, 10 and 12 with F = 0, and at N = 8 with F = 0.1.
+The hand-over time counts from the moment the next div edge was withheld, so it includes up to one div period before the missing edge. The lock time is set by the sequence. The loop settles during the first window after preset is released, and the next four windows are clean, so lock comes 13.5 us of sequence plus one window after reset. A loss of lock now passes through the bias wait, so slip_auto_return relocks 1 us later than slip_held does after its restart.
 
-With `tests/faults/band_search_inverted.patch` applied to a copy, the same bench gave logic.failures = 12.
+The nine mutations of the logic and a tenth (a slip from either sampler alone) are each caught by at least one case, and `tests/faults/band_search_inverted.patch` gives logic.failures = 20 (doc/runs/logic-mutations.txt).
+
+The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll_ctrl_switch_cosim.sv` (schematic, PLL clock an ideal 1.236 GHz pulse, `signoff sim signoff/pll.toml switch -j 1` at each corner on commit 2fc5a88):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Reference at the spine end after a three-cycle power-up reset | 32.47 ns | 32.59 ns | 32.38 ns |
+| Shortest pulse under pll_ctrl (power-up, stopped clock, ten disables) | 391.7 ps | 398.8 ps | 386.9 ps |
+| Stop of the PLL clock to the reference at the spine end | 92.2 ns | 92.4 ns | 92.1 ns |
+| Phases of the PLL clock at which en fell | 10 | 10 | 10 |
