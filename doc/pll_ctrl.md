@@ -77,7 +77,7 @@ div is counted in the div domain by a 10-bit binary counter with a Gray copy in 
 
 Each sampler keeps the difference between div edges and reference edges since its baseline. A departure that holds, with one sign, for two samples is a lasting change, and the baseline moves to the new value. A departure that the next sample undoes is wander (an interval with no edge and then one with two, or the reverse) and is ignored. A slip is a lasting change seen by both samplers, with the same sign, within two reference cycles. The phase can rest across one sampler's boundary for a long time, but a true slip moves it across both. The baselines are reset outside ACQUIRE and LOCKED and during the first 4 cycles of ACQUIRE.
 
-In LOCKED a slip, or a window with a count off by 2 or more, is a loss of lock. At the next clock edge preset is asserted, sel_pll falls, lost is set and irq rises. With auto_return the sequencer goes to CLEAR and searches again, otherwise it waits in LOST. The slip itself is not registered, so preset rises at the edge after the detection. With div lagging by 3 ns, the slip is flagged 37 ns after a missing div edge (edge case missing_edge), because the synchroniser takes 2 cycles, the lasting test 1 and the falling-edge event half a cycle more.
+In LOCKED a slip, or a window with a count off by 2 or more, is a loss of lock. At the next clock edge preset is asserted, sel_pll falls, lost is set and irq rises. The sequencer then goes through HANDOVER, OFF and the bias wait, and with auto_return on to CLEAR and a new search, otherwise it waits in LOST. The slip itself is not registered, so preset rises at the edge after the detection. With div lagging by 3 ns, the slip is flagged 37 ns after a missing div edge (edge case missing_edge), because the synchroniser takes 2 cycles, the lasting test 1 and the falling-edge event half a cycle more.
 
 ## Clock crossings
 
