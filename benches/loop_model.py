@@ -39,6 +39,7 @@ def characterise(corner, folder):
         pump = pump.result()
     notes = {"tuning_correction_pct": calibration["correction_pct"],
              "tuning_calibration_points": calibration["points"],
+             "tuning_settled_hz": calibration["settled_hz"],
              "div_delay_spread_s": spread,
              "tuning_cpu_s": tuning_cpu}
     params = LoopParams(corner["name"], blocks.REF_HZ, volts, table, pump, filt, div_delay, div_phase, notes)
@@ -47,32 +48,59 @@ def characterise(corner, folder):
 
 
 # LINEAR FIGURES
-def centre_point(params):
-    """The band whose preset frequency lies nearest 1 GHz, at the preset level and N = 10."""
+def centre_key(params):
+    """The band whose preset frequency lies nearest 1 GHz, at the preset level."""
     preset = params.pump.preset_v
     band = min(params.tuning_hz, key=lambda b: abs(np.interp(preset, params.volts, params.tuning_hz[b]) - CENTRE_HZ))
-    tuning = params.tuning_hz[band]
-    k = int(np.clip(np.searchsorted(params.volts, preset) - 1, 0, len(params.volts) - 2))
-    kvco = (tuning[k + 1] - tuning[k]) / (params.volts[k + 1] - params.volts[k])
+    return band, float(preset)
+
+
+def centre_point(params, kvco):
+    band, preset = centre_key(params)
     icp = float(np.interp(preset, params.pump.volts, params.pump.i_up_a))
-    ratio = float(np.interp(preset, params.volts, tuning)) / params.fref_hz
-    pm, fc = linear.phase_margin(icp, kvco, ratio, params.filt)
+    ratio = float(np.interp(preset, params.volts, params.tuning_hz[band])) / params.fref_hz
+    pm, fc = linear.phase_margin(icp, kvco, ratio, params.filt, params.div_delay_s)
     return {"band": band, "pm_deg": pm, "fc_hz": fc, "kvco_hz_per_v": kvco, "icp_a": icp, "ratio": ratio}
 
 
-def linear_lines(params):
-    worst, _ = linear.worst_margin(linear.operating_points(params), params.filt)
-    centre = centre_point(params)
+# The centre point is read with the judged points, so its band runs only once.
+def linear_lines(params, corner, folder):
+    centre = centre_key(params)
+    reads = []
+
+    def read_slopes(keys):
+        slopes, found = blocks.local_slopes(corner, folder, params, sorted(set(keys) | {centre}),
+                                            span=linear.LOCAL_SPAN_V)
+        reads.extend(found)
+        return slopes
+
+    slopes = {}
+
+    def keep(keys):
+        slopes.update(read_slopes(keys))
+        return slopes
+
+    points = linear.operating_points(params, step=linear.JUDGED_STEP_V)
+    worst, judged, summary = linear.local_margin(points, params.filt, keep,
+                                                 params.div_delay_s)
+    params.notes["local_kvco"] = reads
+    middle = centre_point(params, slopes[centre])
     spread = linear.gain_figures(params)
     return [
         f"phase_margin_deg = {worst['pm_deg']:.2f}",
         f"phase_margin_band = {worst['band']}",
         f"phase_margin_vctrl_v = {worst['vctrl']:.3f}",
         f"phase_margin_ratio = {worst['ratio']:.2f}",
+        f"phase_margin_kvco_mhz_per_v = {worst['kvco_hz_per_v'] / 1e6:.2f}",
+        f"phase_margin_segment_kvco_mhz_per_v = {worst['segment_kvco_hz_per_v'] / 1e6:.2f}",
+        f"phase_margin_segment_deg = {summary['segment_worst_deg']:.2f}",
+        f"phase_margin_points = {summary['points']}",
+        f"phase_margin_local_reads = {summary['read']}",
+        f"phase_margin_local_move_deg = {summary['largest_move_deg']:.2f}",
         f"crossover_mhz = {worst['fc_hz'] / 1e6:.3f}",
-        f"phase_margin_centre_deg = {centre['pm_deg']:.2f}",
-        f"crossover_centre_mhz = {centre['fc_hz'] / 1e6:.3f}",
-        f"centre_band = {centre['band']}",
+        f"phase_margin_centre_deg = {middle['pm_deg']:.2f}",
+        f"crossover_centre_mhz = {middle['fc_hz'] / 1e6:.3f}",
+        f"centre_band = {middle['band']}",
         f"kvco_per_v_low_min = {spread['kvco_per_v_low_min']:.4f}",
         f"kvco_per_v_low_max = {spread['kvco_per_v_low_max']:.4f}",
         f"kvco_per_v_high_min = {spread['kvco_per_v_high_min']:.4f}",
@@ -160,10 +188,11 @@ def main(argv=None):
         corner = blocks.corner_from_environment()
         folder = corner["folder"]
         params = characterise(corner, folder)
+        lines = linear_lines(params, corner, folder) + block_lines(params)
         params_path = folder / "params.json"
         params.to_json(params_path)
         LoopParams.from_json(params_path)
-        for line in linear_lines(params) + block_lines(params):
+        for line in lines:
             print(line)
         print(f"characterisation_cpu_s = {cpu_seconds():.1f}")
     except (BenchError, ValueError) as error:

@@ -476,6 +476,68 @@ def characterised_tuning(corner, folder, bands=range(32), volts=TUNING_VOLTS, wo
     return volts, table, calibration, timing
 
 
+# LOCAL SLOPES
+# Each band that holds a judged point runs once more from the snapshot,
+# stepped through its levels at span volts either side of every judged
+# level, and each reading is scaled as the table's readings are. The slope
+# over the pair is the local KVCO at the judged level.
+def calibration_scale(params, volts):
+    notes = params.notes
+    try:
+        levels = np.array([v for _, v in notes["tuning_calibration_points"]], dtype=float)
+        ratio = 1 + np.array(notes["tuning_correction_pct"], dtype=float) / 100
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the loop parameters carry no tuning calibration ({error})") from None
+    if levels.shape != ratio.shape or len(levels) < 2 or not np.all(np.isfinite(ratio)) or np.any(np.diff(levels) <= 0):
+        raise BenchError(f"tuning calibration {levels} {ratio} is not usable")
+    return np.interp(volts, levels, ratio)
+
+
+def local_levels(levels, span):
+    return sorted({round(v + sign * span, 4) for v in levels for sign in (-1, 1)})
+
+
+def local_slopes(corner, folder, params, keys, span=0.025, workers=WORKERS, name="local"):
+    """{(band, vctrl): Hz/V} for every key, each from a pair of reads span volts either side."""
+    if not keys:
+        return {}, []
+    snapshot = read_snapshot(Path(folder) / f"snapshot_b{REFERENCE_BAND}.raw")
+    centre = params.notes.get("tuning_settled_hz", [None, None, None])[1]
+    bands = {}
+    for band, vctrl in keys:
+        bands.setdefault(int(band), set()).add(float(vctrl))
+
+    def one(band):
+        volts = np.array(local_levels(bands[band], span))
+        start = snapshot_start(snapshot, band, REFERENCE_OPEN_BIT)
+        points = []
+        for k, v in enumerate(volts):
+            point = Point(band, float(v), *QUICK_EDGES, QUICK_STEP_S)
+            if k == 0:
+                low = FIRST_LOW * 1.03 ** band * centre if centre else 0.6 * guess_hz(band, v)
+                point.stop_s = (QUICK_EDGES[1] + 1.5) / low
+            else:
+                point.after = k - 1
+            points.append(point)
+        hertz = np.array(run_sweep(corner, folder, f"{name}_b{band}", points, start=start, options=TABLE_OPTIONS))
+        return band, volts, hertz * calibration_scale(params, volts)
+
+    slopes, reads = {}, []
+    with ThreadPoolExecutor(workers) as pool:
+        for band, volts, hertz in pool.map(one, sorted(bands)):
+            for vctrl in sorted(bands[band]):
+                below = int(np.argmin(abs(volts - round(vctrl - span, 4))))
+                above = int(np.argmin(abs(volts - round(vctrl + span, 4))))
+                slope = (hertz[above] - hertz[below]) / (volts[above] - volts[below])
+                if not (np.isfinite(slope) and slope > 0):
+                    raise BenchError(f"band {band}: no rising local slope at {vctrl:.3f} V ({hertz[below]:.6g}, "
+                                     f"{hertz[above]:.6g} Hz)")
+                slopes[(band, vctrl)] = float(slope)
+                reads.append({"band": band, "vctrl": vctrl, "volts": [float(volts[below]), float(volts[above])],
+                              "hz": [float(hertz[below]), float(hertz[above])], "kvco_hz_per_v": float(slope)})
+    return slopes, reads
+
+
 # PUMP
 # Each copy has its own bias_beta, phase detector and pump, and its output is
 # held at one control voltage. div lags ref by 3 and 1 ns or leads by 1 and

@@ -12,9 +12,11 @@ def filter_impedance(freq_hz, filt):
     return at_pump / (1 + s * filt.r3 * filt.c3)
 
 
-def open_loop_gain(freq_hz, icp_a, kvco_hz_per_v, ratio, filt):
+# The divider's delay from the oscillator crossing to the div edge is a pure
+# delay in the feedback path.
+def open_loop_gain(freq_hz, icp_a, kvco_hz_per_v, ratio, filt, delay_s=0.0):
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-    return icp_a * filter_impedance(freq_hz, filt) * kvco_hz_per_v / (ratio * s)
+    return icp_a * filter_impedance(freq_hz, filt) * kvco_hz_per_v / (ratio * s) * np.exp(-s * delay_s)
 
 
 def crossover(icp_a, kvco_hz_per_v, ratio, filt):
@@ -37,44 +39,121 @@ def crossover(icp_a, kvco_hz_per_v, ratio, filt):
     return 10 ** (0.5 * (low + high))
 
 
-def phase_margin(icp_a, kvco_hz_per_v, ratio, filt):
+def phase_margin(icp_a, kvco_hz_per_v, ratio, filt, delay_s=0.0):
+    if not (np.isfinite(delay_s) and 0 <= delay_s < 5e-9):
+        raise ValueError(f"divider delay {delay_s} s is not physical")
     fc = crossover(icp_a, kvco_hz_per_v, ratio, filt)
     gain = open_loop_gain(fc, icp_a, kvco_hz_per_v, ratio, filt)
-    return 180.0 + float(np.angle(gain, deg=True)), fc
+    return 180.0 + float(np.angle(gain, deg=True)) - 360.0 * fc * delay_s, fc
 
 
 # OPERATING POINTS
-# Every band is judged over every segment of its tuning table inside the
-# window, with the segment's slope as KVCO and the up current at both of its
-# ends. The ratio is the one at which the loop locks there, f / fref.
-def operating_points(params, window=(0.5, 1.2), ratios=RATIOS):
+# Every band is judged at levels inside the window, the table's own levels
+# or every step volts, with the slope of the table segment that holds the
+# level as KVCO (both segments at a table level) and the up current there.
+# The ratio is the one at which the loop locks there, f / fref.
+def judged_levels(volts, window, step):
+    if step is None:
+        return [float(v) for v in volts if window[0] - 1e-9 <= v <= window[1] + 1e-9]
+    if not step > 0:
+        raise ValueError(f"level step {step} V is not positive")
+    count = int(round((window[1] - window[0]) / step))
+    return [round(window[0] + k * step, 4) for k in range(count + 1)]
+
+
+def operating_points(params, window=(0.5, 1.2), ratios=RATIOS, step=None):
     volts = np.asarray(params.volts, dtype=float)
     pump = params.pump
     points = []
     for band, hertz in sorted(params.tuning_hz.items()):
-        for k in range(len(volts) - 1):
-            if volts[k] < window[0] - 1e-9 or volts[k + 1] > window[1] + 1e-9:
-                continue
-            kvco = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
-            for end in (k, k + 1):
-                ratio = hertz[end] / params.fref_hz
+        for vctrl in judged_levels(volts, window, step):
+            for k in range(len(volts) - 1):
+                if volts[k] < window[0] - 1e-9 or volts[k + 1] > window[1] + 1e-9:
+                    continue
+                if not volts[k] - 1e-9 <= vctrl <= volts[k + 1] + 1e-9:
+                    continue
+                kvco = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+                f_hz = float(np.interp(vctrl, volts, hertz))
+                ratio = f_hz / params.fref_hz
                 if not ratios.start <= ratio <= ratios.stop - 1:
                     continue
-                icp = float(np.interp(volts[end], pump.volts, pump.i_up_a))
-                points.append({"band": band, "vctrl": float(volts[end]), "segment": (float(volts[k]), float(volts[k + 1])),
-                               "icp_a": icp, "kvco_hz_per_v": float(kvco), "ratio": float(ratio),
-                               "f_hz": float(hertz[end])})
+                icp = float(np.interp(vctrl, pump.volts, pump.i_up_a))
+                points.append({"band": band, "vctrl": float(vctrl), "segment": (float(volts[k]), float(volts[k + 1])),
+                               "icp_a": icp, "kvco_hz_per_v": float(kvco), "ratio": float(ratio), "f_hz": f_hz})
     if not points:
         raise ValueError("no band reaches a ratio of 7 to 14 inside the window")
     return points
 
 
-def worst_margin(points, filt):
+def worst_margin(points, filt, delay_s=0.0):
     judged = []
     for point in points:
-        pm, fc = phase_margin(point["icp_a"], point["kvco_hz_per_v"], point["ratio"], filt)
+        pm, fc = phase_margin(point["icp_a"], point["kvco_hz_per_v"], point["ratio"], filt, delay_s)
         judged.append(dict(point, pm_deg=pm, fc_hz=fc))
     return min(judged, key=lambda point: point["pm_deg"]), judged
+
+
+# LOCAL OSCILLATOR GAIN
+# A table segment's slope averages the gain over 175 mV and hides the
+# curvature of the tuning curve, so the margin is judged every JUDGED_STEP_V
+# with the slope read locally, LOCAL_SPAN_V either side of the level. The
+# span is half the step, so neighbouring levels share their reads and the
+# reads tile the window. Local reads cost a
+# band run each, so only the points whose segment margin lies within
+# LOCAL_WINDOW_DEG of the least are read. Any other point keeps its segment
+# figure, which must stay above the least local margin by LOCAL_GUARD times
+# the largest move that a local read made, or the search fails.
+JUDGED_STEP_V = 0.05
+LOCAL_SPAN_V = 0.025
+LOCAL_WINDOW_DEG = 4.0
+LOCAL_GUARD = 1.5
+
+
+class MarginError(ValueError):
+    pass
+
+
+def local_candidates(judged, window_deg=LOCAL_WINDOW_DEG):
+    least = min(point["pm_deg"] for point in judged)
+    return sorted({(point["band"], point["vctrl"]) for point in judged if point["pm_deg"] <= least + window_deg})
+
+
+def check_slope(key, value):
+    if not (isinstance(value, (int, float, np.floating)) and np.isfinite(value) and value > 0):
+        raise MarginError(f"local KVCO at band {key[0]}, {key[1]:.3f} V is {value!r}, not a positive slope")
+    return float(value)
+
+
+def local_margin(points, filt, read_slopes, delay_s=0.0, window_deg=LOCAL_WINDOW_DEG, guard=LOCAL_GUARD):
+    """Least margin with local KVCO. read_slopes maps [(band, vctrl)] to {(band, vctrl): Hz/V}."""
+    _, coarse = worst_margin(points, filt, delay_s)
+    wanted = local_candidates(coarse, window_deg)
+    slopes = read_slopes(wanted)
+    missing = [key for key in wanted if key not in slopes]
+    if missing:
+        raise MarginError(f"no local KVCO read at {missing}")
+    slopes = {key: check_slope(key, slopes[key]) for key in wanted}
+
+    local, moves = [], []
+    for point in coarse:
+        key = (point["band"], point["vctrl"])
+        if key not in slopes:
+            continue
+        fresh = {name: value for name, value in point.items() if name not in ("pm_deg", "fc_hz")}
+        fresh.update(kvco_hz_per_v=slopes[key], segment_kvco_hz_per_v=point["kvco_hz_per_v"],
+                     segment_pm_deg=point["pm_deg"])
+        pm, fc = phase_margin(fresh["icp_a"], fresh["kvco_hz_per_v"], fresh["ratio"], filt, delay_s)
+        fresh.update(pm_deg=pm, fc_hz=fc)
+        local.append(fresh)
+        moves.append(abs(pm - point["pm_deg"]))
+    worst = min(local, key=lambda point: point["pm_deg"])
+    unread = [point["pm_deg"] for point in coarse if (point["band"], point["vctrl"]) not in slopes]
+    if unread and min(unread) - guard * max(moves) < worst["pm_deg"]:
+        raise MarginError(f"an unread point at {min(unread):.2f} deg by its segment slope may lie below the least "
+                          f"local margin {worst['pm_deg']:.2f} deg, since local reads moved a margin by up to "
+                          f"{max(moves):.2f} deg; widen the window of local reads")
+    return worst, local, {"points": len(coarse), "read": len(local), "largest_move_deg": max(moves),
+                          "segment_worst_deg": min(point["pm_deg"] for point in coarse)}
 
 
 def gain_figures(params, window=(0.5, 1.2)):

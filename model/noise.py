@@ -357,7 +357,16 @@ def search_band(corner, folder, params, target_hz, cache):
     return band
 
 
-def lock_point(corner, folder, params, target_hz, cache):
+# KVCO is read locally at the lock voltage (blocks.local_slopes), not from the
+# table's segments, which average over 175 mV.
+def table_slope_reader(corner, folder, params):
+    def read(band, vctrl):
+        slopes, _ = blocks.local_slopes(corner, folder, params, [(band, vctrl)], name="jitter_local", workers=1)
+        return slopes[(band, vctrl)]
+    return read
+
+
+def lock_point(corner, folder, params, target_hz, cache, read_slope=None):
     ratio_exact = target_hz / params.fref_hz
     n = int(np.floor(ratio_exact))
     f_code = int(round((ratio_exact - n) * 2 ** FRACTION_BITS))
@@ -374,7 +383,10 @@ def lock_point(corner, folder, params, target_hz, cache):
         raise NoiseError(f"band {band} spans {hz[0] / 1e9:.4f} to {hz[-1] / 1e9:.4f} GHz "
                          f"and misses {output_hz / 1e9:.4f} GHz")
     vctrl = float(np.interp(output_hz, hz, volts))
-    kvco = float(np.interp(vctrl, volts, np.gradient(hz, volts)))
+    read_slope = read_slope or table_slope_reader(corner, folder, params)
+    kvco = float(read_slope(band, vctrl))
+    if not (np.isfinite(kvco) and kvco > 0):
+        raise NoiseError(f"local KVCO at band {band}, {vctrl:.3f} V is {kvco}")
     pump = [float(np.interp(vctrl, params.pump.volts, values))
             for values in (params.pump.i_up_a, params.pump.i_dn_a, params.pump.i_bleed_a)]
     return LockPoint(target_hz, n, f_code, ratio, output_hz, band, vctrl, kvco, *pump)
@@ -431,7 +443,8 @@ def cpu_seconds():
 
 def target_report(point, params, oscillator, pump, temp_c):
     freq = frequency_grid()
-    gain = linear.open_loop_gain(freq, point.icp, point.kvco, point.ratio, params.filt)
+    delay = params.div_delay_s
+    gain = linear.open_loop_gain(freq, point.icp, point.kvco, point.ratio, params.filt, delay)
     through = transfers(gain)
     n2 = point.ratio ** 2
 
@@ -452,7 +465,7 @@ def target_report(point, params, oscillator, pump, temp_c):
     q_freq, q_density = quantization_phase(point.n, point.f_code, params.fref_hz)
     q_keep = (q_freq >= BAND_HZ[0]) & (q_freq <= BAND_HZ[1])
     q_freq, q_density = q_freq[q_keep], q_density[q_keep]
-    q_gain = linear.open_loop_gain(q_freq, point.icp, point.kvco, point.ratio, params.filt)
+    q_gain = linear.open_loop_gain(q_freq, point.icp, point.kvco, point.ratio, params.filt, delay)
     q_output = q_density * transfers(q_gain)["input"]
     closed_form = quantization_closed_form(q_freq, params.fref_hz) * transfers(q_gain)["input"]
 
@@ -463,7 +476,7 @@ def target_report(point, params, oscillator, pump, temp_c):
     def at_1mhz(density):
         return float(10 * np.log10(np.interp(1e6, freq, density) / 2))
 
-    margin, crossover = linear.phase_margin(point.icp, point.kvco, point.ratio, params.filt)
+    margin, crossover = linear.phase_margin(point.icp, point.kvco, point.ratio, params.filt, delay)
     q_binned = bin_average(q_freq, q_output, freq)
     return {
         "target_hz": point.target_hz, "output_hz": point.output_hz, "n": point.n, "f_code": point.f_code,

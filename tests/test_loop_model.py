@@ -415,3 +415,162 @@ def test_pick_delay_fails_without_agreement():
     from model.blocks import BenchError, pick_delay
     with pytest.raises(BenchError):
         pick_delay({("rise", 1): 1.0e-9}, {("rise", 1): 1.5e-9})
+
+
+# LOCAL OSCILLATOR GAIN
+# A concave tuning curve f = f0 (1 + a u - b u^2), u = vctrl - 0.5 V, whose
+# slope at 0.5 V is 1.075 times the slope of the table's first segment.
+CONCAVE_A, CONCAVE_B = 0.40, 0.16
+
+
+def concave_hz(band, volts):
+    u = np.asarray(volts, dtype=float) - 0.5
+    return 0.70e9 * 1.03 ** band * (1 + CONCAVE_A * u - CONCAVE_B * u ** 2)
+
+
+def concave_slope(band, vctrl):
+    return 0.70e9 * 1.03 ** band * (CONCAVE_A - 2 * CONCAVE_B * (vctrl - 0.5))
+
+
+def concave_params(filt=FILTER):
+    return make_params(table={band: concave_hz(band, VOLTS) for band in range(32)}, icp=60e-6, filt=filt)
+
+
+def exact_reader(asked):
+    def read(keys):
+        asked.extend(keys)
+        return {key: concave_slope(*key) for key in keys}
+    return read
+
+
+def test_open_loop_gain_carries_the_divider_delay():
+    delay = 0.37e-9
+    plain, fc = linear.phase_margin(50e-6, 200e6, 10, FILTER)
+    late, fc_late = linear.phase_margin(50e-6, 200e6, 10, FILTER, delay)
+    assert fc_late == fc
+    assert plain - late == pytest.approx(360 * fc * delay, rel=1e-9)
+    gain = linear.open_loop_gain(fc, 50e-6, 200e6, 10, FILTER, delay)
+    assert 180 + np.angle(gain, deg=True) == pytest.approx(late, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay", [-1e-9, float("nan"), 6e-9])
+def test_garbled_divider_delay_fails(delay):
+    with pytest.raises(ValueError):
+        linear.phase_margin(50e-6, 200e6, 10, FILTER, delay)
+
+
+def test_local_margin_on_a_concave_curve_has_the_known_answer():
+    params = concave_params()
+    points = linear.operating_points(params)
+    asked = []
+    worst, judged, summary = linear.local_margin(points, FILTER, exact_reader(asked), 0.37e-9)
+
+    # every point judged with its exact slope, by brute force
+    exact = [linear.phase_margin(p["icp_a"], concave_slope(p["band"], p["vctrl"]), p["ratio"], FILTER, 0.37e-9)[0]
+             for p in points]
+    assert worst["pm_deg"] == pytest.approx(min(exact), abs=1e-9)
+    assert worst["kvco_hz_per_v"] == pytest.approx(concave_slope(worst["band"], worst["vctrl"]), rel=1e-12)
+
+    # the high-gain end at 0.5 V is where the segment slope reads low
+    assert worst["vctrl"] == 0.5
+    assert worst["kvco_hz_per_v"] / worst["segment_kvco_hz_per_v"] == pytest.approx(
+        CONCAVE_A / (CONCAVE_A - CONCAVE_B * 0.175), rel=1e-9)
+    assert summary["segment_worst_deg"] > worst["pm_deg"] + 1
+    assert 0 < len(set(asked)) < len(points)
+
+
+def test_local_margin_reads_only_near_the_least():
+    params = concave_params()
+    points = linear.operating_points(params)
+    _, coarse = linear.worst_margin(points, FILTER)
+    asked = []
+    linear.local_margin(points, FILTER, exact_reader(asked))
+    least = min(p["pm_deg"] for p in coarse)
+    near = {(p["band"], p["vctrl"]) for p in coarse if p["pm_deg"] <= least + linear.LOCAL_WINDOW_DEG}
+    assert set(asked) == near
+
+
+def test_local_margin_fails_on_a_missing_slope():
+    params = concave_params()
+
+    def read(keys):
+        return {key: concave_slope(*key) for key in keys[1:]}
+
+    with pytest.raises(linear.MarginError):
+        linear.local_margin(linear.operating_points(params), FILTER, read)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -2e8, 0.0, "2e8", None])
+def test_local_margin_fails_on_a_garbled_slope(bad):
+    params = concave_params()
+
+    def read(keys):
+        slopes = {key: concave_slope(*key) for key in keys}
+        slopes[keys[0]] = bad
+        return slopes
+
+    with pytest.raises(linear.MarginError):
+        linear.local_margin(linear.operating_points(params), FILTER, read)
+
+
+def test_local_margin_fails_when_unread_points_may_lie_lower():
+    # a reader that moves every margin by far more than the window of reads
+    params = concave_params()
+    with pytest.raises(linear.MarginError):
+        linear.local_margin(linear.operating_points(params), FILTER,
+                            lambda keys: {key: 3 * concave_slope(*key) for key in keys})
+
+
+def test_local_slopes_pair_the_reads_around_each_level():
+    assert blocks.local_levels({0.5, 0.85}, 0.025) == [0.475, 0.525, 0.825, 0.875]
+    assert blocks.local_levels({0.5, 0.52}, 0.025) == [0.475, 0.495, 0.525, 0.545]
+
+
+def test_calibration_scale_follows_the_levels():
+    params = make_params()
+    params.notes = {"tuning_calibration_points": [[16, 0.5], [16, 0.85], [16, 1.2]],
+                    "tuning_correction_pct": [1.3, 0.0, -0.4]}
+    scale = blocks.calibration_scale(params, np.array([0.475, 0.5, 0.675, 1.2, 1.225]))
+    assert scale == pytest.approx([1.013, 1.013, 1.0065, 0.996, 0.996], rel=1e-12)
+
+
+@pytest.mark.parametrize("notes", [{}, {"tuning_calibration_points": [[16, 0.5]], "tuning_correction_pct": [1.0, 2.0]},
+                                   {"tuning_calibration_points": [[16, 0.5], [16, 0.85]],
+                                    "tuning_correction_pct": [1.0, "x"]}])
+def test_calibration_scale_refuses_missing_or_garbled_notes(notes):
+    params = make_params()
+    params.notes = notes
+    with pytest.raises(BenchError):
+        blocks.calibration_scale(params, np.array([0.5]))
+
+
+# A knee whose steepest slope lies at 0.55 V, between the table's levels
+def knee_hz(band, volts):
+    u = np.asarray(volts, dtype=float) - 0.55
+    return 0.70e9 * 1.03 ** band * (1 + 0.2 * u + 0.0016 * np.tanh(u / 0.04))
+
+
+def knee_slope(band, vctrl):
+    u = vctrl - 0.55
+    return 0.70e9 * 1.03 ** band * (0.2 + 0.04 / np.cosh(u / 0.04) ** 2)
+
+
+def test_local_margin_finds_a_steep_knee_between_table_levels():
+    params = make_params(table={band: knee_hz(band, VOLTS) for band in range(32)}, icp=60e-6)
+    points = linear.operating_points(params, step=linear.JUDGED_STEP_V)
+    assert sorted({p["vctrl"] for p in points}) == [round(0.5 + 0.05 * k, 4) for k in range(15)]
+    worst, _, _ = linear.local_margin(points, FILTER, lambda keys: {key: knee_slope(*key) for key in keys}, 0.37e-9)
+    exact = [linear.phase_margin(p["icp_a"], knee_slope(p["band"], p["vctrl"]), p["ratio"], FILTER, 0.37e-9)[0]
+             for p in points]
+    assert worst["pm_deg"] == pytest.approx(min(exact), abs=1e-9)
+    assert worst["vctrl"] == 0.55
+
+    # the table's levels alone miss the knee
+    coarse, _, _ = linear.local_margin(linear.operating_points(params), FILTER,
+                                       lambda keys: {key: knee_slope(*key) for key in keys}, 0.37e-9)
+    assert coarse["pm_deg"] > worst["pm_deg"] + 1
+
+
+def test_judged_levels_refuse_a_bad_step():
+    with pytest.raises(ValueError):
+        linear.judged_levels(VOLTS, (0.5, 1.2), 0.0)

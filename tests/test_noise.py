@@ -255,17 +255,32 @@ def test_lock_point_reads_the_tables_at_the_lock_voltage():
     pump = SimpleNamespace(preset_v=0.85, volts=volts, i_up_a=np.array([40e-6, 50e-6, 60e-6]),
                            i_dn_a=np.array([44e-6, 48e-6, 52e-6]), i_bleed_a=np.full(3, 10e-6))
     params = SimpleNamespace(fref_hz=100e6, volts=volts, tuning_hz=bands, pump=pump)
-    point = noise.lock_point(None, None, params, 0.81e9, {})
+    asked = []
+
+    def read_slope(band, vctrl):
+        asked.append((band, vctrl))
+        return 3.21e8
+
+    point = noise.lock_point(None, None, params, 0.81e9, {}, read_slope)
     assert (point.n, point.f_code) == (8, 6554)
     assert point.output_hz == pytest.approx(0.81e9, rel=1e-5)
     hz = bands[point.band]
     assert np.interp(point.vctrl, volts, hz) == pytest.approx(point.output_hz, rel=1e-9)
-    edge = (hz[1] - hz[0]) / 0.35 if point.vctrl < 0.85 else (hz[2] - hz[1]) / 0.35
-    centre = (hz[2] - hz[0]) / 0.7
-    weight = abs(point.vctrl - 0.85) / 0.35
-    assert point.kvco == pytest.approx(weight * edge + (1 - weight) * centre, rel=1e-9)
+    assert asked == [(point.band, point.vctrl)]
+    assert point.kvco == 3.21e8
     assert point.icp == pytest.approx(0.5 * (np.interp(point.vctrl, volts, pump.i_up_a)
                                              + np.interp(point.vctrl, volts, pump.i_dn_a)))
+
+
+@pytest.mark.parametrize("slope", [float("nan"), -1e8, 0.0])
+def test_lock_point_refuses_a_garbled_local_slope(slope):
+    volts = np.array([0.5, 0.85, 1.2])
+    bands = {b: 0.6e9 * 1.04 ** b * np.array([0.93, 1.0, 1.07]) for b in range(32)}
+    pump = SimpleNamespace(preset_v=0.85, volts=volts, i_up_a=np.full(3, 50e-6), i_dn_a=np.full(3, 50e-6),
+                           i_bleed_a=np.full(3, 10e-6))
+    params = SimpleNamespace(fref_hz=100e6, volts=volts, tuning_hz=bands, pump=pump)
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point(None, None, params, 0.81e9, {}, lambda band, vctrl: slope)
 
 
 # NGSPICE OUTPUT

@@ -37,24 +37,37 @@ def design(gain, fc=CROSSOVER_HZ, c3_share=C3_SHARE):
     return FilterValues(r1 / scale, c1 * scale, c2 * scale, r3 / scale, c3 * scale)
 
 
-def corner_gains(params):
-    points = linear.operating_points(params)
+# Points that the model bench read locally carry their local KVCO, the rest
+# their segment's slope. pump_scale stands for a pump with that many times
+# the measured current and an equal share of bleed.
+def local_points(params, pump_scale=1.0):
+    local = {(read["band"], read["vctrl"]): read["kvco_hz_per_v"] for read in params.notes.get("local_kvco", [])}
+    points = []
+    for point in linear.operating_points(params):
+        key = (point["band"], point["vctrl"])
+        points.append(dict(point, icp_a=point["icp_a"] * pump_scale, local=key in local,
+                           kvco_hz_per_v=local.get(key, point["kvco_hz_per_v"])))
+    return points
+
+
+def corner_gains(params, pump_scale=1.0):
+    points = local_points(params, pump_scale)
     gains = [p["icp_a"] * p["kvco_hz_per_v"] / p["ratio"] for p in points]
     return points, min(gains), max(gains)
 
 
-def judged(points, filt):
-    margins = [linear.phase_margin(p["icp_a"], p["kvco_hz_per_v"], p["ratio"], filt) for p in points]
+def judged(points, filt, delay_s=0.0):
+    margins = [linear.phase_margin(p["icp_a"], p["kvco_hz_per_v"], p["ratio"], filt, delay_s) for p in points]
     pm = [m for m, _ in margins]
     fc = [f for _, f in margins]
     return min(pm), max(pm), min(fc), max(fc)
 
 
-def best_centre(points, low, high, c3_share):
+def best_centre(points, low, high, c3_share, delay_s=0.0):
     """The same zero and pole ratios, with 2 MHz placed where the least margin over the spread is largest."""
     centre = math.sqrt(low * high)
     trials = [design(centre * factor, c3_share=c3_share) for factor in np.logspace(-0.6, 0.3, 19)]
-    return max(trials, key=lambda filt: judged(points, filt)[0])
+    return max(trials, key=lambda filt: judged(points, filt, delay_s)[0])
 
 
 def scaled(filt, measured, reference):
@@ -74,6 +87,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("params", nargs="+", type=Path, help="params.json of the model bench, one per corner")
     parser.add_argument("--c3-share", type=float, default=C3_SHARE)
+    parser.add_argument("--pump-scale", type=float, nargs="+", default=[1.0],
+                        help="judge the filter as built with these multiples of the measured pump current")
     args = parser.parse_args(argv)
     try:
         corners = [LoopParams.from_json(path) for path in args.params]
@@ -83,12 +98,18 @@ def main(argv=None):
 
     print("Each corner's own design, at the geometric centre of its gain spread:")
     for params in corners:
+        delay = params.div_delay_s
         points, low, high = corner_gains(params)
         filt = design(math.sqrt(low * high), c3_share=args.c3_share)
-        print("  " + report(f"{params.corner} (spread {high / low:.2f})", filt, *judged(points, filt)))
-        best = best_centre(points, low, high, args.c3_share)
-        print("  " + report(f"{params.corner}, same shape, centred for the best least margin", best, *judged(points, best)))
-        print("  " + report(f"{params.corner} as built now", params.filt, *judged(points, params.filt)))
+        print("  " + report(f"{params.corner} (spread {high / low:.2f})", filt, *judged(points, filt, delay)))
+        best = best_centre(points, low, high, args.c3_share, delay)
+        print("  " + report(f"{params.corner}, same shape, centred for the best least margin", best,
+                            *judged(points, best, delay)))
+        for scale in args.pump_scale:
+            scaled_points = local_points(params, scale)
+            read = sum(point["local"] for point in scaled_points)
+            print("  " + report(f"{params.corner} as built, {scale:g} x pump, {read} of {len(scaled_points)} points "
+                                f"local", params.filt, *judged(scaled_points, params.filt, delay)))
 
     reference = next((p for p in corners if p.corner == "tt"), corners[0])
     every = [corner_gains(p) for p in corners]
