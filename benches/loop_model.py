@@ -81,8 +81,8 @@ def linear_lines(params, corner, folder):
         return slopes
 
     points = linear.operating_points(params, step=linear.JUDGED_STEP_V)
-    worst, judged, summary = linear.local_margin(points, params.filt, keep,
-                                                 params.div_delay_s)
+    worst, judged, summary = linear.local_margin(points, params.filt, keep, params.div_delay_s,
+                                                 tuning_hz=params.tuning_hz, volts=params.volts)
     params.notes["local_kvco"] = reads
     middle = centre_point(params, slopes[centre])
     spread = linear.gain_figures(params)
@@ -96,7 +96,9 @@ def linear_lines(params, corner, folder):
         f"phase_margin_segment_deg = {summary['segment_worst_deg']:.2f}",
         f"phase_margin_points = {summary['points']}",
         f"phase_margin_local_reads = {summary['read']}",
+        f"phase_margin_local_estimates = {summary['estimated']}",
         f"phase_margin_local_move_deg = {summary['largest_move_deg']:.2f}",
+        f"phase_margin_estimate_error_deg = {summary['largest_estimate_error_deg']:.3f}",
         f"crossover_mhz = {worst['fc_hz'] / 1e6:.3f}",
         f"phase_margin_centre_deg = {middle['pm_deg']:.2f}",
         f"crossover_centre_mhz = {middle['fc_hz'] / 1e6:.3f}",

@@ -97,16 +97,24 @@ def worst_margin(points, filt, delay_s=0.0):
 # A table segment's slope averages the gain over 175 mV and hides the
 # curvature of the tuning curve, so the margin is judged every JUDGED_STEP_V
 # with the slope read locally, LOCAL_SPAN_V either side of the level. The
-# span is half the step, so neighbouring levels share their reads and the
-# reads tile the window. Local reads cost a
-# band run each, so only the points whose segment margin lies within
-# LOCAL_WINDOW_DEG of the least are read. Any other point keeps its segment
-# figure, which must stay above the least local margin by LOCAL_GUARD times
-# the largest move that a local read made, or the search fails.
+# span is half the step, so neighbouring levels share their reads.
+#
+# Only points whose segment margin lies within LOCAL_WINDOW_DEG of the least
+# are judged locally. KVCO/f at a level moves smoothly and by a few per cent
+# from band to band, so three reference bands are read at every such level
+# and the other bands take KVCO/f interpolated between them. The points
+# within CONFIRM_DEG of the least estimate, and at least CONFIRM_LEAST of
+# them, are then read themselves, and the figure is the least read margin.
+# An estimated point must stay above it by LOCAL_GUARD times the largest
+# error of an estimate, and a point judged by its segment alone by
+# LOCAL_GUARD times the largest move of a read, or the search fails.
 JUDGED_STEP_V = 0.05
 LOCAL_SPAN_V = 0.025
 LOCAL_WINDOW_DEG = 4.0
 LOCAL_GUARD = 1.5
+REFERENCE_BANDS = 3
+CONFIRM_DEG = 1.0
+CONFIRM_LEAST = 3
 
 
 class MarginError(ValueError):
@@ -119,40 +127,96 @@ def local_candidates(judged, window_deg=LOCAL_WINDOW_DEG):
 
 
 def check_slope(key, value):
-    if not (isinstance(value, (int, float, np.floating)) and np.isfinite(value) and value > 0):
+    if isinstance(value, bool) or not (isinstance(value, (int, float, np.floating)) and np.isfinite(value) and value > 0):
         raise MarginError(f"local KVCO at band {key[0]}, {key[1]:.3f} V is {value!r}, not a positive slope")
     return float(value)
 
 
-def local_margin(points, filt, read_slopes, delay_s=0.0, window_deg=LOCAL_WINDOW_DEG, guard=LOCAL_GUARD):
-    """Least margin with local KVCO. read_slopes maps [(band, vctrl)] to {(band, vctrl): Hz/V}."""
-    _, coarse = worst_margin(points, filt, delay_s)
-    wanted = local_candidates(coarse, window_deg)
-    slopes = read_slopes(wanted)
-    missing = [key for key in wanted if key not in slopes]
+def checked_reads(read_slopes, keys):
+    slopes = read_slopes(list(keys))
+    missing = [key for key in keys if key not in slopes]
     if missing:
         raise MarginError(f"no local KVCO read at {missing}")
-    slopes = {key: check_slope(key, slopes[key]) for key in wanted}
+    return {key: check_slope(key, slopes[key]) for key in keys}
 
-    local, moves = [], []
+
+def reference_bands(bands, count=REFERENCE_BANDS):
+    bands = sorted(bands)
+    picks = np.linspace(0, len(bands) - 1, min(count, len(bands)))
+    return sorted({bands[int(round(k))] for k in picks})
+
+
+def local_margin(points, filt, read_slopes, delay_s=0.0, window_deg=LOCAL_WINDOW_DEG, guard=LOCAL_GUARD,
+                 tuning_hz=None, volts=None):
+    """Least margin with local KVCO. read_slopes maps [(band, vctrl)] to {(band, vctrl): Hz/V}.
+
+    tuning_hz and volts give f at a reference band's levels; without them
+    every candidate is read."""
+    _, coarse = worst_margin(points, filt, delay_s)
+    wanted = local_candidates(coarse, window_deg)
+    by_key = {}
     for point in coarse:
-        key = (point["band"], point["vctrl"])
-        if key not in slopes:
+        by_key.setdefault((point["band"], point["vctrl"]), []).append(point)
+
+    def judge(key, kvco):
+        return [phase_margin(point["icp_a"], kvco, point["ratio"], filt, delay_s) for point in by_key[key]]
+
+    # reference bands, then estimates
+    read, estimate = {}, {}
+    if tuning_hz is not None:
+        bands = sorted({band for band, _ in wanted})
+        references = reference_bands(bands)
+        levels = sorted({vctrl for _, vctrl in wanted})
+        read.update(checked_reads(read_slopes, [(band, v) for band in references for v in levels]))
+
+        def hz(band, v):
+            return float(np.interp(v, volts, tuning_hz[band]))
+
+        for key in wanted:
+            if key in read:
+                continue
+            band, v = key
+            relative = [read[(ref, v)] / hz(ref, v) for ref in references]
+            estimate[key] = float(np.interp(band, references, relative)) * hz(band, v)
+        ranked = sorted((min(m for m, _ in judge(key, kvco)), key) for key, kvco in estimate.items())
+        if ranked:
+            least = min([ranked[0][0]] + [min(m for m, _ in judge(key, read[key])) for key in read if key in by_key])
+            confirm = [key for margin, key in ranked if margin <= least + CONFIRM_DEG]
+            confirm = sorted(set(confirm) | {key for _, key in ranked[:CONFIRM_LEAST]})
+            read.update(checked_reads(read_slopes, confirm))
+    else:
+        read.update(checked_reads(read_slopes, wanted))
+
+    # read points give the figure
+    local, moves, errors = [], [], []
+    for key in wanted:
+        if key not in read:
             continue
-        fresh = {name: value for name, value in point.items() if name not in ("pm_deg", "fc_hz")}
-        fresh.update(kvco_hz_per_v=slopes[key], segment_kvco_hz_per_v=point["kvco_hz_per_v"],
-                     segment_pm_deg=point["pm_deg"])
-        pm, fc = phase_margin(fresh["icp_a"], fresh["kvco_hz_per_v"], fresh["ratio"], filt, delay_s)
-        fresh.update(pm_deg=pm, fc_hz=fc)
-        local.append(fresh)
-        moves.append(abs(pm - point["pm_deg"]))
+        for point in by_key[key]:
+            fresh = {name: value for name, value in point.items() if name not in ("pm_deg", "fc_hz")}
+            fresh.update(kvco_hz_per_v=read[key], segment_kvco_hz_per_v=point["kvco_hz_per_v"],
+                         segment_pm_deg=point["pm_deg"])
+            pm, fc = phase_margin(fresh["icp_a"], fresh["kvco_hz_per_v"], fresh["ratio"], filt, delay_s)
+            fresh.update(pm_deg=pm, fc_hz=fc)
+            local.append(fresh)
+            moves.append(abs(pm - point["pm_deg"]))
+            if key in estimate:
+                guessed, _ = phase_margin(point["icp_a"], estimate[key], point["ratio"], filt, delay_s)
+                errors.append(abs(pm - guessed))
     worst = min(local, key=lambda point: point["pm_deg"])
-    unread = [point["pm_deg"] for point in coarse if (point["band"], point["vctrl"]) not in slopes]
+
+    estimated = [min(m for m, _ in judge(key, kvco)) for key, kvco in estimate.items() if key not in read]
+    if estimated and min(estimated) - guard * max(errors) < worst["pm_deg"]:
+        raise MarginError(f"an estimated point at {min(estimated):.2f} deg may lie below the least read margin "
+                          f"{worst['pm_deg']:.2f} deg, since estimates missed a read by up to {max(errors):.2f} deg")
+    unread = [point["pm_deg"] for point in coarse if (point["band"], point["vctrl"]) not in read
+              and (point["band"], point["vctrl"]) not in estimate]
     if unread and min(unread) - guard * max(moves) < worst["pm_deg"]:
         raise MarginError(f"an unread point at {min(unread):.2f} deg by its segment slope may lie below the least "
                           f"local margin {worst['pm_deg']:.2f} deg, since local reads moved a margin by up to "
                           f"{max(moves):.2f} deg; widen the window of local reads")
-    return worst, local, {"points": len(coarse), "read": len(local), "largest_move_deg": max(moves),
+    return worst, local, {"points": len(coarse), "read": len(read), "estimated": len(estimated),
+                          "largest_move_deg": max(moves), "largest_estimate_error_deg": max(errors, default=0.0),
                           "segment_worst_deg": min(point["pm_deg"] for point in coarse)}
 
 

@@ -574,3 +574,35 @@ def test_local_margin_finds_a_steep_knee_between_table_levels():
 def test_judged_levels_refuse_a_bad_step():
     with pytest.raises(ValueError):
         linear.judged_levels(VOLTS, (0.5, 1.2), 0.0)
+
+
+def test_reference_bands_span_the_candidates():
+    assert linear.reference_bands([19, 20, 21, 22, 23, 24, 25]) == [19, 22, 25]
+    assert linear.reference_bands([7, 8]) == [7, 8]
+
+
+def test_estimated_search_on_a_concave_curve_reads_less_for_the_same_answer():
+    params = concave_params()
+    points = linear.operating_points(params, step=linear.JUDGED_STEP_V)
+    asked = []
+    worst, _, summary = linear.local_margin(points, FILTER, exact_reader(asked), 0.37e-9,
+                                            tuning_hz=params.tuning_hz, volts=params.volts)
+    exact = [linear.phase_margin(p["icp_a"], concave_slope(p["band"], p["vctrl"]), p["ratio"], FILTER, 0.37e-9)[0]
+             for p in points]
+    assert worst["pm_deg"] == pytest.approx(min(exact), abs=1e-9)
+    _, coarse = linear.worst_margin(points, FILTER, 0.37e-9)
+    assert summary["estimated"] > 0
+    assert len(set(asked)) < len(linear.local_candidates(coarse))
+    assert summary["largest_estimate_error_deg"] < 1e-6
+
+
+def test_estimated_search_fails_when_bands_do_not_interpolate():
+    # KVCO/f bends across the bands, so the estimates between references miss
+    params = concave_params()
+    points = linear.operating_points(params, step=linear.JUDGED_STEP_V)
+
+    def read(keys):
+        return {(band, v): concave_slope(band, v) * (1 + 0.02 * (band - 20) ** 2) for band, v in keys}
+
+    with pytest.raises(linear.MarginError):
+        linear.local_margin(points, FILTER, read, tuning_hz=params.tuning_hz, volts=params.volts)
