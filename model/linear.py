@@ -102,19 +102,21 @@ def worst_margin(points, filt, delay_s=0.0):
 # Only points whose segment margin lies within LOCAL_WINDOW_DEG of the least
 # are judged locally. KVCO/f at a level moves smoothly and by a few per cent
 # from band to band, so three reference bands are read at every such level
-# and the other bands take KVCO/f interpolated between them. The points
-# within CONFIRM_DEG of the least estimate, and at least CONFIRM_LEAST of
-# them, are then read themselves, and the figure is the least read margin.
-# An estimated point must stay above it by LOCAL_GUARD times the largest
-# error of an estimate, and a point judged by its segment alone by
-# LOCAL_GUARD times the largest move of a read, or the search fails.
+# and the other bands take KVCO/f interpolated between them. The
+# CONFIRM_LEAST lowest estimates are then read themselves, and after them in
+# rounds every estimate that LOCAL_GUARD times the largest error seen so far
+# could put below the least read margin. The figure is the least read
+# margin. An estimate must end above it by that much, and a point judged by
+# its segment alone by LOCAL_GUARD times the largest move of a read, or the
+# search fails.
 JUDGED_STEP_V = 0.05
 LOCAL_SPAN_V = 0.025
 LOCAL_WINDOW_DEG = 4.0
 LOCAL_GUARD = 1.5
 REFERENCE_BANDS = 3
-CONFIRM_DEG = 1.0
 CONFIRM_LEAST = 3
+CONFIRM_ROUNDS = 6
+CONFIRM_FLOOR_DEG = 0.05
 
 
 class MarginError(ValueError):
@@ -146,6 +148,18 @@ def reference_bands(bands, count=REFERENCE_BANDS):
     return sorted({bands[int(round(k))] for k in picks})
 
 
+def confirm_keys(estimate, read, judge, guard, first=True):
+    """The least CONFIRM_LEAST estimates first, then every estimate that its error could put below the least read."""
+    ranked = sorted((min(m for m, _ in judge(key, kvco)), key) for key, kvco in estimate.items() if key not in read)
+    if first:
+        return [key for _, key in ranked[:CONFIRM_LEAST]]
+    errors = [abs(min(m for m, _ in judge(key, read[key])) - min(m for m, _ in judge(key, estimate[key])))
+              for key in estimate if key in read]
+    least = min(min(m for m, _ in judge(key, kvco)) for key, kvco in read.items() if judge(key, kvco))
+    margin = guard * max(errors + [CONFIRM_FLOOR_DEG])
+    return [key for value, key in ranked if value - margin < least]
+
+
 def local_margin(points, filt, read_slopes, delay_s=0.0, window_deg=LOCAL_WINDOW_DEG, guard=LOCAL_GUARD,
                  tuning_hz=None, volts=None):
     """Least margin with local KVCO. read_slopes maps [(band, vctrl)] to {(band, vctrl): Hz/V}.
@@ -159,7 +173,7 @@ def local_margin(points, filt, read_slopes, delay_s=0.0, window_deg=LOCAL_WINDOW
         by_key.setdefault((point["band"], point["vctrl"]), []).append(point)
 
     def judge(key, kvco):
-        return [phase_margin(point["icp_a"], kvco, point["ratio"], filt, delay_s) for point in by_key[key]]
+        return [phase_margin(point["icp_a"], kvco, point["ratio"], filt, delay_s) for point in by_key.get(key, [])]
 
     # reference bands, then estimates
     read, estimate = {}, {}
@@ -178,12 +192,12 @@ def local_margin(points, filt, read_slopes, delay_s=0.0, window_deg=LOCAL_WINDOW
             band, v = key
             relative = [read[(ref, v)] / hz(ref, v) for ref in references]
             estimate[key] = float(np.interp(band, references, relative)) * hz(band, v)
-        ranked = sorted((min(m for m, _ in judge(key, kvco)), key) for key, kvco in estimate.items())
-        if ranked:
-            least = min([ranked[0][0]] + [min(m for m, _ in judge(key, read[key])) for key in read if key in by_key])
-            confirm = [key for margin, key in ranked if margin <= least + CONFIRM_DEG]
-            confirm = sorted(set(confirm) | {key for _, key in ranked[:CONFIRM_LEAST]})
-            read.update(checked_reads(read_slopes, confirm))
+        read.update(checked_reads(read_slopes, confirm_keys(estimate, read, judge, guard)))
+        for _ in range(CONFIRM_ROUNDS):
+            more = confirm_keys(estimate, read, judge, guard, first=False)
+            if not more:
+                break
+            read.update(checked_reads(read_slopes, more))
     else:
         read.update(checked_reads(read_slopes, wanted))
 
