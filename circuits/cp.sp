@@ -1,7 +1,7 @@
 .subckt cp vdd vss ib_cp up upb dn dnb out
 
 * NMOS REFERENCE
-* Every mirror device is a unit of 10 uA, so the 50 uA from the bias block reaches both sources 1:1.
+* Every mirror device is a unit of 10 uA. Each source takes four units of the 50 uA from the bias block, so 40 uA.
 Xnref1 ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 50 uA from the bias block, gm/ID near 7 at tt
 Xnref2 ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnref3 ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,8 +26,8 @@ Xntl1 tail ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 Xntl2 tail ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CONSTANT BLEED
-* The bleed always sinks 10 uA from out. In lock each up pulse is therefore about 2 ns longer than dn, and div lags ref by about 2 ns.
-Xnbl out ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 % of the pump
+* The bleed always sinks 8 uA from out. In lock each up pulse is therefore about 2 ns longer than dn, and div lags ref by about 2 ns.
+Xnbl out ng vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 0.8 unit, 20 % of the pump
 
 * PMOS REFERENCE
 Xpref1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode, 50 uA
@@ -38,11 +38,10 @@ Xpref5 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 p
 
 * UP SOURCE AND SWITCHES
 * Both sources are steered, never stopped, so their drains stay near out and the mirror gates see no kick.
-Xpup1 pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ five units, 50 uA, 0.3 V saturation at ss leaves room for 1.2 V out at 1.71 V
+Xpup1 pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units, 40 uA, 0.3 V saturation at ss leaves room for 1.2 V out at 1.71 V
 Xpup2 pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xpup3 pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xpup4 pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xpup5 pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The up switches are pass gates with their wells on vdd. A well tied to pu was forward biased from out whenever park sagged, and the pump then sank current at 0.5 V.
 Xpsw out upb pu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low threshold, carries the top of the window
 Xpswn out up pu vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the bottom of the window
@@ -52,11 +51,10 @@ Xpdm out up out vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=2
 Xpdmn out upb out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half the switch, cancels its charge
 
 * DN SOURCE AND SWITCHES
-Xndn1 nd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, 50 uA
+Xndn1 nd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
 Xndn2 nd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xndn3 nd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xndn4 nd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xndn5 nd ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnsw out dn nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 40 mV at 50 uA and 1.2 V out
 Xnst park dnb nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steers the off current to park, same as the switch
 Xndm out dnb out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half the switch, cancels its charge
