@@ -32,34 +32,40 @@ Lock from power-up takes at most 14.17 µs at 0.8, 1.0 and 1.2 GHz and at N = 8,
 
 ## Loop
 
+The figures of this section and the next come from `signoff sim signoff/pll.toml BENCH --corner C -j 1` at tt, ss and ff on commit dc6c06e (schematic), with the model bench as BENCH unless the source names another bench. The pump has four 10 µA units in each source and 0.8 of a unit in the bleed.
+
 | Quantity | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Pump up current at 0.5, 0.85, 1.2 V | 45.6, 47.6, 46.9 µA | 43.5, 44.8, 43.7 µA | 50.5, 51.9, 52.3 µA | model bench, schematic |
-| Bleed, sunk | 10.3 µA | 9.3 µA | 11.3 µA | model bench, schematic |
+| Pump up current at 0.5, 0.85, 1.2 V | 36.7, 38.1, 37.5 µA | 35.1, 35.9, 35.0 µA | 40.6, 41.8, 41.9 µA | model bench, schematic |
+| Bleed, sunk | 8.1 µA | 7.3 µA | 9.0 µA | model bench, schematic |
+| div lag behind ref in lock at 0.5, 0.85, 1.2 V | 2.17, 2.14, 2.30 ns | 2.16, 2.07, 2.39 ns | 2.18, 2.18, 2.26 ns | pump bench, schematic |
 | Phase detector reset pulse | 0.88 ns | 1.18 ns | 0.66 ns | model bench, schematic |
-| Pump noise at 1 MHz, cycle average in lock | 3.80 pA/√Hz | 3.74 pA/√Hz | 4.08 pA/√Hz | pump_noise bench, schematic |
+| Pump noise at 1 MHz, cycle average in lock | 3.20 pA/√Hz | 3.17 pA/√Hz | 3.43 pA/√Hz | pump_noise bench, schematic |
 | Filter R1, C1, C2, R3, C3 (fitted from .ac) | 11.1 kΩ, 71.7 pF, 0.90 pF, 35.6 kΩ, 0.36 pF | 13.3 kΩ, 80.2 pF, 1.02 pF, 42.8 kΩ, 0.45 pF | 9.27 kΩ, 63.6 pF, 0.79 pF, 29.7 kΩ, 0.33 pF | model bench, schematic |
-| KVCO/f, lower and upper half of 0.5 to 1.2 V | 0.21 to 0.27, 0.25 to 0.28 per volt | 0.21 to 0.28, 0.19 to 0.24 per volt | 0.19 to 0.24, 0.23 to 0.31 per volt | model bench, schematic |
-| Spread of Icp · KVCO/f | 1.34 | 1.50 | 1.69 | model |
-| Crossover and phase margin at the centre band | 2.18 MHz, 64.4° | 1.86 MHz, 60.3° | 1.94 MHz, 68.2° | model |
-| Least phase margin over bands, ratios and window | 64.1° | 56.3° | 66.9° | model |
-| Lock point of the lock bench (810 MHz): crossover, phase margin | 2.23 MHz, 64.1° | 2.01 MHz, 58.8° | 2.01 MHz, 68.0° | lock bench, model |
+| Divider delay, oscillator crossing to div | 0.27 ns | 0.37 ns | 0.20 ns | model bench, schematic |
+| KVCO/f by table segment, lower and upper half of 0.5 to 1.2 V | 0.21 to 0.27, 0.25 to 0.28 per volt | 0.21 to 0.28, 0.19 to 0.24 per volt | 0.19 to 0.24, 0.23 to 0.31 per volt | model bench, schematic |
+| Spread of Icp · KVCO/f by table segment | 1.34 | 1.51 | 1.69 | model |
+| Crossover and phase margin at the centre band | 1.63 MHz, 67.5° | 1.58 MHz, 62.9° | 1.46 MHz, 68.9° | model |
+| Least phase margin over bands, ratios and window | 66.45° | 58.21° | 66.68° | model |
+| where: band, vctrl, ratio, crossover | 7, 1.00 V, 7.11, 1.83 MHz | 19, 0.55 V, 7.02, 2.04 MHz | 24, 0.50 V, 12.62, 0.89 MHz | model |
+| local KVCO there, against its table segment | 201.8 against 191.9 MHz/V | 210.7 against 189.3 MHz/V | 184.0 against 259.4 MHz/V | model bench, schematic |
+| Lock point of the lock bench (810 MHz), segment slope, no divider delay: crossover, phase margin | 1.82 MHz, 66.7° | 1.65 MHz, 62.4° | 1.64 MHz, 68.9° | lock bench, model |
 
-Every filter capacitor is MIM, m3 and m4 stacked, and R1 is the same high_po poly and width as the V-to-I's Rv. The loop's step response against the model is in `doc/loop_dynamics.md`.
+The least margin is judged every 50 mV of the window at every band and ratio from 7 to 14, with the divider delay in the open-loop gain and KVCO read 25 mV either side of the level. The table's 175 mV segments would misstate it by up to 2.4° (ss), because the tuning curve is steepest just above 0.5 V at ss and flattens toward 0.5 V at ff. At ss the margin is least at the high-gain end and at ff at the low-gain end. Every filter capacitor is MIM, m3 and m4 stacked, and R1 is the same high_po poly and width as the V-to-I's Rv. The loop's step response against the model is in `doc/loop_dynamics.md`.
 
 ## Jitter at ss
 
 | Source | 0.81 GHz | Source of the figure |
 |---|---|---|
-| modulator quantization | 19.28 ps | the MASH 1-1 sequence through the closed loop |
-| oscillator current path (V-to-I and bias) | 4.16 ps | .noise of iosc and the tuning slope |
-| pump and bleed | 2.81 ps | .noise of the pump in each state, weighted with the lock duty |
-| ring flicker, ring white | 1.84 ps, 1.46 ps | impulse sensitivity from charge kicks and .noise at the cycle's bias points |
-| filter resistors | 1.22 ps | 4kTR through the filter |
-| reference, divider | 0.15 ps each | an assumed -150 dBc/Hz floor |
-| total, 10 kHz to 50 MHz | 20.10 ps | model bench, model |
+| modulator quantization | 15.08 ps | the MASH 1-1 sequence through the closed loop |
+| oscillator current path (V-to-I and bias) | 4.30 ps | .noise of iosc and the tuning slope |
+| pump and bleed | 2.74 ps | .noise of the pump in each state, weighted with the lock duty |
+| ring flicker, ring white | 2.23 ps, 1.53 ps | impulse sensitivity from charge kicks and .noise at the cycle's bias points |
+| filter resistors | 1.32 ps | 4kTR through the filter |
+| reference, divider | 0.13 ps each | an assumed -150 dBc/Hz floor |
+| total, 10 kHz to 50 MHz | 16.20 ps | model bench, model |
 
-The total is 14.8 ps at 1.03 GHz and 13.3 ps at 1.19 GHz. The oscillator's phase noise is -95.9 dBc/Hz at 1 MHz at 0.81 GHz. These are estimates, not the jitter of a transient, and they leave out the quantization folded by pump mismatch. `doc/plots/phase_noise.png` shows each source.
+At 0.81 GHz the loop sits at band 21, 0.883 V, with a local KVCO/f of 0.232 per volt and a crossover of 1.66 MHz. The total is 12.0 ps at 1.03 GHz and 11.1 ps at 1.19 GHz. The quantization term's closed form gives 14.7 ps at 0.81 GHz. The oscillator's phase noise is -96.4 dBc/Hz at 1 MHz at 0.81 GHz. These are estimates, not the jitter of a transient, and they leave out the quantization folded by pump mismatch. `doc/plots/phase_noise.png` shows each source.
 
 ## Oscillator
 

@@ -1,15 +1,17 @@
 # Loop dynamics
 
-The loop is a third-order charge-pump loop with a crossover near 2 MHz. We compare here the model's linear figures at the lock bench's lock point (N = 8, F = 0.1, 810 MHz) with the step response of the settling run, in which bias, phase detector, pump and filter are transistors and the oscillator and divider are fitted to that corner. Both come from the lock bench at each corner in the clean-clone run of .ci/run of commit f72781c, 2026-12-22 (schematic).
+The loop is a third-order charge-pump loop with its crossover between 1.5 and 2 MHz. Each source of the pump has four 10 µA units, and the filter is R1 11.1 kΩ, C1 71.7 pF, C2 0.86 pF, R3 35.7 kΩ and C3 0.28 pF as drawn. We compare here the model's linear figures at the lock bench's lock point (N = 8, F = 0.1, 810 MHz) with the step response of the settling run, in which bias, phase detector, pump and filter are transistors and the oscillator and divider are fitted to that corner, and with the forty reference cycles of the whole transistor pll_core. Every figure comes from `signoff sim signoff/pll.toml lock --corner C -j 1` at tt, ss and ff on commit dc6c06e (schematic), except the local figures at ss, which come from the model bench's jitter estimate in `signoff sim signoff/pll.toml model --corner ss -j 1` on the same tree.
 
-| Corner | Band, vctrl | Icp, KVCO | Crossover, phase margin (model) | Undershoot, at | Tail |
+| Corner | Band, vctrl | Icp, KVCO (segment) | Crossover, phase margin (segment) | Undershoot, at | Tail |
 |---|---|---|---|---|---|
-| tt | 14, 0.857 V | 47.6 µA, 227.6 MHz/V | 2.23 MHz, 64.1° | 12.4 %, 0.23 µs | 0.42 µs |
-| ss | 21, 0.883 V | 44.7 µA, 188.6 MHz/V | 2.01 MHz, 58.8° | 12.1 %, 0.23 µs | 0.23 µs |
-| ff | 3, 0.884 V | 51.9 µA, 219.2 MHz/V | 2.01 MHz, 68.0° | 12.7 %, 0.23 µs | 0.59 µs |
+| tt | 14, 0.857 V | 38.1 µA, 227.6 MHz/V | 1.82 MHz, 66.7° | 10.9 %, 0.24 µs | 0.62 µs |
+| ss | 21, 0.883 V | 35.8 µA, 188.6 MHz/V | 1.65 MHz, 62.4° | 8.0 %, 0.27 µs | 0.36 µs |
+| ff | 3, 0.884 V | 41.8 µA, 219.2 MHz/V | 1.64 MHz, 68.9° | 15.0 %, 0.42 µs | 0.57 µs |
+
+The lock bench takes KVCO from the slope of its three tuning reads at 0.65, 0.85 and 1.05 V and leaves the divider delay out, so its margin is a segment figure. At ss the model bench reads the same lock point locally (band 21, 0.883 V) at 187.8 MHz/V and gives 1.66 MHz and 62.2° with the divider delay, 0.3° below the segment figure. The least margin over every band, ratio and level of the window is in the datasheet (58.2° at ss).
 
 The undershoot is the largest excursion of the 20-cycle mean of the phase error past its final value, as a share of the 2 ns start error. The tail is the time from that peak until the mean stays within 5 % of the start error.
 
-The first loop gave 1.63 MHz and 54° at tt in a linear check with its measured 45 µA and 155 MHz/V, and its settling run undershot by 16 % with a 0.55 µs tail. The redesigned V-to-I raises KVCO/f near the centre of the window to about 0.28 per volt, and the re-derived filter (R1 11.1 kΩ, C1 71.7 pF, C2 0.86 pF, R3 35.7 kΩ, C3 0.28 pF) places the crossover at 2.0 to 2.2 MHz with 59° to 68° at the lock point. The settling run now undershoots by 12.1 to 12.7 % and settles 0.23 to 0.59 µs after the peak.
+With five units in each source (commit f72781c) the settling run undershot by 12.1 to 12.7 % at 0.23 µs and settled 0.23 to 0.59 µs after the peak, with 59° to 68° at the lock point. With four units the crossover falls by about a tenth. At tt and ss the undershoot is 10.9 and 8.0 % and comes 10 and 40 ns later than before. At ff it grows to 15.0 % and its peak moves from 0.23 to 0.42 µs, where the lower crossover sits closer to the zero and the slow part of the response holds the mean past its final value for longer. The forty transistor cycles pass the undershoot at tt and ss, where their 5-cycle mean of the phase error is least at cycle 25 and cycle 27, at the same cycles as the model started from the same state. At ff that mean is still falling at cycle 38 of 40, so the forty cycles end at the undershoot instead of past it.
 
-The edge-by-edge model started from the same state agrees with the settling run within 0.9 % at tt, 1.9 % at ss and 0.3 % at ff. Against the forty transistor cycles it is within 5.0 % at tt and 6.8 % at ss. At ff it is 16.8 % off, and there the transistors take out the step 0.89 times as far as the model in the same time, against 1.00 at tt and 1.03 at ss. The linear figures above do not use the edge-by-edge model.
+The edge-by-edge model started from the same state agrees with the settling run within 1.2 % at tt and 2.2 % at ss. Against the forty transistor cycles it is within 3.9 % at tt and 7.4 % at ss, and the transistors take out the step 1.008 and 1.059 times as far as the model in the same time. At ff the settling run agrees within 0.3 %, but the transistors take out the step 0.864 times as far as the model in the forty cycles, and model_error_pct reads 20.51 % against the specification's 20 %. With five units it read 16.8 % (0.89 times). The row misses at ff on this run.
