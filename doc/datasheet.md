@@ -51,7 +51,7 @@ The figures of this section and the next come from `signoff sim signoff/pll.toml
 | local KVCO there, against its table segment | 201.8 against 191.9 MHz/V | 210.7 against 189.3 MHz/V | 184.0 against 259.4 MHz/V | model bench, schematic |
 | Lock point of the lock bench (810 MHz), segment slope, no divider delay: crossover, phase margin | 1.82 MHz, 66.7° | 1.65 MHz, 62.4° | 1.64 MHz, 68.9° | lock bench, model |
 
-The least margin is judged every 50 mV of the window at every band and ratio from 7 to 14, with the divider delay in the open-loop gain and KVCO read 25 mV either side of the level. The table's 175 mV segments would misstate it by up to 2.4° (ss), because the tuning curve is steepest just above 0.5 V at ss and flattens toward 0.5 V at ff. At ss the margin is least at the high-gain end and at ff at the low-gain end. Every filter capacitor is MIM, m3 and m4 stacked, and R1 is the same high_po poly and width as the V-to-I's Rv. The loop's step response against the model is in `doc/loop_dynamics.md`.
+The least margin is judged every 50 mV of the window at every band and ratio from 7 to 14, with the divider delay in the open-loop gain and KVCO read 25 mV either side of the level. By the slopes of the table's 175 mV segments the least margin would read 66.52°, 60.05° and 68.26°, up to 1.8° high, because the tuning curve is steepest just above 0.5 V at ss and flattens toward 0.5 V at ff. At ss the margin is least at the high-gain end and at ff at the low-gain end. Every filter capacitor is MIM, m3 and m4 stacked, and R1 is the same high_po poly and width as the V-to-I's Rv. The loop's step response against the model is in `doc/loop_dynamics.md`.
 
 ## Jitter at ss
 
