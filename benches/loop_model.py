@@ -63,25 +63,20 @@ def centre_point(params, kvco):
     return {"band": band, "pm_deg": pm, "fc_hz": fc, "kvco_hz_per_v": kvco, "icp_a": icp, "ratio": ratio}
 
 
-# The centre point is read with the judged points, so its band runs only once.
+# The centre point is read with the first judged points, so its band runs only once.
 def linear_lines(params, corner, folder):
     centre = centre_key(params)
-    reads = []
+    reads, slopes = [], {}
 
     def read_slopes(keys):
-        slopes, found = blocks.local_slopes(corner, folder, params, sorted(set(keys) | {centre}),
-                                            span=linear.LOCAL_SPAN_V)
-        reads.extend(found)
-        return slopes
-
-    slopes = {}
-
-    def keep(keys):
-        slopes.update(read_slopes(keys))
+        wanted = sorted(set(keys) | ({centre} - slopes.keys()))
+        found, record = blocks.local_slopes(corner, folder, params, wanted, span=linear.LOCAL_SPAN_V)
+        reads.extend(record)
+        slopes.update(found)
         return slopes
 
     points = linear.operating_points(params, step=linear.JUDGED_STEP_V)
-    worst, judged, summary = linear.local_margin(points, params.filt, keep, params.div_delay_s,
+    worst, judged, summary = linear.local_margin(points, params.filt, read_slopes, params.div_delay_s,
                                                  tuning_hz=params.tuning_hz, volts=params.volts)
     params.notes["local_kvco"] = reads
     middle = centre_point(params, slopes[centre])
