@@ -579,7 +579,7 @@ def main(argv=None):
         vlock = lock_voltage(volts, hertz)
         params = loop_params(corner, folder, band, volts, hertz)
         icp, kvco = loop_gain(params, band, vlock)
-        margin, crossover = linear.phase_margin(icp, kvco, N + FRAC, params.filt)
+        margin, crossover = linear.phase_margin(icp, kvco, N + FRAC, params.filt, delay_s=params.div_delay_s)
         lock_lag = lag_estimate(params.pump, vlock)
         shift = displacement_mean(int(round(args.settle_us * 1e-6 / REF_PERIOD)))
         print(f"band = {band}")

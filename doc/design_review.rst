@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by readers who had no part in it and were given only the requirements and the plan. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it now. A finding whose covering part is not built yet says so and stands in ``signoff/pending``.
+The plan was reviewed four times by readers who had no part in it and were given only the requirements and the plan. Each finding below has a failing case, a severity, the fix taken into the design, and the test or run that covers it now. A finding whose covering part is not built yet says so and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -200,3 +200,113 @@ The first transistor loop was read as a designer reads it at a review: the netli
      - medium
      - Filter re-derived from the measured gain (L9).
      - doc/loop_dynamics.md compares the model's crossover and margin with the settling run's step response at every corner.
+
+Review of the loop model, the control logic and the drawn cell
+--------------------------------------------------------------
+
+The landing with the loop model, pll_ctrl and the drawn CML cell was read again as a design review reads it. Phase margin and jitter were recomputed from the model bench's own parameters by independent scripts, the logic bench was run against nine mutations of pll_ctrl, and the divider bench was rerun on the schematic and on the extracted cell at the crossings. M4 to M6, M13 and M16 to M19 are taken by the work on the drawn cell and on the output path that follows, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The margin search took KVCO as the mean slope of a five-level table. At ss the tuning curve is concave near 0.5 V, so band 20 has 221.6 MHz/V over ±30 mV where the table's segment gives 194.2 MHz/V, and the least margin was 53.5° rather than the 56.3° printed. The divider's 0.37 ns delay was left out of the open-loop gain and costs another 0.3°.
+     - critical
+     - Every band is judged every 50 mV of the window with KVCO read 25 mV either side of the level, and the divider delay is a pure delay in every open-loop gain. Three reference bands are read in full, the others are interpolated, and every point that could lie within 4° of the least is read itself. The pump then went from five 10 µA units to four, with the bleed at 0.8 of a unit, which keeps the lock lag at 2.07 to 2.18 ns.
+     - Row phase_margin on the local figure: 66.45°, 58.21° and 66.68° at tt, ss and ff (doc/runs/loop-local-kvco.txt). Own row phase_margin_typical at tt with the fault filter_r1_slip (14.87°). Model tests with a concave tuning curve and a knee between table levels, each against a brute-force answer.
+   * - M2
+     - model_error_pct was the rms of transistor minus model phase error over the applied step. A model with twice the pump current read 18.1 %, under the 20 % limit, because two loops that have both settled by cycle 40 agree for most of the run.
+     - high
+     - Each run's own settled level is taken out, and one gain scale and one delay of the model are fitted to the transistor trajectory. The figure is the fitted gain's distance from 1 and the rms left after the fit, added in quadrature.
+     - Row model_agreement. Tests in which trajectories made with 2 and 0.5 times the gain fail, 1.1 times passes and an offset alone leaves the figure. The model with its pump doubled reads 54.80 % at tt (doc/runs/lock-broken-cases-tt.txt).
+   * - M3
+     - The jitter stretch row was missed by the loop gain rather than by the method: 20.10 ps at ss and 0.81 GHz, 19.2 ps of it quantization.
+     - medium
+     - The loop re-derived under M1.
+     - Row jitter_stretch: 16.20 ps at ss, 15.08 ps of it quantization (doc/runs/loop-local-kvco.txt).
+   * - M4
+     - At the hot crossings with low passives the CML cell stops dividing. On the extracted cell the lowest input is 0.784 GHz at ss 125 °C 1.71 V and at ff 125 °C 1.89 V, and at ff 125 °C 1.71 V the cell does not divide at any input and self-oscillates at 0.93 GHz. The regenerative pair's gm·R falls to 1.23 there, the tails never switch off, and the cell acts as an injection-locked ring.
+     - critical
+     - Taken by the work on the drawn cell that follows: stronger regeneration over temperature, checked by the sizing script at every corner and crossing.
+     - The drawn cell's two hot corners with low passives and its rows at ff 125 °C 1.89 V. Their figures stand in ``signoff/pending`` (``signoff sim signoff/cml_div23.toml divider --corner ff_hot,ss_rc_low``).
+   * - M5
+     - The chain bench drives the CML cell with 600 mV differential, twice the divider row's swing, so the loop's benches cannot see M4.
+     - high
+     - Taken by the work on the drawn cell that follows: the chain at 300 mV through the row's source impedance.
+     - Not yet covered.
+   * - M6
+     - On the extracted cell at ss and 1.4 GHz, mi takes 425 ps to reach mit and arrives 360 ps after o rises, so latch 3 never swings and every div period comes out even. Minimum inverters drive about 20 fF of wiring from 20 to 40 µm away.
+     - high
+     - Taken by the work on the drawn cell that follows: mi and p buffers sized for their wire and placed beside the switches.
+     - Not yet covered. An own chain row on mit setup before the rise of o is planned.
+   * - M7
+     - CTRL.enable = 0 while locked dropped en at once and cleared the switch's PLL-side flops a reference cycle before sel_pll fell. With en falling 12 ps after a PLL rise at 1.2 GHz the spine end carried a 139.8 ps high pulse.
+     - high
+     - Disable goes through a hand-over state. sel_pll falls at once, en stays high for three reference cycles and is then low for at least two, and the bias wait follows.
+     - Logic case disable_in_lock. The switch bench runs a second switch and spine under pll_ctrl in co-simulation with ten disables at ten phases of a 1.236 GHz PLL clock, judged by row switch_disable (at least 375 ps). The old order fails it with 215 ps (doc/runs/switch-rows-broken-tt.txt).
+   * - M8
+     - Five of nine mutations of pll_ctrl passed the logic bench: band 0 out of the reach test (the mutant locks on band 0 at 0.47 V), force_ref ignored, the loss-of-lock window widened to ±16, one lock window instead of four, and the final choice biased to b + 1.
+     - high
+     - Cases below_bottom_band (cal_fail from the reach test before the 12 µs timeout, with the same bound on beyond_top_band), force_ref_in_lock, lock_after_four_windows, drift_to_loss, close_final_choice and search_matches_model, which runs the search's Python copy against the RTL.
+     - Logic bench, 32 cases. The nine mutations and a slip from the falling sampler alone are kept as patches and all are caught (doc/runs/logic-mutations.txt).
+   * - M9
+     - The residual took 20-cycle means, which have nulls at multiples of 5 MHz. Ringing of ±0.5 ns read 26.3 % at 2 MHz but 0.02 % at 5 MHz and 0.06 % at 10 MHz. Without those nulls the loop's own response to the modulator reads 2 to 5 % on a settled loop.
+     - medium
+     - The model's response to the same ratio record, started from lock, is subtracted first. What remains is smoothed by two one-pole sections of 1.5 cycles, which have no null, and judged peak to peak.
+     - Row residual_pct. Tests in which ringing at 2, 5 and 10 MHz fails and a settled dithered loop reads under 1 %. A settling run ringing near 5 MHz reads 11.30 %, where the old means read 0.58 % (doc/runs/lock-broken-cases-tt.txt).
+   * - M10
+     - The slip cases hid a div edge from the logic only, so the model's oscillator never ran up before preset. With a real skipped edge at 1.2 GHz the oscillator reaches 1.236 GHz by 30 ns, and preset comes 40 to 50 ns after the slip.
+     - medium
+     - The logic bench's harness doubles the divider ratio for one cycle, so the model's oscillator sees a real skipped edge.
+     - Logic case real_slip_top, which reports 1.2355 GHz on band 27 before preset. The switch bench's PLL side runs at 1.236 GHz.
+   * - M11
+     - Records no longer said what was run. The results in doc/pll_ctrl.md came from a replaced parameter file, R3 said the band-search sweep was not run, the open-loop case of L1 existed only on the first oscillator, and the layout note gave 87 devices where lvs counts 76 and misread the clock nets' capacitance.
+     - medium
+     - doc/pll_ctrl.md rewritten from a rerun of the logic bench, R3 names the band-search sweep, and the open-loop case was rerun on the present circuits. A lock-bench settling case now takes div across the falling reference edge. The layout figures are taken by the work on the drawn cell that follows.
+     - doc/pll_ctrl.md, doc/runs/lock-open-loop-tt.txt (ratio 0.414, fails lock_transistor_model), row lock_slips_flagged with its falling-edge case (doc/runs/lock-broken-cases-tt.txt). doc/cml_layout.md is not yet rewritten.
+   * - M12
+     - CI did not fit a 2-core machine: 536 CPU minutes and 82 minutes on 8 cores for commit f72781c, about 270 minutes on 2 cores against the 120 allowed.
+     - critical
+     - Each bench cut to what its rows need: only the prescaler and its converters load the ring in the duty bench, mismatch samples 2 to 16 run at 1.2 GHz alone because a fixed edge error weighs most there, the vco and chain runs take fewer steps, the divider bisects its input frequency, the lock bench's transistor run stops three cycles past the model's undershoot peak, and the two circuit faults rerun own rows at tt alone.
+     - CPU shares by bench in doc/runs/ci-shares.txt, and the wall time, CPU total and CPU by bench of the clean-clone run of .ci/run in its record in doc/runs.
+   * - M13
+     - The drawn cell's divider rows were judged on the schematic, because the bench also holds the bias block and the converters, which are not drawn.
+     - medium
+     - Taken by the work on the drawn cell that follows: the bench feeds ib_cml from a current source stepped over the bias block's spread and keeps the converters as the cell's load inside the deck.
+     - Not yet covered. The rows stand in ``signoff/pending``.
+   * - M14
+     - pll_ctrl reset enable to 1 and drove en from it, so en was high from reset, and the switch bench's power-up case held en low for 50 ns, which the logic never does. At a real power-up the spine could carry the ring's start-up pulses and no reference.
+     - high
+     - en is held high through reset and falls when reset is released, stays low for two reference cycles, and the bias wait follows. Reset must last at least three reference cycles. While en and sel_pll are both low the switch sets its first reference flop.
+     - Logic cases power_up_order and reset_in_lock. Row switch_powerup is judged on the switch driven by pll_ctrl (32.5 ns at tt). The switch bench has no reset-in-lock case under pll_ctrl yet, which stands in ``signoff/pending``.
+   * - M15
+     - The PLL-side flops of the switch clear only on PLL edges or on en low. On loss of lock the logic lowered sel_pll and never dropped en, so an oscillator that stops while selected leaves the spine with no clock.
+     - high
+     - Loss of lock goes through the same hand-over state as disable, so en drops three reference cycles after sel_pll whatever the PLL clock does.
+     - Logic case loss_of_lock_clears_switch. Switch-bench case with the PLL clock stopped while selected, driven by pll_ctrl, row switch_stopped (92.2 ns at tt against at most 150).
+   * - M16
+     - Duty holds every sample but not three sigma: ff at 1.2 GHz has a mean of 51.72 % and a sigma of 0.465 %, so mean plus three sigma is 53.11 %. The spine's P/N ratio leaves +1.5 to +2.0 % at ff.
+     - high
+     - Taken by the work on the output path that follows: the spine centred at ff and a three-sigma row on the same samples.
+     - Not yet covered.
+   * - M17
+     - The ring's supply sensitivity is missing from the jitter budget. ±10 mV on vdd moves the ring 117 MHz/V at tt and 95 MHz/V at ss, and about 8 mV rms of supply noise between 2 and 50 MHz would use the whole headroom under 25 ps at ss.
+     - medium
+     - Taken by the work on the output path that follows: the vco bench prints the sensitivity, the model's jitter table carries a supply-noise line at a stated allowance, and the ring's supply is filtered if needed.
+     - Not yet covered.
+   * - M18
+     - KVCO/f of 0.316 to 0.337 per volt and a 6.31 % band step at ss -40 °C, and 0.159 to 0.197 per volt at ff 125 °C 1.89 V, are printed by runs that no row judges.
+     - medium
+     - Taken by the work on the output path that follows: the model's phase margin at those crossings in the crossings record.
+     - Not yet covered.
+   * - M19
+     - The switch bench fed an ideal 50 % PLL clock with 40 ps edges at 1.22 GHz. With the buffer's 52 % duty at ff and the 1.236 GHz top frequency the shortest pulse is estimated at 379 to 386 ps.
+     - medium
+     - Taken by the work on the output path that follows: the switch driven from the ring through cml2cmos at the top frequency.
+     - The PLL side now runs at 1.236 GHz but is still an ideal pulse, which stands in ``signoff/pending``.

@@ -25,7 +25,7 @@ def main(argv=None):
         BEGIN,
         f"From {args.name}, verdict {verdict}. \"Schematic\" means a transistor netlist without layout; "
         "the lock rows read the settling run of the lock bench (behavioural oscillator and divider, "
-        "transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on forty reference cycles read the "
+        "transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the "
         "whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. "
         "Rows not met stand in signoff/pending with their reasons.",
         "",

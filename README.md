@@ -85,7 +85,7 @@ Two commands do everything on a fresh clone. Both make the Python environment in
 
 | Command | What it does |
 |---|---|
-| `make lock` | The lock bench at the typical corner: lock point, settling run under pll_ctrl, forty reference cycles on transistors and the loop model from the same start. It prints the figures and writes `build/plots/lock_transient.png` (`make lock-plot` copies it into `doc/plots/`) |
+| `make lock` | The lock bench at the typical corner: lock point, settling run under pll_ctrl, the whole loop on transistors from a phase step until past the undershoot that the model predicts, and the loop model from the same start. It prints the figures and writes `build/plots/lock_transient.png` (`make lock-plot` copies it into `doc/plots/`) |
 | `make test` | The project's own tests: the modulator and pll_ctrl in Icarus, the measurements, the loop model and noise relations, the sizing script |
 
 Other targets:
