@@ -28,7 +28,7 @@ The control logic, pll_ctrl, drives en, the band, the ratio, preset and sel_pll.
 | acquisition and four 64-cycle lock windows | 2.6 µs and more | reference |
 | locked | | PLL |
 
-Lock from power-up takes at most 14.17 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus). It is shorter at 1.0 GHz at tt (13.53 µs) and at 1.2 GHz at ss (11.41 µs). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 50 ns (logic bench, model). STATUS.lost and irq are set, and with auto_return the sequence restarts at the band search. A write to FREQ restarts it with the spine on the reference.
+Lock from power-up takes at most 14.17 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus). It is shorter at 1.0 GHz at tt (13.53 µs) and at 1.2 GHz at ss (11.41 µs). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 60 ns (logic bench, model). STATUS.lost and irq are set. en stays high for three reference cycles, so that the switch takes the reference first, and is then low for two, which clears the switch's PLL-side flops even if the oscillator has stopped. After the 1 µs bias wait, with auto_return, the sequence restarts at the band search. A disable (CTRL.enable written 0) and a reset hand over in the same order, and rst_n must be held low for at least three reference cycles. The register-level sequence is in `doc/pll_ctrl.md`. A write to FREQ restarts it with the spine on the reference.
 
 ## Loop
 
