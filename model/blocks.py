@@ -397,7 +397,7 @@ TABLE_OPTIONS = ".options klu noopiter"
 FIRST_LOW = 0.52
 
 
-def band_run(corner, folder, band, volts, start, centre_hz=None):
+def band_run(corner, folder, band, volts, start, centre_hz=None, name="tuning"):
     """centre_hz, the reference band at 0.85 V, bounds the first level from below."""
     points = []
     for k, v in enumerate(volts):
@@ -408,7 +408,7 @@ def band_run(corner, folder, band, volts, start, centre_hz=None):
         else:
             point.after = k - 1
         points.append(point)
-    return np.array(run_sweep(corner, folder, f"tuning_b{band}", points, start=start, options=TABLE_OPTIONS))
+    return np.array(run_sweep(corner, folder, f"{name}_b{band}", points, start=start, options=TABLE_OPTIONS))
 
 
 def tuning_runs(corner, folder, bands, volts, workers=WORKERS, snapshot=None):
@@ -510,16 +510,7 @@ def local_slopes(corner, folder, params, keys, span=0.025, workers=WORKERS, name
     def one(band):
         volts = np.array(local_levels(bands[band], span))
         start = snapshot_start(snapshot, band, REFERENCE_OPEN_BIT)
-        points = []
-        for k, v in enumerate(volts):
-            point = Point(band, float(v), *QUICK_EDGES, QUICK_STEP_S)
-            if k == 0:
-                low = FIRST_LOW * 1.03 ** band * centre if centre else 0.6 * guess_hz(band, v)
-                point.stop_s = (QUICK_EDGES[1] + 1.5) / low
-            else:
-                point.after = k - 1
-            points.append(point)
-        hertz = np.array(run_sweep(corner, folder, f"{name}_b{band}", points, start=start, options=TABLE_OPTIONS))
+        hertz = band_run(corner, folder, band, volts, start, centre_hz=centre, name=name)
         return band, volts, hertz * calibration_scale(params, volts)
 
     slopes, reads = {}, []

@@ -55,6 +55,16 @@ async def check_locked_loop(dut, closed, apb):
     return status, vctrl
 
 
+async def locked_at(dut, target_hz):
+    """Power-up at target_hz with the typical parameters, held in lock for 2 us."""
+    params = load_params()
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+    return params, closed, apb
+
+
 async def cold_start(dut, name, target_hz):
     params = load_params()
     n, code = setting(target_hz, params.fref_hz)
@@ -290,11 +300,7 @@ async def fraction_to_integer(dut):
 
 @cocotb.test()
 async def reset_in_lock(dut):
-    params = load_params()
-    n, code = setting(1.2e9, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    params, closed, apb = await locked_at(dut, 1.2e9)
 
     await Timer(3333, "ps")
     dut.rst_n.value = 0
@@ -382,11 +388,7 @@ async def power_up_order(dut):
 
 @cocotb.test()
 async def disable_in_lock(dut):
-    params = load_params()
-    n, code = setting(1.0e9, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, 1.0e9)
 
     written = closed.now()
     await apb.write(ADDR_CTRL, 0b0010)
@@ -413,11 +415,7 @@ async def disable_in_lock(dut):
 @cocotb.test()
 async def loss_of_lock_clears_switch(dut):
     # div is kept from the logic for good in lock, as from an oscillator that stopped
-    params = load_params()
-    n, code = setting(1.0e9, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, 1.0e9)
 
     closed.hide_div = 10 ** 9
     stopped = closed.now()
@@ -466,11 +464,7 @@ async def below_bottom_band(dut):
 
 @cocotb.test()
 async def force_ref_in_lock(dut):
-    params = load_params()
-    n, code = setting(1.0e9, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, 1.0e9)
 
     await apb.write(ADDR_CTRL, 0b0111)
     forced = closed.now()
@@ -533,12 +527,8 @@ async def drift_to_loss(dut):
     # 1.2 V figure. The loop follows until vctrl passes 1.2 V, and then div
     # falls behind too slowly for the two samplers to agree on a slip, so
     # only the window count can see the loss.
-    params = load_params()
     target_hz = 1.0e9
-    n, code = setting(target_hz, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, target_hz)
 
     loop = closed.loop
     drift = DriftingTuning(loop.tuning, loop.t, 1e4, WINDOW_V[1])
@@ -618,12 +608,8 @@ async def real_slip_top(dut):
     # The divider drops one div edge at 1.2 GHz in lock, so the pump drives up
     # until preset. The oscillator's highest frequency before preset is the
     # clock that the switch must pass.
-    params = load_params()
     target_hz = 1.2e9
-    n, code = setting(target_hz, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, target_hz)
 
     loop = closed.loop
     closed.skip_div = 1
