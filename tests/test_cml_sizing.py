@@ -79,21 +79,21 @@ def test_interpolation_known_answer():
 
 # WHOLE SCRIPT
 def test_design_point_passes(capsys):
-    assert cml_sizing.main(["--tables", str(CASES)]) == 0
+    assert cml_sizing.main(["--tables", str(CASES), "--design-only"]) == 0
     out = capsys.readouterr().out
     assert "headroom ss" in out and "headroom ff" in out
     assert "OUT OF HEADROOM" not in out
 
 
 def test_swing_beyond_threshold_is_flagged(capsys):
-    assert cml_sizing.main(["--tables", str(CASES), "--swing", "0.9"]) == 1
+    assert cml_sizing.main(["--tables", str(CASES), "--design-only", "--swing", "0.9"]) == 1
     captured = capsys.readouterr()
     assert "OUT OF HEADROOM" in captured.out
     assert "swing out of headroom at ss" in captured.err
 
 
 def test_swing_below_floor_is_flagged(capsys):
-    assert cml_sizing.main(["--tables", str(CASES), "--swing", "0.12"]) == 1
+    assert cml_sizing.main(["--tables", str(CASES), "--design-only", "--swing", "0.12"]) == 1
     assert "OUT OF HEADROOM" in capsys.readouterr().out
 
 
@@ -105,7 +105,7 @@ def test_garbled_table_fails(tmp_path, capsys):
     fields[5] = "1.2.3"
     lines[5] = ",".join(fields)
     (tmp_path / "mos_ss.csv").write_text("\n".join(lines) + "\n")
-    assert cml_sizing.main(["--tables", str(tmp_path)]) == 2
+    assert cml_sizing.main(["--tables", str(tmp_path), "--design-only"]) == 2
     assert "not a number" in capsys.readouterr().err
 
 

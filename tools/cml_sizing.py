@@ -1,14 +1,24 @@
 #!/usr/bin/env python3
 import argparse
+import cmath
 import csv
 import math
+import re
+import subprocess
 import sys
+import tempfile
+import tomllib
 from pathlib import Path
+
+from tables import MODELS
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
+CELL = ROOT / "circuits" / "cml_div23.sp"
+LIMITS = ROOT / "signoff" / "cml_div23.limits.toml"
 
 # DESIGN POINT
+# These are the tt design targets of the printout. The corner table reads every size from the cell's netlist.
 # f_osc is well above the 0.49 GHz that centres 0.75 to 1.3 GHz on paper, because with that much
 # node capacitance the cell stopped at 1.34 GHz at ss in the divider bench. The tails run at a low
 # gm/ID so that the clock cannot pump their mean current far above the replica's.
@@ -239,6 +249,409 @@ def load_resistance(resistors, corner):
     raise TableError(f"no load resistor at {corner}")
 
 
+# CORNERS AND CROSSINGS
+# The hot crossings with low passives come from the cell's limits. ff_hot is also judged at 1.89 V,
+# and ss is added at -40 C, where the slow devices are coldest.
+EXTRA_CROSSINGS = {
+    "ff_hot_1v89": ("ff_hot", {"vdd": 1.89}),
+    "ss_cold": ("ss", {"temp": -40}),
+}
+GM_R_MIN = 1.4
+WIRING_F = 30e-15            # extracted wiring on each latch node, F
+IB_CML = 20e-6               # only sets the replica amplifier's tail, A
+CLOCK_BIAS = 0.9             # common mode of the divider bench's clock, V
+LATCHES = (("q1p", "q1n"), ("op", "on"))
+MOS_PARAMETERS = ("id", "gm", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+BALANCE = 0.05               # largest current share between the two devices of a pair
+
+
+class OpError(ValueError):
+    pass
+
+
+def read_corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise OpError(f"{path}: missing")
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    corners = {}
+    for entry in entries:
+        try:
+            corners[entry["name"]] = {"process": entry["process"], "vdd": float(entry["vdd"]),
+                                      "temp": float(entry["temp"]), "passives": entry.get("res", "typ")}
+        except KeyError as error:
+            raise OpError(f"{path}: corner without {error}") from None
+    for name, (base, changes) in EXTRA_CROSSINGS.items():
+        if base not in corners:
+            raise OpError(f"{path}: no corner {base} for the crossing {name}")
+        corners[name] = {**corners[base], **changes}
+    return corners
+
+
+def model_lines(process, passives, library=MODELS):
+    """The kit's section for the process, with its passive corner swapped in where it differs."""
+    library = Path(library)
+    match = re.search(rf"^\.lib {re.escape(process)}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not match:
+        raise OpError(f"{library}: no section {process}")
+    text = match[1]
+    if passives != "typ":
+        if "res_nom" not in text or "res_typical__cap_typical" not in text:
+            raise OpError(f"{library}: section {process} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        text = text.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".lib"):
+            raise OpError(f"{library}: section {process} calls another section")
+        if line.startswith(".include"):
+            target = library.parent / line.split()[1].strip("\"'")
+            if not target.is_file():
+                raise OpError(f"{target}: missing")
+            lines.append(f".include {target}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+# CELL NETLIST
+def read_cell(path=CELL, name="cml_div23"):
+    """Devices of the subcircuit as name, nodes, model and parameters."""
+    path = Path(path)
+    if not path.is_file():
+        raise OpError(f"{path}: missing")
+    cards = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            cards.append(line)
+    devices = []
+    inside = False
+    for card in cards:
+        words = card.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            if inside:
+                return ports, devices
+            continue
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise OpError(f"{path}: {words[0]} has no kit model")
+        position = words.index(model)
+        parameters = {}
+        for word in words[position + 1:]:
+            key, _, value = word.partition("=")
+            parameters[key] = value
+        devices.append({"name": words[0].lower(), "nodes": words[1:position], "model": model,
+                        "parameters": parameters})
+    raise OpError(f"{path}: no subcircuit {name}")
+
+
+def kind(device):
+    model = device["model"]
+    if "fet" in model:
+        return "mos"
+    if "cap_mim" in model:
+        return "mim"
+    if "res_" in model:
+        return "res"
+    raise OpError(f"{device['name']}: unknown model {model}")
+
+
+def latch_devices(devices, outputs):
+    """Pairs, tails and loads of the latch with these outputs, found by their connections."""
+    positive, negative = outputs
+    mos = [device for device in devices if kind(device) == "mos"]
+
+    def pair(condition):
+        groups = {}
+        for device in mos:
+            drain, gate, source = device["nodes"][:3]
+            if drain in outputs and condition(drain, gate):
+                groups.setdefault(source, []).append(device)
+        found = [group for group in groups.values() if sorted(d["nodes"][0] for d in group) == sorted(outputs)]
+        return found
+
+    regenerative = pair(lambda drain, gate: gate == (negative if drain == positive else positive))
+    data = pair(lambda drain, gate: gate not in outputs)
+    if len(regenerative) != 1 or len(data) != 1:
+        raise OpError(f"latch {positive}/{negative}: expected one data pair and one regenerative pair")
+
+    def tail(group):
+        source = group[0]["nodes"][2]
+        tails = [device for device in mos if device["nodes"][0] == source]
+        if len(tails) != 1:
+            raise OpError(f"latch {positive}/{negative}: {len(tails)} devices drain the pair at {source}")
+        return tails[0]
+
+    loads = [device for device in devices if kind(device) == "res" and positive in device["nodes"][:2]]
+    if len(loads) != 1:
+        raise OpError(f"latch {positive}/{negative}: {len(loads)} load resistors on {positive}")
+    return {"data": data[0], "regenerative": regenerative[0], "data_tail": tail(data[0]),
+            "regenerative_tail": tail(regenerative[0]), "load": loads[0]}
+
+
+# OP-POINT DECK
+def mos_vector(device, parameter):
+    return f"@m.xdut.{device['name']}.m{device['model']}[{parameter}]"
+
+
+def quantities(ports, devices):
+    """Short names of every figure the op point must deliver, with their ngspice vectors."""
+    nodes = {node for outputs in LATCHES for node in outputs}
+    touching = [device for device in devices if nodes.intersection(device["nodes"])]
+    sources = {device["nodes"][2] for device in touching if kind(device) == "mos"}
+    tails = [device for device in devices if kind(device) == "mos" and device["nodes"][0] in sources]
+    wanted = {}
+    for node in sorted(nodes):
+        wanted[f"v_{node}"] = f"v({node})" if node in ports else f"v(xdut.{node})"
+    for device in touching + [tail for tail in tails if tail not in touching]:
+        name = device["name"]
+        if kind(device) == "mos":
+            for parameter in MOS_PARAMETERS:
+                wanted[f"{name}_{parameter}"] = mos_vector(device, parameter)
+        elif kind(device) == "mim":
+            wanted[f"{name}_c"] = f"@c.xdut.{name}.c1[capacitance]"
+        else:
+            for end in (0, 1):
+                wanted[f"{name}_c{end}"] = f"@c.xdut.{name}.xc{end}.c0[capacitance]"
+    return wanted
+
+
+def op_deck(corner, ports, wanted, datafile, cell=CELL):
+    vdd = corner["vdd"]
+    missing = [port for port in ("vdd", "vss", "ib_cml", "clkp", "clkn", "p", "mi") if port not in ports]
+    if missing:
+        raise OpError(f"{cell}: ports {missing} missing")
+    lines = [f"cml_div23 op point {corner['process']} {corner['temp']:g} C {vdd:g} V {corner['passives']} passives"]
+    lines += model_lines(corner["process"], corner["passives"])
+    lines += [
+        f".temp {corner['temp']:g}",
+        f".param vdd={vdd:g}",
+        f".include {cell}",
+        f"Vdd vdd 0 {vdd:g}",
+        f"Iib vdd ib_cml {IB_CML:g}",
+        f"Vclkp clkp 0 {CLOCK_BIAS:g}",
+        f"Vclkn clkn 0 {CLOCK_BIAS:g}",
+        "Vp p 0 0",
+        f"Vmi mi 0 {vdd:g}",
+        "Xdut " + " ".join({"vss": "0"}.get(port, port) for port in ports) + " cml_div23",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    lines += [f"let {name} = {vector}" for name, vector in wanted.items()]
+    lines.append(f"print {' '.join(wanted)} > {datafile}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_op(corner, ports, wanted, workdir, name):
+    workdir = Path(workdir)
+    # The signoff loads the kit with ngspice's HSPICE compatibility, so this op point does too.
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    datafile = workdir / f"op_{name}.txt"
+    deck = workdir / f"op_{name}.sp"
+    deck.write_text(op_deck(corner, ports, wanted, datafile.name))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise OpError("ngspice not found") from None
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", log):
+        raise OpError(f"ngspice failed at {name}:\n{log[-2000:]}")
+    if not datafile.is_file():
+        raise OpError(f"ngspice wrote no op point at {name}")
+    return datafile.read_text()
+
+
+def parse_op(text, names):
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise OpError(f"op point line {number} unparsed: {line!r}")
+        key, text_value = match[1], match[2]
+        if key in values:
+            raise OpError(f"op point gives {key} twice")
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise OpError(f"op point {key} is not a number: {text_value!r}") from None
+        if not math.isfinite(value):
+            raise OpError(f"op point {key} is not finite")
+        values[key] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise OpError(f"op point misses {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
+    return values
+
+
+# MEASURED FIGURES
+def device_capacitances(values, name):
+    """Gate-drain, gate-source, gate-bulk and junction capacitances, overlaps included."""
+    get = lambda parameter: values[f"{name}_{parameter}"]  # noqa: E731
+    return {"gd": get("cgdo") - get("cgd"), "gs": get("cgso") - get("cgs"), "gb": get("cgbo") - get("cgb"),
+            "db": get("capbd"), "sb": get("capbs")}
+
+
+def node_capacitance_measured(devices, values, node, complement):
+    """Devices, MIM and wiring on one latch node for a differential swing."""
+    # A capacitance to the complementary node sees twice the swing, so it counts twice.
+    total = WIRING_F
+    for device in devices:
+        nodes = device["nodes"]
+        if kind(device) == "mos":
+            drain, gate, source = nodes[:3]
+            if node not in (drain, gate, source):
+                continue
+            caps = device_capacitances(values, device["name"])
+            if drain == node:
+                total += caps["db"] + caps["gd"] * (2 if gate == complement else 1)
+            if source == node:
+                total += caps["sb"] + caps["gs"] * (2 if gate == complement else 1)
+            if gate == node:
+                total += caps["gb"] + caps["gd"] * (2 if drain == complement else 1)
+                total += caps["gs"] * (2 if source == complement else 1)
+        elif kind(device) == "mim":
+            if node in nodes[:2]:
+                other = nodes[1] if nodes[0] == node else nodes[0]
+                total += values[f"{device['name']}_c"] * (2 if other == complement else 1)
+        else:
+            for end in (0, 1):
+                if nodes[end] == node:
+                    total += values[f"{device['name']}_c{end}"]
+    return total
+
+
+def latch_figures(devices, values, outputs, vdd):
+    roles = latch_devices(devices, outputs)
+    get = lambda device, parameter: values[f"{device['name']}_{parameter}"]  # noqa: E731
+    positive, negative = outputs
+    for role in ("data", "regenerative"):
+        first, second = (get(device, "id") for device in roles[role])
+        if first <= 0 or second <= 0 or abs(first - second) > BALANCE * (first + second):
+            raise OpError(f"latch {positive}/{negative}: {role} pair not balanced at the op point "
+                          f"({first * 1e6:.1f} and {second * 1e6:.1f} uA)")
+    load = sum(get(device, "id") for device in devices
+               if kind(device) == "mos" and device["nodes"][0] == positive)
+    drop = vdd - values[f"v_{positive}"]
+    if load <= 0 or drop <= 0:
+        raise OpError(f"latch {positive}/{negative}: no current in the load")
+    r = drop / load
+    i_ss1 = get(roles["data_tail"], "id")
+    i_ss2 = get(roles["regenerative_tail"], "id")
+    gm_data = sum(get(device, "gm") for device in roles["data"]) / 2
+    gm_regen = sum(get(device, "gm") for device in roles["regenerative"]) / 2
+    id_data = sum(get(device, "id") for device in roles["data"]) / 2
+    id_regen = sum(get(device, "id") for device in roles["regenerative"]) / 2
+    node_c = [node_capacitance_measured(devices, values, node, other)
+              for node, other in (outputs, outputs[::-1])]
+    return {
+        "r": r, "i_ss1": i_ss1, "i_ss2": i_ss2, "gm_data": gm_data, "gm_regen": gm_regen,
+        "gm_id_data": gm_data / id_data, "gm_id_regen": gm_regen / id_regen,
+        "gm_id_data_tail": get(roles["data_tail"], "gm") / i_ss1,
+        "gm_id_regen_tail": get(roles["regenerative_tail"], "gm") / i_ss2,
+        "node_c": sum(node_c) / 2,
+    }
+
+
+def corner_figures(devices, values, vdd, design=DESIGN):
+    """gm R (eq. 14), f_osc (eq. 7) and the locking range (eq. 18) from one op point."""
+    n = design["n"]
+    latches = [latch_figures(devices, values, outputs, vdd) for outputs in LATCHES]
+    # The ring's period sums both latches, so eq. 7 takes their mean node capacitance.
+    # Every other figure is that of the latch with the weaker regeneration.
+    weak = min(latches, key=lambda latch: loop_gain(latch["gm_data"], latch["gm_regen"], latch["r"], n))
+    r, i_ss1, i_ss2 = weak["r"], weak["i_ss1"], weak["i_ss2"]
+    c = sum(latch["node_c"] for latch in latches) / len(latches)
+    alpha = i_ss1 / i_ss2
+    omega = self_oscillation(alpha, r, c, n)
+    gain = loop_gain(weak["gm_data"], weak["gm_regen"], r, n)
+
+    # The op point holds both pairs balanced. The square law carries the data pair's gm/ID to the
+    # whole tail current, where eq. 15 asks for it.
+    swing_min = v_omin(weak["gm_id_data"] / math.sqrt(2))
+    i_na = 2 / math.pi * i_ss2
+    i_da = 2 / math.pi * i_ss1
+    drive = design["v_in"] * design["coupling"]
+    modulation_n = min(1.0, weak["gm_id_regen_tail"] * drive)
+    modulation_d = min(1.0, weak["gm_id_data_tail"] * drive)
+    i_inj = abs(modulation_n / 2 * i_na + modulation_d / 2 * i_da * cmath.exp(1j * math.pi / n))
+    phases = locking_phases(i_na, i_da, i_inj, swing_min / r, n)
+    if phases is None:
+        lock = (0.0, 0.0)
+    else:
+        low, high = locking_range(phases[0], phases[1], r, c)
+        lock = (max(0.0, low) * n / (2 * math.pi), high * n / (2 * math.pi))
+    flags = []
+    if gain < GM_R_MIN:
+        flags.append(f"gm*R below {GM_R_MIN}")
+    if not (lock[0] <= design["f_in_low"] and lock[1] >= design["f_in_high"]):
+        flags.append(f"range misses {design['f_in_low'] / 1e9:g} to {design['f_in_high'] / 1e9:g} GHz")
+    return {
+        "r": r, "i_ss1": i_ss1, "i_ss2": i_ss2, "swing": (i_ss1 + i_ss2) * r, "gm_r": gain,
+        "gm_id_regen": weak["gm_id_regen"], "gm_id_data": weak["gm_id_data"], "v_omin": swing_min,
+        "node_c": c, "f_osc": omega / (2 * math.pi), "f_in_low": lock[0], "f_in_high": lock[1], "flags": flags,
+    }
+
+
+def worst(rows):
+    """Corner of the lowest gm R, the highest low edge and the lowest high edge."""
+    if not rows:
+        raise OpError("no corners to judge")
+    return {
+        "gm_r": min(rows, key=lambda row: row["gm_r"]),
+        "f_in_low": max(rows, key=lambda row: row["f_in_low"]),
+        "f_in_high": min(rows, key=lambda row: row["f_in_high"]),
+    }
+
+
+def measure_corners(names, corners, cell=CELL):
+    ports, devices = read_cell(cell)
+    wanted = quantities(ports, devices)
+    rows = []
+    with tempfile.TemporaryDirectory() as temporary:
+        for name in names:
+            if name not in corners:
+                raise OpError(f"no corner {name}")
+            corner = corners[name]
+            text = run_op(corner, ports, wanted, temporary, name)
+            figures = corner_figures(devices, parse_op(text, wanted), corner["vdd"])
+            rows.append({"corner": name, **corner, **figures})
+    return rows
+
+
+def corner_report(rows):
+    lines = [f"{'corner':12} {'process':>7} {'temp':>5} {'vdd':>5} {'R':>6} {'I_SS1':>6} {'I_SS2':>6} "
+             f"{'swing':>6} {'gm*R':>5} {'gm/ID':>5} {'node C':>6} {'f_osc':>6} {'lock low':>8} {'lock high':>9}",
+             f"{'':12} {'':>7} {'C':>5} {'V':>5} {'Ohm':>6} {'uA':>6} {'uA':>6} "
+             f"{'mV':>6} {'':>5} {'regen':>5} {'fF':>6} {'GHz':>6} {'GHz':>8} {'GHz':>9}"]
+    for row in rows:
+        process = row["process"] + ("" if row["passives"] == "typ" else f"/{row['passives']}")
+        lines.append(
+            f"{row['corner']:12} {process:>7} {row['temp']:5.0f} {row['vdd']:5.2f} {row['r']:6.0f} "
+            f"{row['i_ss1'] * 1e6:6.1f} {row['i_ss2'] * 1e6:6.1f} {row['swing'] * 1e3:6.0f} {row['gm_r']:5.2f} "
+            f"{row['gm_id_regen']:5.1f} {row['node_c'] * 1e15:6.1f} {row['f_osc'] / 1e9:6.3f} "
+            f"{row['f_in_low'] / 1e9:8.3f} {row['f_in_high'] / 1e9:9.3f}"
+            + ("  " + ", ".join(row["flags"]).upper() if row["flags"] else ""))
+    picks = worst(rows)
+    lines.append(f"worst: gm*R {picks['gm_r']['gm_r']:.2f} at {picks['gm_r']['corner']}, "
+                 f"low edge {picks['f_in_low']['f_in_low'] / 1e9:.3f} GHz at {picks['f_in_low']['corner']}, "
+                 f"high edge {picks['f_in_high']['f_in_high'] / 1e9:.3f} GHz at {picks['f_in_high']['corner']}")
+    return "\n".join(lines)
+
+
 def report(result, checks):
     lines = [
         f"I_SS1            {result['i_ss1'] * 1e6:8.1f} uA",
@@ -269,6 +682,9 @@ def report(result, checks):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="geometric sizing of the CML 2/3 cell")
     parser.add_argument("--tables", default=str(TABLES))
+    parser.add_argument("--cell", default=str(CELL))
+    parser.add_argument("--corners", nargs="+", help="corners and crossings of the op-point table, all by default")
+    parser.add_argument("--design-only", action="store_true", help="only the tt design printout")
     for key in ("i_ss2", "alpha", "swing", "f_osc", "w_data", "w_regen"):
         parser.add_argument(f"--{key.replace('_', '-')}", type=float, default=DESIGN[key])
     args = parser.parse_args(argv)
@@ -291,6 +707,19 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(report(result, checks))
+
+    rows = []
+    if not args.design_only:
+        try:
+            corners = read_corners()
+            rows = measure_corners(args.corners or list(corners), corners, Path(args.cell))
+        except OpError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        print()
+        print(f"Op point of {Path(args.cell).name} at each corner, {WIRING_F * 1e15:.0f} fF of wiring on each node, "
+              f"{design['v_in'] * 2e3:.0f} mV differential input, modulus {design['n']}")
+        print(corner_report(rows))
     failures = []
     if result["loop_gain"] < 1:
         failures.append("loop gain below 1 (eq. 14)")
@@ -299,6 +728,7 @@ def main(argv=None):
     if result["c_explicit"] < 0:
         failures.append("parasitics alone exceed the capacitance of eq. 7")
     failures += [f"swing out of headroom at {check['corner']}" for check in checks if not check["ok"]]
+    failures += [f"{flag} at {row['corner']}" for row in rows for flag in row["flags"]]
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
     return 1 if failures else 0
