@@ -116,3 +116,219 @@ def test_missing_column_and_file_fail(tmp_path):
         cml_sizing.read_csv(tmp_path / "resistor.csv", cml_sizing.RESISTOR_FIELDS)
     with pytest.raises(cml_sizing.TableError):
         cml_sizing.read_csv(tmp_path / "mos_tt.csv", cml_sizing.MOS_FIELDS)
+
+
+# MEASURED FIGURES FROM A SYNTHETIC OP POINT
+# Every device has 2 fF of gate-drain and 6 fF of gate-source capacitance with overlaps, 1 fF gate-bulk
+# and 3 fF of drain junction. A latch node then carries 5 fF from its data device's drain, 3 + 2 * 2 fF
+# from its regenerative drain, 1 + 6 + 2 * 2 fF from its regenerative gate and 1 + 6 + 2 fF from the
+# next latch's data gate, 32 fF in all. With 137.5 fF of MIM, 0.5 fF at the load's end and 30 fF of
+# wiring it holds 200 fF.
+DEVICE_CAPS = {"cgs": -4e-15, "cgd": 0.0, "cgb": -1e-15, "cgso": 2e-15, "cgdo": 2e-15, "cgbo": 0.0,
+               "capbd": 3e-15, "capbs": 3e-15}
+BIAS = {
+    "xd": (100e-6, 2e-3),    # data pair, gm/ID 20
+    "xn": (150e-6, 2e-3),    # regenerative pair
+    "xc": (200e-6, 0.8e-3),  # data tail, gm/ID 4
+    "xl": (300e-6, 1.5e-3),  # regenerative tail, gm/ID 5
+}
+
+
+def synthetic_values(**changes):
+    ports, devices = cml_sizing.read_cell(CASES / "cell.sp")
+    wanted = cml_sizing.quantities(ports, devices)
+    values = {}
+    for name in wanted:
+        device, _, parameter = name.rpartition("_")
+        if name.startswith("v_"):
+            values[name] = 1.6  # 250 uA in 800 Ohm below 1.8 V
+        elif parameter in DEVICE_CAPS:
+            values[name] = DEVICE_CAPS[parameter]
+        elif parameter in ("id", "gm"):
+            values[name] = BIAS[device[:2]][parameter == "gm"]
+        elif parameter == "c":
+            values[name] = 137.5e-15
+        else:
+            values[name] = 0.5e-15
+    values.update(changes)
+    return ports, devices, wanted, values
+
+
+def op_text(values):
+    return "".join(f"{name} = {value:.6e}\n" for name, value in values.items())
+
+
+def test_measured_figures_known_answer():
+    ports, devices, wanted, values = synthetic_values()
+    row = cml_sizing.corner_figures(devices, cml_sizing.parse_op(op_text(values), wanted), 1.8)
+    assert row["r"] == pytest.approx(800.0, rel=1e-4)
+    assert row["i_ss1"] == pytest.approx(200e-6) and row["i_ss2"] == pytest.approx(300e-6)
+    assert row["swing"] == pytest.approx(0.4, rel=1e-4)
+    assert row["node_c"] == pytest.approx(200e-15, rel=1e-6)
+    # eq. 14 at n = 2: 2 mS * 800 Ohm
+    assert row["gm_r"] == pytest.approx(1.6, rel=1e-4)
+    # eq. 7 at n = 2 is alpha / RC, 0.6667 / 160 ps
+    assert row["f_osc"] == pytest.approx(0.66315e9, rel=1e-4)
+    # V_Omin = sqrt(2) / 20 = 70.7 mV, so real(I_T) >= 88.4 uA never cuts the circle, whose real part
+    # falls to 113.9 uA. I_OSC = 2 / pi (300 + 200 j) uA at atan(2 / 3) = 33.69 deg, and
+    # I_inj = |0.7125 / 2 * 190.99 + 0.57 / 2 * 127.32 j| = 77.11 uA turns it by asin(77.11 / 229.54)
+    # = 19.63 deg. The input range is 2 tan(phi) / (2 pi R C).
+    spread = math.asin(77.111e-6 / 229.537e-6)
+    centre = math.atan(2 / 3)
+    assert row["f_in_low"] == pytest.approx(math.tan(centre - spread) / (math.pi * 160e-12), rel=3e-3)
+    assert row["f_in_high"] == pytest.approx(math.tan(centre + spread) / (math.pi * 160e-12), rel=3e-3)
+    assert row["f_in_low"] == pytest.approx(0.4982e9, rel=3e-3)
+    assert row["f_in_high"] == pytest.approx(2.671e9, rel=3e-3)
+    assert row["flags"] == []
+
+
+
+def test_measured_v_omin_cuts_the_high_edge():
+    # Data pair at gm/ID 10: V_Omin = sqrt(2) / 10 = 141.4 mV, and real(I_T) >= 176.78 uA cuts the circle
+    # at y = 127.32 + sqrt(77.11^2 - 14.21^2) = 203.11 uA, atan(203.11 / 176.78) = 48.97 deg.
+    changes = {f"xd{index}{side}_gm": 1e-3 for index in (1, 2) for side in "ab"}
+    ports, devices, wanted, values = synthetic_values(**changes)
+    row = cml_sizing.corner_figures(devices, values, 1.8)
+    assert row["v_omin"] == pytest.approx(0.14142, rel=1e-4)
+    assert row["f_in_high"] == pytest.approx(math.tan(math.atan(203.11 / 176.78)) / (math.pi * 160e-12), rel=3e-3)
+    assert row["f_in_low"] == pytest.approx(0.4982e9, rel=3e-3)
+
+def test_measured_flags():
+    # The regenerative gm at 1.5 mS gives gm R = 1.2 in both latches.
+    weak = {f"xn{index}{side}_gm": 1.5e-3 for index in (1, 2) for side in "ab"}
+    ports, devices, wanted, values = synthetic_values(**weak)
+    row = cml_sizing.corner_figures(devices, values, 1.8)
+    assert row["gm_r"] == pytest.approx(1.2, rel=1e-4)
+    assert row["flags"] == ["gm*R below 1.4"]
+    # 600 fF a node moves the whole range down to 0.166 to 0.890 GHz.
+    mims = {f"xc{index}{side}_c": 537.5e-15 for index in (1, 2) for side in "ab"}
+    ports, devices, wanted, values = synthetic_values(**mims)
+    row = cml_sizing.corner_figures(devices, values, 1.8)
+    assert row["f_in_high"] == pytest.approx(0.8903e9, rel=3e-3)
+    assert row["flags"] == ["range misses 0.75 to 1.3 GHz"]
+
+
+def test_weaker_latch_is_taken_in_both_orders():
+    # One latch at 3 mS, the other at 2 mS: gm R is 1.6 whichever latch is the weak one.
+    for strong in (1, 2):
+        changes = {f"xn{strong}{side}_gm": 3e-3 for side in "ab"}
+        ports, devices, wanted, values = synthetic_values(**changes)
+        assert cml_sizing.corner_figures(devices, values, 1.8)["gm_r"] == pytest.approx(1.6, rel=1e-4)
+
+
+def test_node_capacitance_counts_cross_coupling_twice():
+    ports, devices, wanted, values = synthetic_values()
+    base = cml_sizing.node_capacitance_measured(devices, values, "q1p", "q1n")
+    values["xn1a_cgdo"] += 1e-15
+    # XN1A's gate is on q1p and its drain on q1n
+    assert cml_sizing.node_capacitance_measured(devices, values, "q1p", "q1n") - base == pytest.approx(2e-15)
+    values["xd2a_cgdo"] += 1e-15
+    # XD2A's drain is on another latch
+    assert cml_sizing.node_capacitance_measured(devices, values, "q1p", "q1n") - base == pytest.approx(3e-15)
+
+
+def test_worst_pick_in_both_orders():
+    first = {"corner": "a", "gm_r": 1.2, "f_in_low": 0.6e9, "f_in_high": 3.0e9}
+    second = {"corner": "b", "gm_r": 1.5, "f_in_low": 0.8e9, "f_in_high": 2.0e9}
+    third = {"corner": "c", "gm_r": 1.9, "f_in_low": 0.7e9, "f_in_high": 1.5e9}
+    for rows in ([first, second, third], [third, second, first]):
+        picks = cml_sizing.worst(rows)
+        assert picks["gm_r"]["corner"] == "a"
+        assert picks["f_in_low"]["corner"] == "b"
+        assert picks["f_in_high"]["corner"] == "c"
+    with pytest.raises(cml_sizing.OpError):
+        cml_sizing.worst([])
+
+
+# MISSING OR GARBLED OP POINT
+def test_op_line_missing_fails():
+    ports, devices, wanted, values = synthetic_values()
+    del values["xn1b_gm"]
+    with pytest.raises(cml_sizing.OpError, match="misses xn1b_gm"):
+        cml_sizing.parse_op(op_text(values), wanted)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xn1b_gm = 1.2.3", "not a number"),
+    ("xn1b_gm = nan", "not finite"),
+    ("Error: no such vector xn1b_gm", "unparsed"),
+    ("xn1a_gm = 2e-3", "twice"),
+])
+def test_op_garbled_fails(line, message):
+    ports, devices, wanted, values = synthetic_values()
+    del values["xn1b_gm"]
+    with pytest.raises(cml_sizing.OpError, match=message):
+        cml_sizing.parse_op(op_text(values) + line + "\n", wanted)
+
+
+def test_unbalanced_latch_fails():
+    ports, devices, wanted, values = synthetic_values(xn1a_id=100e-6, xn1b_id=200e-6)
+    with pytest.raises(cml_sizing.OpError, match="regenerative pair not balanced"):
+        cml_sizing.corner_figures(devices, values, 1.8)
+
+
+def test_cell_without_regenerative_pair_fails(tmp_path):
+    text = (CASES / "cell.sp").read_text().replace("XN1B q1p q1n sn1", "XN1B q1p mi sn1")
+    (tmp_path / "cell.sp").write_text(text)
+    ports, devices = cml_sizing.read_cell(tmp_path / "cell.sp")
+    with pytest.raises(cml_sizing.OpError, match="regenerative pair"):
+        cml_sizing.latch_devices(devices, ("q1p", "q1n"))
+
+
+def test_cell_missing_fails(tmp_path, capsys):
+    with pytest.raises(cml_sizing.OpError):
+        cml_sizing.read_cell(tmp_path / "cell.sp")
+    (tmp_path / "cell.sp").write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(cml_sizing.OpError, match="no subcircuit"):
+        cml_sizing.read_cell(tmp_path / "cell.sp")
+    assert cml_sizing.main(["--tables", str(CASES), "--cell", str(tmp_path / "none.sp")]) == 2
+    assert "none.sp: missing" in capsys.readouterr().err
+
+
+# CORNER MODELS
+def test_crossings_from_the_limits():
+    corners = cml_sizing.read_corners()
+    assert corners["ff_hot_1v89"] == {**corners["ff_hot"], "vdd": 1.89}
+    assert corners["ss_cold"]["temp"] == -40 and corners["ss_cold"]["passives"] == corners["ss"]["passives"]
+    assert corners["ss_rc_low"]["process"] == "ss" and corners["ss_rc_low"]["passives"] == "low"
+
+
+def test_crossing_without_its_corner_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(cml_sizing.OpError, match="no corner ff_hot"):
+        cml_sizing.read_corners(tmp_path / "limits.toml")
+
+
+def test_passive_corner_swapped_in(tmp_path):
+    for name in ("parameters_fet_ss", "parameters_res_nom", "parameters_res_low", "res_low__cap_low"):
+        (tmp_path / f"{name}.spice").write_text("")
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib ss\n.param corner_factor=1\n.include parameters_fet_ss.spice\n"
+                       ".include parameters_res_nom.spice\n.include res_typical__cap_typical.spice\n.endl ss\n")
+    lines = cml_sizing.model_lines("ss", "low", library)
+    assert lines == [".param corner_factor=1", f".include {tmp_path}/parameters_fet_ss.spice",
+                     f".include {tmp_path}/parameters_res_low.spice", f".include {tmp_path}/res_low__cap_low.spice"]
+    with pytest.raises(cml_sizing.OpError, match="missing"):
+        cml_sizing.model_lines("ss", "typ", library)
+    with pytest.raises(cml_sizing.OpError, match="no section ff"):
+        cml_sizing.model_lines("ff", "low", library)
+
+
+# CELL OP POINT IN NGSPICE
+def test_cell_op_point_at_tt():
+    corners = cml_sizing.read_corners()
+    row, = cml_sizing.measure_corners(["tt"], corners)
+    assert 300 < row["r"] < 3000
+    assert row["i_ss1"] < row["i_ss2"]
+    assert 50e-15 < row["node_c"] < 1e-12
+    assert 1.0 < row["gm_r"] < 5.0
+    assert 0 < row["f_in_low"] < row["f_in_high"]
+
+
+def test_unknown_vector_fails_in_ngspice(tmp_path):
+    corners = cml_sizing.read_corners()
+    ports, devices = cml_sizing.read_cell()
+    wanted = cml_sizing.quantities(ports, devices)
+    wanted["xc1a_c"] = "@c.xdut.xc1a.nothing[capacitance]"
+    with pytest.raises(cml_sizing.OpError, match="no such device"):
+        cml_sizing.run_op(corners["tt"], ports, wanted, tmp_path, "tt")

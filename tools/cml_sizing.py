@@ -18,7 +18,7 @@ CELL = ROOT / "circuits" / "cml_div23.sp"
 LIMITS = ROOT / "signoff" / "cml_div23.limits.toml"
 
 # DESIGN POINT
-# These are the tt design targets of the printout. The corner table reads every size from the cell's netlist.
+# Targets of the tt printout. The corner table uses only n, v_in, coupling and the input range, and measures the rest.
 # f_osc is well above the 0.49 GHz that centres 0.75 to 1.3 GHz on paper, because with that much
 # node capacitance the cell stopped at 1.34 GHz at ss in the divider bench. The tails run at a low
 # gm/ID so that the clock cannot pump their mean current far above the replica's.
@@ -250,8 +250,8 @@ def load_resistance(resistors, corner):
 
 
 # CORNERS AND CROSSINGS
-# The hot crossings with low passives come from the cell's limits. ff_hot is also judged at 1.89 V,
-# and ss is added at -40 C, where the slow devices are coldest.
+# Corners and hot crossings with low passives come from the cell's limits. ff_hot is also run at 1.89 V
+# as its row asks, and ss at -40 C.
 EXTRA_CROSSINGS = {
     "ff_hot_1v89": ("ff_hot", {"vdd": 1.89}),
     "ss_cold": ("ss", {"temp": -40}),
@@ -466,8 +466,9 @@ def run_op(corner, ports, wanted, workdir, name):
     except FileNotFoundError:
         raise OpError("ngspice not found") from None
     log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", log):
-        raise OpError(f"ngspice failed at {name}:\n{log[-2000:]}")
+    errors = re.findall(r"(?im)^\s*(?:error|fatal)\b.*$", log)
+    if result.returncode != 0 or errors:
+        raise OpError(f"ngspice failed at {name}:\n" + "\n".join(errors[:5] or log.splitlines()[-20:]))
     if not datafile.is_file():
         raise OpError(f"ngspice wrote no op point at {name}")
     return datafile.read_text()
@@ -500,9 +501,9 @@ def parse_op(text, names):
 # MEASURED FIGURES
 def device_capacitances(values, name):
     """Gate-drain, gate-source, gate-bulk and junction capacitances, overlaps included."""
-    get = lambda parameter: values[f"{name}_{parameter}"]  # noqa: E731
-    return {"gd": get("cgdo") - get("cgd"), "gs": get("cgso") - get("cgs"), "gb": get("cgbo") - get("cgb"),
-            "db": get("capbd"), "sb": get("capbs")}
+    caps = {parameter: values[f"{name}_{parameter}"] for parameter in MOS_PARAMETERS}
+    return {"gd": caps["cgdo"] - caps["cgd"], "gs": caps["cgso"] - caps["cgs"], "gb": caps["cgbo"] - caps["cgb"],
+            "db": caps["capbd"], "sb": caps["capbs"]}
 
 
 def node_capacitance_measured(devices, values, node, complement):
@@ -536,8 +537,11 @@ def node_capacitance_measured(devices, values, node, complement):
 
 def latch_figures(devices, values, outputs, vdd):
     roles = latch_devices(devices, outputs)
-    get = lambda device, parameter: values[f"{device['name']}_{parameter}"]  # noqa: E731
     positive, negative = outputs
+
+    def get(device, parameter):
+        return values[f"{device['name']}_{parameter}"]
+
     for role in ("data", "regenerative"):
         first, second = (get(device, "id") for device in roles[role])
         if first <= 0 or second <= 0 or abs(first - second) > BALANCE * (first + second):
