@@ -1,5 +1,11 @@
 ravel-clk divider: CML 2/3 cell input range at both moduli, 300 mV differential sine
 
+* BLOCKS AROUND THE CELL
+* The bias block and the converters come from their own files, so that a configuration listing only the
+* cell keeps them as schematics, and one that lists them replaces these copies with its own.
+.include $ROOT/circuits/bias_beta.sp
+.include $ROOT/circuits/cml2cmos.sp
+
 * SUPPLIES
 .csparam supply = {vdd}
 Vdd vdd 0 {vdd}
