@@ -81,7 +81,7 @@ The rows that are not met, and every part of the specification not built yet, st
 
 ## Tools
 
-The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Magic, Netgen and KLayout for the drawn cell, Python 3 with `venv` (numpy, matplotlib, pytest, cocotb and gdstk come from PyPI through `requirements.txt`), and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` and of `signoff/cml_div23.toml` (DRC, LVS and the divider rows of the drawn CML cell) against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
+The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Magic, Netgen and KLayout for the drawn cell, Python 3 with `venv` (numpy, matplotlib, pytest, cocotb and gdstk come from PyPI through `requirements.txt`), and the kit under `$PDK_ROOT`. Sign-off is the command `signoff`, which judges every row of `signoff/pll.toml` and of `signoff/cml_div23.toml` (DRC, LVS and the divider rows of the drawn CML cell) against the specification's limits. The divider bench of `signoff/cml_div23.toml` holds the drawn cell as its only listed cell. Its deck feeds the cell from the bias block and loads it with the two converters, both included from the deck's own netlist, and those two blocks are judged on their schematics in `signoff/pll.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
 
 ## Use
 
