@@ -5,11 +5,13 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 * fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.36 GHz at ss,
 * 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12
 * (707 input periods, the last judged div edge near 707) and a few more for the divider's delay.
+* The slow lane sits below the oscillator's lowest floor (0.37 GHz at ss -40 C), because the band search counts
+* div on every band. The 0.75 and 1.3 GHz lanes are the divider's required range.
 * Only the clamp lane gives the settling figures, so it alone runs at 25 steps an input period. The
 * other lanes, which are judged by period length alone, step at most 64 ps, 1/12 of a 1.3 GHz period.
-* At 139 ps (12 steps at 0.6 GHz) the 0.6 GHz lane lost two input periods in ten div periods at ff, and
-* at 25 steps or at 64 ps it divides right.
-.param fslow=0.6g flow=0.75g fhigh=1.3g fin=1g periods=712 steps=12 clampsteps=25
+* The limit follows the cell's edges, not the input period. At 139 ps a 0.6 GHz lane lost two input
+* periods in ten div periods at ff, and at 64 ps it divided right.
+.param fslow=0.35g flow=0.75g fhigh=1.3g fin=1g periods=712 steps=12 clampsteps=25
 .param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.7g : 2.1g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods} steps={steps} clampsteps={clampsteps}
 
@@ -23,11 +25,12 @@ xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd
 xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCO-LIKE INPUT
-* Ring swing, 0.3 V peak each side about 0.9 V, through 100 ohm. The cell couples it in through its own capacitors.
-vinp sp 0 sin(0.9 0.3 {fin})
-vinn sn 0 sin(0.9 -0.3 {fin})
-rinp sp clkp 100
-rinn sn clkn 100
+* The divider row's drive, 0.15 V peak each side about 0.9 V (300 mV differential), through 50 ohm.
+* The cell couples it in through its own capacitors.
+vinp sp 0 sin(0.9 0.15 {fin})
+vinn sn 0 sin(0.9 -0.15 {fin})
+rinp sp clkp 50
+rinn sn clkn 50
 
 * DIVIDER AND ITS LOAD
 xchain vdd 0 ib clkp clkn r0 r1 r2 r3 div div_chain
@@ -94,7 +97,7 @@ foreach lane 0 1 2 3
   option klu
   let tstop = periods/f
   tran $&tmax $&tstop 0 $&tmax
-  wrdata chain_lane$lane v(div) v(r0) v(r1) v(r2) v(r3) v(xchain.mop) v(xchain.mon) v(xchain.xcell1.ckp) v(xchain.xcell1.ckn) v(xchain.clk2) v(xchain.xcell2.sb) v(xchain.clk3) v(xchain.xcell3.sb)
+  wrdata chain_lane$lane v(div) v(r0) v(r1) v(r2) v(r3) v(xchain.mop) v(xchain.mon) v(xchain.xcell1.ckp) v(xchain.xcell1.ckn) v(xchain.clk2) v(xchain.xcell2.sb) v(xchain.clk3) v(xchain.xcell3.sb) v(xchain.op) v(xchain.on) v(xchain.mi1) v(xchain.xcell1.mit)
   echo "lane $lane at $&f Hz written"
 end
 .endc
