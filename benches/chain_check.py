@@ -17,6 +17,8 @@ COLUMNS = {
     "ckp": "v(xchain.xcell1.ckp)", "ckn": "v(xchain.xcell1.ckn)",
     "clk2": "v(xchain.clk2)", "sb2": "v(xchain.xcell2.sb)",
     "clk3": "v(xchain.clk3)", "sb3": "v(xchain.xcell3.sb)",
+    "op": "v(xchain.op)", "on": "v(xchain.on)",
+    "mi1": "v(xchain.mi1)", "mit": "v(xchain.xcell1.mit)",
 }
 RATIO_BITS = ("r0", "r1", "r2", "r3")
 PERIOD_TOLERANCE = 0.25   # input periods; one missing or extra input period reads 1.0
@@ -186,6 +188,47 @@ def settle_times(lane, edges, falls, vdd):
     return upper, bit0
 
 
+# MODULUS SETUP
+
+def modulus_setup(lane, start, end, vdd):
+    """Per move of mi1 between start and end, the setup of mit before the rise of o that must take it.
+
+    Cell 2 moves mi1 on a fall of clk2, which follows a fall of o. Latch 3 of cell 1 passes
+    mi AND o, so the next rise of o must see the new level at the switch gate (mit). That rise is
+    the deadline, half an input period ahead of the clock fall that opens latch 3. It is found from
+    the fall of clk2 that moved mi1, never from mit, so a mit that misses its rise reads negative.
+    """
+    time = lane["time"]
+    threshold = vdd / 2
+    output = lane["op"] - lane["on"]
+    output_rises = crossings(time, output, 0.0)
+    output_falls = crossings(time, output, 0.0, rising=False)
+    clock_falls = crossings(time, lane["clk2"], threshold, rising=False)
+    setups = {}
+    delays = []
+    for rising in (True, False):
+        arrivals = crossings(time, lane["mit"], threshold, rising)
+        setups[rising] = []
+        for move in crossings(time, lane["mi1"], threshold, rising):
+            if not start < move < end:
+                continue
+            launch = last_before(output_falls, last_before(clock_falls, move))
+            deadline = first_after(output_rises, launch) if np.isfinite(launch) else np.nan
+            arrival = first_after(arrivals, move)
+            if not np.isfinite(deadline) or not np.isfinite(arrival):
+                raise MeasurementError(f"mi1 {'rise' if rising else 'fall'} at {move * 1e9:.3f} ns has no "
+                                       "launching clk2 fall, no rise of o after it, or no mit move")
+            setups[rising].append(deadline - arrival)
+            delays.append(arrival - move)
+    if not setups[True] or not setups[False]:
+        raise MeasurementError("mi1 never rose or never fell in the judged periods")
+    return {
+        "rise": float(np.min(setups[True])),
+        "fall": float(np.min(setups[False])),
+        "delay": float(np.max(delays)),
+    }
+
+
 # LANE
 
 def analyse_lane(lane, fin, expected, vdd):
@@ -214,6 +257,7 @@ def analyse_lane(lane, fin, expected, vdd):
     upper_margin = np.minimum(instants["cell2"], instants["cell3"])[upper_moved] - upper[upper_moved]
     bit0_margin = instants["cell1"][bit0_moved] - bit0[bit0_moved]
     offsets = {cell: instants[cell] - judged_edges[:-1] for cell in instants}
+    setup = modulus_setup(lane, judged_edges[0], judged_edges[-1], vdd)
     return {
         "periods": len(expected),
         "wrong": len(wrong),
@@ -224,6 +268,10 @@ def analyse_lane(lane, fin, expected, vdd):
         "settle": float(np.max(upper[upper_moved] - judged_edges[:-1][upper_moved])),
         "bit0_settle": float(np.max(bit0[bit0_moved] - judged_falls[:-1][bit0_moved])),
         "sample": {cell: float(np.min(values)) for cell, values in offsets.items()},
+        "mit_setup": min(setup["rise"], setup["fall"]),
+        "mit_rise_setup": setup["rise"],
+        "mit_fall_setup": setup["fall"],
+        "mit_delay": setup["delay"],
     }
 
 
@@ -263,6 +311,7 @@ def report(results):
         lines.append(f"wrong_periods_{tag} = {result['wrong']}")
         lines.append(f"checked_periods_{tag} = {result['periods']}")
         lines.append(f"transitions_{tag} = {result['transitions']}")
+        lines.append(f"mit_setup_{tag}_ps = {result['mit_setup'] * 1e12:.1f}")
     clamp = results[max(results)]
     lines.append(f"settle_margin_ps = {clamp['settle_margin'] * 1e12:.1f}")
     lines.append(f"upper_margin_ps = {clamp['upper_margin'] * 1e12:.1f}")
@@ -271,6 +320,10 @@ def report(results):
     lines.append(f"bit0_settle_ps = {clamp['bit0_settle'] * 1e12:.1f}")
     for cell, offset in clamp["sample"].items():
         lines.append(f"sample_{cell}_ps = {offset * 1e12:.1f}")
+    lines.append(f"mit_setup_ps = {clamp['mit_setup'] * 1e12:.1f}")
+    lines.append(f"mit_rise_setup_ps = {clamp['mit_rise_setup'] * 1e12:.1f}")
+    lines.append(f"mit_fall_setup_ps = {clamp['mit_fall_setup'] * 1e12:.1f}")
+    lines.append(f"mi_to_mit_ps = {clamp['mit_delay'] * 1e12:.1f}")
     return lines
 
 

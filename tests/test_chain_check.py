@@ -18,6 +18,9 @@ EDGE = 20e-12
 MOP_LEAD = 50e-12      # mop rises this long before the div edge
 CELL2_DELAY = 1.5      # first armed clk2 rise after the edge, input periods
 CELL3_DELAY = 2.5
+CONVERTER = 60e-12     # o leads clk2
+MODULUS_DELAY = 40e-12 # clk2 fall to the move of mi1
+MIT_DELAY = 100e-12    # mi1 to mit
 
 
 def ramp(time, instants, levels, start_level):
@@ -40,13 +43,17 @@ def pulses(time, rises, width, high=VDD, low=0.0):
 
 
 def synthetic_lane(ratios, lengths=None, settle=None, bit0_settle=None, bit0_early=True, r1_lag=0.0,
-                   mop_lead=MOP_LEAD, mid_level_at=None):
+                   mop_lead=MOP_LEAD, mid_level_at=None, mit_rise=None, mit_fall=None):
     """A lane whose k-th div period lasts lengths[k] input periods with ratios[k] applied in it.
 
     div is high for one input period. r3 and r2 move settle[k] after edge k, r1 r1_lag later. r0
     moves bit0_settle[k] after the falling edge of div in period k - 1, or after edge k itself if
-    bit0_early is false.
+    bit0_early is false. o is clk2 moved CONVERTER earlier. mi1 rises MODULUS_DELAY after the fall of
+    the armed clk2 pulse in period k and falls after the spare one, and mit follows mi1 by mit_rise[k]
+    and mit_fall[k].
     """
+    mit_rise = [MIT_DELAY] * len(ratios) if mit_rise is None else mit_rise
+    mit_fall = [MIT_DELAY] * len(ratios) if mit_fall is None else mit_fall
     lengths = list(ratios) if lengths is None else lengths
     settle = [120e-12] * len(ratios) if settle is None else settle
     bit0_settle = [120e-12] * len(ratios) if bit0_settle is None else bit0_settle
@@ -84,6 +91,17 @@ def synthetic_lane(ratios, lengths=None, settle=None, bit0_settle=None, bit0_ear
         spare = edges[:-1] + (delay + 3) * PERIOD
         lane[clock] = pulses(time, np.sort(np.concatenate([armed, spare])), PERIOD / 2)
         lane[swallow] = VDD - pulses(time, armed - PERIOD / 4, PERIOD / 2)
+
+    # o, mi1 and mit around cell 2's clock
+    armed = edges[:-1] + CELL2_DELAY * PERIOD
+    output = pulses(time, np.sort(np.concatenate([armed, armed + 3 * PERIOD])) - CONVERTER, PERIOD / 2,
+                    high=0.2, low=-0.2)
+    lane["op"], lane["on"] = output / 2 + 1.5, -output / 2 + 1.5
+    rises = armed + PERIOD / 2 + MODULUS_DELAY
+    falls = rises + 3 * PERIOD
+    lane["mi1"] = ramp(time, np.ravel(np.column_stack([rises, falls])), [VDD, 0.0] * len(rises), 0.0)
+    lane["mit"] = ramp(time, np.ravel(np.column_stack([rises + mit_rise, falls + mit_fall])),
+                       [VDD, 0.0] * len(rises), 0.0)
     return lane
 
 
@@ -233,6 +251,66 @@ def test_late_bit0_gives_a_negative_margin():
     assert result["settle_margin"] == pytest.approx(-100e-12, abs=3e-12)
 
 
+# MODULUS SETUP
+
+RISE_SETUP = 2.5 * PERIOD - CONVERTER - MODULUS_DELAY
+FALL_SETUP = 3.5 * PERIOD - CONVERTER - MODULUS_DELAY   # shortest judged period, 7 input periods
+
+
+def test_modulus_setup_reads_exact():
+    result = analyse(synthetic_lane(SEQUENCE))
+    assert result["mit_rise_setup"] == pytest.approx(RISE_SETUP - MIT_DELAY, abs=3e-12)
+    assert result["mit_fall_setup"] == pytest.approx(FALL_SETUP - MIT_DELAY, abs=3e-12)
+    assert result["mit_setup"] == pytest.approx(RISE_SETUP - MIT_DELAY, abs=3e-12)
+    assert result["mit_delay"] == pytest.approx(MIT_DELAY, abs=3e-12)
+
+
+@pytest.mark.parametrize("first, second", [(300e-12, 400e-12), (400e-12, 300e-12)])
+def test_latest_mit_rise_sets_the_setup(first, second):
+    mit_rise = [MIT_DELAY] * len(SEQUENCE)
+    mit_rise[2], mit_rise[5] = first, second
+    result = analyse(synthetic_lane(SEQUENCE, mit_rise=mit_rise))
+    assert result["mit_setup"] == pytest.approx(RISE_SETUP - 400e-12, abs=3e-12)
+    assert result["mit_delay"] == pytest.approx(400e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.2e-9, 1.9e-9), (1.9e-9, 1.2e-9)])
+def test_worse_of_rise_and_fall_sets_the_setup(rise, fall):
+    mit_rise = [MIT_DELAY] * len(SEQUENCE)
+    mit_fall = [MIT_DELAY] * len(SEQUENCE)
+    mit_rise[3], mit_fall[2] = rise, fall
+    result = analyse(synthetic_lane(SEQUENCE, mit_rise=mit_rise, mit_fall=mit_fall))
+    assert result["mit_rise_setup"] == pytest.approx(RISE_SETUP - rise, abs=3e-12)
+    assert result["mit_fall_setup"] == pytest.approx(FALL_SETUP - fall, abs=3e-12)
+    expected = min(RISE_SETUP - rise, FALL_SETUP - fall)
+    assert result["mit_setup"] == pytest.approx(expected, abs=3e-12)
+
+
+def test_late_mit_rise_reads_negative():
+    # mit misses its rise of o by 150 ps, and the next rise of o must not stand in
+    mit_rise = [MIT_DELAY] * len(SEQUENCE)
+    mit_rise[4] = RISE_SETUP + 150e-12
+    result = analyse(synthetic_lane(SEQUENCE, mit_rise=mit_rise))
+    assert result["mit_rise_setup"] == pytest.approx(-150e-12, abs=3e-12)
+    assert result["mit_setup"] == pytest.approx(-150e-12, abs=3e-12)
+
+
+def test_late_mit_fall_reads_negative():
+    mit_fall = [MIT_DELAY] * len(SEQUENCE)
+    mit_fall[2] = FALL_SETUP + 80e-12
+    result = analyse(synthetic_lane(SEQUENCE, mit_fall=mit_fall))
+    assert result["mit_fall_setup"] == pytest.approx(-80e-12, abs=3e-12)
+    assert result["mit_setup"] == pytest.approx(-80e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("name", ["mit", "mi1"])
+def test_modulus_signal_that_never_moves_fails(name):
+    lane = synthetic_lane(SEQUENCE)
+    lane[name] = np.zeros_like(lane["time"])
+    with pytest.raises(chain_check.MeasurementError):
+        analyse(lane)
+
+
 def test_upper_bit_between_levels_fails():
     lane = synthetic_lane(SEQUENCE, mid_level_at=("r2", 10 * PERIOD + 11 * PERIOD))
     with pytest.raises(chain_check.MeasurementError):
@@ -300,6 +378,20 @@ def test_missing_column_fails(tmp_path):
         chain_check.read_lane(str(path))
 
 
+@pytest.mark.parametrize("name", ["op", "on", "mi1", "mit"])
+def test_missing_modulus_column_fails(tmp_path, name):
+    lane = synthetic_lane(SEQUENCE)
+    columns = dict(chain_check.COLUMNS)
+    del columns[name]
+    path = tmp_path / "chain_lane0"
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + list(columns.values())) + "\n")
+        for row in zip(*(lane[key] for key in ["time"] + list(columns))):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    with pytest.raises(chain_check.MeasurementError):
+        chain_check.read_lane(str(path))
+
+
 def test_missing_lane_in_log_fails(tmp_path):
     (tmp_path / "run.log").write_text("lane 0 at 6e+08 Hz written\nlane 1 at 7.5e+08 Hz written\n")
     with pytest.raises(chain_check.MeasurementError):
@@ -318,11 +410,14 @@ def test_main_fails_without_run(tmp_path, monkeypatch):
 
 def test_report_names_worst_and_clamp():
     base = {"periods": 65, "transitions": 64, "settle": 3e-10, "bit0_settle": 3.2e-10,
-            "sample": {"cell1": 5e-10, "cell2": 9e-10, "cell3": 1.5e-9}}
+            "sample": {"cell1": 5e-10, "cell2": 9e-10, "cell3": 1.5e-9}, "mit_delay": 1.2e-10}
     results = {
-        6e8: dict(base, wrong=0, settle_margin=1e-9, upper_margin=1e-9, bit0_margin=2e-9),
-        1.6e9: dict(base, wrong=2, settle_margin=-5e-11, upper_margin=6e-10, bit0_margin=-5e-11),
-        1.3e9: dict(base, wrong=1, settle_margin=-7e-11, upper_margin=-7e-11, bit0_margin=1e-10),
+        6e8: dict(base, wrong=0, settle_margin=1e-9, upper_margin=1e-9, bit0_margin=2e-9,
+                  mit_setup=-2e-10, mit_rise_setup=-2e-10, mit_fall_setup=1e-9),
+        1.6e9: dict(base, wrong=2, settle_margin=-5e-11, upper_margin=6e-10, bit0_margin=-5e-11,
+                    mit_setup=3e-10, mit_rise_setup=4e-10, mit_fall_setup=3e-10),
+        1.3e9: dict(base, wrong=1, settle_margin=-7e-11, upper_margin=-7e-11, bit0_margin=1e-10,
+                    mit_setup=1e-10, mit_rise_setup=1e-10, mit_fall_setup=5e-10),
     }
     lines = chain_check.report(results)
     assert "wrong_periods = 3" in lines
@@ -331,6 +426,10 @@ def test_report_names_worst_and_clamp():
     assert "settle_margin_ps = -50.0" in lines
     assert "upper_margin_ps = 600.0" in lines
     assert "bit0_margin_ps = -50.0" in lines
+    assert "mit_setup_ps = 300.0" in lines
+    assert "mit_rise_setup_ps = 400.0" in lines
+    assert "mit_fall_setup_ps = 300.0" in lines
+    assert "mit_setup_0p60ghz_ps = -200.0" in lines
 
 
 # SEQUENCE
