@@ -94,7 +94,19 @@ The drawn cell measures 108.6 × 56.1 µm (6093.4 µm²) and carries 571.7 fF of
 
 ## Divider chain
 
-The whole divider divides every period right at 0.6, 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff), fed a sequence with every transition among 7 to 14. The ratio bits settle 660 ps (tt), 740 ps (ss) and 550 ps (ff) before the earliest cell takes them (chain bench, schematic).
+The whole divider is driven as the divider row drives the cell, 300 mV differential through 50 Ω each side, and is fed a sequence with every transition among 7 to 14. It runs at 0.35 GHz (below the oscillator's lowest floor), at 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff). The modulus setup is the time from mit, the gate of latch 3's modulus switch, to the rise of o that must take it.
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| Wrong div periods at 0.35 GHz (of 65) | 1 | 1 | 11 |
+| Wrong div periods at 0.75 GHz, 1.3 GHz and the clamp | 0 | 0 | 0 |
+| Ratio settled before the earliest cell takes it, clamp | 687 ps | 779.7 ps | 577 ps |
+| Modulus setup at mit, clamp | -1.7 ps | -48.8 ps | 21.4 ps |
+| mi to mit, clamp | 94.2 ps | 122.5 ps | 74.5 ps |
+
+Source: chain bench, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 653d6b7, schematic.
+
+At 0.35 GHz div no longer follows the rise of mo alone. While o rises in the slow clock crossing, mo - mon bumps 0.12 to 0.14 V toward zero, and the AC-coupled converter behind mo trips on that bump once its coupling has settled to the low duty of mo. At tt and ss div moves once by about a quarter of an input period and the count stays right. At ff div moves between the bump and the real rise of mo and gives a second edge about 0.3 input periods after the first in 9 periods of the run. chain_wrong_periods is missed at every corner, and chain_modulus_setup at tt and ss.
 
 ## Output
 
