@@ -195,8 +195,8 @@ def modulus_setup(lane, start, end, vdd):
 
     Cell 2 moves mi1 on a fall of clk2, which follows a fall of o. Latch 3 of cell 1 passes
     mi AND o, so the next rise of o must see the new level at the switch gate (mit). That rise is
-    the deadline, half an input period ahead of the clock fall that opens latch 3. It is found from
-    the fall of clk2 that moved mi1, never from mit, so a mit that misses its rise reads negative.
+    the deadline, although latch 3 opens only on the clock fall after it. It is found from the fall
+    of clk2 that moved mi1, never from mit, so a mit that misses its rise reads negative.
     """
     time = lane["time"]
     threshold = vdd / 2
