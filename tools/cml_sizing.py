@@ -24,20 +24,20 @@ LIMITS = ROOT / "signoff" / "cml_div23.limits.toml"
 # gm/ID so that the clock cannot pump their mean current far above the replica's.
 DESIGN = {
     "n": 2,                  # latches in the ring
-    "i_ss2": 240e-6,         # regenerative pair tail, A
-    "alpha": 0.78,           # I_SS1 / I_SS2
-    "swing": 0.365,          # I_tail * R at tt, V
-    "f_osc": 0.9e9,          # self-oscillation target, Hz
+    "i_ss2": 307e-6,         # regenerative pair tail, A
+    "alpha": 0.61,           # I_SS1 / I_SS2
+    "swing": 0.423,          # I_tail * R at tt, V
+    "f_osc": 0.7e9,          # self-oscillation target, Hz
     "f_in_low": 0.75e9,      # required input range, Hz
     "f_in_high": 1.3e9,
     "v_in": 0.15,            # each side of the 300 mV differential peak, V
     "coupling": 0.95,        # share of the clock reaching the tail gates
     "w_data": 8.0,           # data pair, um
-    "w_regen": 12.0,         # regenerative pair, um
-    "gm_id_tail": 6.0,      # clocked tails, 1/V
+    "w_regen": 24.0,         # regenerative pair, um
+    "gm_id_tail": 5.6,       # clocked tails, 1/V
     "length": 0.15,
     "load_um": 8.0,          # gate width of the next stage on each output, um
-    "wire_f": 4e-15,
+    "wire_f": 30e-15,         # extracted wiring on a latch node
     "vdd": 1.8,
 }
 
