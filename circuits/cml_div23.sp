@@ -100,16 +100,4 @@ XM2 vbias mir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=
 XT0 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 nf=1 ad=0.206 as=0.206 pd=2 ps=2 $ a tenth of one latch's tails at the same density sets vbias
 XCB vbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* WIRE LOADS
-Cwckp ckp vss 8f
-Cwckn ckn vss 8f
-Cwop op vss 4f
-Cwon on vss 4f
-Cwmop mop vss 4f
-Cwmon mon vss 4f
-Cwq1p q1p vss 3f
-Cwq1n q1n vss 3f
-Cwsp sp vss 3f
-Cwsn sn vss 3f
-Cwvbias vbias vss 5f
 .ends cml_div23
