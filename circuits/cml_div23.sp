@@ -7,8 +7,8 @@
 * takes the inverse of the output. A set swallow signal forces a 0, so the output stays low one more input period.
 XD1A q1n on sd1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um, V_Omin 100 mV at I_SS1 187 uA (eq. 15)
 XD1B q1p op sd1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1A q1n q1p sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 12 um, gm R 1.36 at I_SS2 240 uA (eq. 14)
-XN1B q1p q1n sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN1A q1n q1p sn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 um as four 5 um fingers, for regeneration at the hot corners with low passives (12 um gave gm R 1.36 at I_SS2 240 uA, eq. 14)
+XN1B q1p q1n sn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1 sd1 ckn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ I_SS1 187 uA at gm/ID 6, alpha 0.78
 XL1 sn1 ckp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I_SS2 240 uA at gm/ID 6
 XR1A vdd q1p vss sky130_fd_pr__res_high_po w=1.41 l=2.5 $ 854 Ohm, 365 mV swing at 427 uA
@@ -22,8 +22,8 @@ XS1C ss1 ckn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 * PRESCALER LATCH 2
 XD2A on q1p sd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2B op q1n sd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2A on op sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XN2B op on sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN2A on op sn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN2B op on sn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2 sd2 ckp vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XL2 sn2 ckn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR2A vdd op vss sky130_fd_pr__res_high_po w=1.41 l=2.5
@@ -35,8 +35,8 @@ XC2B on vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * mi steers the sampling current into the data pair or straight into mop, which gives mi AND o.
 XD3A mon op sd3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD3B mop on sd3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN3A mon mop sn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XN3B mop mon sn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN3A mon mop sn3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN3B mop mon sn3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC3 sc3 ckn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XL3 sn3 ckp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR3A vdd mop vss sky130_fd_pr__res_high_po w=1.41 l=2.5
@@ -50,8 +50,8 @@ XW3B mop mib sc3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=
 * p gates the swallow signal the same way.
 XD4A sn mop sd4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD4B sp mon sd4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4A sn sp sn4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XN4B sp sn sn4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN4A sn sp sn4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN4B sp sn sn4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC4 sc4 ckp vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 XL4 sn4 ckn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR4A vdd sp vss sky130_fd_pr__res_high_po w=1.41 l=2.5
@@ -62,18 +62,18 @@ XW4A sd4 pt sc4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 XW4B sp pb sc4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CMOS INPUTS
-XIMIBN mib mi vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ minimum inverters, mi and p settle half a cycle before they are used
-XIMIBP mib mi vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XIMITN mit mib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIMITP mit mib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIPBN pb p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XIPBP pb p vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XIPTN pt pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIPTP pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIMIBN mib mi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffers drawn beside the switches they drive, the second twice the first
+XIMIBP mib mi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIMITN mit mib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIMITP mit mib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPBN pb p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPBP pb p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIPTN pt pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIPTP pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLOCK COUPLING
-XKP clkp ckp sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 590 fF, 95 % of the clock reaches the tail gates and clkp sees 27 fF
-XKN clkn ckn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XKP ckp clkp sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 590 fF, 95 % of the clock reaches the tail gates and clkp sees 27 fF; top plate on ckp, so the bottom plate's substrate capacitance loads the source
+XKN ckn clkn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XBP vbias ckp vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kOhm, 24 ns with the coupling cap
 XBN vbias ckn vss sky130_fd_pr__res_high_po w=0.35 l=40
 

@@ -64,37 +64,47 @@ class Channel:
     def nets(self):
         return {p[0] for p in self.pins} | {f[0] for f in self.feeds}
 
-    def assign(self, fixed=None):
-        fixed = fixed or {}
+    def assign(self, outer=()):
         spans = {}
         for net, x in [(p[0], p[1]) for p in self.pins] + self.feeds:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         self.spans = spans
-        tracks = [[] for _ in range(max(fixed.values(), default=-1) + 1)]
+        tracks = []
         self.index = {}
-        order = sorted(fixed, key=fixed.get) + sorted(set(spans) - set(fixed), key=lambda n: (spans[n][0], n))
-        for net in order:
+        for net in sorted(set(spans) - set(outer), key=lambda n: (spans[n][0], n)):
             low, high = spans[net]
             free = [i for i, taken in enumerate(tracks)
                     if all(high + 1.2 < a or b + 1.2 < low for a, b in taken)]
-            i = fixed.get(net, free[0] if free else len(tracks))
+            i = free[0] if free else len(tracks)
             if i == len(tracks):
                 tracks.append([])
             tracks[i].append((low, high))
             self.index[net] = i
-        self.count = len(tracks)
+        self.shields = []
+        for k, net in enumerate(outer):
+            if net == "shield":
+                self.shields.append(len(tracks) + k)
+            elif net:
+                self.index[net] = len(tracks) + k
+        self.count = len(tracks) + len(outer)
         return self.count * TRACK
 
     def place(self, edge):
         sign = 1 if self.upward else -1
         for net, i in self.index.items():
             self.y[net] = edge + sign * (i + 0.5) * TRACK
+        self.shield_y = [edge + sign * (i + 0.5) * TRACK for i in self.shields]
 
     def draw(self):
         for net, (low, high) in self.spans.items():
             y = self.y[net]
             rect("met2", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
+        if self.shields:
+            low = min(self.spans[net][0] for net in self.index if self.index[net] >= self.shields[0])
+            high = max(self.spans[net][1] for net in self.index if self.index[net] >= self.shields[0])
+            for y in self.shield_y:
+                rect("met2", low - 0.8, y - 0.15, high + 0.8, y + 0.15)
         for net, x, row, dy in self.pins:
             y = self.y[net]
             start = row.y0 + dy
@@ -184,43 +194,75 @@ class Row:
 ch_nsd, ch_ngate, ch_psd, ch_pgate = Channel(True), Channel(False), Channel(True), Channel(True)
 nrow = Row("n", ch_nsd, ch_ngate)
 prow = Row("p", ch_psd, ch_pgate)
+islands = []
+
+# DEVICE SIZES
+DATA_W = 8.0      # per device, two fingers
+REGEN_W = 20.0    # per device, four fingers
+TAIL_DATA_W = 3.1
+TAIL_REGEN_W = 4.0
+SWALLOW_W = 6.0
+SWALLOW_TAIL_W = 4.0
+STEER_W = 3.0
+BUFFER_N = (1.0, 2.0)  # first and second inverter
+BUFFER_P = (2.0, 4.0)
+MIN_SLICE = 21.0
+
+
+def buffer(net_in, net_mid, net_out):
+    """Two inverters, the pfets in their own nwell island in the n row."""
+    nrow.mos([net_mid, "vss"], [net_in], BUFFER_N[0])
+    nrow.mos(["vss", net_out], [net_mid], BUFFER_N[1])
+    island = Row("p", ch_nsd, ch_ngate)
+    island.x = nrow.x + 0.4
+    island.tap("vdd")
+    island.mos([net_mid, "vdd"], [net_in], BUFFER_P[0])
+    island.mos(["vdd", net_out], [net_mid], BUFFER_P[1])
+    islands.append(island)
+    nrow.x = island.x + 0.4
+
 
 # LATCHES
 # Every latch is the same slice. Each pair is split into mirrored halves (ABBA), so both
 # outputs see the same drain area, and the two clocked tails sit together in the middle.
-SLICE = 21.0
+# Latch 4 sits beside latch 1, so that sp and sn reach the swallow switches directly.
 LATCHES = [
     # q+, q-, data+, data-, tail, clock of data tail, clock of cross tail
-    dict(qp="q1p", qn="q1n", dp="op", dn="on", sd="sd1", sc="sd1", sn="sn1", ckd="ckn", ckc="ckp"),
-    dict(qp="op", qn="on", dp="q1n", dn="q1p", sd="sd2", sc="sd2", sn="sn2", ckd="ckp", ckc="ckn"),
-    dict(qp="mop", qn="mon", dp="on", dn="op", sd="sd3", sc="sc3", sn="sn3", ckd="ckn", ckc="ckp"),
-    dict(qp="sp", qn="sn", dp="mon", dn="mop", sd="sd4", sc="sc4", sn="sn4", ckd="ckp", ckc="ckn"),
+    dict(name=2, qp="op", qn="on", dp="q1n", dn="q1p", sd="sd2", sc="sd2", sn="sn2", ckd="ckp", ckc="ckn"),
+    dict(name=1, qp="q1p", qn="q1n", dp="op", dn="on", sd="sd1", sc="sd1", sn="sn1", ckd="ckn", ckc="ckp"),
+    dict(name=4, qp="sp", qn="sn", dp="mon", dn="mop", sd="sd4", sc="sc4", sn="sn4", ckd="ckp", ckc="ckn"),
+    dict(name=3, qp="mop", qn="mon", dp="on", dn="op", sd="sd3", sc="sc3", sn="sn3", ckd="ckn", ckc="ckp"),
 ]
-for index, latch in enumerate(LATCHES):
-    nrow.x = index * SLICE
+starts = []
+x = 0.0
+for latch in LATCHES:
+    starts.append(x)
+    nrow.x = x
+    qp, qn, sn = latch["qp"], latch["qn"], latch["sn"]
     nrow.tap("vss")
-    nrow.mos([latch["qn"], latch["sd"], latch["qp"]], [latch["dn"], latch["dp"]], 4)
-    nrow.mos([latch["qp"], latch["sd"], latch["qn"]], [latch["dp"], latch["dn"]], 4)
-    nrow.mos([latch["sc"], "vss"], [latch["ckd"]], 3.1)
-    nrow.mos(["vss", latch["sn"]], [latch["ckc"]], 4)
-    nrow.mos([latch["qn"], latch["sn"], latch["qp"]], [latch["qp"], latch["qn"]], 6)
-    nrow.mos([latch["qp"], latch["sn"], latch["qn"]], [latch["qn"], latch["qp"]], 6)
+    nrow.mos([qn, latch["sd"], qp], [latch["dn"], latch["dp"]], DATA_W / 2)
+    nrow.mos([qp, latch["sd"], qn], [latch["dp"], latch["dn"]], DATA_W / 2)
+    nrow.mos([latch["sc"], "vss"], [latch["ckd"]], TAIL_DATA_W)
+    nrow.mos(["vss", sn], [latch["ckc"]], TAIL_REGEN_W)
+    nrow.mos([qn, sn, qp, sn, qn], [qp, qn, qn, qp], REGEN_W / 4)
+    nrow.mos([qp, sn, qn, sn, qp], [qn, qp, qp, qn], REGEN_W / 4)
     nrow.tap("vss")
-    if index == 0:
-        nrow.mos(["q1p", "ss1", "vdd"], ["sp", "sn"], 6)
-        nrow.mos(["ss1", "vss"], ["ckn"], 4)
-    elif index == 2:
-        nrow.mos(["sd3", "sc3", "mop"], ["mit", "mib"], 3)
-    elif index == 3:
-        nrow.mos(["sd4", "sc4", "sp"], ["pt", "pb"], 3)
-    assert nrow.x < (index + 1) * SLICE, nrow.x
+    body = nrow.x - x
+    if latch["name"] == 1:
+        nrow.mos(["q1p", "ss1", "vdd"], ["sp", "sn"], SWALLOW_W)
+        nrow.mos(["ss1", "vss"], ["ckn"], SWALLOW_TAIL_W)
+    elif latch["name"] == 3:
+        nrow.mos(["sd3", "sc3", "mop"], ["mit", "mib"], STEER_W)
+        buffer("mi", "mib", "mit")
+    elif latch["name"] == 4:
+        nrow.mos(["sd4", "sc4", "sp"], ["pt", "pb"], STEER_W)
+        buffer("p", "pb", "pt")
+    x = max(nrow.x + 0.2, x + MIN_SLICE)
+ends = starts[1:] + [x]
 
-# INVERTERS AND REPLICA, N SIDE
-RIGHT = 4 * SLICE
+# REPLICA, N SIDE
+RIGHT = x
 nrow.x = RIGHT
-nrow.tap("vss")
-nrow.mos(["mib", "vss", "pb"], ["mi", "p"], 0.65)
-nrow.mos(["mit", "vss", "pt"], ["mib", "pb"], 1)
 nrow.tap("vss")
 nrow.mos(["vbias", "vss"], ["vbias"], 0.71)
 nrow.mos(["ib_cml", "vss"], ["ib_cml"], 2, l=1)
@@ -233,12 +275,9 @@ nrow.skip(0.3)
 nrow.tap("vss")
 right_n = nrow.x
 
-# INVERTERS AND REPLICA, P SIDE
+# REPLICA, P SIDE
 # The p row sits above the right end of the n row, under the long resistors.
 prow.x = RIGHT
-prow.tap("vdd")
-prow.mos(["mib", "vdd", "pb"], ["mi", "p"], 1.3)
-prow.mos(["mit", "vdd", "pt"], ["mib", "pb"], 2)
 prow.tap("vdd")
 prow.mos(["pbias", "vdd", "ota"], ["pbias", "pbias"], 4, l=1)
 prow.mos(["oa", "ota", "vg"], ["vref", "vrep"], 4, l=0.5)
@@ -265,10 +304,9 @@ def column(x, fixed=False, low=-1e9):
 # PASSIVES, X PLACEMENT
 LOAD_W, LOAD_L = 1.41, 2.5
 loads = []
-for index, latch in enumerate(LATCHES):
-    base = index * SLICE
+for start, latch in zip(starts, LATCHES):
     for k, net in enumerate([latch["qp"], latch["qn"]]):
-        x = base + 6.0 + k * 3.0
+        x = start + 6.0 + k * 3.0
         loads.append((x, net, column(x + LOAD_W / 2, fixed=True)))
 
 # clock bias resistors as series segments, each pair joined at the top
@@ -283,10 +321,30 @@ for first, second, width, length in LONG:
     longs.append((pair, width, length))
 long_right = x - 0.9
 
+# node caps centred over the latch body
+NODE_CAP = 7.5
+node_caps = []
+for start, latch in zip(starts, LATCHES):
+    centre = start + body / 2
+    for k, net in enumerate([latch["qp"], latch["qn"]]):
+        x = centre - 0.42 - NODE_CAP if k == 0 else centre + 0.42
+        node_caps.append((x, net, column(x + NODE_CAP / 2)))
+
+
+def gap_centre(k):
+    """Middle of the gap between the node caps of slices k and k + 1."""
+    return (node_caps[2 * k + 1][0] + NODE_CAP + node_caps[2 * k + 2][0]) / 2
+
+
+CLOCK_CAP = 17.0
+middle = gap_centre(1)
+clock_caps = [(middle - 0.9 - CLOCK_CAP, "clkp", "ckp", column(middle - 0.9, fixed=True)),
+              (middle + 0.9, "clkn", "ckn", column(middle + 0.9, fixed=True))]
+
 # The replica resistors stay whole, along the bottom, because each extra head would shift the swing.
 PRECISION = [("vrep", "vss", 1.41, 33.0), ("vss", "vref", 0.69, 8.5), ("vref", "vdd", 0.69, 40.0)]
 precision = []
-x = 1.0
+x = 0.0  # keeps the second strip's heads clear of the clock columns
 for first, second, width, length in PRECISION:
     heads = []
     for net, centre in ((first, x + 1.04), (second, x + length + 3.12)):
@@ -296,19 +354,6 @@ for first, second, width, length in PRECISION:
     precision.append((x, width, length, heads))
     x += length + 4.16 + 1.0
 
-NODE_CAP = 7.5
-node_caps = []
-for index, latch in enumerate(LATCHES):
-    centre = index * SLICE + SLICE / 2
-    for k, net in enumerate([latch["qp"], latch["qn"]]):
-        x = centre - 0.42 - NODE_CAP if k == 0 else centre + 0.42
-        node_caps.append((x, net, column(x + NODE_CAP / 2)))
-
-CLOCK_CAP = 17.0
-middle = 2 * SLICE
-clock_caps = [(middle - 0.9 - CLOCK_CAP, "clkp", "ckp", column(middle - 0.9, fixed=True)),
-              (middle + 0.9, "clkn", "ckn", column(middle + 0.9, fixed=True))]
-
 BIAS_CAP = 15.0
 # the bias caps flank the clock caps, with their columns outside the node cap plates
 first_cap = node_caps[0][0]
@@ -316,14 +361,14 @@ last_cap = node_caps[-1][0] + NODE_CAP
 bias_caps = [(first_cap, "vg", column(first_cap - 1.68, fixed=True)),
              (last_cap - BIAS_CAP, "vbias", column(last_cap + 1.68, fixed=True))]
 
-vss_columns = [column(SLICE * k) for k in (1, 3)]
-vdd_columns = [column(SLICE * k + 3.0) for k in range(4)]
+vss_columns = [column(gap_centre(k), fixed=True) for k in (0, 2)]
+vdd_columns = [column(start + 3.0) for start in starts]
 
 # met3 columns from the passives down to their channel
 anchors = [(net, cx) for x, net, cx in loads + [p for pair, _, _ in longs for p in pair]]
 anchors += [head for _, _, _, heads in precision for head in heads]
 anchors += [(net, cx) for x, net, cx in node_caps + bias_caps]
-anchors += [(bottom, cx) for x, top, bottom, cx in clock_caps]
+anchors += [(plate, cx) for x, source, plate, cx in clock_caps]
 anchors += [("vss", cx) for cx in vss_columns] + [("vdd", cx) for cx in vdd_columns]
 for net, cx in anchors:
     target = ch_ngate if net in ("ckp", "ckn") else ch_nsd
@@ -344,12 +389,16 @@ for net in sorted(set().union(*[c.nets() for c in channels])):
     spines[net] = (cx, where)
 
 # Y PLACEMENT
+# The clocks take the outer gate tracks, one apart and each between a vss shield and the gap,
+# so that both see the same neighbours and every latch output crosses them alike.
 nrow.y0 = 0.0
+for island in islands:
+    island.y0 = 0.0
 h1 = ch_nsd.assign()
-h2 = ch_ngate.assign({"ckp": 1, "ckn": 3})  # one track apart, to keep the clocks' mutual capacitance low
+h2 = ch_ngate.assign(("shield", "ckp", None, "ckn", "shield"))
 h3 = ch_psd.assign()
 h4 = ch_pgate.assign()
-top_n = nrow.height + 0.5
+top_n = max([nrow.height] + [island.height for island in islands]) + 0.5
 ch_nsd.place(top_n)
 ch_ngate.place(-0.65)
 ch_pgate.place(top_n + h1 + 0.6)
@@ -360,7 +409,7 @@ RES_Y = top_n + h1 + 1.0
 RAIL_Y = RES_Y + LOAD_L + 2.08 + 1.08
 PLATE_Y = RES_Y + LOAD_L + 4.16 + 2.8
 
-for row in (nrow, prow):
+for row in [nrow, prow] + islands:
     row.draw()
 for c in channels:
     c.draw()
@@ -412,14 +461,14 @@ def drop(net, cx, y, target):
     rect("met3", cx - 0.25, target.y[net] - 0.2, cx + 0.25, y + 0.2)
 
 
-for index in range(4):
-    group = [load for load in loads if index * SLICE <= load[0] < (index + 1) * SLICE]
+for start, end in zip(starts, ends):
+    group = [load for load in loads if start <= load[0] < end]
     for x, net, cx in group:
         bottom, top = resistor(x, RES_Y, LOAD_W, LOAD_L)
         drop(net, cx, bottom, ch_nsd)
         cuts("via1", 0.15, 0.17, x + 0.1, top - 0.075, x + LOAD_W - 0.1, top + 0.075)
     implants(group[0][0], RES_Y, group[-1][0] + LOAD_W, RES_Y + LOAD_L + 4.16)
-rect("met2", 0.5, RAIL_Y - 0.25, 4 * SLICE - 0.5, RAIL_Y + 0.25)
+rect("met2", 0.5, RAIL_Y - 0.25, RIGHT - 0.5, RAIL_Y + 0.25)
 for cx in vdd_columns:
     rect("via2", cx - 0.1, RAIL_Y - 0.1, cx + 0.1, RAIL_Y + 0.1)
     rect("met3", cx - 0.25, ch_nsd.y["vdd"] - 0.2, cx + 0.25, RAIL_Y + 0.2)
@@ -442,7 +491,7 @@ for x, width, length, heads in precision:
         rect("met2", cx - 0.225, bottom_y - width / 2 - 0.3, cx + 0.225, bottom_y - width / 2 + 0.3)
         rect("via2", cx - 0.1, bottom_y - width / 2 - 0.1, cx + 0.1, bottom_y - width / 2 + 0.1)
         rect("met3", cx - 0.25, bottom_y - width / 2 - 0.3, cx + 0.25, ch_nsd.y[net] + 0.2)
-implants(1.0, bottom_y - 1.41, x + length + 4.16, bottom_y)
+implants(precision[0][0], bottom_y - 1.41, x + length + 4.16, bottom_y)
 implants(RIGHT + 1.0, LONG_Y, long_right, LONG_Y + max(length for _, _, length in longs) + 4.16)
 
 
@@ -453,9 +502,8 @@ def mim(x, y, size):
     cuts("via3", 0.2, 0.2, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
 
 
-def top_drop(net, cx, cap_y, target):
+def top_drop(net, cx, cap_y, island, target):
     """met4 from the top plate down past the plate edge, then via3 onto a met3 column."""
-    island = PLATE_Y - 1.6
     rect("met4", cx - 0.4, island - 0.4, cx + 0.4, cap_y + 1.0)
     cuts("via3", 0.2, 0.2, cx - 0.2, island - 0.3, cx + 0.2, island + 0.1)
     rect("met3", cx - 0.25, target.y[net] - 0.2, cx + 0.25, island + 0.25)
@@ -466,20 +514,25 @@ for index in range(4):
     rect("met3", group[0][0] - 0.2, PLATE_Y, group[1][0] + NODE_CAP + 0.2, PLATE_Y + NODE_CAP + 0.4)
     for x, net, cx in group:
         mim(x, PLATE_Y + 0.2, NODE_CAP)
-        top_drop(net, cx, PLATE_Y + 0.2, ch_nsd)
+        top_drop(net, cx, PLATE_Y + 0.2, PLATE_Y - 1.6, ch_nsd)
 for k, cx in zip((1, 3), vss_columns):
-    rect("met3", cx - 0.25, ch_nsd.y["vss"] - 0.2, cx + 0.25, PLATE_Y + 0.5)
+    rect("met3", cx - 0.25, ch_ngate.shield_y[-1] - 0.2, cx + 0.25, PLATE_Y + 0.5)
+    for y in ch_ngate.shield_y:
+        rect("via2", cx - 0.1, y - 0.1, cx + 0.1, y + 0.1)
     left = node_caps[2 * k - 1][0] + NODE_CAP + 0.2
     right = node_caps[2 * k][0] - 0.2
     rect("met3", left - 0.1, PLATE_Y, right + 0.1, PLATE_Y + 1.0)
 label("vss", "met3", vss_columns[0], PLATE_Y + 0.5)
 
+# The clock side (ckp, ckn) is the top plate, so that the bottom plate's substrate capacitance loads the source.
 CLOCK_Y = PLATE_Y + NODE_CAP + 0.4 + 1.6
-for x, top, bottom, cx in clock_caps:
+for x, source, plate, cx in clock_caps:
     rect("met3", x - 0.2, CLOCK_Y - 0.2, x + CLOCK_CAP + 0.2, CLOCK_Y + CLOCK_CAP + 0.2)
-    rect("met3", cx - 0.25, ch_ngate.y[bottom] - 0.2, cx + 0.25, CLOCK_Y)
     mim(x, CLOCK_Y, CLOCK_CAP)
-    label(top, "met4", x + CLOCK_CAP / 2, CLOCK_Y + CLOCK_CAP / 2)
+    top_drop(plate, cx, CLOCK_Y, CLOCK_Y - 1.8, ch_ngate)
+    tab = x - 1.2 if cx > x + CLOCK_CAP / 2 else x + CLOCK_CAP + 0.2
+    rect("met3", tab, CLOCK_Y + CLOCK_CAP / 2 - 0.5, tab + 1.0, CLOCK_Y + CLOCK_CAP / 2 + 0.5)
+    label(source, "met3", tab + 0.5, CLOCK_Y + CLOCK_CAP / 2)
 
 for x, net, cx in bias_caps:
     join = x + 3.0 if cx < x else x + BIAS_CAP - 5.0
