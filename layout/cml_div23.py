@@ -336,10 +336,12 @@ def gap_centre(k):
     return (node_caps[2 * k + 1][0] + NODE_CAP + node_caps[2 * k + 2][0]) / 2
 
 
+# The coupling caps stand apart and their columns 2.8 apart, because ckp and ckn swing in opposition.
 CLOCK_CAP = 17.0
+CLOCK_SPREAD = 3.0
 middle = gap_centre(1)
-clock_caps = [(middle - 0.9 - CLOCK_CAP, "clkp", "ckp", column(middle - 0.9, fixed=True)),
-              (middle + 0.9, "clkn", "ckn", column(middle + 0.9, fixed=True))]
+clock_caps = [(middle - CLOCK_SPREAD - CLOCK_CAP, "clkp", "ckp", column(middle - 1.4, fixed=True)),
+              (middle + CLOCK_SPREAD, "clkn", "ckn", column(middle + 1.4, fixed=True))]
 
 # The replica resistors stay whole, along the bottom, because each extra head would shift the swing.
 PRECISION = [("vrep", "vss", 1.41, 33.0), ("vss", "vref", 0.69, 8.5), ("vref", "vdd", 0.69, 40.0)]
@@ -530,6 +532,8 @@ for x, source, plate, cx in clock_caps:
     rect("met3", x - 0.2, CLOCK_Y - 0.2, x + CLOCK_CAP + 0.2, CLOCK_Y + CLOCK_CAP + 0.2)
     mim(x, CLOCK_Y, CLOCK_CAP)
     top_drop(plate, cx, CLOCK_Y, CLOCK_Y - 1.8, ch_ngate)
+    edge = x + CLOCK_CAP - 0.5 if cx > x else x + 0.5
+    rect("met4", min(cx, edge) - 0.4, CLOCK_Y, max(cx, edge) + 0.4, CLOCK_Y + 1.0)
     tab = x - 1.2 if cx > x + CLOCK_CAP / 2 else x + CLOCK_CAP + 0.2
     rect("met3", tab, CLOCK_Y + CLOCK_CAP / 2 - 0.5, tab + 1.0, CLOCK_Y + CLOCK_CAP / 2 + 0.5)
     label(source, "met3", tab + 0.5, CLOCK_Y + CLOCK_CAP / 2)
