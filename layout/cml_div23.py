@@ -64,15 +64,19 @@ class Channel:
     def nets(self):
         return {p[0] for p in self.pins} | {f[0] for f in self.feeds}
 
-    def assign(self, outer=()):
+    def assign(self, plan=("*",)):
+        """Tracks in the order of the plan: a tuple of nets shares one track, "shield" is a vss
+        track, None is left empty, and "*" takes the other nets by the left-edge rule."""
         spans = {}
         for net, x in [(p[0], p[1]) for p in self.pins] + self.feeds:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         self.spans = spans
+        planned = [net for entry in plan if isinstance(entry, tuple) for net in entry]
+        assert set(planned) <= set(spans), set(planned) - set(spans)
         tracks = []
-        self.index = {}
-        for net in sorted(set(spans) - set(outer), key=lambda n: (spans[n][0], n)):
+        rest = {}
+        for net in sorted(set(spans) - set(planned), key=lambda n: (spans[n][0], n)):
             low, high = spans[net]
             free = [i for i, taken in enumerate(tracks)
                     if all(high + 1.2 < a or b + 1.2 < low for a, b in taken)]
@@ -80,14 +84,27 @@ class Channel:
             if i == len(tracks):
                 tracks.append([])
             tracks[i].append((low, high))
-            self.index[net] = i
+            rest[net] = i
+        self.index = {}
         self.shields = []
-        for k, net in enumerate(outer):
-            if net == "shield":
-                self.shields.append(len(tracks) + k)
-            elif net:
-                self.index[net] = len(tracks) + k
-        self.count = len(tracks) + len(outer)
+        i = 0
+        for entry in plan:
+            if entry == "*":
+                for net, k in rest.items():
+                    self.index[net] = i + k
+                i += len(tracks)
+                continue
+            if entry == "shield":
+                self.shields.append(i)
+            elif entry:
+                ordered = sorted(entry, key=lambda n: spans[n][0])
+                for first, second in zip(ordered, ordered[1:]):
+                    assert spans[first][1] + 0.8 < spans[second][0], (first, second)
+                for net in entry:
+                    self.index[net] = i
+            i += 1
+        self.count = i
+        self.ties = []
         return self.count * TRACK
 
     def place(self, edge):
@@ -100,11 +117,15 @@ class Channel:
         for net, (low, high) in self.spans.items():
             y = self.y[net]
             rect("met2", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
-        if self.shields:
-            low = min(self.spans[net][0] for net in self.index if self.index[net] >= self.shields[0])
-            high = max(self.spans[net][1] for net in self.index if self.index[net] >= self.shields[0])
-            for y in self.shield_y:
-                rect("met2", low - 0.8, y - 0.15, high + 0.8, y + 0.15)
+        for i, y in zip(self.shields, self.shield_y):
+            near = [self.spans[net] for net in self.index if abs(self.index[net] - i) == 1]
+            low = min(span[0] for span in near) - 0.8
+            high = max(span[1] for span in near) + 0.8
+            rect("met2", low, y - 0.15, high, y + 0.15)
+            ties = [x for x in self.ties if low + 0.4 < x < high - 0.4]
+            assert ties, (i, low, high)
+            for x in ties:
+                rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         for net, x, row, dy in self.pins:
             y = self.y[net]
             start = row.y0 + dy
@@ -391,13 +412,16 @@ for net in sorted(set().union(*[c.nets() for c in channels])):
     spines[net] = (cx, where)
 
 # Y PLACEMENT
-# The clocks take the outer gate tracks, one apart and each between a vss shield and the gap,
-# so that both see the same neighbours and every latch output crosses them alike.
+# Each output pair runs on two adjacent tracks between two quiet ones (vss or vdd), so that both
+# sides of a pair see the same neighbours. The clocks take the outer gate tracks, one apart and each
+# between a vss shield and the gap, so that every latch output crosses them alike.
 nrow.y0 = 0.0
 for island in islands:
     island.y0 = 0.0
-h1 = ch_nsd.assign()
-h2 = ch_ngate.assign(("shield", "ckp", None, "ckn", "shield"))
+PAIRS = (("op", "q1p", "sp", "mop"), ("on", "q1n", "sn", "mon"))
+h1 = ch_nsd.assign(("*", ("vss",)) + PAIRS + (("vdd",), ("vg",), ("vrep",), ("vref",)))
+h2 = ch_ngate.assign(("shield", ("q1p", "mop"), ("q1n", "mon"), "shield", ("op",), ("on",), "shield",
+                      ("sp",), ("sn",), "shield", "*", "shield", ("ckp",), None, ("ckn",), "shield"))
 h3 = ch_psd.assign()
 h4 = ch_pgate.assign()
 top_n = max([nrow.height] + [island.height for island in islands]) + 0.5
@@ -411,6 +435,7 @@ RES_Y = top_n + h1 + 1.0
 RAIL_Y = RES_Y + LOAD_L + 2.08 + 1.08
 PLATE_Y = RES_Y + LOAD_L + 4.16 + 2.8
 
+ch_ngate.ties = vss_columns
 for row in [nrow, prow] + islands:
     row.draw()
 for c in channels:
@@ -519,8 +544,6 @@ for index in range(4):
         top_drop(net, cx, PLATE_Y + 0.2, PLATE_Y - 1.6, ch_nsd)
 for k, cx in zip((1, 3), vss_columns):
     rect("met3", cx - 0.25, ch_ngate.shield_y[-1] - 0.2, cx + 0.25, PLATE_Y + 0.5)
-    for y in ch_ngate.shield_y:
-        rect("via2", cx - 0.1, y - 0.1, cx + 0.1, y + 0.1)
     left = node_caps[2 * k - 1][0] + NODE_CAP + 0.2
     right = node_caps[2 * k][0] - 0.2
     rect("met3", left - 0.1, PLATE_Y, right + 0.1, PLATE_Y + 1.0)
