@@ -367,7 +367,7 @@ clock_caps = [(middle - CLOCK_SPREAD - CLOCK_CAP, "clkp", "ckp", column(middle -
 # The replica resistors stay whole, along the bottom, because each extra head would shift the swing.
 PRECISION = [("vrep", "vss", 1.41, 33.0), ("vss", "vref", 0.69, 8.5), ("vref", "vdd", 0.69, 40.0)]
 precision = []
-x = 0.0  # keeps the second strip's heads clear of the clock columns
+x = 16.16  # puts the vrep head at a tap of the first latch and the vref heads beside the p buffer
 for first, second, width, length in PRECISION:
     heads = []
     for net, centre in ((first, x + 1.04), (second, x + length + 3.12)):
@@ -420,8 +420,8 @@ for island in islands:
     island.y0 = 0.0
 PAIRS = (("op", "q1p", "sp", "mop"), ("on", "q1n", "sn", "mon"))
 h1 = ch_nsd.assign(("*", ("vss",)) + PAIRS + (("vdd",), ("vg",), ("vrep",), ("vref",)))
-h2 = ch_ngate.assign(("shield", ("q1p", "mop"), ("q1n", "mon"), "shield", ("op",), ("on",), "shield",
-                      ("sp",), ("sn",), "shield", "*", "shield", ("ckp",), None, ("ckn",), "shield"))
+h2 = ch_ngate.assign(("shield", ("q1p", "sp"), ("q1n", "sn"), "shield", ("op",), ("on",), "shield",
+                      ("mop",), ("mon",), "shield", "*", "shield", ("ckp",), None, ("ckn",), "shield"))
 h3 = ch_psd.assign()
 h4 = ch_pgate.assign()
 top_n = max([nrow.height] + [island.height for island in islands]) + 0.5
