@@ -227,7 +227,7 @@ SWALLOW_TAIL_W = 4.0
 STEER_W = 3.0
 BUFFER_N = (1.0, 2.0)  # first and second inverter
 BUFFER_P = (2.0, 4.0)
-MIN_SLICE = 21.0
+MIN_SLICE = 21.0  # two node caps and a column between slices
 
 
 def buffer(net_in, net_mid, net_out):
