@@ -119,6 +119,7 @@ class Channel:
             rect("met2", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
         for i, y in zip(self.shields, self.shield_y):
             near = [self.spans[net] for net in self.index if abs(self.index[net] - i) == 1]
+            near = near or [self.spans[net] for net in self.index if abs(self.index[net] - i) == 2]
             low = min(span[0] for span in near) - 0.8
             high = max(span[1] for span in near) + 0.8
             rect("met2", low, y - 0.15, high, y + 0.15)
@@ -413,15 +414,16 @@ for net in sorted(set().union(*[c.nets() for c in channels])):
 
 # Y PLACEMENT
 # Each output pair runs on two adjacent tracks between two quiet ones (vss or vdd), so that both
-# sides of a pair see the same neighbours. The clocks take the outer gate tracks, one apart and each
-# between a vss shield and the gap, so that every latch output crosses them alike.
+# sides of a pair see the same neighbours. The clocks take the outer gate tracks, each between two
+# vss shields one track away, so that every latch output crosses them alike and their load stays low.
+# ckn takes the inner one, because its one gate more (the swallow tail) matches ckp's longer stubs.
 nrow.y0 = 0.0
 for island in islands:
     island.y0 = 0.0
 PAIRS = (("op", "q1p", "sp", "mop"), ("on", "q1n", "sn", "mon"))
 h1 = ch_nsd.assign(("*", ("vss",)) + PAIRS + (("vdd",), ("vg",), ("vrep",), ("vref",)))
 h2 = ch_ngate.assign(("shield", ("q1p", "sp"), ("q1n", "sn"), "shield", ("op",), ("on",), "shield",
-                      ("mop",), ("mon",), "shield", "*", "shield", ("ckp",), None, ("ckn",), "shield"))
+                      ("mop",), ("mon",), "shield", "*", "shield", None, ("ckn",), None, "shield", None, ("ckp",), None, "shield"))
 h3 = ch_psd.assign()
 h4 = ch_pgate.assign()
 top_n = max([nrow.height] + [island.height for island in islands]) + 0.5
