@@ -4,33 +4,58 @@ The prescaler cell is drawn by `layout/cml_div23.py` with gdstk, and `make layou
 
 ## Floorplan
 
-- All nfets sit in one row and all pfets in a second, shorter row beside the replica bias. Each row has a channel of horizontal met2 tracks for sources and drains and one for gates, reached by straight met1 stubs. The script assigns the tracks of each channel by the left-edge rule and drops met3 columns where a net crosses between channels or reaches a resistor head or a capacitor plate. It is written for this cell alone.
-- The four latches are identical 21 µm slices, so every latch output sees the same wiring. Each differential pair is split into two mirrored halves (ABBA), so both outputs see the same drain area, and the two clocked tails of a latch sit together in the middle of its slice with substrate taps at both ends.
-- The load resistors of each latch stand directly above it, with its two node capacitors above them on one vss plate.
-- The two coupling capacitors are mirrored about the centre line, and their bottom-plate columns come down symmetrically to the tail gates. ckp and ckn run one track apart, which keeps their mutual capacitance at 3.75 fF.
-- The replica's long resistors (XREF, XDT, XDB) run along the bottom edge. The bias resistors XBP and XBN are each drawn as two 20 µm strips in series, since one 40 µm strip does not fit the cell's height.
-- vss is the one ground. It taps the substrate and forms the capacitors' bottom plates, and the pfet row has its own nwell taps.
+- All nfets sit in one row, and the replica's pfets in a second, shorter row at the right end. Each row has a channel of horizontal met2 tracks for sources and drains and one for gates, reached by straight met1 stubs. The script gives each channel a plan of fixed tracks for the output pairs, the supplies and the clocks, fills the remaining tracks by the left-edge rule, and drops met3 columns where a net crosses between channels or reaches a resistor head or a capacitor plate. It is written for this cell alone.
+- The four latches have identical 18 µm bodies, placed as latch 2, latch 1, latch 4 and latch 3 from the left. Latch 4 then sits beside the swallow switches of latch 1, and latch 3 beside latch 4. The devices that belong to one latch only (S1A to S1C, W3A/W3B, W4A/W4B) follow its body, and every slice is at least 21 µm wide.
+- Each differential pair is split into two mirrored halves (ABBA), so both outputs see the same drain area, and the two clocked tails of a latch sit together in the middle of its body with substrate taps at both ends. The regenerative pair is 20 µm per device, as four 5 µm fingers.
+- The mi and p buffers stand directly after the switches they drive. Their nfets are in the n row and their pfets in a small nwell island of the n row with its own tap.
+- Every output pair runs on two adjacent tracks between two quiet ones: vss and vdd in the source and drain channel, vss shields in the gate channel. Both sides of a pair then see the same neighbours.
+- The coupling capacitors carry ckp and ckn on their top plates (met4), and clkp and clkn on their bottom plates, so the bottom plate's substrate capacitance loads the clock source. They are mirrored about the centre line, between latch 1 and latch 4, and their columns come down 2.8 µm apart to the outer tracks of the gate channel. There each clock runs between two vss shields, one track away on both sides. ckn takes the inner track, because its extra gate (XS1C) matches the longer stubs of ckp.
+- The load resistors of each latch stand directly above it, with its two node capacitors above them on one vss plate, centred over the latch body.
+- The replica's long resistors (XREF, XDT, XDB) run along the bottom edge, shifted so that the vrep head meets a tap of latch 2 and the vref heads lie beside the p buffer rather than under latch 4. The bias resistors XBP and XBN are each drawn as two 20 µm strips in series, since one 40 µm strip does not fit the cell's height.
+- vss is the one ground. It taps the substrate and forms the capacitors' bottom plates, and the pfet row and both buffer islands have their own nwell taps.
+
+The sizes are constants at the top of the latch section (DATA_W, REGEN_W, the tails, the switches, BUFFER_N and BUFFER_P) and NODE_CAP for the node capacitors, and the schematic carries the same values.
 
 ## Figures
 
-The cell measures 108.6 × 56.1 µm, 6093.4 µm², and Magic extracts 571.7 fF of wiring capacitance in all (capacitance only), both from the clean-clone run of .ci/run of commit 31acca7. DRC is clean in the kit's KLayout deck and in Magic's full rules in that run.
+All figures in this section come from extracted layout (Magic, capacitance only) of commit af8c4af, and the schematic has no estimated wire loads any more. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices, 40 nets and 11 ports. The cell measures 121.9 × 63.4 µm (7729.3 µm²) and holds 644.4 fF of wiring capacitance in all (cml_div23.wiring_fF). The earlier figure of 87 devices counted the eleven wire-load capacitors that the schematic carried then. The lvs and faults checks now fail only on their rows in signoff/pending, which have nothing left to hold. The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults`, commit 2a9ee41).
 
-The schematic still carries the estimated wire loads of the cell (ideal capacitors), because the loop's benches in signoff/pll.toml still simulate the schematic (see below), and lvs refuses ideal elements, so the lvs item stands open in signoff/pending. On a copy of the schematic with those eleven capacitors taken out, LVS matches the drawn cell with 87 devices and 40 nets, and the planted fault (tests/faults/cml_contact_dropped.patch, one poly contact left out) fails lvs there with one nfet more and five unmatched nets in the layout (`signoff run signoff/cml_div23.toml --only faults` on the working tree after commit f72781c with the wire loads taken out).
+Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the previous drawing comes from the same command on commit 4e8b1a4, which has the same layout as commit 31acca7.
 
-The extracted node capacitance is far above the estimates that the schematic carried before the cell was drawn:
+| Net | Previous drawing, fF | This drawing, fF | Of which to ckp / ckn, fF |
+|---|---|---|---|
+| op, on | 32.8, 31.4 | 47.6, 48.5 | 0.16 / 0.38, 0.16 / 0.33 |
+| q1p, q1n | 30.4, 28.8 | 37.1, 36.0 | 0.66 / 0.12, 0.65 / 0.12 |
+| mop, mon | 28.0, 29.0 | 42.2, 40.9 | 0.34 / 0.19, 0.13 / 0.18 |
+| sp, sn | 37.9, 34.8 | 33.8, 32.7 | 0.15 / 0.63, 0.11 / 0.57 |
+| ckp, ckn | 59.9, 61.1 | 57.6, 57.0 | 3.15 between them |
+| mit, pt | 19.4, 17.9 | 8.8, 8.6 | |
 
-| Nets | Extracted, fF | Estimate, fF |
-|---|---|---|
-| ckp, ckn | 59.9, 61.1 | 8 |
-| op, on | 32.8, 31.4 | 4 |
-| q1p, q1n | 30.4, 28.8 | 3 |
-| mop, mon | 28.0, 29.0 | 4 |
-| sp, sn | 37.9, 34.8 | 3 |
-| vbias | 45.6 | 5 |
+In the previous drawing the clock coupled into op by 4.23 fF (ckp) and 4.49 fF (ckn), but into on by 4.30 and 0.34 fF. Now no latch output couples to either clock by more than 0.66 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 0.95 fF by which on exceeds op has not been traced.
 
-About 25 fF of each clock net is the edge capacitance between the coupling capacitor's plates, in parallel with the capacitor itself, and 11.5 fF is the met3 bottom plate over the substrate. About 5.5 fF of each latch node is Magic's fringe around the MIM capacitor, which the kit's capacitor model may already hold in part.
+Of ckp's 57.6 fF, 25.4 fF lies between the plates of its own coupling capacitor and does not load the clock, 3.15 fF is to ckn and 21.8 fF to vss. clkp carries the same 25.4 fF and 6.5 fF to vss, mostly the bottom plate over the substrate. In the previous drawing the clock columns ran 1.8 µm apart and the tracks one track apart with no shields, which put 3.75 fF between ckp and ckn. The latch outputs grew by 5 to 16 fF, mostly from the 20 µm regenerative pairs (three drain columns per output instead of two) and the vss shields beside every pair.
+
+## Divider bench on this drawing
+
+Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit af8c4af and the bias block and both converters as schematics. Each corner was run alone on commit 2a9ee41 (the same drawing) with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1`. A run at one corner also repeats the bench at 1.89 V for the high-supply rows, and ff_hot was run once more with `--at vdd=1.89`, which printed the same figures. signoff judges these rows on the schematics of the undrawn bias block and converters, so the runs are not a sign-off. The lowest input of 0.243 GHz is the sweep's lowest point.
+
+| Corner | Supply, V | Lowest input, GHz | Highest input, GHz | Self-oscillation, GHz | Power, mW | Swing, mV |
+|---|---|---|---|---|---|---|
+| tt | 1.80 | 0.243 | 1.796 | 0.539 | 4.62 | 389 |
+| tt | 1.89 | 0.243 | 1.796 | 0.533 | 5.19 | 414 |
+| ss | 1.71 | 0.243 | 1.340 | 0.435 | 3.54 | 335 |
+| ss | 1.89 | 0.243 | 1.340 | 0.432 | 4.46 | 385 |
+| ff | 1.89 | 0.243 | 2.183 | 0.491 | 6.32 | 467 |
+| ff_hot | 1.71 | 0.458 | 1.886 | 0.671 | 4.32 | 327 |
+| ff_hot | 1.89 | 0.359 | 1.886 | 0.661 | 5.54 | 383 |
+| ss_rc_low | 1.71 | 0.416 | 1.886 | 0.645 | 4.49 | 330 |
+| ss_rc_low | 1.89 | 0.377 | 1.886 | 0.647 | 5.67 | 379 |
+
+Every figure meets its row's limit in these runs, including the hot corners with low passives, where the previous drawing did not divide at ff_hot and started at 0.784 GHz at ss_rc_low (as recorded in signoff/pending). The highest input at ss is now 1.340 GHz, 3 % above the row's 1.3 GHz, against 1.551 GHz before, and the self-oscillation at tt fell from 0.699 to 0.539 GHz. The wider regenerative pair and the added wiring load every latch node while the node MIM stays at 7.5 µm, which is the likely cause, but no run has separated the two. The node capacitance is still to be resized on the schematic, and that sets the margin at ss.
 
 ## Against the schematic and the sizing method
+
+This section and the next are of the previous drawing (commit 31acca7) and have not been rerun on this one.
 
 Divider bench, 300 mV differential through 50 Ω, both moduli, loaded by its converters. The extracted figures come from `signoff sim signoff/cml_div23.toml divider` at each corner on the working tree after commit f72781c, and the run of commit 31acca7 printed the same, and the schematic's come from the clean-clone run of commit db8bca6. signoff still marks these rows as met on the schematic, because the bench's bias block, converters and diode loads are not drawn, so they stand in signoff/pending. The lowest input of 0.243 GHz is the sweep's lowest point.
 
