@@ -14,4 +14,24 @@ The replica holds the load swing at a fixed share of vdd, so the regenerative pa
 
 ## Fix
 
-Not made yet. The regeneration must hold at the worst crossing with the extracted wiring counted, for example with a wider regenerative pair, a swing reference that tracks gm/ID or a pre-amplifier, and the sizing script must check gm·R and the locking range at every corner and crossing. Until then the rows stand in `signoff/pending` with the figures above.
+We widened the regenerative pairs from 12 to 24 µm and moved tail width from the data pairs to the regenerative pairs (2.8 and 4.3 µm in place of 3.1 and 4 µm), so alpha falls from 0.75 to 0.61 at tt while the replica and the total tail current stay as they were. The regenerative pair then carries more of the current at a lower density, which raises its gm·R at the hot crossings. The device comments give gm·R at each corner. The node MIM capacitors went from 113 to 60 fF because the wider pair and about 30 fF of wiring now load every latch node. The mi and p inverters were widened to 2 and 4 µm to drive about 10 fF of wire and the switch gate. The cell no longer carries wire loads of its own, since the extraction adds them.
+
+The figures below are for the schematic with lumped wiring: 30 fF on every latch node, 25 fF on ckp and ckn, 12 fF on clkp and clkn and 6 fF on mit, mib, pt and pb. The configuration is a copy of `signoff/cml_div23.toml` whose schematic is the netlist of commit 72f4318 with those capacitors added (the runs used a working tree with the same devices), run as `signoff sim CONFIG divider --corner CORNER --schematic -j 1`.
+
+| Corner | Lowest input | Highest input | Self-oscillation | Power | Swing |
+|---|---|---|---|---|---|
+| tt | 0.243 GHz | 2.292 GHz | 0.625 GHz | 4.66 mW | 446 mV |
+| ss | 0.243 GHz | 1.796 GHz | 0.504 GHz | 3.58 mW | 408 mV |
+| ff | 0.243 GHz | 2.527 GHz | none | 6.84 mW | 582 mV |
+| ff_hot, 1.71 V | 0.281 GHz | 2.407 GHz | 0.784 GHz | 4.33 mW | 373 mV |
+| ff_hot, 1.89 V | 0.243 GHz | 2.407 GHz | 0.752 GHz | 5.56 mW | 432 mV |
+| ss_rc_low | 0.255 GHz | 2.407 GHz | 0.749 GHz | 4.54 mW | 378 mV |
+
+A lowest input of 0.243 GHz is the end of the sweep, so that figure is a bound. The power and swing are those at 1 GHz with modulus 2.
+
+At ff the cell holds its state once the input stops, so the testbench sees no self-oscillation. Its measures t1 and t9 then fail and signoff voids the run, although the deck prints the figures above in its log. The bench must list those two measures as allowed to fail before the ff rows can be judged. A variant with the old tail widths (alpha 0.74 at tt, same command on a working-tree schematic with lumped wiring) still self-oscillates at ff (0.721 GHz), but at ff_hot it divides only from 0.585 GHz, so we kept the lower alpha.
+
+Not done yet:
+- The extracted cell has not been run, because the layout has not been redrawn for these sizes.
+- The sizing script still holds the old design point and does not check gm·R or the locking range at every corner and crossing.
+- The rows stay in `signoff/pending` until the extracted cell meets them.
