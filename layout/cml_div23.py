@@ -220,14 +220,14 @@ islands = []
 
 # DEVICE SIZES
 DATA_W = 8.0      # per device, two fingers
-REGEN_W = 20.0    # per device, four fingers
-TAIL_DATA_W = 3.1
-TAIL_REGEN_W = 4.0
+REGEN_W = 24.0    # per device, four fingers
+TAIL_DATA_W = 2.8
+TAIL_REGEN_W = 4.3
 SWALLOW_W = 6.0
 SWALLOW_TAIL_W = 4.0
 STEER_W = 3.0
-BUFFER_N = (1.0, 2.0)  # first and second inverter
-BUFFER_P = (2.0, 4.0)
+BUFFER_N = (2.0, 2.0)  # first and second inverter
+BUFFER_P = (4.0, 4.0)
 MIN_SLICE = 21.0  # two node caps and a column between slices
 
 
@@ -344,7 +344,7 @@ for first, second, width, length in LONG:
 long_right = x - 0.9
 
 # node caps centred over the latch body
-NODE_CAP = 7.5
+NODE_CAP = 5.5
 node_caps = []
 for start, latch in zip(starts, LATCHES):
     centre = start + body / 2
