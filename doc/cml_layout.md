@@ -6,7 +6,7 @@ The prescaler cell is drawn by `layout/cml_div23.py` with gdstk, and `make layou
 
 - All nfets sit in one row, and the replica's pfets in a second, shorter row at the right end. Each row has a channel of horizontal met2 tracks for sources and drains and one for gates, reached by straight met1 stubs. The script gives each channel a plan of fixed tracks for the output pairs, the supplies and the clocks, fills the remaining tracks by the left-edge rule, and drops met3 columns where a net crosses between channels or reaches a resistor head or a capacitor plate. It is written for this cell alone.
 - The four latches have identical 18 µm bodies, placed as latch 2, latch 1, latch 4 and latch 3 from the left. Latch 4 then sits beside the swallow switches of latch 1, and latch 3 beside latch 4. The devices that belong to one latch only (S1A to S1C, W3A/W3B, W4A/W4B) follow its body, and every slice is at least 21 µm wide.
-- Each differential pair is split into two mirrored halves (ABBA), so both outputs see the same drain area, and the two clocked tails of a latch sit together in the middle of its body with substrate taps at both ends. The regenerative pair is 20 µm per device, as four 5 µm fingers.
+- Each differential pair is split into two mirrored halves (ABBA), so both outputs see the same drain area, and the two clocked tails of a latch sit together in the middle of its body with substrate taps at both ends. The regenerative pair is 24 µm per device, as four 6 µm fingers.
 - The mi and p buffers stand directly after the switches they drive. Their nfets are in the n row and their pfets in a small nwell island of the n row with its own tap.
 - Every output pair runs on two adjacent tracks between two quiet ones: vss and vdd in the source and drain channel, vss shields in the gate channel. Both sides of a pair then see the same neighbours.
 - The coupling capacitors carry ckp and ckn on their top plates (met4), and clkp and clkn on their bottom plates, so the bottom plate's substrate capacitance loads the clock source. They are mirrored about the centre line, between latch 1 and latch 4, and their columns come down 2.8 µm apart to the outer tracks of the gate channel. There each clock runs between two vss shields, one track away on both sides. ckn takes the inner track, because its extra gate (XS1C) matches the longer stubs of ckp.
@@ -18,44 +18,58 @@ The sizes are constants at the top of the latch section (DATA_W, REGEN_W, the ta
 
 ## Figures
 
-All figures in this section come from extracted layout (Magic, capacitance only) of commit af8c4af, and the schematic has no estimated wire loads any more. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices, 40 nets and 11 ports. The cell measures 121.9 × 63.4 µm (7729.3 µm²) and holds 644.4 fF of wiring capacitance in all (cml_div23.wiring_fF). The earlier figure of 87 devices counted the eleven wire-load capacitors that the schematic carried then. The lvs and faults checks now fail only on their rows in signoff/pending, which have nothing left to hold. The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults`, commit 2a9ee41).
+All figures in this section come from extracted layout (Magic, capacitance only) of commit 2b7bb41, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices, 40 nets and 11 ports. The cell measures 121.0 × 62.0 µm (7498.4 µm²) and holds 626.9 fF of wiring capacitance in all (cml_div23.wiring_fF). The lvs and faults checks fail only on their rows in signoff/pending, which have nothing left to hold. The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit 2b7bb41, with only the plot regenerated in the working tree).
 
-Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the previous drawing comes from the same command on commit 4e8b1a4, which has the same layout as commit 31acca7.
+Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the earlier drawing (20 µm regenerative pairs, 7.5 µm node MIM) comes from the same command on commit af8c4af.
 
-| Net | Previous drawing, fF | This drawing, fF | Of which to ckp / ckn, fF |
+| Net | Earlier drawing, fF | This drawing, fF | Of which to ckp / ckn, fF |
 |---|---|---|---|
-| op, on | 32.8, 31.4 | 47.6, 48.5 | 0.16 / 0.38, 0.16 / 0.33 |
-| q1p, q1n | 30.4, 28.8 | 37.1, 36.0 | 0.66 / 0.12, 0.65 / 0.12 |
-| mop, mon | 28.0, 29.0 | 42.2, 40.9 | 0.34 / 0.19, 0.13 / 0.18 |
-| sp, sn | 37.9, 34.8 | 33.8, 32.7 | 0.15 / 0.63, 0.11 / 0.57 |
-| ckp, ckn | 59.9, 61.1 | 57.6, 57.0 | 3.15 between them |
-| mit, pt | 19.4, 17.9 | 8.8, 8.6 | |
+| op, on | 47.6, 48.5 | 45.2, 46.3 | 0.16 / 0.38, 0.16 / 0.32 |
+| q1p, q1n | 37.1, 36.0 | 35.0, 34.0 | 0.59 / 0.10, 0.53 / 0.12 |
+| mop, mon | 42.2, 40.9 | 39.8, 38.5 | 0.39 / 0.24, 0.12 / 0.15 |
+| sp, sn | 33.8, 32.7 | 30.9, 30.6 | 0.13 / 0.50, 0.13 / 0.52 |
+| ckp, ckn | 57.6, 57.0 | 57.4, 56.6 | 3.10 between them |
+| mit, pt | 8.8, 8.6 | 8.8, 8.6 | |
 
-In the previous drawing the clock coupled into op by 4.23 fF (ckp) and 4.49 fF (ckn), but into on by 4.30 and 0.34 fF. Now no latch output couples to either clock by more than 0.66 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 0.95 fF by which on exceeds op has not been traced.
+No latch output couples to either clock by more than 0.59 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 1.1 fF by which on exceeds op has not been traced. The latch nodes carry 2 to 3 fF less wiring than in the earlier drawing, mostly because the smaller node plates shorten their drops. The wider fingers add drain area but no drain column.
 
-Of ckp's 57.6 fF, 25.4 fF lies between the plates of its own coupling capacitor and does not load the clock, 3.15 fF is to ckn and 21.8 fF to vss. clkp carries the same 25.4 fF and 6.5 fF to vss, mostly the bottom plate over the substrate. In the previous drawing the clock columns ran 1.8 µm apart and the tracks one track apart with no shields, which put 3.75 fF between ckp and ckn. The latch outputs grew by 5 to 16 fF, mostly from the 20 µm regenerative pairs (three drain columns per output instead of two) and the vss shields beside every pair.
+Of ckp's 57.4 fF, 25.4 fF lies between the plates of its own coupling capacitor and does not load the clock, 3.10 fF is to ckn and 21.7 fF to vss. clkp carries the same 25.4 fF and 6.5 fF to vss, mostly the bottom plate over the substrate.
+
+The x placement of every device is set by finger counts, not widths, so the replica strip along the bottom edge keeps its place. The vrep head still meets the right tap of latch 2, and both vref heads lie below the p buffer, clear of latch 4.
 
 ## Divider bench on this drawing
 
-Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit af8c4af and the bias block and both converters as schematics. Each corner was run alone on commit 2a9ee41 (the same drawing) with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1`. A run at one corner also repeats the bench at 1.89 V for the high-supply rows, and ff_hot was run once more with `--at vdd=1.89`, which printed the same figures. signoff judges these rows on the schematics of the undrawn bias block and converters, so the runs are not a sign-off. The lowest input of 0.243 GHz is the sweep's lowest point.
+Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit 2b7bb41 and the bias block and both converters as schematics. Each corner was run with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1` on a copy of commit 2b7bb41, three or two commands at a time on the shared machine. A run at one corner also repeats the bench at 1.89 V, and at ff, whose corner is already at 1.89 V, both runs printed the same figures. signoff judges these rows on the schematics of the undrawn bias block and converters, so the runs are not a sign-off.
 
 | Corner | Supply, V | Lowest input, GHz | Highest input, GHz | Self-oscillation, GHz | Power, mW | Swing, mV |
 |---|---|---|---|---|---|---|
-| tt | 1.80 | 0.243 | 1.796 | 0.539 | 4.62 | 389 |
-| tt | 1.89 | 0.243 | 1.796 | 0.533 | 5.19 | 414 |
-| ss | 1.71 | 0.243 | 1.340 | 0.435 | 3.54 | 335 |
-| ss | 1.89 | 0.243 | 1.340 | 0.432 | 4.46 | 385 |
-| ff | 1.89 | 0.243 | 2.183 | 0.491 | 6.32 | 467 |
-| ff_hot | 1.71 | 0.458 | 1.886 | 0.671 | 4.32 | 327 |
-| ff_hot | 1.89 | 0.359 | 1.886 | 0.661 | 5.54 | 383 |
-| ss_rc_low | 1.71 | 0.416 | 1.886 | 0.645 | 4.49 | 330 |
-| ss_rc_low | 1.89 | 0.377 | 1.886 | 0.647 | 5.67 | 379 |
+| tt | 1.80 | 0.243 | 1.980 | 0.524 | 4.66 | 432 |
+| tt | 1.89 | 0.243 | 1.980 | 0.513 | 5.23 | 459 |
+| ss | 1.71 | 0.243 | 1.551 | 0.435 | 3.57 | 385 |
+| ss | 1.89 | 0.243 | 1.551 | 0.424 | 4.50 | 437 |
+| ff | 1.89 | 0.243 | 2.183 | none | 6.84 | 567 |
+| ff_hot | 1.71 | 0.243 | 2.079 | 0.647 | 4.33 | 365 |
+| ff_hot | 1.89 | 0.243 | 2.079 | 0.624 | 5.55 | 423 |
+| ss_rc_low | 1.71 | 0.243 | 2.079 | 0.633 | 4.53 | 370 |
+| ss_rc_low | 1.89 | 0.243 | 2.079 | 0.624 | 5.72 | 420 |
 
-Every figure meets its row's limit in these runs, including the hot corners with low passives, where the previous drawing did not divide at ff_hot and started at 0.784 GHz at ss_rc_low (as recorded in signoff/pending). The highest input at ss is now 1.340 GHz, 3 % above the row's 1.3 GHz, against 1.551 GHz before, and the self-oscillation at tt fell from 0.699 to 0.539 GHz. The wider regenerative pair and the added wiring load every latch node while the node MIM stays at 7.5 µm, which is the likely cause, but no run has separated the two. The node capacitance is still to be resized on the schematic, and that sets the margin at ss.
+The sweep steps 5 % on a grid from 1 GHz, so every figure is a grid point. The lowest input of 0.243 GHz is the sweep's lowest point and therefore a bound, and the highest input at ss lies between 1.551 and 1.629 GHz. At ff the cell holds its state once the input stops, so the self-oscillation measures t1 and t9 fail, which the configuration allows, and there is no figure.
+
+Every figure meets its row's limit. The cell now divides from the bottom of the sweep at both hot corners with low passives, where the earlier drawing started at 0.458 GHz (ff_hot) and 0.416 GHz (ss_rc_low) at 1.71 V. The highest input at ss rose from 1.340 to 1.551 GHz, 14 % above the oscillator's clamp at ss (1.357 GHz in the datasheet). The node MIM was therefore left at 5.5 µm.
+
+| Corner | Command user + system, s | Run at the corner, s | Run at 1.89 V, s |
+|---|---|---|---|
+| tt | 309.4 + 2.8 | 160 | 152 |
+| ss | 289.8 + 2.4 | 138 | 154 |
+| ff | 384.8 + 3.0 | 195 | 192 |
+| ff_hot | 320.5 + 2.7 | 169 | 154 |
+| ss_rc_low | 321.2 + 2.5 | 166 | 157 |
+
+Command times are from `/usr/bin/time`, and each run's time is from the start of the command or the end of the run before it to the last write of its log. The six configured runs (tt, ss, ff, ff_hot at both supplies, ss_rc_low) take 982 s, about 16.4 CPU minutes, against 566 s for the earlier drawing, because the cell now divides at ff_hot and the bench runs its whole sweep there.
 
 ## Against the schematic and the sizing method
 
-This section and the next are of the previous drawing (commit 31acca7) and have not been rerun on this one.
+This section and the next are of the first drawing (commit 31acca7) and have not been rerun on this one.
 
 Divider bench, 300 mV differential through 50 Ω, both moduli, loaded by its converters. The extracted figures come from `signoff sim signoff/cml_div23.toml divider` at each corner on the working tree after commit f72781c, and the run of commit 31acca7 printed the same, and the schematic's come from the clean-clone run of commit db8bca6. signoff still marks these rows as met on the schematic, because the bench's bias block, converters and diode loads are not drawn, so they stand in signoff/pending. The lowest input of 0.243 GHz is the sweep's lowest point.
 
@@ -71,4 +85,4 @@ The divider rows hold with margin on the extracted cell alone. The chain needs t
 
 ## In the loop
 
-The extracted cell is not yet in the loop's benches. At ss the chain bench on the extracted cell (`signoff sim signoff/pll.toml chain --corner ss` with the cell's layout key, working tree after commit f72781c) divides wrongly in two of its four lanes. In the 1.4 GHz clamp lane the cell gives ratios 6 and 8 where 7 and 9 are asked, so it no longer swallows a cycle at that input, and the 0.75 GHz lane goes wrong near the end of its sequence. The cell alone still divides to 1.55 GHz at ss on the divider bench, so the timing of the modulus inputs in the chain is the likelier cause. That has not been analysed yet. The cell's nodes are to be made faster (about 25 fF less MIM on each latch node) and the chain rerun before the layout key goes into signoff/pll.toml.
+The extracted cell is not yet in the loop's benches. At ss the chain bench on the extracted cell (`signoff sim signoff/pll.toml chain --corner ss` with the cell's layout key, working tree after commit f72781c) divides wrongly in two of its four lanes. In the 1.4 GHz clamp lane the cell gives ratios 6 and 8 where 7 and 9 are asked, so it no longer swallows a cycle at that input, and the 0.75 GHz lane goes wrong near the end of its sequence. The cell alone still divides to 1.55 GHz at ss on the divider bench, so the timing of the modulus inputs in the chain is the likelier cause. That has not been analysed yet. The node MIM has since gone from 113 to 60 fF (commit 2b7bb41), but the chain bench has not been rerun on the extracted cell, so the layout key stays out of signoff/pll.toml.

@@ -29,9 +29,10 @@ The figures below are for the schematic with lumped wiring: 30 fF on every latch
 
 A lowest input of 0.243 GHz is the end of the sweep, so that figure is a bound. The power and swing are those at 1 GHz with modulus 2.
 
-At ff the cell holds its state once the input stops, so the testbench sees no self-oscillation. Its measures t1 and t9 then fail and signoff voids the run, although the deck prints the figures above in its log. The bench must list those two measures as allowed to fail before the ff rows can be judged. A variant with the old tail widths (alpha 0.74 at tt, same command on a working-tree schematic with lumped wiring) still self-oscillates at ff (0.721 GHz), but at ff_hot it divides only from 0.585 GHz, so we kept the lower alpha.
+At ff the cell holds its state once the input stops, so the testbench sees no self-oscillation. Its measures t1 and t9 then fail and signoff voids the run, although the deck prints the figures above in its log. The configuration now lists those two measures as allowed to fail, so the ff rows are judged. A variant with the old tail widths (alpha 0.74 at tt, same command on a working-tree schematic with lumped wiring) still self-oscillates at ff (0.721 GHz), but at ff_hot it divides only from 0.585 GHz, so we kept the lower alpha.
+
+The drawing was then brought to these sizes, with the regenerative pair as four 6 µm fingers (commit 2b7bb41). On its extracted cell the divider bench (`signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1`) divides from 0.243 GHz at every corner and at both supplies, and its highest input is 1.551 GHz at ss and 2.079 GHz at ff_hot and ss_rc_low. The CML layout note holds the whole table.
 
 Not done yet:
-- The extracted cell has not been run, because the layout has not been redrawn for these sizes.
-- The sizing script still holds the old design point and does not check gm·R or the locking range at every corner and crossing.
-- The rows stay in `signoff/pending` until the extracted cell meets them.
+- The sizing script's design point still has 12 µm regenerative pairs and 240 µA in their tail.
+- The divider rows in `signoff/pending` for these corners have nothing left to hold and are still to be taken out.
