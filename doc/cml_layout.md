@@ -31,7 +31,7 @@ Each net's figure below is the sum of every extracted capacitor on that net, to 
 | ckp, ckn | 57.6, 57.0 | 57.4, 56.6 | 3.10 between them |
 | mit, pt | 8.8, 8.6 | 8.8, 8.6 | |
 
-No latch output couples to either clock by more than 0.59 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 1.1 fF by which on exceeds op has not been traced. The latch nodes carry 2 to 3 fF less wiring than in the earlier drawing, mostly because the smaller node plates shorten their drops. The wider fingers add drain area but no drain column.
+No latch output couples to either clock by more than 0.59 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 1.1 fF by which on exceeds op has not been traced. The latch nodes carry 2 to 3 fF less wiring than in the earlier drawing. The smaller node plates are the likely cause, since the wider fingers add no drain column, but no run has separated the two.
 
 Of ckp's 57.4 fF, 25.4 fF lies between the plates of its own coupling capacitor and does not load the clock, 3.10 fF is to ckn and 21.7 fF to vss. clkp carries the same 25.4 fF and 6.5 fF to vss, mostly the bottom plate over the substrate.
 
