@@ -23,10 +23,10 @@ def main(argv=None):
 
     block = "\n".join([
         BEGIN,
-        f"From {args.name}, verdict {verdict}. \"Extracted layout\" means that the bench simulated the drawn CML 2/3 "
-        "cell as Magic extracted it, with every other block as its schematic; \"schematic\" means transistor "
-        "netlists without layout throughout; "
-        "the lock rows read the settling run of the lock bench (behavioural oscillator and divider, "
+        f"From {args.name}, verdict {verdict}. \"Schematic\" means transistor netlists without layout, except that "
+        "every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) "
+        "simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks "
+        "are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, "
         "transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the "
         "whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. "
         "Rows not met stand in signoff/pending with their reasons.",
