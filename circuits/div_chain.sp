@@ -3,7 +3,7 @@
 * CELL 1 AND ITS CONVERTERS
 xcell1 vdd vss ib_cml clkp clkn r0 mi1 op on mop mon cml_div23
 xclock2 vdd vss op on clk2 cml2cmos
-xdivout vdd vss mop mon div cml2cmos
+xdivout vdd vss mop mon div cml2cmos_dc
 
 * CELLS 2 AND 3
 * With r3 high the ratio is 8 + 4*r2 + 2*r1 + r0. With r3 low cell 3 parks, div_ext holds cell 2's
