@@ -5,6 +5,7 @@ ravel-clk divider: CML 2/3 cell input range at both moduli, 300 mV differential 
 * cell keeps them as schematics, and one that lists them replaces these copies with its own.
 .include $ROOT/circuits/bias_beta.sp
 .include $ROOT/circuits/cml2cmos.sp
+.include $ROOT/circuits/cml2cmos_dc.sp
 
 * SUPPLIES
 .csparam supply = {vdd}
@@ -33,7 +34,7 @@ Rmi misrc mi 1k
 * CELL AND ITS CONVERTERS
 Xdut vddc 0 ib clkp clkn p mi op on mop mon cml_div23
 Xout vdd 0 op on out cml2cmos
-Xmod vdd 0 mop mon modout cml2cmos
+Xmod vdd 0 mop mon modout cml2cmos_dc
 Cout out 0 5f
 Cmod modout 0 5f
 

@@ -58,7 +58,7 @@ xband vdd 0 b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vco_band
 * than the sample of the same number in a deck with the whole divider.
 xprescaler vdd 0 ib_cml p1 n1 r0 mi1 op on mop mon cml_div23
 xclock2 vdd 0 op on clk2 cml2cmos
-xdivout vdd 0 mop mon div cml2cmos
+xdivout vdd 0 mop mon div cml2cmos_dc
 cclk2 clk2 0 5f
 cdiv div 0 5f
 xpfdload div 0 0 vdd vdd pfd_in sky130_fd_sc_hd__inv_1
@@ -87,7 +87,6 @@ carray clk_out 0 1p
 * corners with low passives the first Newton steps sent them far enough to overflow the resistor
 * model. The nodesets hold them at mid-rail until the operating point is found.
 .nodeset v(xclock2.a)={vdd/2} v(xclock2.b)={vdd/2} v(xclock2.vb)={vdd/2}
-.nodeset v(xdivout.a)={vdd/2} v(xdivout.b)={vdd/2} v(xdivout.vb)={vdd/2}
 .nodeset v(xbuffer.a)={vdd/2} v(xbuffer.b)={vdd/2} v(xbuffer.vb)={vdd/2}
 .nodeset v(xdummy.a)={vdd/2} v(xdummy.b)={vdd/2} v(xdummy.vb)={vdd/2}
 
