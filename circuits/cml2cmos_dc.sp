@@ -19,9 +19,7 @@ xpairb m a t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xmirrord d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold keeps d above the pair's saturation
 xmirrorm m d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches the diode
 xbleedd d nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the diode on, so the mirror never starts from cut-off
-* m's bleed is 2.5 units against the diode's one. The offset this gives (about +23 mV at tt, +54 mV at ss and
-* +7 mV at ff) holds div low while cell 1's latch starts balanced, so the first edge of div is the first rise of mo.
-xbleedm m nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; see above
+xbleedm m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the diode's bleed, so the threshold stays near zero
 
 * OUTPUT DRIVER
 xn1 z m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; m swings from about 0.5 V to vdd, so n is the weaker side
