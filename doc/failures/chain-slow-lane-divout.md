@@ -1,0 +1,15 @@
+# div_chain: AC-coupled modulus converter trips in the slow lane
+
+At 0.35 GHz the chain gave wrong div periods at every corner. The converter behind mop and mon (xdivout, a cml2cmos) was AC-coupled with a 44 ns time constant, while mo is a pulse once per div period (duty 1/7 to 1/14). The coupled level settles to the average of mo, so at idle the converter's input sat only 60 to 110 mV from its threshold. While o rises in the slow clock crossing, mop - mon bumps 0.12 to 0.14 V toward zero, and that bump tripped the converter. At commit 653d6b7 (old CML cell) the chain bench gave 1, 1 and 11 wrong periods of 65 at tt, ss and ff, and a modulus setup at mit of -1.7, -48.8 and 21.4 ps at the clamp.
+
+## Fix
+
+We replaced xdivout with a DC-coupled converter, cml2cmos_dc. An nMOS pair with resistor loads takes mop and mon at their own levels, a second nMOS pair with a pMOS mirror turns the result into one rail-to-rail node, and two inverters drive div. Nothing in it holds a charge that follows the duty of mo, so the idle input stays the full -0.37 V of the CML swing from the threshold.
+
+The device comments give the reason for each size. Counting its bias branch it draws ten units of about 28 µA at tt. No committed bench measures its delay or current on its own yet.
+
+The modulus output stage of tspc_div23 was widened as well (mo inverter 2/4 µm in place of 0.65/1.3 µm, xnm3 1.6 µm, xpm3c and xpm3y 3 µm), because mo now drives about 20 fF of mi wire, the CML cell's mi buffer and the swallow flop within half an o period at the clamp.
+
+## Results
+
+We ran the chain bench after the change, `signoff sim signoff/pll.toml chain --corner C -j 1 --out build/signoff/pll.sim.chain.C`, schematic, commit 88bc103 with the resized CML cell, at tt, ss and ff. The bench's check stopped at every corner with "the applied ratios never run through the player's sequence", so the rows were not judged and this note gives no figure for them after the change. Each lane holds exactly the judged periods and the one before them, and it relied on a div edge in the first input period. The old converter gave that edge, either on the start-up rise of mo or on a bump like the one above. The DC-coupled converter follows mop - mon from the operating point, where cell 1's latch may start balanced or with mo set, and then div has no rise in the first period. The bench needs a few more input periods, or a defined start of cell 1, before its rows can be judged.
