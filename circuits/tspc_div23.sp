@@ -38,7 +38,7 @@ xpm2c xm3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnm3 mb ym vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.88 ps=3.88 ; drives the widened output inverter
 xpm3c mb clk xm4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clock device next to mb while clk is high
 xpm3y xm4 ym vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two-high stack, widened with xnm3
-xnmo mo mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 20 fF of mi wire, the CML cell's mi buffer and the s flop, and mo must reach mit within half an o period
+xnmo mo mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mo drives about 20 fF (mi wire, the CML cell's mi buffer, the s flop) and must reach mit within half an o period at the clamp
 xpmo mo mb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice n for equal edges
 
 * SWALLOW FLOP, FALLING EDGE, D = mo | runb, STORES sb
