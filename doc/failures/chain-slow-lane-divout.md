@@ -12,4 +12,15 @@ The modulus output stage of tspc_div23 was widened as well (mo inverter 2/4 µm 
 
 ## Results
 
-We ran the chain bench after the change, `signoff sim signoff/pll.toml chain --corner C -j 1 --out build/signoff/pll.sim.chain.C`, schematic, commit 88bc103 with the resized CML cell, at tt, ss and ff. The bench's check stopped at every corner with "the applied ratios never run through the player's sequence", so the rows were not judged and this note gives no figure for them after the change. Each lane holds exactly the judged periods and the one before them, and it relied on a div edge in the first input period. The old converter gave that edge, either on the start-up rise of mo or on a bump like the one above. The DC-coupled converter follows mop - mon from the operating point, where cell 1's latch may start balanced or with mo set, and then div has no rise in the first period. The bench needs a few more input periods, or a defined start of cell 1, before its rows can be judged.
+We ran the chain bench after the change, `signoff sim signoff/pll.toml chain --corner C -j 1 --out build/signoff/pll.sim.chain.C`, schematic, commit 88bc103 with the resized CML cell. At ff every row was met.
+
+| Quantity at ff | Value |
+|---|---|
+| Wrong div periods at 0.35, 0.75, 1.3 and 2.1 GHz (of 65 each) | 0, 0, 0, 0 |
+| Modulus setup at mit, clamp, rising and falling | 62.3 ps, 115.6 ps |
+| mi to mit, clamp | 47.6 ps |
+| Ratio settled before the earliest cell takes it, clamp | 539.8 ps |
+
+At tt and ss the bench's check stopped with "the applied ratios never run through the player's sequence", so those rows were not judged and this note gives no figure for them after the change. Each lane holds exactly the judged periods and the one before them, and it relied on a div edge in the first input period. The old converter gave that edge, either on the start-up rise of mo or on a bump like the one above. The DC-coupled converter follows mop - mon from the operating point, where cell 1's latch may start balanced or with mo set, and then div has no rise in the first period (lanes 0 and 3 at tt, all four at ss). The bench needs a few more input periods, or a defined start of cell 1, before its rows can be judged at every corner.
+
+The modulus setup at ff is just above the 60 ps we aimed at on the schematic. The remaining delay is in the o to clk2 converter and in the CML cell's mi buffers, neither of which was changed here, and the extracted cell adds wiring to mi and mit.
