@@ -4,14 +4,15 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 
 * fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.36 GHz at ss,
 * 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12
-* (707 input periods, the last judged div edge near 707) and a few more for the divider's delay.
+* (707 input periods, the last judged div edge near 707), a few more for the divider's delay, and one longest
+* div period more, because the DC-coupled div converter follows the cell's start state and div may start high.
 * The slow lane sits below the oscillator's lowest floor (0.37 GHz at ss -40 C), because the band search counts
 * div on every band. The 0.75 and 1.3 GHz lanes are the divider's required range.
 * Only the clamp lane gives the settling figures, so it alone runs at 25 steps an input period. The
 * other lanes, which are judged by period length alone, step at most 64 ps, 1/12 of a 1.3 GHz period.
 * The limit follows the cell's edges, not the input period. At 139 ps a 0.6 GHz lane lost two input
 * periods in ten div periods at ff, and at 64 ps it divided right.
-.param fslow=0.35g flow=0.75g fhigh=1.3g fin=1g periods=712 steps=12 clampsteps=25
+.param fslow=0.35g flow=0.75g fhigh=1.3g fin=1g periods=726 steps=12 clampsteps=25
 .param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.7g : 2.1g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods} steps={steps} clampsteps={clampsteps}
 

@@ -92,7 +92,7 @@ xring vdd 0 iosc p1 n1 p2 n2 p3 n3 vco_ring
 xband vdd 0 b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vco_band
 xprescaler vddl 0 ib_cml p1 n1 0 0 op on mop mon cml_div23
 xclock2 vddl 0 op on clk2 cml2cmos
-xdivout vddl 0 mop mon div cml2cmos
+xdivout vddl 0 mop mon div cml2cmos_dc
 xbuffer vddl 0 p2 n2 clk_pll cml2cmos
 xdummy vddl 0 p3 n3 dummy_out cml2cmos
 cclk2 clk2 0 5f

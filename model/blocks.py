@@ -174,7 +174,7 @@ def oscillator_lines(band, tag="", chain=True, ratio=8, preset="0"):
     else:
         divider = f"""xcell1{t} vdd 0 ib_cml{t} p1{t} n1{t} 0 0 op{t} on{t} mop{t} mon{t} cml_div23
 xclock2{t} vdd 0 op{t} on{t} clk2{t} cml2cmos
-xdivout{t} vdd 0 mop{t} mon{t} div{t} cml2cmos
+xdivout{t} vdd 0 mop{t} mon{t} div{t} cml2cmos_dc
 cclk2{t} clk2{t} 0 4f"""
     bits = "\n".join(f"vb{bit}{t} b{bit}s{t} 0 {'{vdd}' if band >> bit & 1 else '0'}\nrb{bit}{t} b{bit}s{t} b{bit}{t} 2k"
                      for bit in range(5))
