@@ -76,8 +76,8 @@ XIPTN pt pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XIPTP pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLOCK COUPLING
-XKP ckp clkp sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 590 fF, 95 % of the clock reaches the tail gates and clkp sees 27 fF; top plate on ckp, so the bottom plate's substrate capacitance loads the source
-XKN ckn clkn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XKP ckp clkp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 403 fF, cut from 590 fF with the clock wiring, so about 90 % of the clock still reaches the tail gates and the smaller bottom plate loads the source less; top plate on ckp
+XKN ckn clkn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XBP vbias ckp vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kOhm, 24 ns with the coupling cap
 XBN vbias ckn vss sky130_fd_pr__res_high_po w=0.35 l=40
 

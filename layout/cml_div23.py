@@ -118,8 +118,10 @@ class Channel:
             y = self.y[net]
             rect("met2", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
         for i, y in zip(self.shields, self.shield_y):
-            near = [self.spans[net] for net in self.index if abs(self.index[net] - i) == 1]
-            near = near or [self.spans[net] for net in self.index if abs(self.index[net] - i) == 2]
+            for distance in (1, 2, 3):
+                near = [self.spans[net] for net in self.index if abs(self.index[net] - i) == distance]
+                if near:
+                    break
             low = min(span[0] for span in near) - 0.8
             high = max(span[1] for span in near) + 0.8
             rect("met2", low, y - 0.15, high, y + 0.15)
@@ -359,7 +361,7 @@ def gap_centre(k):
 
 
 # The coupling caps stand apart and their columns 2.8 apart, because ckp and ckn swing in opposition.
-CLOCK_CAP = 17.0
+CLOCK_CAP = 14.0
 CLOCK_SPREAD = 3.0
 middle = gap_centre(1)
 clock_caps = [(middle - CLOCK_SPREAD - CLOCK_CAP, "clkp", "ckp", column(middle - 1.4, fixed=True)),
@@ -423,7 +425,7 @@ for island in islands:
 PAIRS = (("op", "q1p", "sp", "mop"), ("on", "q1n", "sn", "mon"))
 h1 = ch_nsd.assign(("*", ("vss",)) + PAIRS + (("vdd",), ("vg",), ("vrep",), ("vref",)))
 h2 = ch_ngate.assign(("shield", ("q1p", "sp"), ("q1n", "sn"), "shield", ("op",), ("on",), "shield",
-                      ("mop",), ("mon",), "shield", "*", "shield", None, ("ckn",), None, "shield", None, ("ckp",), None, "shield"))
+                      ("mop",), ("mon",), "shield", "*", "shield", None, None, ("ckn",), None, None, "shield", None, None, ("ckp",)))
 h3 = ch_psd.assign()
 h4 = ch_pgate.assign()
 top_n = max([nrow.height] + [island.height for island in islands]) + 0.5
