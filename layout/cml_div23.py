@@ -333,18 +333,6 @@ for start, latch in zip(starts, LATCHES):
         x = start + 6.0 + k * 3.0
         loads.append((x, net, column(x + LOAD_W / 2, fixed=True)))
 
-# clock bias resistors as series segments, each pair joined at the top
-LONG = [("vbias", "ckp", 0.35, 20.0), ("vbias", "ckn", 0.35, 20.0)]
-longs = []
-x = RIGHT + 1.0
-for first, second, width, length in LONG:
-    pair = []
-    for net in (first, second):
-        pair.append((x, net, column(x + width / 2, fixed=True)))
-        x += max(width, 0.5) + 0.9
-    longs.append((pair, width, length))
-long_right = x - 0.9
-
 # node caps centred over the latch body
 NODE_CAP = 5.5
 node_caps = []
@@ -391,7 +379,7 @@ vss_columns = [column(gap_centre(k), fixed=True) for k in (0, 2)]
 vdd_columns = [column(start + 3.0) for start in starts]
 
 # met3 columns from the passives down to their channel
-anchors = [(net, cx) for x, net, cx in loads + [p for pair, _, _ in longs for p in pair]]
+anchors = [(net, cx) for x, net, cx in loads]
 anchors += [head for _, _, _, heads in precision for head in heads]
 anchors += [(net, cx) for x, net, cx in node_caps + bias_caps]
 anchors += [(plate, cx) for x, source, plate, cx in clock_caps]
@@ -416,8 +404,9 @@ for net in sorted(set().union(*[c.nets() for c in channels])):
 
 # Y PLACEMENT
 # Each output pair runs on two adjacent tracks between two quiet ones (vss or vdd), so that both
-# sides of a pair see the same neighbours. The clocks take the outer gate tracks, each between two
-# vss shields one track away, so that every latch output crosses them alike and their load stays low.
+# sides of a pair see the same neighbours. The clocks take the outer gate tracks, so that every latch
+# output crosses them alike. They keep two empty tracks to every neighbour and share one vss shield
+# between them, because a shield beside each clock track added more load than the shield saves.
 # ckn takes the inner one, because its one gate more (the swallow tail) matches ckp's longer stubs.
 nrow.y0 = 0.0
 for island in islands:
@@ -425,7 +414,7 @@ for island in islands:
 PAIRS = (("op", "q1p", "sp", "mop"), ("on", "q1n", "sn", "mon"))
 h1 = ch_nsd.assign(("*", ("vss",)) + PAIRS + (("vdd",), ("vg",), ("vrep",), ("vref",)))
 h2 = ch_ngate.assign(("shield", ("q1p", "sp"), ("q1n", "sn"), "shield", ("op",), ("on",), "shield",
-                      ("mop",), ("mon",), "shield", "*", "shield", None, None, ("ckn",), None, None, "shield", None, None, ("ckp",)))
+                      ("mop",), ("mon",), "shield", "*", "shield", None, ("ckn",), None, None, "shield", None, None, ("ckp",)))
 h3 = ch_psd.assign()
 h4 = ch_pgate.assign()
 top_n = max([nrow.height] + [island.height for island in islands]) + 0.5
@@ -434,7 +423,6 @@ ch_ngate.place(-0.65)
 ch_pgate.place(top_n + h1 + 0.6)
 prow.y0 = top_n + h1 + 0.6 + h4 + 0.75
 ch_psd.place(prow.y0 + prow.height + 0.5)
-LONG_Y = prow.y0 + prow.height + 0.5 + h3 + 1.0
 RES_Y = top_n + h1 + 1.0
 RAIL_Y = RES_Y + LOAD_L + 2.08 + 1.08
 PLATE_Y = RES_Y + LOAD_L + 4.16 + 2.8
@@ -505,15 +493,6 @@ for cx in vdd_columns:
     rect("met3", cx - 0.25, ch_nsd.y["vdd"] - 0.2, cx + 0.25, RAIL_Y + 0.2)
 label("vdd", "met2", 1.0, RAIL_Y)
 
-for pair, width, length in longs:
-    tops = []
-    for x, net, cx in pair:
-        bottom, top = resistor(x, LONG_Y, width, length)
-        target = ch_ngate if net in ("ckp", "ckn") else ch_nsd
-        drop(net, cx, bottom, target)
-        tops.append((x, top))
-    rect("met1", pair[0][0], tops[0][1] - 0.5, pair[1][0] + width, tops[0][1] + 0.5)
-
 bottom_y = -0.65 - h2 - 1.5
 for x, width, length, heads in precision:
     resistor(x, bottom_y - width, width, length, across=True)
@@ -523,7 +502,6 @@ for x, width, length, heads in precision:
         rect("via2", cx - 0.1, bottom_y - width / 2 - 0.1, cx + 0.1, bottom_y - width / 2 + 0.1)
         rect("met3", cx - 0.25, bottom_y - width / 2 - 0.3, cx + 0.25, ch_nsd.y[net] + 0.2)
 implants(precision[0][0], bottom_y - 1.41, x + length + 4.16, bottom_y)
-implants(RIGHT + 1.0, LONG_Y, long_right, LONG_Y + max(length for _, _, length in longs) + 4.16)
 
 
 # CAPACITORS
@@ -564,6 +542,35 @@ for x, source, plate, cx in clock_caps:
     tab = x - 1.2 if cx > x + CLOCK_CAP / 2 else x + CLOCK_CAP + 0.2
     rect("met3", tab, CLOCK_Y + CLOCK_CAP / 2 - 0.5, tab + 1.0, CLOCK_Y + CLOCK_CAP / 2 + 0.5)
     label(source, "met3", tab + 0.5, CLOCK_Y + CLOCK_CAP / 2)
+
+# The clock bias resistors lie across the top, each pair joined at its far end, with the clock head
+# on the clock's own column and the vbias heads joined to the vbias cap along the top edge. The clock
+# tracks then end at the last tail, and no vbias wire runs beside the latches.
+BIAS_R_W, BIAS_R_L = 0.35, 20.0
+strip_y = CLOCK_Y + BIAS_CAP + 0.6
+strip_length = BIAS_R_L + 4.16
+for x, source, plate, cx in clock_caps:
+    outward = cx < middle
+    start = cx + 0.6 - strip_length if outward else cx - 0.6
+    for k, net in enumerate((plate, "vbias")):
+        y = strip_y + k * 1.4
+        resistor(start, y, BIAS_R_W, BIAS_R_L, across=True)
+        head_y = y + BIAS_R_W / 2
+        rect("via1", cx - 0.075, head_y - 0.075, cx + 0.075, head_y + 0.075)
+        rect("met2", cx - 0.225, head_y - 0.225, cx + 0.225, head_y + 0.225)
+        if net == plate:
+            rect("via2", cx - 0.1, head_y - 0.1, cx + 0.1, head_y + 0.1)
+            rect("met3", cx - 0.25, CLOCK_Y - 2.0, cx + 0.25, head_y + 0.25)
+    far = start if outward else start + strip_length - 2.16
+    rect("met1", far, strip_y, far + 2.16, strip_y + 1.4 + BIAS_R_W)
+vbias_y = strip_y + 1.4 + BIAS_R_W / 2
+vbias_tab = bias_caps[1][0] + BIAS_CAP - 1.0
+rect("met2", clock_caps[0][3] - 0.225, vbias_y - 0.225, vbias_tab + 0.225, vbias_y + 0.225)
+rect("via2", vbias_tab - 0.1, vbias_y - 0.1, vbias_tab + 0.1, vbias_y + 0.1)
+rect("met3", vbias_tab - 0.25, vbias_y - 0.25, vbias_tab + 0.25, vbias_y + 0.25)
+cuts("via3", 0.2, 0.2, vbias_tab - 0.1, vbias_y - 0.1, vbias_tab + 0.1, vbias_y + 0.1)
+rect("met4", vbias_tab - 0.4, CLOCK_Y + BIAS_CAP - 1.0, vbias_tab + 0.4, vbias_y + 0.4)
+implants(clock_caps[0][3] + 0.6 - strip_length, strip_y, clock_caps[1][3] - 0.6 + strip_length, strip_y + 1.4 + BIAS_R_W)
 
 for x, net, cx in bias_caps:
     join = x + 3.0 if cx < x else x + BIAS_CAP - 5.0
