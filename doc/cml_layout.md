@@ -9,63 +9,78 @@ The prescaler cell is drawn by `layout/cml_div23.py` with gdstk, and `make layou
 - Each differential pair is split into two mirrored halves (ABBA), so both outputs see the same drain area, and the two clocked tails of a latch sit together in the middle of its body with substrate taps at both ends. The regenerative pair is 24 µm per device, as four 6 µm fingers.
 - The mi and p buffers stand directly after the switches they drive. Their nfets are in the n row and their pfets in a small nwell island of the n row with its own tap.
 - Every output pair runs on two adjacent tracks between two quiet ones: vss and vdd in the source and drain channel, vss shields in the gate channel. Both sides of a pair then see the same neighbours.
-- The coupling capacitors carry ckp and ckn on their top plates (met4), and clkp and clkn on their bottom plates, so the bottom plate's substrate capacitance loads the clock source. They are mirrored about the centre line, between latch 1 and latch 4, and their columns come down 2.8 µm apart to the outer tracks of the gate channel. There each clock runs between two vss shields, one track away on both sides. ckn takes the inner track, because its extra gate (XS1C) matches the longer stubs of ckp.
+- The coupling capacitors (14 µm square) carry ckp and ckn on their top plates (met4), and clkp and clkn on their bottom plates, so the bottom plate's substrate capacitance loads the clock source. They are mirrored about the centre line, between latch 1 and latch 4, and their columns come down 2.8 µm apart to the outer tracks of the gate channel. There the two clocks keep two empty tracks to every neighbour and have one vss shield between them. ckn takes the inner track, because its extra gate (XS1C) matches the longer stubs of ckp.
+- The clock bias resistors XBP and XBN lie across the top edge above the coupling capacitors, each as two 20 µm strips in series joined at the far end. The clock head sits on the clock's own column, and the two vbias heads are joined by a met2 line along the top edge to the vbias capacitor. The clock tracks then end at the last tail, and no clock wire runs to the replica at the right.
 - The load resistors of each latch stand directly above it, with its two node capacitors above them on one vss plate, centred over the latch body.
-- The replica's long resistors (XREF, XDT, XDB) run along the bottom edge, shifted so that the vrep head meets a tap of latch 2 and the vref heads lie beside the p buffer rather than under latch 4. The bias resistors XBP and XBN are each drawn as two 20 µm strips in series, since one 40 µm strip does not fit the cell's height.
+- The replica's long resistors (XREF, XDT, XDB) run along the bottom edge, shifted so that the vrep head meets a tap of latch 2 and the vref heads lie beside the p buffer rather than under latch 4.
 - vss is the one ground. It taps the substrate and forms the capacitors' bottom plates, and the pfet row and both buffer islands have their own nwell taps.
 
 The sizes are constants at the top of the latch section (DATA_W, REGEN_W, the tails, the switches, BUFFER_N and BUFFER_P) and NODE_CAP for the node capacitors, and the schematic carries the same values.
 
 ## Figures
 
-All figures in this section come from extracted layout (Magic, capacitance only) of commit 2b7bb41, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices, 40 nets and 11 ports. The cell measures 121.0 × 62.0 µm (7498.4 µm²) and holds 626.9 fF of wiring capacitance in all (cml_div23.wiring_fF). The lvs and faults checks fail only on their rows in signoff/pending, which have nothing left to hold. The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit 2b7bb41, with only the plot regenerated in the working tree).
+All figures in this section come from extracted layout (Magic, capacitance only) of commit eadf5a4, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF), 14 µm coupling capacitors (403 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices and 11 ports. The cell measures 121.0 × 61.8 µm (7477.2 µm²) and holds 583.2 fF of wiring capacitance in all (cml_div23.wiring_fF). The lvs and faults checks fail only on their rows in signoff/pending, which have nothing left to hold. The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit eadf5a4).
 
-Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the earlier drawing (20 µm regenerative pairs, 7.5 µm node MIM) comes from the same command on commit af8c4af.
+Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the previous drawing (17 µm coupling capacitors, a vss shield beside each clock track, clock bias resistors at the right edge) comes from the same command on commit 245c8a3, whose cell is that of commit 2b7bb41. That drawing measured 121.0 × 62.0 µm (7498.4 µm²) with 626.9 fF of wiring.
 
-| Net | Earlier drawing, fF | This drawing, fF | Of which to ckp / ckn, fF |
+| Net | Previous drawing, fF | This drawing, fF | Of which to ckp / ckn, fF |
 |---|---|---|---|
-| op, on | 47.6, 48.5 | 45.2, 46.3 | 0.16 / 0.38, 0.16 / 0.32 |
-| q1p, q1n | 37.1, 36.0 | 35.0, 34.0 | 0.59 / 0.10, 0.53 / 0.12 |
-| mop, mon | 42.2, 40.9 | 39.8, 38.5 | 0.39 / 0.24, 0.12 / 0.15 |
-| sp, sn | 33.8, 32.7 | 30.9, 30.6 | 0.13 / 0.50, 0.13 / 0.52 |
-| ckp, ckn | 57.6, 57.0 | 57.4, 56.6 | 3.10 between them |
-| mit, pt | 8.8, 8.6 | 8.8, 8.6 | |
+| op, on | 45.2, 46.3 | 45.2, 46.3 | 0.16 / 0.38, 0.16 / 0.32 |
+| q1p, q1n | 35.0, 34.0 | 35.0, 34.0 | 0.59 / 0.10, 0.53 / 0.12 |
+| mop, mon | 39.8, 38.5 | 39.8, 38.5 | 0.39 / 0.23, 0.12 / 0.15 |
+| sp, sn | 30.9, 30.6 | 30.9, 30.6 | 0.13 / 0.50, 0.13 / 0.51 |
+| mit, pt | 8.8, 8.6 | 8.8, 8.6 | 0.00 / 0.00, 0.00 / 0.01 |
 
-No latch output couples to either clock by more than 0.59 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 1.1 fF by which on exceeds op has not been traced. The latch nodes carry 2 to 3 fF less wiring than in the earlier drawing. The smaller node plates are the likely cause, since the wider fingers add no drain column, but no run has separated the two.
+The latch nodes are unchanged to 0.1 fF. No latch output couples to either clock by more than 0.59 fF, and the two sides of each pair differ by 1.3 fF at most. On q1p, mop and sp that remainder is the extra drain on that side (XS1A, XW3B, XW4B) and its wire. The 1.1 fF by which on exceeds op has not been traced.
 
-Of ckp's 57.4 fF, 25.4 fF lies between the plates of its own coupling capacitor and does not load the clock, 3.10 fF is to ckn and 21.7 fF to vss. clkp carries the same 25.4 fF and 6.5 fF to vss, mostly the bottom plate over the substrate.
+The clock nets are split below. The capacitance between the plates of a net's own coupling capacitor does not load the clock and is left out of the last column.
+
+| Net | Own coupling capacitor, fF | To vss, fF | To vbias, fF | To the other clock, fF | To all other nets, fF | Load, previous / this drawing, fF |
+|---|---|---|---|---|---|---|
+| ckp | 18.06 | 15.98 | 0.19 | 3.00 | 3.60 | 32.05 / 22.77 |
+| ckn | 18.06 | 15.73 | 0.22 | 3.00 | 3.49 | 31.28 / 22.45 |
+| clkp | 18.06 | 4.58 | 0.00 | 0.00 | 0.02 | 6.73 / 4.61 |
+| clkn | 18.06 | 4.61 | 0.07 | 0.00 | 0.02 | 6.74 / 4.71 |
+
+In the previous drawing ckp had 21.65 fF to vss, 2.49 fF to vbias and 3.10 fF to ckn, and ckn 20.43, 1.28 and 3.10 fF. clkp and clkn had 6.5 fF to vss, mostly the bottom plate over the substrate, and 25.37 fF between their own plates. The two clock paths now differ by 0.3 fF on ckp and ckn and 0.1 fF on clkp and clkn.
+
+We tried three other arrangements of the clock wiring with the same command on working trees, and each was dropped. The first two were run after commit 26fa77f with the resistors already moved but their vbias line still dropping as a met3 column between the clock columns, so their figures compare only roughly.
+
+- Without the shield between the clocks (four empty tracks), ckp had 13.3 fF to vss but 3.5 fF to ckn. Because ckp and ckn swing in opposition, that coupling counts about twice, so the load does not fall.
+- Clock tracks on met4 instead of met2 gave 13.7 fF to vss and 4.0 fF to ckn, no better for the same reason.
+- On this drawing with the clock columns 5.2 or 6.8 µm apart instead of 2.8 µm, the coupling into q1p rose to 0.70 and 0.79 fF, and sp and sn drifted apart (0.54 and 0.69 fF, then 0.59 and 0.78 fF).
 
 The x placement of every device is set by finger counts, not widths, so the replica strip along the bottom edge keeps its place. The vrep head still meets the right tap of latch 2, and both vref heads lie below the p buffer, clear of latch 4.
 
 ## Divider bench on this drawing
 
-Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit 2b7bb41 and the bias block and both converters as schematics. Each corner was run with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1` on a copy of commit 2b7bb41, three or two commands at a time on the shared machine. A run at one corner also repeats the bench at 1.89 V, and at ff, whose corner is already at 1.89 V, both runs printed the same figures. signoff judges these rows on the schematics of the undrawn bias block and converters, so the runs are not a sign-off.
+Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit eadf5a4 and the bias block and both converters as schematics. Each corner was run with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1` on a copy of commit 9ed7176 (the same cell), up to three commands at a time on the shared machine, and with `--out build/signoff/cml_div23.sim.divider.CORNER` where two ran together. A run at one corner also repeats the bench at 1.89 V. signoff judges these rows on the schematics of the undrawn bias block and converters, so the runs are not a sign-off. The highest input of the previous drawing (commit 2b7bb41, same command) is given for comparison.
 
-| Corner | Supply, V | Lowest input, GHz | Highest input, GHz | Self-oscillation, GHz | Power, mW | Swing, mV |
-|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.243 | 1.980 | 0.524 | 4.66 | 432 |
-| tt | 1.89 | 0.243 | 1.980 | 0.513 | 5.23 | 459 |
-| ss | 1.71 | 0.243 | 1.551 | 0.435 | 3.57 | 385 |
-| ss | 1.89 | 0.243 | 1.551 | 0.424 | 4.50 | 437 |
-| ff | 1.89 | 0.243 | 2.183 | none | 6.84 | 567 |
-| ff_hot | 1.71 | 0.243 | 2.079 | 0.647 | 4.33 | 365 |
-| ff_hot | 1.89 | 0.243 | 2.079 | 0.624 | 5.55 | 423 |
-| ss_rc_low | 1.71 | 0.243 | 2.079 | 0.633 | 4.53 | 370 |
-| ss_rc_low | 1.89 | 0.243 | 2.079 | 0.624 | 5.72 | 420 |
+| Corner | Supply, V | Lowest input, GHz | Highest input, GHz | Previous drawing, GHz | Self-oscillation, GHz | Power, mW | Swing, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 0.243 | 1.980 | 1.980 | 0.525 | 4.65 | 429 |
+| tt | 1.89 | 0.243 | 1.980 | 1.980 | 0.513 | 5.22 | 456 |
+| ss | 1.71 | 0.243 | 1.551 | 1.551 | 0.435 | 3.57 | 383 |
+| ss | 1.89 | 0.243 | 1.551 | 1.551 | 0.424 | 4.49 | 435 |
+| ff_hot | 1.71 | 0.243 | 1.980 | 2.079 | 0.647 | 4.32 | 361 |
+| ff_hot | 1.89 | 0.243 | 2.079 | 2.079 | 0.624 | 5.55 | 420 |
+| ss_rc_low | 1.71 | 0.243 | 1.980 | 2.079 | 0.633 | 4.53 | 367 |
+| ss_rc_low | 1.89 | 0.243 | 2.079 | 2.079 | 0.624 | 5.71 | 418 |
+| ff | 1.89 | 0.243 | 2.079 | 2.183 | none | 6.83 | 563 |
 
-The sweep steps 5 % on a grid from 1 GHz, so every figure is a grid point. The lowest input of 0.243 GHz is the sweep's lowest point and therefore a bound, and the highest input at ss lies between 1.551 and 1.629 GHz. At ff the cell holds its state once the input stops, so the self-oscillation measures t1 and t9 fail, which the configuration allows, and there is no figure.
+The sweep steps 5 % on a grid from 1 GHz, so every figure is a grid point. The lowest input of 0.243 GHz is the sweep's lowest point and therefore a bound, and the highest input at ss lies between 1.551 and 1.629 GHz. The ff corner is already at 1.89 V, so both of its runs printed the same figures. There the cell holds its state once the input stops, so the self-oscillation measures t1 and t9 fail, which the configuration allows, and there is no figure.
 
-Every figure meets its row's limit. The cell now divides from the bottom of the sweep at both hot corners with low passives, where the earlier drawing started at 0.458 GHz (ff_hot) and 0.416 GHz (ss_rc_low) at 1.71 V. The highest input at ss rose from 1.340 to 1.551 GHz, 14 % above the oscillator's clamp at ss (1.357 GHz in the datasheet). The node MIM was therefore left at 5.5 µm.
+Every figure meets its row's limit. At ss the highest input is unchanged at 1.551 GHz, 19 % above the oscillator's clamp at ss on this drawing (1.299 GHz, see below). At 1.71 V with ff_hot and with ss_rc_low it fell by one grid step, from 2.079 to 1.980 GHz, and at ff from 2.183 to 2.079 GHz. All three corners take the low MIM capacitance, and the smaller coupling capacitor then likely passes less of the clock to the tail gates, but no run has separated that from the rest of the change. The self-oscillation, power and swing moved by 1.1 % at most.
 
 | Corner | Command user + system, s | Run at the corner, s | Run at 1.89 V, s |
 |---|---|---|---|
-| tt | 309.4 + 2.8 | 160 | 152 |
-| ss | 289.8 + 2.4 | 138 | 154 |
-| ff | 384.8 + 3.0 | 195 | 192 |
-| ff_hot | 320.5 + 2.7 | 169 | 154 |
-| ss_rc_low | 321.2 + 2.5 | 166 | 157 |
+| tt | 255.6 + 1.9 | 128 | 128 |
+| ss | 238.2 + 1.9 | | |
+| ff_hot | 240.7 + 2.0 | 125 | 116 |
+| ss_rc_low | 232.6 + 2.0 | 123 | 110 |
+| ff | 283.8 + 2.1 | 143 | 141 |
 
-Command times are from `/usr/bin/time`, and each run's time is from the start of the command or the end of the run before it to the last write of its log. The six configured runs (tt, ss, ff, ff_hot at both supplies, ss_rc_low) take 982 s, about 16.4 CPU minutes, against 566 s for the earlier drawing, because the cell now divides at ff_hot and the bench runs its whole sweep there.
+Command times are from `/usr/bin/time`, and each run's time is from the start of the command or the end of the run before it to the last write of its log. The ss logs were overwritten by the ss_rc_low run in the same output folder, so its runs have no separate times.
 
 ## Against the schematic and the sizing method
 
@@ -85,4 +100,28 @@ The divider rows hold with margin on the extracted cell alone. The chain needs t
 
 ## In the loop
 
-The extracted cell is not yet in the loop's benches. At ss the chain bench on the extracted cell (`signoff sim signoff/pll.toml chain --corner ss` with the cell's layout key, working tree after commit f72781c) divides wrongly in two of its four lanes. In the 1.4 GHz clamp lane the cell gives ratios 6 and 8 where 7 and 9 are asked, so it no longer swallows a cycle at that input, and the 0.75 GHz lane goes wrong near the end of its sequence. The cell alone still divides to 1.55 GHz at ss on the divider bench, so the timing of the modulus inputs in the chain is the likelier cause. That has not been analysed yet. The node MIM has since gone from 113 to 60 fF (commit 2b7bb41), but the chain bench has not been rerun on the extracted cell, so the layout key stays out of signoff/pll.toml.
+The cell's layout key is now set in signoff/pll.toml, so the loop's benches simulate the cell extracted from the drawing (`layout = "build/gds/{cell}.gds"` on its [[cell]]). The cell's clock inputs hang directly on the ring oscillator's nodes, so its clock-net capacitance slows the ring. We ran `signoff sim signoff/pll.toml vco --corner ss -j 1` and `signoff sim signoff/pll.toml model --corner ss -j 1` with the layout key set, on a copy of commit 9ed7176 for this drawing and on a copy of commit 245c8a3 for the previous one. The other cells were schematics in all four runs.
+
+| Figure at ss | Schematic cell (datasheet) | Previous drawing | This drawing | Limit |
+|---|---|---|---|---|
+| Floor of the lowest band (range_low) | 0.436 GHz | 0.424 GHz | 0.428 GHz | at most 0.8 GHz |
+| Top of the highest band (range_high, vco.fmax_ghz) | 1.309 GHz | 1.222 GHz | 1.252 GHz | at least 1.2 GHz |
+| Clamp (vco.clamp_ghz) | 1.357 GHz | 1.268 GHz | 1.299 GHz | |
+| Band overlap | 69.7 % | 71.8 % | 71.1 % | at least 10 % |
+| Band search targets missed (band_search_sweep) | | 2 | 0 | at most 0 |
+| Band search margin (band_search_margin) | | 48.9 mV | 173 mV | at least 0 |
+| Phase margin | | 58.24° | 58.26° | at least 55° |
+| Jitter | | 15.72 ps | 16.22 ps | at most 25 ps |
+
+The schematic column is the datasheet's ss row. The repeat of each vco run at 125 °C printed the same top and clamp. The band search now reaches every target, with its worst at 1.200 GHz. The top band is still 57 MHz below the schematic cell's, because the clock nets keep 22 to 23 fF besides the coupling capacitors and the cell's tail gates. The jitter rose by 0.5 ps, which has not been traced. Neither model run gave a lock time, since its lock runner stopped on a missing Python module (cocotb_tools) in the shell that signoff started, so that row was not measured.
+
+| Run | Command user + system, s | Wall, s |
+|---|---|---|
+| vco, previous drawing | 253.2 + 1.2 | 254 |
+| vco, this drawing | 298.6 + 1.3 | 299 |
+| model, previous drawing | 621.6 + 11.3 | 380 |
+| model, this drawing | 658.6 + 12.1 | 402 |
+
+The model bench runs two simulations at a time for part of its run, so its CPU time exceeds its wall time.
+
+The chain bench has not been rerun on this drawing. On the first drawing at ss it divided wrongly in two of its four lanes (`signoff sim signoff/pll.toml chain --corner ss` with the layout key, working tree after commit f72781c). In the 1.4 GHz clamp lane the cell gave ratios 6 and 8 where 7 and 9 were asked, and the 0.75 GHz lane went wrong near the end of its sequence. The cell alone divided to 1.55 GHz at ss, so the timing of the modulus inputs in the chain was the likelier cause, and that has not been analysed.
