@@ -393,6 +393,8 @@ xr1 r1_a 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
 xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .ic v(xpll.xfilter.nc1)={vlock:.5f} v(xpll.cpout)={vlock:.5f} v(xpll.vctrl)={vlock:.5f}
 .ic v(xpll.p1)={{vdd}} v(xpll.n1)=0.5
+* div starts low, since a div high at time 0 reaches the co-simulation as an edge from x
+.ic v(xpll.xdivider.mop)={{vdd - 0.4}} v(xpll.xdivider.mon)={{vdd}}
 .save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a) v(xpll.xfilter.nc1) v(xpll.cpout)
 .control
 set num_threads=1

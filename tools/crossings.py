@@ -216,7 +216,8 @@ def record(corners, benches):
         "",
         f"Written by `make crossings` from {revision()}.",
         "",
-        "Every bench ran once at each crossing on the schematic netlists, with `signoff sim` on the "
+        "Every bench ran once at each crossing, with the CML 2/3 cell as extracted from its layout and every "
+        "other block as its schematic, with `signoff sim` on the "
         "configuration that tools/crossings.py writes from signoff/pll.toml. Rows are judged by signoff "
         "at every crossing, including those that the specification sets at fewer corners, and the duty "
         f"row is judged on {SAMPLES} mismatch samples instead of its 16. The vco "
