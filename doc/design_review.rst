@@ -204,7 +204,7 @@ The first transistor loop was read as a designer reads it at a review: the netli
 Review of the loop model, the control logic and the drawn cell
 --------------------------------------------------------------
 
-The landing with the loop model, pll_ctrl and the drawn CML cell was read again as a design review reads it. Phase margin and jitter were recomputed from the model bench's own parameters by independent scripts, the logic bench was run against nine mutations of pll_ctrl, and the divider bench was rerun on the schematic and on the extracted cell at the crossings. M4 to M6, M13 and M16 to M19 are taken by the work on the drawn cell and on the output path that follows, and stand in ``signoff/pending`` until then.
+The landing with the loop model, pll_ctrl and the drawn CML cell was read again as a design review reads it. Phase margin and jitter were recomputed from the model bench's own parameters by independent scripts, the logic bench was run against nine mutations of pll_ctrl, and the divider bench was rerun on the schematic and on the extracted cell at the crossings. M4 to M6, M11's layout part and M13 were taken by the work on the drawn cell that followed. M16 to M19 are taken by the work on the output path, and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -233,18 +233,18 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
    * - M4
      - At the hot crossings with low passives the CML cell stops dividing. On the extracted cell the lowest input is 0.784 GHz at ss 125 °C 1.71 V and at ff 125 °C 1.89 V, and at ff 125 °C 1.71 V the cell does not divide at any input and self-oscillates at 0.93 GHz. The regenerative pair's gm·R falls to 1.23 there, the tails never switch off, and the cell acts as an injection-locked ring.
      - critical
-     - Taken by the work on the drawn cell that follows: stronger regeneration over temperature, checked by the sizing script at every corner and crossing.
-     - The drawn cell's two hot corners with low passives and its rows at ff 125 °C 1.89 V. Their figures stand in ``signoff/pending`` (``signoff sim signoff/cml_div23.toml divider --corner ff_hot,ss_rc_low``).
+     - The regenerative pairs went from 12 to 24 µm and the tail split from α = 0.78 to 0.61, with 60 fF of node MIM for 30 fF of wiring. ``make sizing`` reads gm·R at every corner and crossing from an operating point of the cell (least 1.58, at ff 125 °C 1.71 V) and fails below 1.4.
+     - The drawn cell's divider rows at its five corners and at ff 125 °C 1.89 V: the extracted cell divides from 0.243 GHz (the sweep's bound) to at least 1.551 GHz everywhere (doc/cml_layout.md). The sizing table is in doc/runs/cml-sizing-corners.txt.
    * - M5
      - The chain bench drives the CML cell with 600 mV differential, twice the divider row's swing, so the loop's benches cannot see M4.
      - high
-     - Taken by the work on the drawn cell that follows: the chain at 300 mV through the row's source impedance.
-     - Not yet covered.
+     - The chain is driven at 300 mV differential through 50 Ω, and a slow lane at 0.35 GHz sits below the oscillator's lowest floor.
+     - Rows chain_wrong_periods and chain_settling on the extracted cell: no wrong period at tt, ss and ff and at every crossing (doc/runs/crossings.txt). The slow lane found the AC-coupled div converter tripping on mo's bump (doc/failures/chain-slow-lane-divout.md), now DC-coupled.
    * - M6
      - On the extracted cell at ss and 1.4 GHz, mi takes 425 ps to reach mit and arrives 360 ps after o rises, so latch 3 never swings and every div period comes out even. Minimum inverters drive about 20 fF of wiring from 20 to 40 µm away.
      - high
-     - Taken by the work on the drawn cell that follows: mi and p buffers sized for their wire and placed beside the switches.
-     - Not yet covered. An own chain row on mit setup before the rise of o is planned.
+     - mi and p buffers of 2 and 4 µm beside the switches (mi to mit 133 ps at ss on the extracted cell), and a wider TSPC modulus output stage.
+     - Own row chain_modulus_setup. Still missed at tt and ss (-39.7 and -78.2 ps, 2.3 ps at ff) and listed in ``signoff/pending``. A 60 fF load on the mi wire moves it to -153.2 ps at tt (doc/runs/chain-modulus-setup-broken-tt.txt).
    * - M7
      - CTRL.enable = 0 while locked dropped en at once and cleared the switch's PLL-side flops a reference cycle before sel_pll fell. With en falling 12 ps after a PLL rise at 1.2 GHz the spine end carried a 139.8 ps high pulse.
      - high
@@ -268,8 +268,8 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
    * - M11
      - Records no longer said what was run. The results in doc/pll_ctrl.md came from a replaced parameter file, R3 said the band-search sweep was not run, the open-loop case of L1 existed only on the first oscillator, and the layout note gave 87 devices where lvs counts 76 and misread the clock nets' capacitance.
      - medium
-     - doc/pll_ctrl.md rewritten from a rerun of the logic bench, R3 names the band-search sweep, and the open-loop case was rerun on the present circuits. A lock-bench settling case now takes div across the falling reference edge. The layout figures are taken by the work on the drawn cell that follows.
-     - doc/pll_ctrl.md, doc/runs/lock-open-loop-tt.txt (ratio 0.414, fails lock_transistor_model), row lock_slips_flagged with its falling-edge case (doc/runs/lock-broken-cases-tt.txt). doc/cml_layout.md is not yet rewritten.
+     - doc/pll_ctrl.md rewritten from a rerun of the logic bench, R3 names the band-search sweep, and the open-loop case was rerun on the present circuits. A lock-bench settling case now takes div across the falling reference edge. doc/cml_layout.md was rewritten from the runs of the redrawn cell, with 76 devices in lvs and the clock nets' load counted apart from their own coupling capacitors.
+     - doc/pll_ctrl.md, doc/runs/lock-open-loop-tt.txt (ratio 0.414, fails lock_transistor_model), row lock_slips_flagged with its falling-edge case (doc/runs/lock-broken-cases-tt.txt). doc/cml_layout.md, from its named runs.
    * - M12
      - CI did not fit a 2-core machine: 536 CPU minutes and 82 minutes on 8 cores for commit f72781c, about 270 minutes on 2 cores against the 120 allowed.
      - critical
@@ -278,8 +278,8 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
    * - M13
      - The drawn cell's divider rows were judged on the schematic, because the bench also holds the bias block and the converters, which are not drawn.
      - medium
-     - Taken by the work on the drawn cell that follows: the bench feeds ib_cml from a current source stepped over the bias block's spread and keeps the converters as the cell's load inside the deck.
-     - Not yet covered. The rows stand in ``signoff/pending``.
+     - The divider bench includes the bias block and both converters from its own netlist, and signoff/cml_div23.toml lists the cell alone. signoff/pll.toml, which lists them, judges them on their schematics.
+     - The drawn cell's divider rows, judged on its extraction.
    * - M14
      - pll_ctrl reset enable to 1 and drove en from it, so en was high from reset, and the switch bench's power-up case held en low for 50 ns, which the logic never does. At a real power-up the spine could carry the ring's start-up pulses and no reference.
      - high

@@ -6,12 +6,12 @@ ravel-clk is the core clock generator of a many-core accelerator on SKY130. A fr
  ref ─┬─► PFD ─► CP ─► loop filter ─► V-to-I ─► ring VCO ─┬─ AC ─► out buffer ─► clock switch ─► spine ─► clk_out (1 pF)
       │    ▲           (preset)                 (band)    │        (cml2cmos)      ▲     ▲
       │    │ div                                          │ AC                     │ sel └── ref
-      │    └── cml2cmos ◄─ CML 2/3 ◄──► TSPC 2/3 ◄──► TSPC 2/3 ◄──► extension
-      │                      ▲ ratio[3:0]
+      │    └── cml2cmos_dc ◄─ CML 2/3 ◄──► TSPC 2/3 ◄──► TSPC 2/3 ◄──► extension
+      │                         ▲ ratio[3:0]
       └──────────────► pll_ctrl: sequencer, band search, lock and slip detector, registers, MASH 1-1 (clocked by div)
 ```
 
-The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A MASH 1-1 modulator clocked by div moves the ratio by -1 to +2, so the divider spans 7 to 14. The first 2/3 cell runs at the oscillator rate as CML latches with poly loads, sized by the geometric current-vector method. The later cells and the range extension are TSPC. The control logic, pll_ctrl, calibrates the band from a count of div against the reference, detects lock and slips, and hands the spine to the reference on loss of lock.
+The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A MASH 1-1 modulator clocked by div moves the ratio by -1 to +2, so the divider spans 7 to 14. The first 2/3 cell runs at the oscillator rate as CML latches with poly loads, sized by the geometric current-vector method. It is the one drawn block, and every bench of the loop simulates it as extracted from its layout. The later cells and the range extension are TSPC. The control logic, pll_ctrl, calibrates the band from a count of div against the reference, detects lock and slips, and hands the spine to the reference on loss of lock.
 
 ## Results
 

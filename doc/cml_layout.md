@@ -19,7 +19,7 @@ The sizes are constants at the top of the latch section (DATA_W, REGEN_W, the ta
 
 ## Figures
 
-All figures in this section come from extracted layout (Magic, capacitance only) of commit eadf5a4, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF), 14 µm coupling capacitors (403 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices and 11 ports. The cell measures 121.0 × 61.8 µm (7477.2 µm²) and holds 583.2 fF of wiring capacitance in all (cml_div23.wiring_fF). The lvs and faults checks fail only on their rows in signoff/pending, which have nothing left to hold. The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit eadf5a4).
+All figures in this section come from extracted layout (Magic, capacitance only) of commit eadf5a4, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF), 14 µm coupling capacitors (403 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices and 11 ports. The cell measures 121.0 × 61.8 µm (7477.2 µm²) and holds 583.2 fF of wiring capacitance in all (cml_div23.wiring_fF). The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit eadf5a4).
 
 Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the previous drawing (17 µm coupling capacitors, a vss shield beside each clock track, clock bias resistors at the right edge) comes from the same command on commit 245c8a3, whose cell is that of commit 2b7bb41. That drawing measured 121.0 × 62.0 µm (7498.4 µm²) with 626.9 fF of wiring.
 
@@ -54,7 +54,7 @@ The x placement of every device is set by finger counts, not widths, so the repl
 
 ## Divider bench on this drawing
 
-Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit eadf5a4 and the bias block and both converters as schematics. Each corner was run with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1` on a copy of commit 9ed7176 (the same cell), up to three commands at a time on the shared machine, and with `--out build/signoff/cml_div23.sim.divider.CORNER` where two ran together. A run at one corner also repeats the bench at 1.89 V. signoff judges these rows on the schematics of the undrawn bias block and converters, so the runs are not a sign-off. The highest input of the previous drawing (commit 2b7bb41, same command) is given for comparison.
+Divider bench, 300 mV differential through 50 Ω, both moduli, with the cell extracted from commit eadf5a4 and the bias block and both converters as schematics. Each corner was run with `signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1` on a copy of commit 9ed7176 (the same cell), up to three commands at a time on the shared machine, and with `--out build/signoff/cml_div23.sim.divider.CORNER` where two ran together. A run at one corner also repeats the bench at 1.89 V. The configuration lists the cell alone, so signoff judges these rows on the extracted cell, and the bias block and converters come from the deck's own netlist. The div converter was still the AC-coupled cml2cmos in these runs. The highest input of the previous drawing (commit 2b7bb41, same command) is given for comparison.
 
 | Corner | Supply, V | Lowest input, GHz | Highest input, GHz | Previous drawing, GHz | Self-oscillation, GHz | Power, mW | Swing, mV |
 |---|---|---|---|---|---|---|---|
@@ -84,44 +84,38 @@ Command times are from `/usr/bin/time`, and each run's time is from the start of
 
 ## Against the schematic and the sizing method
 
-This section and the next are of the first drawing (commit 31acca7) and have not been rerun on this one.
+The extracted cell is compared below with its schematic, which carries no wiring, and with the sizing method. Each row is the divider bench at 1.71 V (1.80 V at tt, 1.89 V at ff), 300 mV differential through 50 Ω, with the div converter now the DC-coupled cml2cmos_dc.
 
-Divider bench, 300 mV differential through 50 Ω, both moduli, loaded by its converters. The extracted figures come from `signoff sim signoff/cml_div23.toml divider` at each corner on the working tree after commit f72781c, and the run of commit 31acca7 printed the same, and the schematic's come from the clean-clone run of commit db8bca6. signoff still marks these rows as met on the schematic, because the bench's bias block, converters and diode loads are not drawn, so they stand in signoff/pending. The lowest input of 0.243 GHz is the sweep's lowest point.
+- Extracted, corners: `signoff sim signoff/pll.toml divider --corner C -j 1` at commit 9876f8e.
+- Extracted, crossings: `make crossings` at the same commit (doc/runs/crossings.txt).
+- Schematic: `signoff sim signoff/cml_div23.toml divider --corner C -j 1 --schematic` at commit 0e42f4c.
+- Method: `make sizing` on the same schematic (doc/runs/cml-sizing-corners.txt), with 30 fF of wiring on each node, modulus 2.
 
-| Corner | Lowest input, schematic / extracted | Highest input, schematic / extracted | Self-oscillation, schematic / extracted |
-|---|---|---|---|
-| tt | 0.310 / 0.255 GHz | 2.527 / 2.079 GHz | 0.847 / 0.699 GHz |
-| ss | 0.295 / 0.243 GHz | 1.796 / 1.551 GHz | 0.640 / 0.533 GHz |
-| ff | 0.243 / 0.243 GHz | 3.225 / 2.653 GHz | 0.858 / 0.702 GHz |
+| Corner | Lowest input, extracted / schematic / method | Highest input, extracted / schematic / method | Self-oscillation, extracted / schematic / method | gm·R |
+|---|---|---|---|---|
+| tt | 0.243 / 0.243 / 0.302 GHz | 1.980 / 2.925 / 3.219 GHz | 0.524 / 0.752 / 0.690 GHz | 2.07 |
+| ss | 0.243 / 0.243 / 0.273 GHz | 1.551 / 2.183 / 2.464 GHz | 0.435 / 0.615 / 0.555 GHz | 1.81 |
+| ff | 0.243 / 0.243 / 0.058 GHz | 2.183 / 3.225 / 3.119 GHz | none / 0.341 / 0.646 GHz | 2.98 |
+| ff 125 °C 1.71 V, low passives | 0.243 / 0.295 / 0.372 GHz | 2.079 / 3.072 / 3.315 GHz | 0.647 / 0.942 / 0.780 GHz | 1.58 |
+| ff 125 °C 1.89 V, low passives | 0.243 / 0.255 / 0.460 GHz | 2.079 / 3.072 / 3.201 GHz | 0.624 / 0.908 / 0.773 GHz | 1.79 |
+| ss 125 °C, low passives | 0.243 / 0.310 / 0.606 GHz | 2.079 / 3.072 / 3.148 GHz | 0.633 / 0.935 / 0.818 GHz | 1.68 |
+| ss -40 °C | 0.243 / not run / 0.129 GHz | 1.886 / not run / 3.110 GHz | 0.415 / not run / 0.582 GHz | 2.36 |
+| ff -40 °C, high passives | 0.243 / not run / not run | 1.629 / not run / not run | none / not run / not run | not run |
 
-The sizing script (`make sizing`) puts 161.4 fF on each latch node (48.2 fF of devices and 113.2 fF of MIM) and predicts a self-oscillation of 0.900 GHz and a locking range of 0.518 to 3.815 GHz of input. With about 30 fF of extracted wiring in place of the 3 to 4 fF estimate, the same relation gives 0.900 × 165 / 192 = 0.77 GHz, a drop of 14 %. The extracted cell drops by 16.7 to 18.2 % against the schematic, so the extra capacitance accounts for most of it, and the rest is probably the larger clock-net load, which lowers the swing at the tail gates. The whole range moves down with the self-oscillation, as the method expects, and the highest input at ss keeps 19 % above the row's 1.3 GHz.
+The sweep's lowest point is 0.243 GHz, so that figure is a bound, and every highest input is a grid point of 5 % steps. The schematic runs at ff_hot and ss_rc_low (1.71 V) are the cell configuration's own corners. The schematic's ss -40 °C point and the method's ff -40 °C high-passive point were not run.
 
-The divider rows hold with margin on the extracted cell alone. The chain needs the speed back (see below).
+The extracted cell runs 30 % slower than its schematic in self-oscillation and top input. The method's node capacitance (about 152 to 173 fF with 30 fF of wiring) is short of the extraction's 34 to 46 fF a node, and it leaves out the converters' load on op and on, so its self-oscillation sits between the two. The method assumes fully switched tails, so it predicts a high edge above 2.4 GHz at every corner, which the extracted cell never reaches. It does rank the crossings as the bench does: the low edge is highest where gm·R is least (ss and ff at 125 °C with low passives), and the first cell, with gm·R of 1.23 at ff 125 °C 1.71 V, did not divide there at all.
 
 ## In the loop
 
-The cell's layout key is now set in signoff/pll.toml, so the loop's benches simulate the cell extracted from the drawing (`layout = "build/gds/{cell}.gds"` on its [[cell]]). The cell's clock inputs hang directly on the ring oscillator's nodes, so its clock-net capacitance slows the ring. We ran `signoff sim signoff/pll.toml vco --corner ss -j 1` and `signoff sim signoff/pll.toml model --corner ss -j 1` with the layout key set, on a copy of commit 9ed7176 for this drawing and on a copy of commit 245c8a3 for the previous one. The other cells were schematics in all four runs.
+Every bench of the loop simulates the extracted cell through its layout key in signoff/pll.toml. The cell's clock inputs hang on the ring oscillator's nodes, so its clock-net capacitance slows the ring. The drawing above cut that load from about 32 to 23 fF a clock net, which brought the top band at ss from 1.222 to 1.252 GHz and the band search at ss from two missed targets to none (`signoff sim signoff/pll.toml vco --corner ss -j 1` and `... model --corner ss -j 1` on copies of commits 245c8a3 and 9ed7176).
 
-| Figure at ss | Schematic cell (datasheet) | Previous drawing | This drawing | Limit |
-|---|---|---|---|---|
-| Floor of the lowest band (range_low) | 0.436 GHz | 0.424 GHz | 0.428 GHz | at most 0.8 GHz |
-| Top of the highest band (range_high, vco.fmax_ghz) | 1.309 GHz | 1.222 GHz | 1.252 GHz | at least 1.2 GHz |
-| Clamp (vco.clamp_ghz) | 1.357 GHz | 1.268 GHz | 1.299 GHz | |
-| Band overlap | 69.7 % | 71.8 % | 71.1 % | at least 10 % |
-| Band search targets missed (band_search_sweep) | | 2 | 0 | at most 0 |
-| Band search margin (band_search_margin) | | 48.9 mV | 173 mV | at least 0 |
-| Phase margin | | 58.24° | 58.26° | at least 55° |
-| Jitter | | 15.72 ps | 16.22 ps | at most 25 ps |
+On commit 9876f8e each bench of the loop was run once at tt, ss and ff with `signoff sim signoff/pll.toml BENCH --corner C -j 1` (vco, vco_drift, divider, chain, duty with its 16 samples, lock and model; power at tt, iosc_noise at ss, iosc_start at tt). Every row was met except chain_modulus_setup (-39.7, -78.2 and 2.3 ps at tt, ss and ff) and the model's jitter rows at tt and ff, which are judged at ss only. On the lock bench at ss, div started high and the co-simulation took that as an edge, so the transistor run now starts with latch 3 set to div low, and the lock bench at ss was run again with that change (commit 0e42f4c), where all its rows were met. The figures of the whole CI run are in the README.
 
-The schematic column is the datasheet's ss row. The repeat of each vco run at 125 °C printed the same top and clamp. The band search now reaches every target, with its worst at 1.200 GHz. The top band is still 57 MHz below the schematic cell's, because the clock nets keep 22 to 23 fF besides the coupling capacitors and the cell's tail gates. The jitter rose by 0.5 ps, which has not been traced. Neither model run gave a lock time, since its lock runner stopped on a missing Python module (cocotb_tools) in the shell that signoff started, so that row was not measured.
-
-| Run | Command user + system, s | Wall, s |
-|---|---|---|
-| vco, previous drawing | 253.2 + 1.2 | 254 |
-| vco, this drawing | 298.6 + 1.3 | 299 |
-| model, previous drawing | 621.6 + 11.3 | 380 |
-| model, this drawing | 658.6 + 12.1 | 402 |
-
-The model bench runs two simulations at a time for part of its run, so its CPU time exceeds its wall time.
-
-The chain bench has not been rerun on this drawing. On the first drawing at ss it divided wrongly in two of its four lanes (`signoff sim signoff/pll.toml chain --corner ss` with the layout key, working tree after commit f72781c). In the 1.4 GHz clamp lane the cell gave ratios 6 and 8 where 7 and 9 were asked, and the 0.75 GHz lane went wrong near the end of its sequence. The cell alone divided to 1.55 GHz at ss, so the timing of the modulus inputs in the chain was the likelier cause, and that has not been analysed.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Top of the highest band (vco.fmax_ghz) | 1.421 GHz | 1.252 GHz | 1.813 GHz |
+| Phase margin (model) | 66.39° | 58.19° | 66.57° |
+| Band search margin (model) | 255.4 mV | 173 mV | 213 mV |
+| Duty at the spine end, worst of 16 samples | 51.67 % | 48.77 % | 52.33 % |
+| Chain, wrong div periods in four lanes | 0 | 0 | 0 |

@@ -82,31 +82,30 @@ With the band chosen at one temperature and supply extreme, the targets 0.8, 1.0
 
 ## Prescaler cell
 
-| Corner | Lowest input | Highest input | Self-oscillation | Power | Swing |
-|---|---|---|---|---|---|
-| tt | 0.310 GHz | 2.527 GHz | 0.847 GHz | 4.61 mW | 408 mV |
-| ss | 0.295 GHz | 1.796 GHz | 0.640 GHz | 3.54 mW | 368 mV |
-| ff | 0.243 GHz | 3.225 GHz | 0.858 GHz | 6.28 mW | 479 mV |
+The CML 2/3 cell is the one drawn block. It measures 121.0 × 61.8 µm (7477.2 µm²) and holds 583.2 fF of extracted wiring capacitance (`signoff run signoff/cml_div23.toml --only drc,lvs,pex`, commit eadf5a4, extracted layout). Every bench of the loop simulates it as extracted.
 
-Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters, schematic. The sizing script (`make sizing`) gives I_SS1 = 187 µA, I_SS2 = 240 µA, α = 0.78, R = 854 Ω and 113 fF of explicit node capacitance. The self-oscillation frequency sits near 0.85 GHz instead of the design's target of 0.49 GHz, because the capacitance that 0.49 GHz needs stopped the cell dividing at 1.34 GHz at ss. At the crossings with hot silicon and low passives the cell's lowest dividing input rises to 0.91 to 0.95 GHz (doc/runs/crossings.txt, on the first loop's oscillator), which is open.
+| Corner | Lowest input | Highest input | Self-oscillation | Power | Swing | Oscillator floor and clamp |
+|---|---|---|---|---|---|---|
+| tt | 0.243 GHz or less | 1.980 GHz | 0.524 GHz | 4.65 mW | 429 mV | 0.524 to 1.581 GHz |
+| ss | 0.243 GHz or less | 1.551 GHz | 0.435 GHz | 3.57 mW | 383 mV | 0.413 to 1.299 GHz |
+| ff | 0.243 GHz or less | 2.183 GHz | none | 6.83 mW | 563 mV | 0.687 to 1.932 GHz |
 
-The drawn cell measures 108.6 × 56.1 µm (6093.4 µm²) and carries 571.7 fF of extracted wiring capacitance (clean-clone run of .ci/run of commit 31acca7). On its own bench the extracted cell divides from 0.255, 0.243 and 0.243 GHz up to 2.079, 1.551 and 2.653 GHz at tt, ss and ff, with its self-oscillation at 0.699, 0.533 and 0.702 GHz (extracted layout, same run and `signoff sim` of the divider bench). The loop's benches still simulate the schematic above, because the extracted cell misdivides in the divider chain at ss (`doc/failures/cml-extracted-cell-in-loop.md`). The drawing and its figures are in `doc/cml_layout.md`.
+Source: divider bench, 300 mV differential sine through 50 Ω, both moduli, loaded by its converters, `signoff sim signoff/pll.toml divider --corner C -j 1` at commit 9876f8e, extracted cell. The floor and clamp are the vco bench's floor_ghz and clamp_ghz from `signoff sim signoff/pll.toml vco` at the same commit, extracted cell, at 27 °C (tt), 125 °C (ss) and -40 °C (ff). The sweep's lowest point is 0.243 GHz, so the lowest input is a bound. The band search counts div on every band it tries, so the cell must divide from the oscillator's floor to its clamp. It divides at least 41 % below the floor and 19 %, 25 % and 13 % above the clamp at ss, tt and ff. At ff the cell holds its state once the input stops and shows no self-oscillation. The five crossings of doc/runs/crossings.txt and the drawn cell's own corners with hot silicon and low passives are in doc/cml_layout.md.
+
+The cell is sized by the geometric method of Zhu and Zhao for regeneration at the worst crossing: 24 µm regenerative pairs, tails of 2.8 and 4.3 µm (α = 0.61 at tt), 854 Ω loads and 60 fF of MIM on each node. `make sizing` reads gm·R of the regenerative pair from an operating point of the cell at each corner and crossing. It is least at ff 125 °C 1.71 V with low passives (1.58) and 2.07 at tt (doc/runs/cml-sizing-corners.txt). mi and p pass two inverters of 2 and 4 µm placed beside the switches they drive.
 
 ## Divider chain
 
-The whole divider is driven as the divider row drives the cell, 300 mV differential through 50 Ω each side, and is fed a sequence with every transition among 7 to 14. It runs at 0.35 GHz (below the oscillator's lowest floor), at 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff). The modulus setup is the time from mit, the gate of latch 3's modulus switch, to the rise of o that must take it.
+The whole divider is driven as the divider row drives the cell, 300 mV differential through 50 Ω each side, and is fed a sequence with every transition among 7 to 14. It runs at 0.35 GHz (below the oscillator's lowest floor), at 0.75 and 1.3 GHz and at a clamp lane above the oscillator's clamp (1.4, 1.7 and 2.1 GHz at ss, tt and ff). div comes from mop and mon through a DC-coupled converter (cml2cmos_dc), so the modulus pulse's duty cannot move its threshold. The modulus setup is the time from mit, the gate of latch 3's modulus switch, to the rise of o that must take it.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| Wrong div periods at 0.35 GHz (of 65) | 1 | 1 | 11 |
-| Wrong div periods at 0.75 GHz, 1.3 GHz and the clamp | 0 | 0 | 0 |
-| Ratio settled before the earliest cell takes it, clamp | 687 ps | 779.7 ps | 577 ps |
-| Modulus setup at mit, clamp | -1.7 ps | -48.8 ps | 21.4 ps |
-| mi to mit, clamp | 94.2 ps | 122.5 ps | 74.5 ps |
+| Wrong div periods in the four lanes (of 65 each) | 0 | 0 | 0 |
+| Ratio settled before the earliest cell takes it, clamp | 629.7 ps | 690.4 ps | 523.7 ps |
+| Modulus setup at mit before the rise of o, clamp | -39.7 ps | -78.2 ps | 2.3 ps |
+| mi to mit, clamp | 104.8 ps | 133.4 ps | 81.4 ps |
 
-Source: chain bench, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 653d6b7, schematic.
-
-At 0.35 GHz div no longer follows the rise of mo alone. While o rises in the slow clock crossing, mo - mon bumps 0.12 to 0.14 V toward zero, and the AC-coupled converter behind mo trips on that bump once its coupling has settled to the low duty of mo. At tt and ss div moves once by about a quarter of an input period and the count stays right. At ff div moves between the bump and the real rise of mo and gives a second edge about 0.3 input periods after the first in 9 periods of the run. chain_wrong_periods is missed at every corner, and chain_modulus_setup at tt and ss.
+Source: chain bench, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 9876f8e, extracted CML cell. Every div period is right in every lane, because latch 3 samples on the clock fall that follows the rise of o. The modulus setup row is still missed at tt and ss and stands in signoff/pending.
 
 ## Output
 

@@ -21,6 +21,4 @@ We ran the chain bench after the change, `signoff sim signoff/pll.toml chain --c
 | mi to mit, clamp | 47.6 ps |
 | Ratio settled before the earliest cell takes it, clamp | 539.8 ps |
 
-At tt and ss the bench's check stopped with "the applied ratios never run through the player's sequence", so those rows were not judged and this note gives no figure for them after the change. Each lane holds exactly the judged periods and the one before them, and it relied on a div edge in the first input period. The old converter gave that edge, either on the start-up rise of mo or on a bump like the one above. The DC-coupled converter follows mop - mon from the operating point, where cell 1's latch may start balanced or with mo set, and then div has no rise in the first period (lanes 0 and 3 at tt, all four at ss). The bench needs a few more input periods, or a defined start of cell 1, before its rows can be judged at every corner.
-
-The modulus setup at ff is just above the 60 ps we aimed at on the schematic. The remaining delay is in the o to clk2 converter and in the CML cell's mi buffers, neither of which was changed here, and the extracted cell adds wiring to mi and mit.
+At tt and ss the bench's check then stopped with "the applied ratios never run through the player's sequence". Each lane held exactly the judged periods and the one before them, and relied on a div edge in the first input period, which the old converter gave on the start-up rise of mo. The DC-coupled converter follows mop - mon from the operating point, where latch 3 may start with mo set, and then div has no rise in the first period. The lanes now run one longest div period more (726 input periods). With that, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 9876f8e, with the CML cell extracted, gives no wrong period in any lane at tt, ss and ff, and a modulus setup of -39.7, -78.2 and 2.3 ps at the clamp. The remaining delay is in the o to clk2 converter, the TSPC modulus flop and the CML cell's mi buffers, and the setup row stands in signoff/pending.

@@ -8,4 +8,12 @@ With the cell's layout key in signoff/pll.toml (working tree after commit f72781
 
 The cause is the extra node capacitance. The cell alone keeps 19 % above 1.3 GHz, but in the chain its swallow path (latches 3 and 4 with the modulus inputs from the TSPC cells) has less time at 1.4 GHz than on the divider bench. Which of its timings fails first has not been analysed yet.
 
-Fix, not yet made: take about 25 fF of MIM off each latch node so that the extracted cell is as fast as the schematic was, and draw the coupling capacitors so that their plate-edge capacitance does not load the tail gates. Until the chain and lock benches hold on the extracted cell at every corner, signoff/pll.toml simulates the schematic with its wire-load estimates, and the item stands in signoff/pending as cml_layout_in_loop.
+## Fix
+
+Taking MIM off the nodes, as planned here first, would have made the cell weaker at the hot crossings, where it already stopped dividing (doc/failures/cml_div23-hot-low-passives.md). We did three things instead.
+
+- The cell was resized for regeneration at the worst crossing with the extracted wiring counted, and redrawn, with latch 4 beside latch 1's swallow switches and the clocks on the coupling capacitors' top plates.
+- The mi and p buffers are 2 and 4 µm inverters placed beside the switches they drive. On the extracted cell at ss, mi now reaches mit in 133 ps at the clamp, against 425 ps before.
+- div comes from mop and mon through the DC-coupled cml2cmos_dc (doc/failures/chain-slow-lane-divout.md).
+
+With the cell's layout key in signoff/pll.toml, the chain bench at commit 9876f8e divides every period right in all four lanes at tt, ss and ff, and at every crossing of doc/runs/crossings.txt. The lock bench's rows are met at all three corners, and the model bench's band search reaches every target. The setup of mit before the rise of o at the clamp is still negative at tt and ss (-39.7 and -78.2 ps) and stands in signoff/pending.

@@ -33,6 +33,4 @@ At ff the cell holds its state once the input stops, so the testbench sees no se
 
 The drawing was then brought to these sizes, with the regenerative pair as four 6 µm fingers (commit 2b7bb41). On its extracted cell the divider bench (`signoff sim signoff/cml_div23.toml divider --corner CORNER -j 1`) divides from 0.243 GHz at every corner and at both supplies, and its highest input is 1.551 GHz at ss and 2.079 GHz at ff_hot and ss_rc_low. The CML layout note holds the whole table.
 
-Not done yet:
-- The sizing script's design point still has 12 µm regenerative pairs and 240 µA in their tail.
-- The divider rows in `signoff/pending` for these corners have nothing left to hold and are still to be taken out.
+The sizing script's design point now holds these sizes, and its corner table reads gm·R of 1.58 at ff_hot and at least 1.68 at the other crossings (doc/runs/cml-sizing-corners.txt). The divider rows of the drawn cell left signoff/pending.
