@@ -286,21 +286,14 @@ def test_worse_of_rise_and_fall_sets_the_setup(rise, fall):
     assert result["mit_setup"] == pytest.approx(expected, abs=3e-12)
 
 
-def test_late_mit_rise_reads_negative():
-    # mit misses its rise of o by 150 ps, and the next rise of o must not stand in
-    mit_rise = [MIT_DELAY] * len(SEQUENCE)
-    mit_rise[4] = RISE_SETUP + 150e-12
-    result = analyse(synthetic_lane(SEQUENCE, mit_rise=mit_rise))
-    assert result["mit_rise_setup"] == pytest.approx(-150e-12, abs=3e-12)
-    assert result["mit_setup"] == pytest.approx(-150e-12, abs=3e-12)
-
-
-def test_late_mit_fall_reads_negative():
-    mit_fall = [MIT_DELAY] * len(SEQUENCE)
-    mit_fall[2] = FALL_SETUP + 80e-12
-    result = analyse(synthetic_lane(SEQUENCE, mit_fall=mit_fall))
-    assert result["mit_fall_setup"] == pytest.approx(-80e-12, abs=3e-12)
-    assert result["mit_setup"] == pytest.approx(-80e-12, abs=3e-12)
+@pytest.mark.parametrize("edge, late", [("rise", 150e-12), ("fall", 80e-12)])
+def test_late_mit_reads_negative(edge, late):
+    # mit misses its rise of o, and the next rise of o must not stand in
+    delays = [MIT_DELAY] * len(SEQUENCE)
+    delays[4 if edge == "rise" else 2] = (RISE_SETUP if edge == "rise" else FALL_SETUP) + late
+    result = analyse(synthetic_lane(SEQUENCE, **{f"mit_{edge}": delays}))
+    assert result[f"mit_{edge}_setup"] == pytest.approx(-late, abs=3e-12)
+    assert result["mit_setup"] == pytest.approx(-late, abs=3e-12)
 
 
 @pytest.mark.parametrize("name", ["mit", "mi1"])

@@ -58,6 +58,16 @@ class TableError(ValueError):
 
 
 # TABLES
+def finite_number(text, what, error):
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is not finite")
+    return value
+
+
 def read_csv(path, fields):
     path = Path(path)
     if not path.is_file():
@@ -76,13 +86,7 @@ def read_csv(path, fields):
                 if field in ("device", "corner"):
                     parsed[field] = text
                     continue
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise TableError(f"{path}:{number}: {field} is not a number: {text!r}") from None
-                if not math.isfinite(value):
-                    raise TableError(f"{path}:{number}: {field} is not finite")
-                parsed[field] = value
+                parsed[field] = finite_number(text, f"{path}:{number}: {field}", TableError)
             rows.append(parsed)
     if not rows:
         raise TableError(f"{path}: no rows")
@@ -166,6 +170,15 @@ def locking_range(phi_min, phi_max, r, c):
 
 
 # SIZING
+def input_range(i_na, i_da, i_inj, real_min, r, c, n=2):
+    """Input frequencies of the locking range, or zeros where the method finds none."""
+    phases = locking_phases(i_na, i_da, i_inj, real_min, n)
+    if phases is None:
+        return (0.0, 0.0)
+    low, high = locking_range(phases[0], phases[1], r, c)
+    return (max(0.0, low) * n / (2 * math.pi), high * n / (2 * math.pi))
+
+
 def node_capacitance(design, cgg_per_w):
     w_data, w_regen = design["w_data"], design["w_regen"]
     junction = (w_data + w_regen) * JUNCTION_F_PER_UM
@@ -210,11 +223,7 @@ def size(design, mos, resistors, corner="tt"):
     i_inj = modulation / 2 * i_osc
     swing_min = v_omin(gm_id_data)
     phases = locking_phases(i_na, i_da, i_inj, swing_min / r, n)
-    if phases is None:
-        lock = (0.0, 0.0)
-    else:
-        low, high = locking_range(phases[0], phases[1], r, c_total)
-        lock = (max(0.0, low) * n / (2 * math.pi), high * n / (2 * math.pi))
+    lock = input_range(i_na, i_da, i_inj, swing_min / r, r, c_total, n)
 
     return {
         "corner": corner, "i_ss1": i_ss1, "i_ss2": i_ss2, "alpha": alpha, "r": r,
@@ -485,13 +494,7 @@ def parse_op(text, names):
         key, text_value = match[1], match[2]
         if key in values:
             raise OpError(f"op point gives {key} twice")
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise OpError(f"op point {key} is not a number: {text_value!r}") from None
-        if not math.isfinite(value):
-            raise OpError(f"op point {key} is not finite")
-        values[key] = value
+        values[key] = finite_number(text_value, f"op point {key}", OpError)
     missing = [name for name in names if name not in values]
     if missing:
         raise OpError(f"op point misses {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
@@ -592,12 +595,7 @@ def corner_figures(devices, values, vdd, design=DESIGN):
     modulation_n = min(1.0, weak["gm_id_regen_tail"] * drive)
     modulation_d = min(1.0, weak["gm_id_data_tail"] * drive)
     i_inj = abs(modulation_n / 2 * i_na + modulation_d / 2 * i_da * cmath.exp(1j * math.pi / n))
-    phases = locking_phases(i_na, i_da, i_inj, swing_min / r, n)
-    if phases is None:
-        lock = (0.0, 0.0)
-    else:
-        low, high = locking_range(phases[0], phases[1], r, c)
-        lock = (max(0.0, low) * n / (2 * math.pi), high * n / (2 * math.pi))
+    lock = input_range(i_na, i_da, i_inj, swing_min / r, r, c, n)
     flags = []
     if gain < GM_R_MIN:
         flags.append(f"gm*R below {GM_R_MIN}")
