@@ -239,7 +239,7 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
      - The chain bench drives the CML cell with 600 mV differential, twice the divider row's swing, so the loop's benches cannot see M4.
      - high
      - The chain is driven at 300 mV differential through 50 Ω, and a slow lane at 0.35 GHz sits below the oscillator's lowest floor.
-     - Rows chain_wrong_periods and chain_settling on the extracted cell: no wrong period at tt, ss and ff and at every crossing (doc/runs/crossings.txt). The slow lane found the AC-coupled div converter tripping on mo's bump (doc/failures/chain-slow-lane-divout.md), now DC-coupled.
+     - Rows chain_wrong_periods and chain_settling on the extracted cell: no wrong period at tt, ss and ff and at four of the five crossings (doc/runs/crossings.txt). At ff -40 °C with high passives the clamp lane runs above the cell's top there and is listed in ``signoff/pending``. The slow lane found the AC-coupled div converter tripping on mo's bump (doc/failures/chain-slow-lane-divout.md), now DC-coupled.
    * - M6
      - On the extracted cell at ss and 1.4 GHz, mi takes 425 ps to reach mit and arrives 360 ps after o rises, so latch 3 never swings and every div period comes out even. Minimum inverters drive about 20 fF of wiring from 20 to 40 µm away.
      - high

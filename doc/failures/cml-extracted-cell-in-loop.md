@@ -16,4 +16,4 @@ Taking MIM off the nodes, as planned here first, would have made the cell weaker
 - The mi and p buffers are 2 and 4 µm inverters placed beside the switches they drive. On the extracted cell at ss, mi now reaches mit in 133 ps at the clamp, against 425 ps before.
 - div comes from mop and mon through the DC-coupled cml2cmos_dc (doc/failures/chain-slow-lane-divout.md).
 
-With the cell's layout key in signoff/pll.toml, the chain bench at commit 9876f8e divides every period right in all four lanes at tt, ss and ff, and at every crossing of doc/runs/crossings.txt. The lock bench's rows are met at all three corners, and the model bench's band search reaches every target. The setup of mit before the rise of o at the clamp is still negative at tt and ss (-39.7 and -78.2 ps) and stands in signoff/pending.
+With the cell's layout key in signoff/pll.toml, the chain bench at commit 9876f8e divides every period right in all four lanes at tt, ss and ff, and at four of the five crossings of doc/runs/crossings.txt. At ff -40 °C with high passives its 2.1 GHz clamp lane lies above the cell's top there (1.629 GHz) and gives no figure, while the oscillator's clamp there is 1.547 GHz. The lock bench's rows are met at all three corners, and the model bench's band search reaches every target. The setup of mit before the rise of o at the clamp is still negative at tt and ss (-39.7 and -78.2 ps) and stands in signoff/pending.
