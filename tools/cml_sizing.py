@@ -170,9 +170,8 @@ def locking_range(phi_min, phi_max, r, c):
 
 
 # SIZING
-def input_range(i_na, i_da, i_inj, real_min, r, c, n=2):
-    """Input frequencies of the locking range, or zeros where the method finds none."""
-    phases = locking_phases(i_na, i_da, i_inj, real_min, n)
+def input_range(phases, r, c, n=2):
+    """Input frequencies of the locking range between these phases, or zeros where the method found none."""
     if phases is None:
         return (0.0, 0.0)
     low, high = locking_range(phases[0], phases[1], r, c)
@@ -223,7 +222,7 @@ def size(design, mos, resistors, corner="tt"):
     i_inj = modulation / 2 * i_osc
     swing_min = v_omin(gm_id_data)
     phases = locking_phases(i_na, i_da, i_inj, swing_min / r, n)
-    lock = input_range(i_na, i_da, i_inj, swing_min / r, r, c_total, n)
+    lock = input_range(phases, r, c_total, n)
 
     return {
         "corner": corner, "i_ss1": i_ss1, "i_ss2": i_ss2, "alpha": alpha, "r": r,
@@ -595,7 +594,7 @@ def corner_figures(devices, values, vdd, design=DESIGN):
     modulation_n = min(1.0, weak["gm_id_regen_tail"] * drive)
     modulation_d = min(1.0, weak["gm_id_data_tail"] * drive)
     i_inj = abs(modulation_n / 2 * i_na + modulation_d / 2 * i_da * cmath.exp(1j * math.pi / n))
-    lock = input_range(i_na, i_da, i_inj, swing_min / r, r, c, n)
+    lock = input_range(locking_phases(i_na, i_da, i_inj, swing_min / r, n), r, c, n)
     flags = []
     if gain < GM_R_MIN:
         flags.append(f"gm*R below {GM_R_MIN}")
