@@ -53,7 +53,7 @@ Cdummy dummy_out 0 5f
 .control
 set num_threads=1
 * Plain Newton never finds the operating point here, so every run goes straight to gmin stepping.
-option method=trap noopiter
+option method=trap noopiter klu
 save p1 n1 vdd vvco#branch
 let vsupply = @vvco[dc]
 let vlist = vector(3)
