@@ -332,3 +332,18 @@ def test_unknown_vector_fails_in_ngspice(tmp_path):
     wanted["xc1a_c"] = "@c.xdut.xc1a.nothing[capacitance]"
     with pytest.raises(cml_sizing.OpError, match="no such device"):
         cml_sizing.run_op(corners["tt"], ports, wanted, tmp_path, "tt")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_measured_cell_is_the_one_simulated(tmp_path):
+    # latch 1 with half its load resistance must change the R read, so the given cell is the one simulated
+    text = (cml_sizing.CELL).read_text().replace("XR1A vdd q1p vss sky130_fd_pr__res_high_po w=1.41 l=2.5",
+                                                  "XR1A vdd q1p vss sky130_fd_pr__res_high_po w=2.82 l=2.5")
+    text = text.replace("XR1B vdd q1n vss sky130_fd_pr__res_high_po w=1.41 l=2.5",
+                        "XR1B vdd q1n vss sky130_fd_pr__res_high_po w=2.82 l=2.5")
+    assert "w=2.82" in text
+    (tmp_path / "cell.sp").write_text(text)
+    corners = cml_sizing.read_corners()
+    product, = cml_sizing.measure_corners(["tt"], corners)
+    halved, = cml_sizing.measure_corners(["tt"], corners, tmp_path / "cell.sp")
+    assert halved["r"] != pytest.approx(product["r"], rel=0.05)

@@ -462,13 +462,13 @@ def op_deck(corner, ports, wanted, datafile, cell=CELL):
     return "\n".join(lines) + "\n"
 
 
-def run_op(corner, ports, wanted, workdir, name):
+def run_op(corner, ports, wanted, workdir, name, cell=CELL):
     workdir = Path(workdir)
     # The signoff loads the kit with ngspice's HSPICE compatibility, so this op point does too.
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     datafile = workdir / f"op_{name}.txt"
     deck = workdir / f"op_{name}.sp"
-    deck.write_text(op_deck(corner, ports, wanted, datafile.name))
+    deck.write_text(op_deck(corner, ports, wanted, datafile.name, cell))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     except FileNotFoundError:
@@ -627,7 +627,7 @@ def measure_corners(names, corners, cell=CELL):
             if name not in corners:
                 raise OpError(f"no corner {name}")
             corner = corners[name]
-            text = run_op(corner, ports, wanted, temporary, name)
+            text = run_op(corner, ports, wanted, temporary, name, cell)
             figures = corner_figures(devices, parse_op(text, wanted), corner["vdd"])
             rows.append({"corner": name, **corner, **figures})
     return rows
@@ -713,7 +713,7 @@ def main(argv=None):
     if not args.design_only:
         try:
             corners = read_corners()
-            rows = measure_corners(args.corners or list(corners), corners, Path(args.cell))
+            rows = measure_corners(args.corners or list(corners), corners, Path(args.cell).resolve())
         except OpError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
