@@ -1,6 +1,6 @@
 # Divider bench voided at ff when the cell holds its state
 
-After the cell was resized for regeneration at the hot crossings (24 µm regenerative pairs, α 0.61), signoff voided the divider bench's run at ff, although the deck printed every figure in its log (schematic with lumped wiring, `signoff sim ... divider --corner ff --schematic -j 1`).
+After the cell was resized for regeneration at the hot crossings (24 µm regenerative pairs, α 0.61), signoff voided the divider bench's run at ff, although the deck printed every figure in its log (a scratch configuration of the schematic with lumped wiring, `signoff sim CONFIG divider --corner ff --schematic -j 1`).
 
 ## Cause
 

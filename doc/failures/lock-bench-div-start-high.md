@@ -4,7 +4,7 @@ With the extracted CML cell and the DC-coupled div converter, the lock bench at 
 
 ## Cause
 
-The DC-coupled converter follows mop - mon from the operating point, and at ss latch 3 of the CML cell started with mo set, so div sat at 1.69 V at time 0. The bridge into pll_ctrl's co-simulation stepped from x to 1 at time 0, which the shell recorded as a div edge while the ratio was still unknown. The old AC-coupled converter always started low.
+The DC-coupled converter follows mop - mon from the operating point, and at ss latch 3 of the CML cell started with mo set, so div sat at 1.69 V at time 0. The bridge into pll_ctrl's co-simulation stepped from x to 1 at time 0, which the shell recorded as a div edge while the ratio was still unknown. With the old AC-coupled converter div had started low in every earlier run.
 
 ## Fix
 
