@@ -123,6 +123,6 @@ The duty bench loads the ring with the prescaler cell and its two converters alo
 
 ## Power
 
-The whole pll_core draws 21.0 mW at tt with the oscillator at 1.38 GHz, every block running and the spine driving 1 pF (power bench, extracted CML cell and every other block as its schematic, clean-clone run of fcb4cbf).
+The whole pll_core draws 21.0 mW at tt with the oscillator at 1.38 GHz, every block running and the spine driving 1 pF (power bench, extracted CML cell and every other block as its schematic, clean-clone runs of fcb4cbf and e5711a9).
 
 The array driver's pfet was widened from 115 to 135 um after ss sample 10 read 46.92 % at 1.2 GHz in the earlier clean-clone run of commit eac3cff (doc/runs/signoff-partial.txt, doc/failures/spine-duty-ss-mismatch.md). With 115 um that run read a least duty of 48.48 % at tt and 50.28 to 51.40 % over ff samples 1 to 6.
