@@ -47,11 +47,13 @@ option klu
 * The grid steps 5 % from 1 GHz. Every third point from 1 GHz out to 0.75 and 1.3 GHz is run (0.86 and
 * 0.75 GHz, 1.16 and 1.34 GHz), and beyond them each edge is found by bisection on the grid, out to 29
 * steps either way. A failing point inside is bisected against the last that passed, so the figures are
-* those of a point-by-point sweep unless the range has a gap. A point passes when after 16 settling
-* cycles every period of o and of mo over the next 48 input cycles lasts the modulus times the input
-* period, within 0.3 of it, at modulus 2 and then at modulus 3.
-let settle = 16
-let window = 48
+* those of a point-by-point sweep unless the range has a gap. A point passes when after 8 settling
+* cycles every period of o and of mo over the next 24 input cycles lasts the modulus times the input
+* period, within 0.3 of it, at modulus 2 and then at modulus 3. Each run steps at most 1/25 of an input
+* period. The failing points of every corner fail at their first judged period, so 16 settling cycles,
+* 48 judged ones and 1/50 steps moved no edge.
+let settle = 8
+let window = 24
 let fstep = 1.05
 let fstart = 1e9
 let nlimit = 29
@@ -77,7 +79,7 @@ while phase < 4
     let tin = 1/fin
     let tstop = (settle + window + modulus + 3)*tin
     let tbeg = settle*tin
-    let tmax = tin/50
+    let tmax = tin/25
     let plevel = (modulus - 2)*supply
     alter @vinp[sin] = [ 0.9 0.15 $&fin 0 0 ]
     alter @vinn[sin] = [ 0.9 -0.15 $&fin 0 0 ]
