@@ -47,12 +47,12 @@ option klu
 * The grid steps 5 % from 1 GHz. Every third point from 1 GHz out to 0.75 and 1.3 GHz is run (0.86 and
 * 0.75 GHz, 1.16 and 1.34 GHz), and beyond them each edge is found by bisection on the grid, out to 29
 * steps either way. A failing point inside is bisected against the last that passed, so the figures are
-* those of a point-by-point sweep unless the range has a gap. A point passes when after 8 settling
+* those of a point-by-point sweep unless the range has a gap. A point passes when after 16 settling
 * cycles every period of o and of mo over the next 24 input cycles lasts the modulus times the input
 * period, within 0.3 of it, at modulus 2 and then at modulus 3. Each run steps at most 1/25 of an input
-* period. The failing points of every corner fail at their first judged period, so 16 settling cycles,
-* 48 judged ones and 1/50 steps moved no edge.
-let settle = 8
+* period. The settling must not be shortened, because at ff_hot the first failing point above the range
+* drifts off slowly after 8 settling cycles, and swallows a cycle in the first judged periods after 16.
+let settle = 16
 let window = 24
 let fstep = 1.05
 let fstart = 1e9
