@@ -82,7 +82,7 @@ Every figure meets its row's limit. At ss the highest input is unchanged at 1.55
 
 Command times are from `/usr/bin/time`, and each run's time is from the start of the command or the end of the run before it to the last write of its log. The ss logs were overwritten by the ss_rc_low run in the same output folder, so its runs have no separate times.
 
-Since commit 2167f34 each point judges 24 input cycles instead of 48, after the same 16 settling cycles, and steps at most 1/25 of an input period instead of 1/50. That takes 43 to 58 % of the CPU of commit a05cc18 at every corner of both configurations, with the same lowest and highest inputs and self-oscillation (doc/runs/cut-divvco.txt).
+Since commit 2167f34 each point judges 24 input cycles instead of 48, after the same 16 settling cycles, and steps at most 1/25 of an input period instead of 1/50. That takes 41 to 58 % of the CPU of commit a05cc18 at every corner of both configurations, with the same lowest and highest inputs and self-oscillation (doc/runs/cut-divvco.txt).
 
 ## Against the schematic and the sizing method
 
