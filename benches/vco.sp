@@ -72,10 +72,10 @@ let flast[2] = 0.4
 
 * TUNING TABLE
 * The sources are altered instead of the parameters, because every reset costs about 2 s.
-* Each run steps at 1/40 of a period of the band below at the same control voltage, so every band gets
-* about 40 steps a cycle, and ends on that step grid after 7.5 of those periods. Rise 7 comes at 6.3 to
-* 6.8 of its own periods, and a band that has not reached it by then counts as stalled. Band 0 steps as if
-* it ran at 0.9 GHz and ends as if at 0.4 GHz, below the least floor of the corners (0.42 GHz at ss).
+* Each run steps at 1/32 of a period of the band below at the same control voltage, so every band gets
+* about 32 steps a cycle, and ends on that step grid after 7 of those periods. Rise 7 comes at 6.6 of its
+* own periods, and a band that has not reached it by then counts as stalled. Band 0 steps as if it ran
+* at 0.9 GHz and ends as if at 0.4 GHz, below the least floor of the corners (0.42 GHz at ss).
 while code < 32
   let bit = code - 2*floor(code/2)
   let vbit = bit*vsupply
@@ -101,8 +101,8 @@ while code < 32
     if code = 0
       let fstep = 0.9
     end
-    let tstep = 1e-12*floor(1000/(40*fstep))
-    let tend = tstep*floor(7.5e-9/(fprev*tstep) + 1)
+    let tstep = 1e-12*floor(1000/(32*fstep))
+    let tend = tstep*floor(7e-9/(fprev*tstep) + 1)
     tran $&tstep $&tend 0 $&tstep
     let tstart = 0
     let tstop = 0
