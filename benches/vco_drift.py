@@ -103,7 +103,7 @@ cdummy dummy_out 0 5f
 .control
 set num_threads=1
 * Plain Newton never finds the operating point here, so every run goes straight to gmin stepping.
-option method=trap noopiter
+option method=trap noopiter klu
 save p1 n1
 {runs}
 quit
