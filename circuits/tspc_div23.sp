@@ -1,18 +1,8 @@
-.subckt tspc_div23 vdd vss clk p mi run o mo
+.subckt tspc_div23 vdd vss clk sclk p mi mib run runb o mo
 
-* INPUT INVERTERS
+* INPUT INVERTER
 xnpi pb p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, p is sampled a clock after it settles
 xppi pb p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice n for equal edges
-xnri runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, run is sampled like p
-xpri runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice n for equal edges
-
-* STATE FLOP CLOCK
-* The state flop runs from its own buffer, so that clk carries only the modulus and swallow flops and the
-* converter ahead of it switches sooner. Cell 2's state then moves one buffer delay after the clk rise.
-xnsb sclkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
-xpsb sclkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns sclk sclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 8 fF of clock gates
-xps sclk sclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STATE FLOP, RISING EDGE, D = run & qb & (sb | pb), STORES qb
 xpq1r xq1 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of three parallel pull-ups
@@ -38,8 +28,6 @@ xpqo o qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * Both forms of D are held through the clock-high phase, xm = !(o & mi) and xn = o & mi. On the falling edge xm low
 * pulls mo up through one stage, while xn low raises ym, which pulls mo down. mo has no static driver while
 * clk is high and is held by its own wire and gate load.
-xnmi mib mi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, mi settles a clock phase ahead
-xpmi mib mi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice n for equal edges
 xpm1o xm o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up
 xpm1i xm mi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up
 xnm1c xm clk xm1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; clock device next to xm against charge sharing
@@ -51,11 +39,11 @@ xnn1c xn clk xn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xnn1q xn2 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-down
 xnn1i xn2 mib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-down
 xnm2 ym clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2 ; discharge within half a clock
-xpm2x ym xn xm3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; data device next to ym isolates it while xn is high
-xpm2c xm3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two-high evaluate stack, widened for the fall of mo
+xpm2x ym xn xm3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; data device next to ym isolates it while xn is high, two fingers on a shared drain keep ym light
+xpm2c xm3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two-high evaluate stack, widened for the fall of mo
 xnmo mo ym vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; mo drives about 25 fF (mi wire, the CML cell's mi buffer, the swallow flop)
-xpmoc mo clk xm4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; clock device next to mo, so xm4 cannot share charge into mo while clk is high
-xpmox xm4 xm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; two-high stack, widened for the rise of mo
+xpmoc mo clk xm4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clock device next to mo, so xm4 cannot share charge into mo while clk is high
+xpmox xm4 xm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two-high stack, widened for the rise of mo
 
 * SWALLOW FLOP, FALLING EDGE, D = mo | runb, STORES sb
 * With run low the cell parks with s set and q low, its state just before it samples p, so it restarts at the start of its cycle.
@@ -79,11 +67,9 @@ cwo o vss 2f
 cwm xm vss 0.5f
 cwym ym vss 0.5f
 cwn xn vss 0.5f
-cwmib mib vss 0.5f
 cwmo mo vss 2f
 cws xs vss 0.5f
 cwys ys vss 0.5f
 cwsb sb vss 1f
 cwclk clk vss 2f
-cwsclk sclk vss 1f
 .ends tspc_div23
