@@ -39,7 +39,7 @@ xnn1c xn clk xn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xnn1q xn2 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-down
 xnn1i xn2 mib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-down
 xnm2 ym clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2 ; discharge within half a clock
-xpm2x ym xn xm3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; data device next to ym isolates it while xn is high, two fingers on a shared drain keep ym light
+xpm2x ym xn xm3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; data device next to ym isolates it while xn is high, two fingers share the drain to keep ym light
 xpm2c xm3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two-high evaluate stack, widened for the fall of mo
 xnmo mo ym vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; mo drives about 25 fF (mi wire, the CML cell's mi buffer, the swallow flop)
 xpmoc mo clk xm4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clock device next to mo, so xm4 cannot share charge into mo while clk is high
@@ -47,7 +47,7 @@ xpmox xm4 xm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=
 
 * SWALLOW FLOP, FALLING EDGE, D = mo | runb, STORES sb
 * With run low the cell parks with s set and q low, its state just before it samples p, so it restarts at the start of its cycle.
-xps1m xs1 mo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, mo is sampled a clock phase after it settles
+xps1m xs1 mo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, mo settles a clock period before it is sampled
 xps1r xs runb xs1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series
 xns1c xs clk xs2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock device next to xs against charge sharing
 xns1m xs2 mo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2 ; parallel pull-down, small as xps1m

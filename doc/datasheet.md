@@ -101,11 +101,14 @@ The whole divider is driven as the divider row drives the cell, 300 mV different
 | Quantity | tt | ss | ff |
 |---|---|---|---|
 | Wrong div periods in the four lanes (of 65 each) | 0 | 0 | 0 |
-| Ratio settled before the earliest cell takes it, clamp | 629.7 ps | 690.4 ps | 523.7 ps |
-| Modulus setup at mit before the rise of o, clamp | -39.7 ps | -78.2 ps | 2.3 ps |
-| mi to mit, clamp | 104.8 ps | 133.4 ps | 81.4 ps |
+| Ratio settled before the earliest cell takes it, clamp | 660.0 ps | 718.5 ps | 542.8 ps |
+| Modulus setup at mit before the rise of o, clamp, rising mi | 72.5 ps | 56.9 ps | 86.8 ps |
+| Modulus setup at mit before the rise of o, clamp, falling mi | 56.7 ps | 39.7 ps | 73.0 ps |
+| mi to mit, clamp | 107.6 ps | 140.1 ps | 82.7 ps |
 
-Source: chain bench, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 9876f8e, extracted CML cell. Every div period is right in every lane, because latch 3 samples on the clock fall that follows the rise of o. The modulus setup row is still missed at tt and ss and stands in signoff/pending.
+Source: chain bench, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 0833d0e, extracted CML cell.
+
+mi1 moves on the fall of clk2 and must reach mit within the low phase of o, which is one input period at the clamp. The converter from o to clk2 takes more than half of that window, so the modulus flop of cell 2 is built for a short clock-to-output delay. It holds both forms of its input, !(o & mi) and o & mi, through the clock-high phase. On the falling edge a clocked pMOS stack pulls mo up in one stage, or a precharged stage pulls it down in two. mo has no static driver while clk2 is high and holds its level on the mi wire. Cell 2's state flop is clocked through a buffer in div_chain, so clk2 drives only the modulus and swallow flops. Note that the bench times cell 2's sampling instant from the rise of clk2, one buffer delay before the state flop takes it, so the settling figure is short by that delay. div_ext puts out mi2, mi2b and r3b, and the cells take these complements as ports. The failure that led to this is in doc/failures/chain-modulus-setup.md.
 
 ## Output
 

@@ -22,3 +22,5 @@ We ran the chain bench after the change, `signoff sim signoff/pll.toml chain --c
 | Ratio settled before the earliest cell takes it, clamp | 539.8 ps |
 
 At tt and ss the bench's check then stopped with "the applied ratios never run through the player's sequence". Each lane held exactly the judged periods and the one before them, and relied on a div edge in the first input period, which the old converter gave on the start-up rise of mo. The DC-coupled converter follows mop - mon from the operating point, where latch 3 may start with mo set, and then div has no rise in the first period. The lanes now run one longest div period more (726 input periods). With that, `signoff sim signoff/pll.toml chain --corner C -j 1` at commit 9876f8e, with the CML cell extracted, gives no wrong period in any lane at tt, ss and ff, and a modulus setup of -39.7, -78.2 and 2.3 ps at the clamp. The remaining delay is in the o to clk2 converter, the TSPC modulus flop and the CML cell's mi buffers, and the setup row stands in signoff/pending.
+
+The third attempt, which meets the row at tt, ss and ff, is in doc/failures/chain-modulus-setup.md.
