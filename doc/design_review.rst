@@ -244,7 +244,7 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
      - On the extracted cell at ss and 1.4 GHz, mi takes 425 ps to reach mit and arrives 360 ps after o rises, so latch 3 never swings and every div period comes out even. Minimum inverters drive about 20 fF of wiring from 20 to 40 µm away.
      - high
      - mi and p buffers of 2 and 4 µm beside the switches (mi to mit 133 ps at ss on the extracted cell), and a wider TSPC modulus output stage.
-     - Own row chain_modulus_setup. Still missed at tt and ss (-39.7 and -78.2 ps, 2.3 ps at ff) and listed in ``signoff/pending``. A 60 fF load on the mi wire moves it to -153.2 ps at tt (doc/runs/chain-modulus-setup-broken-tt.txt).
+     - Own row chain_modulus_setup. With the buffers alone it was missed at tt and ss (-39.7 and -78.2 ps, 2.3 ps at ff). The TSPC modulus flop now drives mo from one clocked stage and cell 2's state flop has its own clock buffer, which gives 56.7, 39.7 and 73.0 ps at tt, ss and ff (doc/runs/modulus-attempt3.txt). A 60 fF load on the mi wire moves it to -72.6 ps at tt (doc/runs/modulus-broken-60f-tt.txt).
    * - M7
      - CTRL.enable = 0 while locked dropped en at once and cleared the switch's PLL-side flops a reference cycle before sel_pll fell. With en falling 12 ps after a PLL rise at 1.2 GHz the spine end carried a 139.8 ps high pulse.
      - high

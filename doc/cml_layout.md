@@ -112,7 +112,7 @@ The extracted cell runs 30 % slower than its schematic in self-oscillation and t
 
 Every bench of the loop simulates the extracted cell through its layout key in signoff/pll.toml. The cell's clock inputs hang on the ring oscillator's nodes, so its clock-net capacitance slows the ring. The drawing above cut that load from about 32 to 23 fF a clock net, which brought the top band at ss from 1.222 to 1.252 GHz and the band search at ss from two missed targets to none (`signoff sim signoff/pll.toml vco --corner ss -j 1` and `... model --corner ss -j 1` on copies of commits 245c8a3 and 9ed7176).
 
-On commit 9876f8e each bench of the loop was run once at tt, ss and ff with `signoff sim signoff/pll.toml BENCH --corner C -j 1` (vco, vco_drift, divider, chain, duty with its 16 samples, lock and model; power at tt, iosc_noise at ss, iosc_start at tt). Every row was met except chain_modulus_setup (-39.7, -78.2 and 2.3 ps at tt, ss and ff) and the model's jitter rows at tt and ff, which are judged at ss only. On the lock bench at ss, div started high and the co-simulation took that as an edge, so the transistor run now starts with latch 3 set to div low, and the lock bench at ss was run again with that change (commit 0e42f4c), where all its rows were met. The figures of the whole CI run are in the README.
+On commit 9876f8e each bench of the loop was run once at tt, ss and ff with `signoff sim signoff/pll.toml BENCH --corner C -j 1` (vco, vco_drift, divider, chain, duty with its 16 samples, lock and model; power at tt, iosc_noise at ss, iosc_start at tt). Every row was met except chain_modulus_setup (-39.7, -78.2 and 2.3 ps at tt, ss and ff, met since the modulus flop change of commit 0833d0e, doc/runs/modulus-attempt3.txt) and the model's jitter rows at tt and ff, which are judged at ss only. On the lock bench at ss, div started high and the co-simulation took that as an edge, so the transistor run now starts with latch 3 set to div low, and the lock bench at ss was run again with that change (commit 0e42f4c), where all its rows were met. The figures of the whole CI run are in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
