@@ -111,12 +111,12 @@ def crossings(time, wave, level=0.0, rising=True):
 
 
 # DECK PIECES
-def header(corner):
+def header(corner, cells=True):
     return "\n".join([
         f"* {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        f".include {KIT_CELLS}",
+        *([f".include {KIT_CELLS}"] if cells else []),
         f".param vdd={corner['vdd']}",
         ".options method=trap",
     ])
@@ -166,7 +166,11 @@ def v2i_line(tag="", preset="0"):
 # With chain false the first cell keeps its two converters but cells 2 and 3
 # are left off. They hang on the converter outputs, never on the ring, and
 # leave its frequency unchanged to 1e-5 while costing a third of the run.
-def oscillator_lines(band, tag="", chain=True, ratio=8, preset="0"):
+# With converters false as well, the two converters on the first cell's
+# outputs and their loads go too. They load the ring only through that cell,
+# and at tt the quick reads of bands 5 and 31 moved by under 1e-5 without
+# them while the run took a quarter less time.
+def oscillator_lines(band, tag="", chain=True, ratio=8, preset="0", converters=True):
     t = tag
     if chain:
         divider = f"""xdivider{t} vdd 0 ib_cml{t} p1{t} n1{t} r0{t} r1{t} r2{t} r3{t} div{t} div_chain
@@ -178,7 +182,7 @@ xdivout{t} vdd 0 mop{t} mon{t} div{t} cml2cmos_dc
 cclk2{t} clk2{t} 0 4f"""
     bits = "\n".join(f"vb{bit}{t} b{bit}s{t} 0 {'{vdd}' if band >> bit & 1 else '0'}\nrb{bit}{t} b{bit}s{t} b{bit}{t} 2k"
                      for bit in range(5))
-    return f"""xbias{t} vdd 0 en ib_vco{t} ib_cp{t} ib_cml{t} bias_beta
+    lines = f"""xbias{t} vdd 0 en ib_vco{t} ib_cp{t} ib_cml{t} bias_beta
 xcpload{t} ib_cp{t} ib_cp{t} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 {v2i_line(t, preset)}
 xring{t} vdd 0 iosc{t} p1{t} n1{t} p2{t} n2{t} p3{t} n3{t} vco_ring
@@ -190,8 +194,14 @@ xdummy{t} vdd 0 p3{t} n3{t} dummy_out{t} cml2cmos
 cdiv{t} div{t} 0 5f
 cpll{t} clk_pll{t} 0 5f
 cdummy{t} dummy_out{t} 0 5f"""
+    if chain or converters:
+        return lines
+    dropped = tuple(f"{name}{t} " for name in CONVERTER_PARTS)
+    return "\n".join(line for line in lines.split("\n") if not line.startswith(dropped))
 
 
+CONVERTER_PARTS = ("xclock2", "xdivout", "cclk2", "cdiv")
+CONVERTER_NODES = re.compile(r"^v\((clk2|div|xclock2\..*|xdivout\..*)\)$")
 OSCILLATOR_INCLUDE = f".include {ROOT}/circuits/div_chain.sp"
 
 
@@ -213,8 +223,14 @@ def start_condition(tag=""):
 # transient from the same start. ngspice's set-up time grows faster than the
 # device count, so a second oscillator in the deck costs more than a second
 # process. A point's length comes from the frequency of an earlier, slower
-# point. The first rising crossing comes 0.6 periods after the start, so
-# the last edge plus 0.8 periods is enough.
+# point. The first rising crossing comes within a period of the start, so
+# the last edge plus 0.8 periods is enough. A quick point that follows one
+# with the same edges stops EDGE_TAIL_PERIODS of that point after its last
+# edge instead. The levels of a band run start from the same snapshot, and
+# at tt, ss and ff the first crossing kept its phase to within 0.05 periods
+# over every band and level, so a faster level reaches its last edge
+# earlier. The shorter runs still moved the quick readings of band 31 by up
+# to 4e-5 at tt, because ngspice's step control sees the stop time.
 @dataclass
 class Point:
     band: int
@@ -230,7 +246,17 @@ class Point:
     snapshot: str = ""   # binary raw file of every node over those last periods
 
 
-def sweep_deck(corner, points, chain=False, start=None, options=""):
+EDGE_TAIL_PERIODS = 0.3
+
+
+def follows(points, point):
+    if point.late or point.stop_s > 0 or not 0 <= point.after < len(points):
+        return False
+    earlier = points[point.after]
+    return not earlier.late and (earlier.first, earlier.last) == (point.first, point.last)
+
+
+def sweep_deck(corner, points, chain=False, start=None, options="", converters=True):
     steps = []
     for k, point in enumerate(points):
         steps.append(f"* point {k}: band {point.band}, vctrl {point.vctrl}")
@@ -243,6 +269,8 @@ def sweep_deck(corner, points, chain=False, start=None, options=""):
         else:
             if point.stop_s > 0:
                 steps.append(f"let stop = {point.stop_s:.4e}")
+            elif follows(points, point):
+                steps.append(f"let stop = 1e-10*(floor(($t{point.after} + {EDGE_TAIL_PERIODS}/$f{point.after})/1e-10) + 1)")
             else:
                 steps.append(f"let stop = 1e-10*(floor({point.last + 0.8}/$f{point.after}/1e-10) + 1)")
             steps.append(f"tran {point.step_s:.3e} $&stop 0 {point.step_s:.3e}")
@@ -251,6 +279,8 @@ def sweep_deck(corner, points, chain=False, start=None, options=""):
             steps.append(f'echo "p{k}e{edge} = $&p{k}e{edge}"')
         steps.append(f"let f{k} = {point.last - point.first}/(p{k}e{point.last} - p{k}e{point.first})")
         steps.append(f'set f{k} = "$&f{k}"')
+        if any(follows(points, later) and later.after == k for later in points):
+            steps.append(f'set t{k} = "$&p{k}e{point.last}"')
         if chain and point.wave:
             steps.append(f"wrdata {point.wave} v(p1)-v(n1) v(div)")
         if point.snapshot:
@@ -258,13 +288,13 @@ def sweep_deck(corner, points, chain=False, start=None, options=""):
         steps.append("destroy all")
     first = points[0]
     return f"""oscillator sweep
-{header(corner)}
+{header(corner, cells=converters)}
 {options}
 {OSCILLATOR_INCLUDE if chain else ""}
 vsupply vdd 0 {{vdd}}
 ven ens 0 {{vdd}}
 ren ens en 1k
-{oscillator_lines(first.band, chain=chain)}
+{oscillator_lines(first.band, chain=chain, converters=converters)}
 {control_source(first.vctrl)}
 {start or start_condition()}
 {"" if any(point.snapshot for point in points) else ".save v(p1) v(n1)" + (" v(div)" if chain else "")}
@@ -291,8 +321,9 @@ def sweep_frequencies(output, points, name):
     return result
 
 
-def run_sweep(corner, folder, name, points, chain=False, start=None, options=""):
-    return sweep_frequencies(run_deck(folder, name, sweep_deck(corner, points, chain, start, options)), points, name)
+def run_sweep(corner, folder, name, points, chain=False, start=None, options="", converters=True):
+    deck = sweep_deck(corner, points, chain, start, options, converters)
+    return sweep_frequencies(run_deck(folder, name, deck), points, name)
 
 
 # Trapezoidal integration runs an oscillator slow by (2 pi f h)^2 / 12. At
@@ -353,10 +384,12 @@ def read_snapshot(path):
     return dict(zip(names, values[-1]))
 
 
-def snapshot_start(snapshot, band, open_bit):
+def snapshot_start(snapshot, band, open_bit, converters=True):
     lines = []
     for name, value in snapshot.items():
         if not name.startswith("v(") or "#" in name or UNFORCED.match(name):
+            continue
+        if not converters and CONVERTER_NODES.match(name):
             continue
         plate = PLATE.match(name)
         if plate:
@@ -391,24 +424,32 @@ CALIBRATION_VOLTS = (0.5, 0.85, 1.2)
 # there gains a twentieth and moves the divider delay by 10 ps.
 TABLE_OPTIONS = ".options klu noopiter"
 
-# The first level of a band lasts 5.5 periods of FIRST_LOW 1.03^band times
-# band 16 at 0.85 V. The true ratio is 0.57 to 0.65 at tt, and edge 4 comes
-# at 4 periods, so the run still reaches it at a ratio of 0.42.
+# The first level of a band lasts FIRST_PERIODS periods of FIRST_LOW
+# 1.03^band times band 16 at 0.85 V, or of first_hz where the caller knows a
+# lower bound. The true ratio is 0.556 to 0.658 over tt, ss and ff, and edge
+# 4 comes within 4 periods, so the run still reaches it at a ratio of 0.46.
+# Band runs and the snapshot leave off the converters on the first cell's
+# outputs, and the standard cells, which none of their parts use.
 FIRST_LOW = 0.52
+FIRST_PERIODS = QUICK_EDGES[1] + 0.5
 
 
-def band_run(corner, folder, band, volts, start, centre_hz=None, name="tuning"):
+def band_run(corner, folder, band, volts, start, centre_hz=None, name="tuning", first_hz=None):
     """centre_hz, the reference band at 0.85 V, bounds the first level from below."""
     points = []
     for k, v in enumerate(volts):
         point = Point(int(band), float(v), *QUICK_EDGES, QUICK_STEP_S)
         if k == 0:
-            low = FIRST_LOW * 1.03 ** band * centre_hz if centre_hz else 0.6 * guess_hz(band, v)
-            point.stop_s = (QUICK_EDGES[1] + 1.5) / low
+            if first_hz:
+                low = first_hz
+            else:
+                low = FIRST_LOW * 1.03 ** band * centre_hz if centre_hz else 0.6 * guess_hz(band, v)
+            point.stop_s = FIRST_PERIODS / low
         else:
             point.after = k - 1
         points.append(point)
-    return np.array(run_sweep(corner, folder, f"{name}_b{band}", points, start=start, options=TABLE_OPTIONS))
+    return np.array(run_sweep(corner, folder, f"{name}_b{band}", points, start=start, options=TABLE_OPTIONS,
+                              converters=False))
 
 
 def tuning_runs(corner, folder, bands, volts, workers=WORKERS, snapshot=None):
@@ -418,7 +459,8 @@ def tuning_runs(corner, folder, bands, volts, workers=WORKERS, snapshot=None):
         snapshot = read_snapshot(Path(folder) / f"{name}.raw")
     with ThreadPoolExecutor(workers) as pool:
         rows = pool.map(lambda band: band_run(corner, folder, band, volts,
-                                              snapshot_start(snapshot, band, REFERENCE_OPEN_BIT)), bands)
+                                              snapshot_start(snapshot, band, REFERENCE_OPEN_BIT, converters=False)),
+                        bands)
         return dict(zip(bands, rows))
 
 
@@ -442,7 +484,8 @@ def characterised_tuning(corner, folder, bands=range(32), volts=TUNING_VOLTS, wo
     with ThreadPoolExecutor(workers) as pool:
         name = f"snapshot_b{REFERENCE_BAND}"
         reference = pool.submit(run_sweep, corner, folder, name,
-                                settled_points(REFERENCE_BAND, 0.85, snapshot=f"{name}.raw"), options=TABLE_OPTIONS)
+                                settled_points(REFERENCE_BAND, 0.85, snapshot=f"{name}.raw"), options=TABLE_OPTIONS,
+                                converters=False)
         waves = [f"settled_b16_{k}_wave.txt" for k in range(len(others))]
         points = sum((settled_points(REFERENCE_BAND, v, offset=2 * k, wave=wave)
                       for k, (v, wave) in enumerate(zip(others, waves))), [])
@@ -450,7 +493,8 @@ def characterised_tuning(corner, folder, bands=range(32), volts=TUNING_VOLTS, wo
         settled_centre = reference.result()[1]
         snapshot = read_snapshot(Path(folder) / f"{name}.raw")
         rows = {band: pool.submit(band_run, corner, folder, band, volts,
-                                  snapshot_start(snapshot, band, REFERENCE_OPEN_BIT), settled_centre) for band in bands}
+                                  snapshot_start(snapshot, band, REFERENCE_OPEN_BIT, converters=False), settled_centre)
+                for band in bands}
         found = ends.result()
         quick = {band: row.result() for band, row in rows.items()}
     timing = None
@@ -480,7 +524,11 @@ def characterised_tuning(corner, folder, bands=range(32), volts=TUNING_VOLTS, wo
 # Each band that holds a judged point runs once more from the snapshot,
 # stepped through its levels at span volts either side of every judged
 # level, and each reading is scaled as the table's readings are. The slope
-# over the pair is the local KVCO at the judged level.
+# over the pair is the local KVCO at the judged level. A level that the
+# table holds takes the table's reading, which a run from the same snapshot
+# repeats to within 4e-5. The first level's run lasts as if it were
+# FIRST_MARGIN below the table's quick reading there, the end segments
+# carried on straight beyond the table.
 def calibration_scale(params, volts):
     notes = params.notes
     try:
@@ -497,6 +545,17 @@ def local_levels(levels, span):
     return sorted({round(v + sign * span, 4) for v in levels for sign in (-1, 1)})
 
 
+FIRST_MARGIN = 0.95
+
+
+def table_quick_hz(params, band, vctrl):
+    """The table's reading of a band at vctrl before calibration, straight past either end."""
+    volts, hertz = np.asarray(params.volts, dtype=float), np.asarray(params.tuning_hz[band], dtype=float)
+    k = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, len(volts) - 2))
+    slope = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+    return float((hertz[k] + slope * (vctrl - volts[k])) / calibration_scale(params, np.array([vctrl]))[0])
+
+
 def local_slopes(corner, folder, params, keys, span=0.025, workers=WORKERS, name="local"):
     """{(band, vctrl): Hz/V} for every key, each from a pair of reads span volts either side."""
     if not keys:
@@ -509,9 +568,21 @@ def local_slopes(corner, folder, params, keys, span=0.025, workers=WORKERS, name
 
     def one(band):
         volts = np.array(local_levels(bands[band], span))
-        start = snapshot_start(snapshot, band, REFERENCE_OPEN_BIT)
-        hertz = band_run(corner, folder, band, volts, start, centre_hz=centre, name=name)
-        return band, volts, hertz * calibration_scale(params, volts)
+        hertz = np.full(len(volts), np.nan)
+        row = params.tuning_hz.get(band)
+        if row is not None:
+            for k, v in enumerate(volts):
+                held = np.nonzero(np.isclose(params.volts, v, rtol=0, atol=1e-6))[0]
+                if len(held):
+                    hertz[k] = row[held[0]]
+        missing = np.isnan(hertz)
+        if np.any(missing):
+            levels = volts[missing]
+            start = snapshot_start(snapshot, band, REFERENCE_OPEN_BIT, converters=False)
+            first = FIRST_MARGIN * table_quick_hz(params, band, levels[0]) if row is not None else None
+            found = band_run(corner, folder, band, levels, start, centre_hz=centre, name=name, first_hz=first)
+            hertz[missing] = found * calibration_scale(params, levels)
+        return band, volts, hertz
 
     slopes, reads = {}, []
     with ThreadPoolExecutor(workers) as pool:

@@ -119,6 +119,8 @@ NOISE_INPUT = "vnoisein nin 0 dc 0 ac 1\nrnoisein nin 0 1\n.options sparse"
 
 
 # RING TRANSIENT WITH CHARGE KICKS
+# The converters on the first divider cell's outputs are left off, as in the
+# tuning table's band runs, because they load the ring only through that cell.
 def kick_source(plan):
     points = ["0 0"]
     for time, charge in zip(plan.times, plan.charges):
@@ -135,7 +137,7 @@ def isf_deck(corner, band, vctrl, plan, output):
     return f"""ring kicks at band {band}, vctrl {vctrl:.4f} V
 {blocks.header(corner)}
 {SUPPLY}
-{blocks.oscillator_lines(band, chain=False)}
+{blocks.oscillator_lines(band, chain=False, converters=False)}
 {blocks.control_source(vctrl)}
 {blocks.start_condition()}
 {kick_source(plan)}

@@ -606,3 +606,123 @@ def test_estimated_search_fails_when_bands_do_not_interpolate():
 
     with pytest.raises(linear.MarginError):
         linear.local_margin(points, FILTER, read, tuning_hz=params.tuning_hz, volts=params.volts)
+
+
+# SHORTER BAND RUNS
+def test_band_runs_leave_off_only_the_first_cell_converters():
+    full = blocks.oscillator_lines(5, chain=False).split("\n")
+    bare = blocks.oscillator_lines(5, chain=False, converters=False).split("\n")
+    gone = [line.split()[0] for line in full if line not in bare]
+    assert sorted(gone) == ["cclk2", "cdiv", "xclock2", "xdivout"]
+    assert all(line in full for line in bare)
+    assert any(line.startswith("xcell1 ") for line in bare)
+    assert blocks.oscillator_lines(5, chain=True, converters=False) == blocks.oscillator_lines(5, chain=True)
+
+
+def test_snapshot_start_without_converters_drops_their_nodes():
+    snapshot = {"v(p1)": 1.2, "v(div)": 0.0, "v(clk2)": 1.8, "v(xclock2.a)": 0.3, "v(xdivout.y)": 1.1,
+                "v(clk_pll)": 1.8, "v(divider)": 0.5}
+    snapshot.update({f"v(xcell1.n{k})": 0.9 for k in range(60)})
+    full = blocks.snapshot_start(snapshot, 0, 4)
+    bare = blocks.snapshot_start(snapshot, 0, 4, converters=False)
+    for name in ("v(div)=", "v(clk2)=", "v(xclock2.a)=", "v(xdivout.y)="):
+        assert name in full and name not in bare
+    assert "v(clk_pll)=1.8" in bare and "v(divider)=0.5" in bare and "v(p1)=1.2" in bare
+
+
+def test_following_levels_stop_past_the_last_edge_of_the_one_before():
+    points = [blocks.Point(3, 0.5, 2, 4, 30e-12, stop_s=9e-9), blocks.Point(3, 0.6, 2, 4, 30e-12, after=0),
+              blocks.Point(3, 0.7, 3, 6, 30e-12, after=1)]
+    deck = blocks.sweep_deck({"name": "tt", "header": "h", "netlist": "n", "vdd": 1.8}, points)
+    lines = deck.split("\n")
+    assert "let stop = 9.0000e-09" in lines
+    assert f"let stop = 1e-10*(floor(($t0 + {blocks.EDGE_TAIL_PERIODS}/$f0)/1e-10) + 1)" in lines
+    assert 'set t0 = "$&p0e4"' in lines and not any(line.startswith("set t1") for line in lines)
+
+    # other edges than the level before keep the count from its frequency
+    assert "let stop = 1e-10*(floor(6.8/$f1/1e-10) + 1)" in lines
+    assert lines.index('set t0 = "$&p0e4"') < lines.index(f"let stop = 1e-10*(floor(($t0 + {blocks.EDGE_TAIL_PERIODS}"
+                                                           f"/$f0)/1e-10) + 1)")
+
+
+def test_settled_points_keep_their_own_lengths():
+    points = blocks.settled_points(16, 0.85)
+    assert not blocks.follows(points, points[1])
+    deck = blocks.sweep_deck({"name": "tt", "header": "h", "netlist": "n", "vdd": 1.8}, points)
+    assert "$t" not in deck and "set t" not in deck
+
+
+def calibrated_params():
+    params = make_params()
+    params.notes = {"tuning_calibration_points": [[16, 0.5], [16, 0.85], [16, 1.2]],
+                    "tuning_correction_pct": [2.0, 0.0, -1.0], "tuning_settled_hz": [0.9e9, 1e9, 1.1e9]}
+    return params
+
+
+def test_table_quick_hz_undoes_the_calibration_and_runs_straight_past_the_ends():
+    params = calibrated_params()
+    row = params.tuning_hz[7]
+    assert blocks.table_quick_hz(params, 7, 0.5) == pytest.approx(row[0] / 1.02, rel=1e-12)
+    assert blocks.table_quick_hz(params, 7, 1.2) == pytest.approx(row[-1] / 0.99, rel=1e-12)
+    slope = (row[1] - row[0]) / 0.175
+    assert blocks.table_quick_hz(params, 7, 0.475) == pytest.approx((row[0] - 0.025 * slope) / 1.02, rel=1e-12)
+    top = (row[-1] - row[-2]) / 0.175
+    assert blocks.table_quick_hz(params, 7, 1.225) == pytest.approx((row[-1] + 0.025 * top) / 0.99, rel=1e-12)
+    middle = 0.5 * (row[1] + row[2]) / blocks.calibration_scale(params, np.array([0.7625]))[0]
+    assert blocks.table_quick_hz(params, 7, 0.7625) == pytest.approx(middle, rel=1e-12)
+
+
+def fake_band_runs(monkeypatch, quick):
+    runs = []
+
+    def band_run(corner, folder, band, volts, start, centre_hz=None, name="tuning", first_hz=None):
+        runs.append((band, [float(v) for v in volts], first_hz))
+        return np.array([quick(band, v) for v in volts])
+
+    monkeypatch.setattr(blocks, "read_snapshot", lambda path: {})
+    monkeypatch.setattr(blocks, "snapshot_start", lambda *args, **kwargs: ".ic")
+    monkeypatch.setattr(blocks, "band_run", band_run)
+    return runs
+
+
+def test_local_slopes_take_table_levels_from_the_table(monkeypatch):
+    params = calibrated_params()
+    params.tuning_hz[7] = 1e9 * (1 + 0.3 * VOLTS) * np.array([1, 1.001, 1, 0.999, 1])  # off the fake's line
+
+    def quick(band, v):
+        return 1e9 * (1 + 0.3 * v) / blocks.calibration_scale(params, np.array([v]))[0]
+
+    runs = fake_band_runs(monkeypatch, quick)
+    slopes, reads = blocks.local_slopes({}, Path("."), params, [(7, 1.0), (7, 0.65), (9, 0.7)])
+    assert sorted((band, volts) for band, volts, _ in runs) == [(7, [0.625, 0.975]), (9, [0.725])]
+    table = params.tuning_hz[7]
+    assert slopes[(7, 1.0)] == pytest.approx((table[3] - 1e9 * (1 + 0.3 * 0.975)) / 0.05, rel=1e-9)
+    read = next(r for r in reads if (r["band"], r["vctrl"]) == (7, 1.0))
+    assert read["hz"][1] == table[3]
+    assert read["hz"][0] == pytest.approx(1e9 * (1 + 0.3 * 0.975), rel=1e-12)
+
+    # the first level's run is bounded by the table's quick reading there
+    first = {band: hz for band, _, hz in runs}
+    assert first[7] == pytest.approx(blocks.FIRST_MARGIN * blocks.table_quick_hz(params, 7, 0.625), rel=1e-12)
+
+
+def test_local_slopes_run_nothing_when_the_table_holds_both_levels(monkeypatch):
+    params = calibrated_params()
+    runs = fake_band_runs(monkeypatch, lambda band, v: 1e9)
+    params.volts = np.array([0.5, 0.65, 0.85, 1.025, 1.2])
+    params.tuning_hz = {band: 1e9 * (1 + 0.02 * band) * (1 + 0.3 * (params.volts - 0.85)) for band in range(32)}
+    slopes, _ = blocks.local_slopes({}, Path("."), params, [(4, 0.625)])
+    assert runs == [(4, [0.6], pytest.approx(blocks.FIRST_MARGIN * blocks.table_quick_hz(params, 4, 0.6)))]
+    runs.clear()
+    params.volts = np.array([0.5, 0.6, 0.65, 1.025, 1.2])
+    params.tuning_hz = {band: 1e9 * (1 + 0.02 * band) * (1 + 0.3 * (params.volts - 0.85)) for band in range(32)}
+    slopes, _ = blocks.local_slopes({}, Path("."), params, [(4, 0.625)])
+    assert runs == []
+    assert slopes[(4, 0.625)] == pytest.approx(1e9 * 1.08 * 0.3, rel=1e-9)
+
+
+def test_local_slopes_without_a_calibration_fail(monkeypatch):
+    params = make_params()
+    fake_band_runs(monkeypatch, lambda band, v: 1e9 * (1 + 0.3 * v))
+    with pytest.raises(BenchError):
+        blocks.local_slopes({}, Path("."), params, [(7, 0.7)])
