@@ -344,10 +344,10 @@ SETTLED_EDGES = (60, 66)
 LATE_EDGES = (1, 4)
 
 
-def settled_points(band, vctrl, offset=0, snapshot="", wave=""):
+def settled_points(band, vctrl, offset=0, snapshot="", wave="", step_s=STEP_S):
     """A short read that sets the length of the settled one."""
     return [Point(band, vctrl, *QUICK_EDGES, QUICK_STEP_S, stop_s=(QUICK_EDGES[1] + 1.5) / (0.6 * guess_hz(band, vctrl))),
-            Point(band, vctrl, *LATE_EDGES, STEP_S, after=offset, late=True, snapshot=snapshot, wave=wave,
+            Point(band, vctrl, *LATE_EDGES, step_s, after=offset, late=True, snapshot=snapshot, wave=wave,
                   keep=DELAY_KEEP_PERIODS if wave else 0.0)]
 
 
@@ -424,6 +424,12 @@ CALIBRATION_VOLTS = (0.5, 0.85, 1.2)
 # there gains a twentieth and moves the divider delay by 10 ps.
 TABLE_OPTIONS = ".options klu noopiter"
 
+# The snapshot and the settled runs step at 30 ps like the band runs. At tt
+# the snapshot's last instant then falls at another phase and the quick
+# reads move by about 0.13 %, which the calibration takes up, and the
+# calibrated table moved by under 0.02 % against steps of 20 ps.
+SETTLED_STEP_S = 30e-12
+
 # The first level of a band lasts FIRST_PERIODS periods of FIRST_LOW
 # 1.03^band times band 16 at 0.85 V, or of first_hz where the caller knows a
 # lower bound. The true ratio is 0.556 to 0.658 over tt, ss and ff, and edge
@@ -484,10 +490,10 @@ def characterised_tuning(corner, folder, bands=range(32), volts=TUNING_VOLTS, wo
     with ThreadPoolExecutor(workers) as pool:
         name = f"snapshot_b{REFERENCE_BAND}"
         reference = pool.submit(run_sweep, corner, folder, name,
-                                settled_points(REFERENCE_BAND, 0.85, snapshot=f"{name}.raw"), options=TABLE_OPTIONS,
-                                converters=False)
+                                settled_points(REFERENCE_BAND, 0.85, snapshot=f"{name}.raw", step_s=SETTLED_STEP_S),
+                                options=TABLE_OPTIONS, converters=False)
         waves = [f"settled_b16_{k}_wave.txt" for k in range(len(others))]
-        points = sum((settled_points(REFERENCE_BAND, v, offset=2 * k, wave=wave)
+        points = sum((settled_points(REFERENCE_BAND, v, offset=2 * k, wave=wave, step_s=SETTLED_STEP_S)
                       for k, (v, wave) in enumerate(zip(others, waves))), [])
         ends = pool.submit(run_sweep, corner, folder, "settled_b16", points, chain=True)
         settled_centre = reference.result()[1]
