@@ -227,10 +227,10 @@ def start_condition(tag=""):
 # the last edge plus 0.8 periods is enough. A quick point that follows one
 # with the same edges stops EDGE_TAIL_PERIODS of that point after its last
 # edge instead. The levels of a band run start from the same snapshot, and
-# at tt, ss and ff the first crossing kept its phase to within 0.05 periods
+# at tt, ss and ff the first crossing kept its phase to within 0.06 periods
 # over every band and level, so a faster level reaches its last edge
 # earlier. The shorter runs still moved the quick readings of band 31 by up
-# to 4e-5 at tt, because ngspice's step control sees the stop time.
+# to 4e-5 at tt.
 @dataclass
 class Point:
     band: int
@@ -409,8 +409,11 @@ def snapshot_start(snapshot, band, open_bit, converters=True):
 # give its delay. Every band then runs once, stepped through the levels, from
 # the snapshot and is read from edges 2 to 4. The ratio of settled to quick
 # reading of band 16 at each level scales every band at that level. At tt the
-# scale is 1.3 % at 0.5 V, where the V-to-I moves furthest from the snapshot,
+# scale is -0.74 % at 0.5 V, where the V-to-I moves furthest from the snapshot,
 # and bands 0, 20 and 31 then lie within 0.03 % of their settled readings.
+# With the shorter band runs, the converters left off and the settled runs at
+# 30 ps, the model bench takes about a third less CPU at tt and a fifth to a
+# quarter less at ss and ff than with full-length runs at 20 ps.
 REFERENCE_BAND = 16
 REFERENCE_OPEN_BIT = 4
 CALIBRATION_VOLTS = (0.5, 0.85, 1.2)

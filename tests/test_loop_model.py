@@ -726,3 +726,9 @@ def test_local_slopes_without_a_calibration_fail(monkeypatch):
     fake_band_runs(monkeypatch, lambda band, v: 1e9 * (1 + 0.3 * v))
     with pytest.raises(BenchError):
         blocks.local_slopes({}, Path("."), params, [(7, 0.7)])
+
+
+def test_settled_points_step_only_the_late_read():
+    quick, late = blocks.settled_points(16, 0.85, step_s=30e-12)
+    assert (quick.step_s, late.step_s) == (blocks.QUICK_STEP_S, 30e-12)
+    assert blocks.settled_points(16, 0.85)[1].step_s == blocks.STEP_S == 20e-12
