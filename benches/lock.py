@@ -24,7 +24,6 @@ PHASE_STEP = 2e-9   # applied as extra div lag, so it adds to the bleed offset
 PRESET_V = 0.85
 PRESET_LEAD = 1e-9  # preset is released this long before the first reference edge
 TUNING_POINTS = (0.65, 0.85, 1.05)
-QUICK_STOP = 20e-9
 WINDOW_CYCLES = 50  # the final 0.5 us
 
 # The settling run ends this long after locked rises, so that the residual
@@ -44,11 +43,31 @@ TRANSISTOR_STEP = 20e-12
 # SOLVER
 # ngspice lowers trtol to 1 in any deck with XSPICE devices, which makes it
 # take steps far shorter than the analog blocks need. Both loop decks set it
-# back to the usual 7. Only the settling run uses KLU, because with KLU the
-# operating point of the whole pll_core at ff overflows a kit resistor's body
-# expression during gmin stepping.
+# back to the usual 7. Every transistor deck of the bench uses KLU.
 SOLVER_OPTION = ".options klu"
 SOLVER_CONTROL = "set xtrtol=7"
+
+# With KLU the first Newton steps of an operating point can drive the inputs
+# behind a cml2cmos coupling capacitor far off the rails, where the body
+# expression of its 370 kOhm bias resistor overflows (at tt and ff in the
+# whole pll_core). Nodesets at mid-rail on those nodes avoid it. The readings
+# and waves are the same as with the default solver.
+CONVERTERS = ("xclock2", "xbuffer", "xdummy")
+
+
+def converter_nodesets(prefix="", divider=""):
+    lines = []
+    for name in CONVERTERS:
+        path = f"{prefix}{divider if name == 'xclock2' else ''}{name}"
+        lines.append(f".nodeset v({path}.a)={{vdd/2}} v({path}.b)={{vdd/2}} v({path}.vb)={{vdd/2}}")
+    return "\n".join(lines)
+
+
+def with_klu(text, anchor, nodesets):
+    """A block deck with KLU and the converter nodesets placed ahead of its anchor line."""
+    if text.count(anchor) != 1 or ".options klu" in text:
+        raise BenchError(f"cannot place the solver lines in the deck at {anchor!r}")
+    return text.replace(anchor, f"{SOLVER_OPTION}\n{nodesets}\n{anchor}")
 
 # PROBE RUNS
 # Each probe has one reference edge, late enough to follow the first regular
@@ -63,9 +82,22 @@ PROBE_DELAY = 300e-12
 # The band is chosen as the band search chooses it, from short readings at
 # the preset voltage. Only the chosen band is then read after the bias has
 # settled, at three levels that cover the settling run's excursion.
+# A quick reading lasts as long as the model's own quick reading of the same
+# point, which its low guess of the frequency sets.
 def quick_hz(corner, folder, band):
-    point = blocks.Point(band, PRESET_V, *blocks.QUICK_EDGES, blocks.QUICK_STEP_S, stop_s=QUICK_STOP)
-    return blocks.run_sweep(corner, folder, f"search_b{band}", [point])[0]
+    point = blocks.settled_points(band, PRESET_V)[0]
+    return sweep(corner, folder, f"search_b{band}", [point])[0]
+
+
+def sweep(corner, folder, name, points):
+    return blocks.run_sweep(corner, folder, name, points, start=f"{blocks.start_condition()}\n{converter_nodesets()}",
+                            options=SOLVER_OPTION)
+
+
+def oscillator_hz(corner, folder, band, vctrl):
+    """blocks.oscillator_hz on KLU."""
+    name = f"osc_b{band}_v{vctrl:.3f}".replace(".", "p")
+    return sweep(corner, folder, name, blocks.settled_points(band, vctrl))[1]
 
 
 def choose_band(corner, folder):
@@ -86,7 +118,7 @@ def choose_band(corner, folder):
 
 def tuning_curve(corner, folder, band):
     volts = np.array(TUNING_POINTS)
-    hertz = np.array([blocks.oscillator_hz(corner, folder, band, v) for v in volts])
+    hertz = np.array([oscillator_hz(corner, folder, band, v) for v in volts])
     if np.any(np.diff(hertz) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vctrl: {hertz}")
     if not hertz[0] <= TARGET_HZ <= hertz[-1]:
@@ -372,6 +404,7 @@ def transistor_deck(corner, band, vlock, first_ref, stop, record):
     vvp = ROOT / "build/rtl/pll_ctrl_cosim.vvp"
     return f"""whole loop on transistors, started in lock
 {header(corner)}
+{SOLVER_OPTION}
 .include {ROOT}/circuits/div_chain.sp
 .include {ROOT}/circuits/pll_core.sp
 vsupply vdd 0 {{vdd}}
@@ -395,6 +428,7 @@ xr0 r0_a 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .ic v(xpll.p1)={{vdd}} v(xpll.n1)=0.5
 * div starts low, since a div high at time 0 reaches the co-simulation as an edge from x
 .ic v(xpll.xdivider.mop)={{vdd - 0.4}} v(xpll.xdivider.mon)={{vdd}}
+{converter_nodesets('xpll.', 'xdivider.')}
 .save v(ref) v(div) v(xpll.vctrl) v(xpll.p1) v(xpll.n1) v(locked_a) v(slip_a) v(xpll.xfilter.nc1) v(xpll.cpout)
 .control
 set num_threads=1
@@ -462,8 +496,19 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, respons
 
 
 # MODEL FROM THE SAME START
+def divider_timing(corner, folder):
+    """blocks.divider_timing on KLU."""
+    deck = with_klu(blocks.delay_deck(corner), ".save v(p1) v(n1) v(div)", converter_nodesets(divider="xdivider."))
+    figures(run_deck(folder, "delay", deck), ["delay_done"])
+    found = []
+    for band, _ in blocks.DELAY_POINTS:
+        time, (ring, div) = blocks.read_columns(Path(folder) / f"delay_b{band}.txt", 2)
+        found.append(blocks.delay_candidates(time, ring, div, corner["vdd"], f"delay band {band}"))
+    return blocks.pick_delay(*found)
+
+
 def loop_params(corner, folder, band, volts, hertz):
-    delay, phase, _ = blocks.divider_timing(corner, folder)
+    delay, phase, _ = divider_timing(corner, folder)
     return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, pump_at_preset(corner, folder),
                              blocks.filter_values(corner, folder), delay, phase)
 
