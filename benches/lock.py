@@ -49,9 +49,10 @@ SOLVER_CONTROL = "set xtrtol=7"
 
 # With KLU the first Newton steps of an operating point can drive the inputs
 # behind a cml2cmos coupling capacitor far off the rails, where the body
-# expression of its 370 kOhm bias resistor overflows (at tt and ff in the
-# whole pll_core). Nodesets at mid-rail on those nodes avoid it. The readings
-# and waves are the same as with the default solver.
+# expression of its 370 kOhm bias resistor overflows (in the whole pll_core
+# at tt, and at ff in an earlier form of the bench). Nodesets at mid-rail on
+# those nodes avoid it. The readings and waves are those of the default
+# solver to the digits printed.
 CONVERTERS = ("xclock2", "xbuffer", "xdummy")
 
 
