@@ -100,7 +100,7 @@ At ff the former figure, the rms difference over the run, was 16.8 % in the sign
 
 ## Open loop
 
-With the V-to-I fed from a fixed 0.87 V instead of vctrl on a copy of commit f0db315, the transistor run at tt reads a ratio of 0.414 against the model and fails lock_transistor_model, and model_agreement fails with 75.05 %, while shrink (907 ps) and vctrl rise (108 mV) still pass. The run and two refused runs at 0.85 and 0.86 V are recorded in `doc/runs/lock-open-loop-tt.txt`. The cases for the residual, the model agreement and the falling-edge case are recorded in `doc/runs/lock-broken-cases-tt.txt`.
+With the V-to-I fed from a fixed 0.87 V instead of vctrl on a copy of commit f0db315, the transistor run at tt reads a ratio of 0.414 against the model and fails lock_transistor_model, and model_agreement fails with 75.05 %, while shrink (907 ps) and vctrl rise (108 mV) still pass. The run and two refused runs at 0.85 and 0.86 V are recorded in `doc/runs/lock-open-loop-tt.txt`. The cases for the residual, the model agreement and the falling-edge case are recorded in `doc/runs/lock-broken-cases-tt.txt`. At the later lock point of commit a05cc18 (0.865 V at tt) the bench refused the 0.87 V case, because the lag stayed near 4.2 ns and the last div edge fell after the last ring edge. The case now sets 0.875 V, where at commit 8a281f5 lock_transistor_model reads 0.336 and model_agreement 75.76 %, both failing, while shrink (713 ps) and vctrl rise (99.8 mV) pass.
 
 ## Run time
 
