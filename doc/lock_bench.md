@@ -100,7 +100,7 @@ At ff the former figure, the rms difference over the run, was 16.8 % in the sign
 
 ## Open loop
 
-With the V-to-I fed from a fixed 0.87 V instead of vctrl on a copy of commit f0db315, the transistor run at tt reads a ratio of 0.414 against the model and fails lock_transistor_model, and model_agreement fails with 75.05 %, while shrink (907 ps) and vctrl rise (108 mV) still pass. The run and two refused runs at 0.85 and 0.86 V are recorded in `doc/runs/lock-open-loop-tt.txt`. The cases for the residual, the model agreement and the falling-edge case are recorded in `doc/runs/lock-broken-cases-tt.txt`.
+With the V-to-I fed from a fixed 0.87 V instead of vctrl on a copy of commit f0db315, the transistor run at tt reads a ratio of 0.414 against the model and fails lock_transistor_model, and model_agreement fails with 75.05 %, while shrink (907 ps) and vctrl rise (108 mV) still pass. The run and two refused runs at 0.85 and 0.86 V are recorded in `doc/runs/lock-open-loop-tt.txt`. The cases for the residual, the model agreement and the falling-edge case are recorded in `doc/runs/lock-broken-cases-tt.txt`. At the later lock point of commit a05cc18 (0.865 V at tt) the bench refused the 0.87 V case, because the lag stayed near 4.2 ns and the last div edge fell after the last ring edge. The case now sets 0.875 V, where at commit 8a281f5 lock_transistor_model reads 0.336 and model_agreement 75.76 %, both failing, while shrink (713 ps) and vctrl rise (99.8 mV) pass.
 
 ## Run time
 
@@ -117,6 +117,8 @@ CPU seconds from the bench's own count (the resource use of its ngspice children
 
 The three corners after the change take 1129 CPU seconds (18.8 minutes) together. At tt the pump at one level saves about 40 s and the shorter transistor run about 110 s. At ff the model's step response is flat around its undershoot, whose deepest point lies at cycle 30, so that run lasts 33 cycles and costs 234 s.
 
-The settling run has no transistor ring, since the behavioural oscillator and the bridges put a breakpoint on every edge, so its step only follows the pump and filter. In the transistor run the trapezoidal rule at 20 ps runs the ring 0.1 % slow against the tuning table, which over forty cycles moved the model's phase error by 1.8 % (rms) of the applied error. Both decks set xtrtol back to 7, which ngspice lowers to 1 in a deck with XSPICE devices. Only the settling run uses KLU, because with KLU the operating point of the whole pll_core at ff overflows a kit resistor's body expression during gmin stepping.
+The settling run has no transistor ring, since the behavioural oscillator and the bridges put a breakpoint on every edge, so its step only follows the pump and filter. In the transistor run the trapezoidal rule at 20 ps runs the ring 0.1 % slow against the tuning table, which over forty cycles moved the model's phase error by 1.8 % (rms) of the applied error. Both decks set xtrtol back to 7, which ngspice lowers to 1 in a deck with XSPICE devices. Every transistor deck of the bench uses KLU. With KLU the first Newton steps of the whole pll_core's operating point overflowed the body expression of a cml2cmos bias resistor at tt, as it had at ff, so the decks that hold a converter put nodesets at mid-rail on its coupling nodes, as the duty bench does. The band readings last as long as the model's quick readings of the same point (about 10 ns, where edge 4 comes near 5 ns) instead of 20 ns.
+
+With KLU in every transistor deck and the shorter band readings, `signoff sim signoff/pll.toml lock --corner C -j 1` at commit 904edea (schematic) took 346, 332 and 418 CPU seconds at tt, ss and ff, against 405, 365 and 501 s at commit a05cc18 on the same day. Most of the saving is in the transistor run's factor and solve time. The runs and their figures are in `doc/runs/cut-lock.txt`.
 
 The whole closed loop on transistors for 3 us was measured at tt with `make lock-whole`, and `doc/runs/lock-whole-tt.txt` holds its record.
