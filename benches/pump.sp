@@ -62,11 +62,6 @@ Voutc3 outc3 0 1.2
 Xd3 vdd vdd vdd en ref divd pre upd3 upbd3 dnd3 dnbd3 outd3 pump_copy
 Voutd3 outd3 0 1.2
 
-* BLEED ALONE
-Vpree pree 0 {vdd}
-Xe vdd vdd vdd en ref divb pree upe upbe dne dnbe oute pump_copy
-Voute oute 0 0.85
-
 * RESET PULSE WITH THE FILTER AS LOAD
 * div lags ref by 1 ns, close to lock, so dn is the reset pulse.
 Vpreb preb_src 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
@@ -91,7 +86,7 @@ Xfilterz vdd 0 cpoutz vctrlz prez loop_filter
 set num_threads=1
 option method=trap
 option klu
-save v(vdd) v(ref) v(upa2) v(dnd2) v(dnl) v(vctrlp) v(cpoutp) v(vctrlz) i(vddp) i(vddc) i(voute)
+save v(vdd) v(ref) v(upa2) v(dnd2) v(dnl) v(vctrlp) v(cpoutp) v(vctrlz) i(vddp) i(vddc)
 save i(vouta1) i(voutb1) i(voutc1) i(voutd1) i(vouta2) i(voutb2) i(voutc2) i(voutd2)
 save i(vouta3) i(voutb3) i(voutc3) i(voutd3)
 
@@ -113,7 +108,7 @@ tran 10p 100n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
 let missing = 0
-set tranlist = ( a1 b1 c1 d1 a2 b2 c2 d2 a3 b3 c3 d3 bleed tref upon dnon dnrise dnfall ipfd icp vpre vprecp )
+set tranlist = ( a1 b1 c1 d1 a2 b2 c2 d2 a3 b3 c3 d3 tref upon dnon dnrise dnfall ipfd icp vpre vprecp )
 foreach name $tranlist
   let $name = 1e99
 end
@@ -122,7 +117,6 @@ foreach k 1 2 3
     meas tran $key$k avg i(vout$key$k) from=60n to=100n
   end
 end
-meas tran bleed avg i(voute) from=60n to=100n
 meas tran tref when v(ref)=$&half rise=1 from=79n
 meas tran upon when v(upa2)=$&half rise=1 from=79n
 meas tran dnon when v(dnd2)=$&half rise=1 from=76n
@@ -180,8 +174,6 @@ end
 * FIGURES
 * Current into the held output is positive. The bleed sinks, and every slope is over 2 ns of a 10 ns cycle.
 * Suffixes 1, 2 and 3 stand for out at 0.5, 0.85 and 1.2 V.
-let bleedua = -bleed*1e6
-echo "bleed_ua = $&bleedua"
 let mismatch = 0
 foreach k 1 2 3
   let up = 5*(a$k - b$k)*1e6

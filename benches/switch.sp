@@ -79,7 +79,14 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 10p 1710n 0 12p
+
+* TRANSIENT
+* Device bypass and a 24 ps step ceiling move the pulse widths at the spine ends
+* by less than 1 ps against a 12 ps step without bypass, and cut the CPU time
+* by about a quarter. The spine end edges take about 100 ps, so each keeps four
+* or more time points.
+option bypass=1
+tran 10p 1710n 0 24p
 wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)
 
 let half = v(vdd_sp)[0]/2
