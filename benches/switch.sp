@@ -81,12 +81,13 @@ set wr_vecnames
 option method=trap
 
 * TRANSIENT
-* Device bypass and a 24 ps step ceiling move the pulse widths at the spine ends
-* by less than 1 ps against a 12 ps step without bypass, and cut the CPU time
-* by about a quarter. The spine end edges take about 100 ps, so each keeps four
-* or more time points.
+* Device bypass moves the pulse widths at the spine ends by less than 0.5 ps
+* and saves about a sixth of the CPU time. The step ceiling stays at 12 ps,
+* because the bridges to pll_ctrl take their inputs at time points: with 24 ps
+* steps the en falls moved by up to 9 ps and two of the ten disable phases
+* came within 0.02 of a PLL period of each other.
 option bypass=1
-tran 10p 1710n 0 24p
+tran 10p 1710n 0 12p
 wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)
 
 let half = v(vdd_sp)[0]/2
