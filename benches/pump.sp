@@ -104,6 +104,8 @@ set zfc_text = "$&fig"
 
 * TRANSIENT
 * The step stays at 10 ps. With longer steps trap rings on the currents into the held outputs, which moves the slopes and the turn-on.
+* The rows read 60 to 100 ns, the turn-on near 80 ns and the third reset pulse near 41 ns, and the mirror gates need the first 60 ns to settle, so the run keeps its 100 ns.
+* Device bypass stays off, because it moved the up turn-on at tt from 0.30 to 2.59 ns.
 tran 10p 100n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]

@@ -81,11 +81,11 @@ set wr_vecnames
 option method=trap
 
 * TRANSIENT
-* Device bypass moves the pulse widths at the spine ends by less than 0.5 ps
-* and saves about a sixth of the CPU time. The step ceiling stays at 12 ps,
-* because the bridges to pll_ctrl take their inputs at time points: with 24 ps
-* steps the en falls moved by up to 9 ps and two of the ten disable phases
-* came within 0.02 of a PLL period of each other.
+* Device bypass moves the pulse widths at the spine ends by less than 0.4 ps
+* and saves 12 to 19 % of the CPU time. The step ceiling stays at 12 ps. The
+* bridges to pll_ctrl take their inputs at time points, so an en fall moves by
+* up to a step, and with 24 ps steps two of the ten disable phases came within
+* 0.02 of a PLL period of each other.
 option bypass=1
 tran 10p 1710n 0 12p
 wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)

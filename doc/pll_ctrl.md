@@ -186,3 +186,5 @@ The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll
 | Shortest pulse under pll_ctrl (power-up, stopped clock, ten disables) | 391.7 ps | 398.8 ps | 386.9 ps |
 | Stop of the PLL clock to the reference at the spine end | 92.2 ns | 92.4 ns | 92.1 ns |
 | Phases of the PLL clock at which en fell | 10 | 10 | 10 |
+
+Both switches run in one transient of 1710 ns with a step ceiling of 12 ps and device bypass, which saves 12 to 19 % of the CPU time, moves the shortest pulse by at most 0.02 ps and leaves the other figures above unchanged (doc/runs/cut-swpump.txt). The bridges to pll_ctrl take their inputs at time points, so a coarser step moves the en falls and can merge two disable phases (doc/failures/switch-bench-coarse-step-phases.md).
