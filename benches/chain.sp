@@ -3,9 +3,10 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 .include $ROOT/circuits/div_chain.sp
 
 * fclamp is a little above the oscillator's clamp at each corner as the vco bench measures it (1.36 GHz at ss,
-* 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods covers the player's sequence from state 12
-* (707 input periods, the last judged div edge near 707), a few more for the divider's delay, and one longest
-* div period more, because the DC-coupled div converter follows the cell's start state and div may start high.
+* 1.66 at tt, 2.02 at ff), told apart by the corner's supply. periods is the stop time of a lane. It covers the
+* player's sequence (707 input periods from state 12), the divider's delay and the DC-coupled div converter's
+* start, since that converter follows the cell's start state and div may start high, with room to spare. Each
+* lane is halted once div has risen risesneeded times (below).
 * The slow lane sits below the oscillator's lowest floor (0.37 GHz at ss -40 C), because the band search counts
 * div on every band. The 0.75 and 1.3 GHz lanes are the divider's required range.
 * Only the clamp lane gives the settling figures, so it alone runs at 25 steps an input period. The
@@ -15,6 +16,7 @@ ravel-clk chain: whole divider on transistors, every ratio transition among 7 to
 .param fslow=0.35g flow=0.75g fhigh=1.3g fin=1g periods=726 steps=12 clampsteps=25
 .param fclamp={vdd < 1.75 ? 1.4g : (vdd < 1.85 ? 1.7g : 2.1g)}
 .csparam fslow={fslow} flow={flow} fhigh={fhigh} fclamp={fclamp} periods={periods} steps={steps} clampsteps={clampsteps}
+.csparam supply={vdd}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -64,7 +66,8 @@ alow low_d pulldown
 .model pulldown d_pulldown (load=1e-15)
 aplayer [low_d] div_d low_d [d3_d d2_d d1_d d0_d] player
 * The player starts at state 12, four periods of its run-in before the sequence proper, since the chain
-* divides right from its first div period and the run-in's other twelve only cost time.
+* divides right from its first div period and the run-in's other twelve only cost time. Starting at state 15
+* moved mit_setup_ps at tt by 3 ps, so the four periods stay.
 .model player d_state (state_file="$ROOT/tests/cases/chain_states.in" clk_delay=50p reset_delay=50p reset_state=12)
 abridge_out [d3_d d2_d d1_d d0_d] [d3_src d2_src d1_src d0_src] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p)
@@ -88,6 +91,23 @@ let freqs[2] = fhigh
 let freqs[3] = fclamp
 let steptimes = vector(4)*0 + 1/(steps*fhigh)
 let steptimes[3] = 1/(clampsteps*fclamp)
+
+* HALT
+* The player advances on every div rise, so the last judged edge is rise 70 in every lane (four run-in
+* periods and 65 of the sequence). The lane then runs 4 input periods more, so that a move of mi1 just
+* before that edge still has the rise of o that must take it. The halts count time points, because a
+* stop on time sets a breakpoint that moves the points, and they start after 700 input periods, short
+* of the earliest rise 70.
+let risesneeded = 70
+let extra = 0
+let half = supply/2
+let checkfrom = 0
+let interval = 0
+let tcheck = 0
+let points = 0
+let rises = 0
+let tnow = 0
+let halted = 0
 foreach lane 0 1 2 3
   let f = freqs[$lane]
   let tmax = steptimes[$lane]
@@ -97,7 +117,37 @@ foreach lane 0 1 2 3
   option method=trap
   option klu
   let tstop = periods/f
+  let checkfrom = floor(700/(f*tmax))
+  let interval = floor(1/(f*tmax))
+  stop after $&checkfrom
   tran $&tmax $&tstop 0 $&tmax
+  let halted = 1
+  while halted > 0
+    delete all
+    let above = v(div) - half
+    let points = length(above)
+    let crossed = (above[1,points-1] ge 0)*(above[0,points-2] lt 0)
+    let rises = mean(crossed)*(points - 1)
+    let tnow = time[points-1]
+    let halted = 0
+    if tnow < tstop - tmax/2
+      if rises < risesneeded - 0.5
+        let halted = 1
+        let tcheck = points + interval
+      else
+        if extra = 0
+          let halted = 1
+          let extra = 1
+          let tcheck = points + 4*interval
+        end
+      end
+    end
+    if halted > 0
+      stop after $&tcheck
+      resume
+    end
+  end
+  let extra = 0
   wrdata chain_lane$lane v(div) v(r0) v(r1) v(r2) v(r3) v(xchain.mop) v(xchain.mon) v(xchain.xcell1.ckp) v(xchain.xcell1.ckn) v(xchain.clk2) v(xchain.xcell2.sb) v(xchain.clk3) v(xchain.xcell3.sb) v(xchain.op) v(xchain.on) v(xchain.mi1) v(xchain.xcell1.mit)
   echo "lane $lane at $&f Hz written"
 end

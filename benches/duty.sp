@@ -95,11 +95,13 @@ set num_threads=1
 
 * SOLVER
 * KLU keeps the default dynamic gmin stepping, which falls back to true gmin stepping at ss and ff.
+* noopiter skips the plain Newton start, which failed before every gmin stepping in the runs of this deck.
 * Plain gmin stepping (gminsteps=10) is never set, because under KLU it goes on to source stepping,
-* which fails on some mismatch samples with a singular matrix at xclock2.a. The reset after
-* the end bands drops every option, so they are set again there.
+* which fails on some mismatch samples with a singular matrix at xclock2.a. A reset drops every
+* option, so they are set again after each one.
 option method=trap
 option klu
+option noopiter
 set xtrtol=7
 
 * TARGETS
@@ -190,10 +192,18 @@ let bufferduty = 0
 let switchduty = 0
 let ringmean = 0
 let footmean = 0
+let tcheck = 0
+let tnow = 0
+let interval = 0
+let points = 0
+let rises = 0
+let needed = 0
+let halted = 0
 
 * END BANDS
 * Short runs of bands 0 and 31 at 0.85 V give the period line of the bank and the running means
-* that the later runs start from.
+* that the later runs start from. Each steps 50 times a period of its band at ff, the fastest corner
+* (0.75 and 1.7 GHz).
 while side < 2
   let code = 31*side
   let bit = side*supply
@@ -204,8 +214,36 @@ while side < 2
   alter vb4 = $&bit
   alter vvc = 0.85
   let tend = 6/(0.45e9 + side*0.55e9)
-  let tmax = 1/(50*(1.0e9 + side*1.4e9))
+  let tmax = 1/(50*(0.75e9 + side*0.95e9))
+
+  * The run is halted once rise 5 is in, since tend allows for the slowest band 0. The halts count
+  * time points, because a stop on time sets a breakpoint that moves the points. tend stays the
+  * stop time, so the points up to the halt are those of the whole run.
+  let interval = floor(tend/(20*tmax))
+  let tcheck = interval
+  let needed = 5
+  stop after $&tcheck
   tran $&tmax $&tend 0 $&tmax
+  let halted = 1
+  while halted > 0
+    delete all
+    let gap = v(p1) - v(n1)
+    let points = length(gap)
+    let crossed = (gap[1,points-1] ge 0)*(gap[0,points-2] lt 0)
+    let rises = mean(crossed)*(points - 1)
+    let tnow = time[points-1]
+    let halted = 0
+    if (rises < needed - 0.5) & (tnow < tend - tmax/2)
+      let halted = 1
+      let tcheck = points + interval
+      stop after $&tcheck
+      resume
+    end
+  end
+  if rises < needed - 0.5
+    echo "error: duty: band $&code does not oscillate at 0.85 V"
+    quit 1
+  end
   let first = -1
   let last = -1
   let meanring = -1
@@ -227,6 +265,19 @@ while side < 2
   let ringsum = ringsum + meanring
   let footsum = footsum + meanfoot
   destroy all
+
+  * Band 31 starts from the running means of band 0, which lie within a few mV of its own, so that
+  * its three periods are read nearly settled. Started from the defaults instead, band 31 read slow,
+  * and at tt every first run at 1.2 GHz landed 1.1 to 1.9 % high and ran again.
+  if side = 0
+    alterparam vring = $&meanring
+    alterparam viosc = $&meanfoot
+    reset
+    option method=trap
+    option klu
+option noopiter
+    set xtrtol=7
+  end
   let side = side + 1
 end
 let ringmean = ringsum/2
@@ -236,6 +287,7 @@ alterparam viosc = $&footmean
 reset
 option method=trap
 option klu
+option noopiter
 set xtrtol=7
 let periodstep = (1/fend[0] - 1/fend[1])/31
 if periodstep <= 0
@@ -293,14 +345,36 @@ while position < count
     alter vvc = $&vnow
     let tmax = 1/(50*ftarget)
     let tend = (settleperiods + periods + 2)/(0.93*ftarget)
-    tran $&tmax $&tend 0 $&tmax
-
     let half = supply/2
     let settle = settleperiods/ftarget
     let lastrise = periods + 1
+
+    * The run is halted once the spine end has the last rise of its window, as the end bands are.
+    let interval = floor(tend/(40*tmax))
+    let tcheck = floor(settle/tmax)
+    stop after $&tcheck
+    tran $&tmax $&tend 0 $&tmax
+    let halted = 1
+    while halted > 0
+      delete all
+      let above = v(clk_out) - half
+      let points = length(above)
+      let crossed = (above[1,points-1] ge 0)*(above[0,points-2] lt 0)*(time[1,points-1] gt settle)
+      let rises = mean(crossed)*(points - 1)
+      let tnow = time[points-1]
+      let halted = 0
+      if (rises < lastrise - 0.5) & (tnow < tend - tmax/2)
+        let halted = 1
+        let tcheck = points + interval
+        stop after $&tcheck
+        resume
+      end
+    end
     let tlast = -1
     let short = 0
-    meas tran tlast when v(clk_out)=$&half rise=$&lastrise td=$&settle
+    if rises > lastrise - 0.5
+      meas tran tlast when v(clk_out)=$&half rise=$&lastrise td=$&settle
+    end
 
     * A run far below its target ends before the window does. It then gives its
     * frequency from three early periods and runs again.
