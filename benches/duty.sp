@@ -95,10 +95,10 @@ set num_threads=1
 
 * SOLVER
 * KLU keeps the default dynamic gmin stepping, which falls back to true gmin stepping at ss and ff.
-* noopiter skips the plain Newton start, which failed before every gmin stepping in the runs of this deck.
 * Plain gmin stepping (gminsteps=10) is never set, because under KLU it goes on to source stepping,
-* which fails on some mismatch samples with a singular matrix at xclock2.a. A reset drops every
-* option, so they are set again after each one.
+* which fails on some mismatch samples with a singular matrix at xclock2.a. noopiter skips the plain
+* Newton start, which failed ahead of every gmin stepping in the runs of this deck. A reset drops
+* every option, so they are set again after each one.
 option method=trap
 option klu
 option noopiter
@@ -218,7 +218,7 @@ while side < 2
 
   * The run is halted once rise 5 is in, since tend allows for the slowest band 0. The halts count
   * time points, because a stop on time sets a breakpoint that moves the points. tend stays the
-  * stop time, so the points up to the halt are those of the whole run.
+  * stop time, so the run keeps the time step of a whole run.
   let interval = floor(tend/(20*tmax))
   let tcheck = interval
   let needed = 5
@@ -275,7 +275,7 @@ while side < 2
     reset
     option method=trap
     option klu
-option noopiter
+    option noopiter
     set xtrtol=7
   end
   let side = side + 1
@@ -349,7 +349,9 @@ while position < count
     let settle = settleperiods/ftarget
     let lastrise = periods + 1
 
-    * The run is halted once the spine end has the last rise of its window, as the end bands are.
+    * The run is halted, as the end bands are, once each of the three nodes has the last rise of its
+    * window. Each node counts its rises from settle on, so the buffer and the switch can need one
+    * period more than the spine end.
     let interval = floor(tend/(40*tmax))
     let tcheck = floor(settle/tmax)
     stop after $&tcheck
@@ -357,10 +359,21 @@ while position < count
     let halted = 1
     while halted > 0
       delete all
+      let points = length(time)
+      let late = time[1,points-1] gt settle
       let above = v(clk_out) - half
-      let points = length(above)
-      let crossed = (above[1,points-1] ge 0)*(above[0,points-2] lt 0)*(time[1,points-1] gt settle)
+      let crossed = (above[1,points-1] ge 0)*(above[0,points-2] lt 0)*late
       let rises = mean(crossed)*(points - 1)
+      let above = v(clk_pll) - half
+      let crossed = (above[1,points-1] ge 0)*(above[0,points-2] lt 0)*late
+      if mean(crossed)*(points - 1) < rises
+        let rises = mean(crossed)*(points - 1)
+      end
+      let above = v(clk_mux) - half
+      let crossed = (above[1,points-1] ge 0)*(above[0,points-2] lt 0)*late
+      if mean(crossed)*(points - 1) < rises
+        let rises = mean(crossed)*(points - 1)
+      end
       let tnow = time[points-1]
       let halted = 0
       if (rises < lastrise - 0.5) & (tnow < tend - tmax/2)
