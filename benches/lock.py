@@ -64,18 +64,15 @@ def converter_nodesets(prefix="", divider=""):
     return "\n".join(lines)
 
 
-def with_klu(text, anchor, nodesets):
-    """A block deck with KLU and the converter nodesets placed ahead of its anchor line."""
-    if text.count(anchor) != 1 or ".options klu" in text:
-        raise BenchError(f"cannot place the solver lines in the deck at {anchor!r}")
-    return text.replace(anchor, f"{SOLVER_OPTION}\n{nodesets}\n{anchor}")
-
 # PROBE RUNS
 # Each probe has one reference edge, late enough to follow the first regular
 # div edge. The counting divider gives its first regular edge a cycle later
 # than the chain, and its probe costs little.
 SETTLE_PROBE = (35e-9, 40e-9)
-TRANSISTOR_PROBE = (26e-9, 28e-9)
+# The transistor probe's reference comes at 36 ns, because at ff the present
+# modulus flop gives its first div edge only near 16 ns, and the regular edge
+# after it near 26 ns.
+TRANSISTOR_PROBE = (36e-9, 38e-9)
 PROBE_DELAY = 300e-12
 
 
@@ -498,14 +495,12 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, respons
 
 # MODEL FROM THE SAME START
 def divider_timing(corner, folder):
-    """blocks.divider_timing on KLU."""
-    deck = with_klu(blocks.delay_deck(corner), ".save v(p1) v(n1) v(div)", converter_nodesets(divider="xdivider."))
-    figures(run_deck(folder, "delay", deck), ["delay_done"])
-    found = []
-    for band, _ in blocks.DELAY_POINTS:
-        time, (ring, div) = blocks.read_columns(Path(folder) / f"delay_b{band}.txt", 2)
-        found.append(blocks.delay_candidates(time, ring, div, corner["vdd"], f"delay band {band}"))
-    return blocks.pick_delay(*found)
+    """blocks.divider_timing on the default solver.
+
+    With KLU and the converter nodesets, the modulus flop of the present chain
+    left div stuck low for the whole delay run at tt, so this deck keeps the
+    solver of the model bench's own delay run."""
+    return blocks.divider_timing(corner, folder)
 
 
 def loop_params(corner, folder, band, volts, hertz):

@@ -90,18 +90,3 @@ def test_nodesets_name_the_bias_nodes_of_every_converter():
     assert lines[0].startswith(".nodeset v(xpll.xdivider.xclock2.a)={vdd/2}")
     assert "v(xpll.xbuffer.vb)={vdd/2}" in lines[1]
     assert "v(xpll.xdummy.b)={vdd/2}" in lines[2]
-
-
-def test_solver_lines_go_ahead_of_the_anchor():
-    deck = lock.with_klu("title\n.save v(p1)\n.end\n", ".save v(p1)", lock.converter_nodesets())
-    lines = deck.splitlines()
-    assert lines[1] == ".options klu"
-    assert lines[2].startswith(".nodeset v(xclock2.a)")
-    assert lines[5] == ".save v(p1)"
-
-
-@pytest.mark.parametrize("deck", ["title\n.save v(n1)\n.end\n", "title\n.save v(p1)\n.save v(p1)\n",
-                                  "title\n.options klu\n.save v(p1)\n"])
-def test_solver_lines_refused_without_one_anchor(deck):
-    with pytest.raises(BenchError):
-        lock.with_klu(deck, ".save v(p1)", lock.converter_nodesets())

@@ -117,7 +117,7 @@ CPU seconds from the bench's own count (the resource use of its ngspice children
 
 The three corners after the change take 1129 CPU seconds (18.8 minutes) together. At tt the pump at one level saves about 40 s and the shorter transistor run about 110 s. At ff the model's step response is flat around its undershoot, whose deepest point lies at cycle 30, so that run lasts 33 cycles and costs 234 s.
 
-The settling run has no transistor ring, since the behavioural oscillator and the bridges put a breakpoint on every edge, so its step only follows the pump and filter. In the transistor run the trapezoidal rule at 20 ps runs the ring 0.1 % slow against the tuning table, which over forty cycles moved the model's phase error by 1.8 % (rms) of the applied error. Both decks set xtrtol back to 7, which ngspice lowers to 1 in a deck with XSPICE devices. Every transistor deck of the bench uses KLU. With KLU the first Newton steps of the whole pll_core's operating point overflowed the body expression of a cml2cmos bias resistor at tt, as it had at ff, so the decks that hold a converter put nodesets at mid-rail on its coupling nodes, as the duty bench does. The band readings last as long as the model's quick readings of the same point (about 10 ns, where edge 4 comes near 5 ns) instead of 20 ns.
+The settling run has no transistor ring, since the behavioural oscillator and the bridges put a breakpoint on every edge, so its step only follows the pump and filter. In the transistor run the trapezoidal rule at 20 ps runs the ring 0.1 % slow against the tuning table, which over forty cycles moved the model's phase error by 1.8 % (rms) of the applied error. Both decks set xtrtol back to 7, which ngspice lowers to 1 in a deck with XSPICE devices. Every transistor deck of the bench uses KLU except the divider-delay deck, which keeps the default solver of the model bench's own delay run, because with KLU and the nodesets below the present modulus flop left div stuck low for the whole run at tt. With KLU the first Newton steps of the whole pll_core's operating point overflowed the body expression of a cml2cmos bias resistor at tt, as it had at ff, so the decks that hold a converter put nodesets at mid-rail on its coupling nodes, as the duty bench does. The band readings last as long as the model's quick readings of the same point (about 10 ns, where edge 4 comes near 5 ns) instead of 20 ns.
 
 With KLU in every transistor deck and the shorter band readings, `signoff sim signoff/pll.toml lock --corner C -j 1` at commit 904edea (schematic) took 346, 332 and 418 CPU seconds at tt, ss and ff, against 405, 365 and 501 s at commit a05cc18 on the same day. Most of the saving is in the transistor run's factor and solve time. The runs and their figures are in `doc/runs/cut-lock.txt`.
 
