@@ -273,7 +273,7 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
    * - M12
      - CI did not fit a 2-core machine: 536 CPU minutes and 82 minutes on 8 cores for commit f72781c, about 270 minutes on 2 cores against the 120 allowed.
      - critical
-     - Each bench cut to what its rows need: only the prescaler and its converters load the ring in the duty bench, mismatch samples 2 to 16 run at 1.2 GHz alone because a fixed edge error weighs most there, the vco and chain runs take fewer steps, the divider bisects its input frequency, the lock bench's transistor run stops three cycles past the model's undershoot peak, and the two circuit faults rerun own rows at tt alone.
+     - Each bench cut to what its rows need: only the prescaler and its converters load the ring in the duty bench, mismatch samples 2 to 16 run at 1.2 GHz alone because a fixed edge error weighs most there, the vco and chain runs take fewer steps, the divider bisects its input frequency, the lock bench's transistor run stops three cycles past the model's undershoot peak, and the two circuit faults rerun own rows at tt alone. After the extracted cell went into the loop the run grew to 216.9 CPU minutes (e5711a9); KLU and shorter readings in the lock and vco benches, shorter band and snapshot runs in the model bench, runs that halt once their measured window is in (duty and chain), fewer settling cycles in the divider and the switch's device bypass took the clean-clone run of afe46ae to 124.8 CPU minutes and 22.6 minutes on 8 cores.
      - CPU shares by bench in doc/runs/ci-shares.txt, and the wall time, CPU total and CPU by bench of the clean-clone run of .ci/run in its record in doc/runs.
    * - M13
      - The drawn cell's divider rows were judged on the schematic, because the bench also holds the bias block and the converters, which are not drawn.

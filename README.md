@@ -16,27 +16,27 @@ The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A 
 ## Results
 
 <!-- results: written by tools/results_table.py from a signoff run -->
-From the clean-clone run of .ci/run of commit e5711a9 (doc/runs/ci-e5711a9.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
+From the clean-clone run of .ci/run of commit afe46ae (doc/runs/ci-afe46ae.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band at the low end of the control window | at most 0.8 | 0.69484 | GHz | ff | 0.42829 | 0.69484 | met on the schematic |
-| Highest band at the high end of the control window | at least 1.2 | 1.2525 | GHz | ss | 1.2525 | 1.813 | met on the schematic |
-| Least overlap of adjacent bands between 0.8 and 1.2 GHz, as a share of a band's span | at least 10 | 71.08 | % | ss | 71.08 | 77.861 | met on the schematic |
+| Lowest band at the low end of the control window | at most 0.8 | 0.69444 | GHz | ff | 0.42819 | 0.69444 | met on the schematic |
+| Highest band at the high end of the control window | at least 1.2 | 1.2505 | GHz | ss | 1.2505 | 1.8111 | met on the schematic |
+| Least overlap of adjacent bands between 0.8 and 1.2 GHz, as a share of a band's span | at least 10 | 70.981 | % | ss | 70.981 | 77.947 | met on the schematic |
 | CML 2/3 cell, lowest input that divides by 2 and by 3, 300 mV differential | at most 0.75 | 0.24295 | GHz | tt | 0.24295 | 0.24295 | met on the schematic |
 | CML 2/3 cell, highest input that divides by 2 and by 3, 300 mV differential | at least 1.3 | 1.5513 | GHz | ss | 1.5513 | 2.1829 | met on the schematic |
 | Lock from power-up, band search included (model) | at most 25 | 14.19 | us | tt | 14.19 | 14.19 | met on the schematic |
-| Least phase margin over bands, ratios and control voltage (model) | at least 55 | 58.19 | deg | ss | 58.19 | 66.57 | met on the schematic |
-| Integrated jitter 10 kHz to 50 MHz, from device noise and simulated sensitivities (model) | at most 25 | 16.239 | ps | ss | 16.239 | 16.239 | met on the schematic |
-| Integrated jitter, stretch (model) | at most 20 | 16.239 | ps | ss | 16.239 | 16.239 | met on the schematic (stretch) |
-| Shortest high or low pulse at the spine end while loss of lock hands over to the reference | at least 375 | 386.94 | ps | ff | 386.94 | 398.82 | met on the schematic |
-| Duty cycle at the spine's 1 pF end, no trim, under mismatch | at least 47, at most 53 | 52.331 | % | ff sample 4 | 48.771 | 52.331 | met on the schematic |
-| Supply power at 1.2 GHz or above, spine included | at most 40 | 21.015 | mW | tt | 21.015 | 21.015 | met on the schematic |
+| Least phase margin over bands, ratios and control voltage (model) | at least 55 | 58.17 | deg | ss | 58.17 | 66.41 | met on the schematic |
+| Integrated jitter 10 kHz to 50 MHz, from device noise and simulated sensitivities (model) | at most 25 | 16.21 | ps | ss | 16.21 | 16.21 | met on the schematic |
+| Integrated jitter, stretch (model) | at most 20 | 16.21 | ps | ss | 16.21 | 16.21 | met on the schematic (stretch) |
+| Shortest high or low pulse at the spine end while loss of lock hands over to the reference | at least 375 | 386.96 | ps | ff | 386.96 | 398.82 | met on the schematic |
+| Duty cycle at the spine's 1 pF end, no trim, under mismatch | at least 47, at most 53 | 52.38 | % | ff sample 4 | 48.667 | 52.38 | met on the schematic |
+| Supply power at 1.2 GHz or above, spine included | at most 40 | 20.868 | mW | tt | 20.868 | 20.868 | met on the schematic |
 | Closed loop on transistors: phase error still moving in the final 0.5 us, share of the initial error | at most 5 | 0.3353 | % | tt | 0.3353 | 0.3353 | met on the schematic |
 | Closed loop on transistors: cycle slips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Closed loop on transistors at every corner: phase error still moving in the final 0.5 us | at most 5 | 0.4546 | % | ss | 0.1486 | 0.4546 | met on the schematic |
+| Closed loop on transistors at every corner: phase error still moving in the final 0.5 us | at most 5 | 0.4871 | % | ss | 0.2455 | 0.4871 | met on the schematic |
 | Closed loop on transistors at every corner: cycle slips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 14.27 | % | ff | 2.58 | 14.27 | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 18.38 | % | ff | 2.6 | 18.38 | met on the schematic |
 | Self-checking logic bench around the loop model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic bench cases run, calibration failure among them | at least 5 | 32 |  | tt | 32 | 32 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -45,37 +45,37 @@ From the clean-clone run of .ci/run of commit e5711a9 (doc/runs/ci-e5711a9.txt),
 | Routed logic: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Bands that do not start at 0.5, 0.85 or 1.2 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bands that do not start at 0.5, 0.85 or 1.2 V, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest band at 0.5 V at ff, 125 C and 1.89 V, kept 3 % below 0.8 GHz for drift after calibration | at most 0.776 | 0.7219 | GHz | ff temp=125 | 0.7219 | 0.7219 | met on the schematic |
-| Least KVCO/f over either half of the control window, bands between 0.8 and 1.2 GHz | at least 0.2 | 0.2085 | 1/V | ss | 0.2085 | 0.2364 | met on the schematic |
-| Largest KVCO/f over either half of the control window, bands between 0.8 and 1.2 GHz | at most 0.3 | 0.2833 | 1/V | ff | 0.2464 | 0.2833 | met on the schematic |
+| Lowest band at 0.5 V at ff, 125 C and 1.89 V, kept 3 % below 0.8 GHz for drift after calibration | at most 0.776 | 0.7214 | GHz | ff temp=125 | 0.7214 | 0.7214 | met on the schematic |
+| Least KVCO/f over either half of the control window, bands between 0.8 and 1.2 GHz | at least 0.2 | 0.2081 | 1/V | ss | 0.2081 | 0.2359 | met on the schematic |
+| Largest KVCO/f over either half of the control window, bands between 0.8 and 1.2 GHz | at most 0.3 | 0.2826 | 1/V | ff | 0.2464 | 0.2826 | met on the schematic |
 | Band chosen at one temperature and supply extreme: least margin of 0.8, 1.0 and 1.2 GHz to the control window edges at the other extremes | at least 0 | 98.6 | mV | tt | 98.6 | 134.9 | met on the schematic |
 | Noise of the oscillator current at 1 MHz, bias and V-to-I, iosc held at the running ring's mean voltage | at most 0.1 | 0.063394 | nA/rtHz | ff | 0.059871 | 0.063394 | met on the schematic |
 | Oscillator current within 0.5 % of its value from enable, preset asserted, before the band search starts | at most 1 | 0.4489 | us | ss | 0.24093 | 0.4489 | met on the schematic |
 | Step of the oscillator current when preset falls and the I0 filter opens | at least -0.5, at most 0.5 | -0.17514 | % | ff | -0.17514 | -0.11405 | met on the schematic |
 | Whole divider on transistors, modulator sequence with every transition among 7 to 14: div periods of the wrong length | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Time from ratio settled to the earliest cell sampling instant, at the clamp frequency | at least 0 | 523.7 | ps | ff | 523.7 | 690.4 | met on the schematic |
-| Setup of mit at the CML cell's switch gate before the rise of o that must take it, rising and falling, worst over the judged periods at the clamp frequency | at least 0 | -78.2 | ps | ss | -78.2 | 2.3 | missed on the schematic |
+| Time from ratio settled to the earliest cell sampling instant, at the clamp frequency | at least 0 | 542.8 | ps | ff | 542.8 | 718.5 | met on the schematic |
+| Setup of mit at the CML cell's switch gate before the rise of o that must take it, rising and falling, worst over the judged periods at the clamp frequency | at least 0 | 39.7 | ps | ss | 39.7 | 73 | met on the schematic |
 | Reference at the spine end after power-up under pll_ctrl (reset of three reference cycles), with the oscillator stopped and the PLL-side enable flops at 1 | at most 40 | 32.591 | ns | ss | 32.382 | 32.591 | met on the schematic |
-| Shortest high or low pulse at the spine end under pll_ctrl: power-up, a PLL clock stopped while selected, and ten disables in lock with en falling at ten phases of the PLL clock | at least 375 | 386.94 | ps | ff | 386.94 | 398.84 | met on the schematic |
+| Shortest high or low pulse at the spine end under pll_ctrl: power-up, a PLL clock stopped while selected, and ten disables in lock with en falling at ten phases of the PLL clock | at least 375 | 386.96 | ps | ff | 386.96 | 398.83 | met on the schematic |
 | PLL clock and div stopped while selected, under pll_ctrl: time from the stop to the first reference edge at the spine end | at most 150 | 92.35 | ns | ss | 92.14 | 92.35 | met on the schematic |
 | Select changes after which the spine end does not carry the selected clock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor cycles from the step to past its undershoot peak, started in lock: div periods whose oscillator count differs from the ratio record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor cycles from the step to past its undershoot peak: the applied 2 ns of extra div lag shrinks | at least 0 | 1698.8 | ps | ss | 1698.8 | 1956.7 | met on the schematic |
-| Transistor cycles from the step to past its undershoot peak: vctrl rises to its peak to take out the extra div lag | at least 0 | 73.038 | mV | ff | 73.038 | 99.183 | met on the schematic |
+| Transistor cycles from the step to past its undershoot peak: the applied 2 ns of extra div lag shrinks | at least 0 | 1699.5 | ps | ss | 1699.5 | 1872 | met on the schematic |
+| Transistor cycles from the step to past its undershoot peak: vctrl rises to its peak to take out the extra div lag | at least 0 | 73.999 | mV | ff | 73.999 | 99.157 | met on the schematic |
 | MASH 1-1 RTL against its bit-exact reference, with a restart from a fractional to an integer setting: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Pump up against down current at vctrl 0.5, 0.85 and 1.2 V | at most 5 | 2.7357 | % | ff | 1.683 | 2.7357 | met on the schematic |
-| Phase detector reset pulse, longer than the pump's turn-on | at least 0.5 | 0.66737 | ns | ff | 0.66737 | 1.1775 | met on the schematic |
-| Phase detector reset pulse minus the pump's turn-on to 90 % of its current | at least 0 | 0.45641 | ns | ff | 0.45641 | 0.71611 | met on the schematic |
+| Pump up against down current at vctrl 0.5, 0.85 and 1.2 V | at most 5 | 2.6322 | % | ff | 1.592 | 2.6322 | met on the schematic |
+| Phase detector reset pulse, longer than the pump's turn-on | at least 0.5 | 0.66769 | ns | ff | 0.66769 | 1.1775 | met on the schematic |
+| Phase detector reset pulse minus the pump's turn-on to 90 % of its current | at least 0 | 0.45857 | ns | ff | 0.45857 | 0.71604 | met on the schematic |
 | Pump output noise current at 1 MHz, averaged over the cycle with the lock duty | at most 10 | 3.4296 | pA/rtHz | ff | 3.1658 | 3.4296 | met on the schematic |
-| div lag behind ref in lock, set by the bleed | at least 1.5, at most 3 | 2.0656 | ns | ss | 2.0656 | 2.1831 | met on the schematic |
+| div lag behind ref in lock, set by the bleed | at least 1.5, at most 3 | 2.0647 | ns | ss | 2.0647 | 2.1823 | met on the schematic |
 | vctrl held by preset | at least 0.78, at most 0.92 | 0.90422 | V | ff | 0.81558 | 0.90422 | met on the schematic |
-| Least phase margin over bands, ratios and control voltage at tt, local KVCO and divider delay included (model) | at least 55 | 66.39 | deg | tt | 66.39 | 66.39 | met on the schematic |
+| Least phase margin over bands, ratios and control voltage at tt, local KVCO and divider delay included (model) | at least 55 | 66.38 | deg | tt | 66.38 | 66.38 | met on the schematic |
 | Settling run: div periods, counted in oscillator periods, that differ from the ratio record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor cycles from the step to past its undershoot peak: lag change over that of the loop model started from the same vctrl, lag and ratio record | at least 0.5 | 0.8528 |  | ff | 0.8528 | 1.0724 | met on the schematic |
+| Transistor cycles from the step to past its undershoot peak: lag change over that of the loop model started from the same vctrl, lag and ratio record | at least 0.5 | 0.802 |  | ff | 0.802 | 1.0722 | met on the schematic |
 | Settling run under pll_ctrl, started after calibration: rises of locked within 300 reference cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Settling run and transistor cycles under pll_ctrl: runs in which a slip was flagged | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Targets 0.80 to 1.20 GHz in 5 MHz steps, the search replayed on the corner's tuning table at the preset level: targets whose band leaves vctrl outside 0.5 to 1.2 V, cannot reach the target or sets cal_fail | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least distance of the final vctrl from the nearer edge of the 0.5 to 1.2 V window over the same 81 targets | at least 0 | 173 | mV | ss | 173 | 255.4 | met on the schematic |
+| Least distance of the final vctrl from the nearer edge of the 0.5 to 1.2 V window over the same 81 targets | at least 0 | 171.9 | mV | ss | 171.9 | 255.3 | met on the schematic |
 <!-- end of results -->
 
 In the same run signoff/cml_div23.toml ended in SIGNOFF PASS. The drawn cell is DRC clean in both decks, matches in LVS, and its extracted netlist divides from 0.243 GHz (the sweep's lowest point) up to 1.551 GHz at ss and 2.183 GHz at ff over its five corners and at ff 125 °C 1.89 V, and the dropped-contact fault fails LVS.

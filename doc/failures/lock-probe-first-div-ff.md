@@ -7,4 +7,4 @@ The modulus flop change of the divider chain (commit 0833d0e, doc/runs/modulus-a
 
 The start state of the chain and its DC converter is still arbitrary. The lock bench (latch 3 set to div low, a later probe edge) and the chain bench (one more div period in each lane) answer it in the benches, and a defined start of the cell would be the deeper fix.
 
-After both changes, `signoff sim signoff/pll.toml lock --corner C -j 1` on the extracted CML cell met all twelve rows at ff and tt (runs of 23 December 2026 on the working tree ahead of the commit that holds this note). At ff model_agreement gave 18.38 % (at most 20), against 13.43 % before the modulus flop change, and lock_transistor_model 0.802; at tt 2.6 % and 1.0065. The smaller margin at ff is listed under lock_model_delay in signoff/pending.
+After both changes, `signoff sim signoff/pll.toml lock --corner C -j 1` on the extracted CML cell met all twelve rows at ff and tt (runs of 23 December 2026 on the working tree ahead of the commit that holds this note). At ff model_agreement gave 18.38 % (at most 20), against 14.27 % in the clean-clone run of e5711a9 before the modulus flop change, and lock_transistor_model 0.802; at tt 2.6 % and 1.0065. The smaller margin at ff is listed under lock_model_delay in signoff/pending.
