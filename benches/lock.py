@@ -84,18 +84,12 @@ PROBE_DELAY = 300e-12
 # point, which its low guess of the frequency sets.
 def quick_hz(corner, folder, band):
     point = blocks.settled_points(band, PRESET_V)[0]
-    return sweep(corner, folder, f"search_b{band}", [point])[0]
+    return blocks.run_sweep(corner, folder, f"search_b{band}", [point], **on_klu())[0]
 
 
-def sweep(corner, folder, name, points):
-    return blocks.run_sweep(corner, folder, name, points, start=f"{blocks.start_condition()}\n{converter_nodesets()}",
-                            options=SOLVER_OPTION)
-
-
-def oscillator_hz(corner, folder, band, vctrl):
-    """blocks.oscillator_hz on KLU."""
-    name = f"osc_b{band}_v{vctrl:.3f}".replace(".", "p")
-    return sweep(corner, folder, name, blocks.settled_points(band, vctrl))[1]
+def on_klu():
+    """The start and solver lines of the bench's oscillator readings."""
+    return {"start": f"{blocks.start_condition()}\n{converter_nodesets()}", "options": SOLVER_OPTION}
 
 
 def choose_band(corner, folder):
@@ -116,7 +110,7 @@ def choose_band(corner, folder):
 
 def tuning_curve(corner, folder, band):
     volts = np.array(TUNING_POINTS)
-    hertz = np.array([oscillator_hz(corner, folder, band, v) for v in volts])
+    hertz = np.array([blocks.oscillator_hz(corner, folder, band, v, **on_klu()) for v in volts])
     if np.any(np.diff(hertz) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vctrl: {hertz}")
     if not hertz[0] <= TARGET_HZ <= hertz[-1]:
@@ -494,17 +488,11 @@ def transistor_run(corner, folder, band, vlock, cycles, lock_lag, shift, respons
 
 
 # MODEL FROM THE SAME START
-def divider_timing(corner, folder):
-    """blocks.divider_timing on the default solver.
-
-    With KLU and the converter nodesets, the modulus flop of the present chain
-    left div stuck low for the whole delay run at tt, so this deck keeps the
-    solver of the model bench's own delay run."""
-    return blocks.divider_timing(corner, folder)
-
-
 def loop_params(corner, folder, band, volts, hertz):
-    delay, phase, _ = divider_timing(corner, folder)
+    # The divider delay runs on the model bench's own deck and default solver:
+    # with KLU and the converter nodesets, the present chain's modulus flop
+    # left div stuck low for the whole delay run at tt.
+    delay, phase, _ = blocks.divider_timing(corner, folder)
     return blocks.LoopParams(corner["name"], 1 / REF_PERIOD, volts, {band: hertz}, pump_at_preset(corner, folder),
                              blocks.filter_values(corner, folder), delay, phase)
 

@@ -175,14 +175,17 @@ def oscillator_lines(band, tag="", chain=True, ratio=8, preset="0", converters=T
     if chain:
         divider = f"""xdivider{t} vdd 0 ib_cml{t} p1{t} n1{t} r0{t} r1{t} r2{t} r3{t} div{t} div_chain
 {ratio_sources(ratio, t)}"""
-    else:
+    elif converters:
         divider = f"""xcell1{t} vdd 0 ib_cml{t} p1{t} n1{t} 0 0 op{t} on{t} mop{t} mon{t} cml_div23
 xclock2{t} vdd 0 op{t} on{t} clk2{t} cml2cmos
 xdivout{t} vdd 0 mop{t} mon{t} div{t} cml2cmos_dc
 cclk2{t} clk2{t} 0 4f"""
+    else:
+        divider = f"xcell1{t} vdd 0 ib_cml{t} p1{t} n1{t} 0 0 op{t} on{t} mop{t} mon{t} cml_div23"
     bits = "\n".join(f"vb{bit}{t} b{bit}s{t} 0 {'{vdd}' if band >> bit & 1 else '0'}\nrb{bit}{t} b{bit}s{t} b{bit}{t} 2k"
                      for bit in range(5))
-    lines = f"""xbias{t} vdd 0 en ib_vco{t} ib_cp{t} ib_cml{t} bias_beta
+    div_load = f"cdiv{t} div{t} 0 5f\n" if chain or converters else ""
+    return f"""xbias{t} vdd 0 en ib_vco{t} ib_cp{t} ib_cml{t} bias_beta
 xcpload{t} ib_cp{t} ib_cp{t} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 {v2i_line(t, preset)}
 xring{t} vdd 0 iosc{t} p1{t} n1{t} p2{t} n2{t} p3{t} n3{t} vco_ring
@@ -191,16 +194,10 @@ xband{t} vdd 0 b0{t} b1{t} b2{t} b3{t} b4{t} p1{t} n1{t} p2{t} n2{t} p3{t} n3{t}
 {divider}
 xbuffer{t} vdd 0 p2{t} n2{t} clk_pll{t} cml2cmos
 xdummy{t} vdd 0 p3{t} n3{t} dummy_out{t} cml2cmos
-cdiv{t} div{t} 0 5f
-cpll{t} clk_pll{t} 0 5f
+{div_load}cpll{t} clk_pll{t} 0 5f
 cdummy{t} dummy_out{t} 0 5f"""
-    if chain or converters:
-        return lines
-    dropped = tuple(f"{name}{t} " for name in CONVERTER_PARTS)
-    return "\n".join(line for line in lines.split("\n") if not line.startswith(dropped))
 
 
-CONVERTER_PARTS = ("xclock2", "xdivout", "cclk2", "cdiv")
 CONVERTER_NODES = re.compile(r"^v\((clk2|div|xclock2\..*|xdivout\..*)\)$")
 OSCILLATOR_INCLUDE = f".include {ROOT}/circuits/div_chain.sp"
 
@@ -351,9 +348,9 @@ def settled_points(band, vctrl, offset=0, snapshot="", wave="", step_s=STEP_S):
                   keep=DELAY_KEEP_PERIODS if wave else 0.0)]
 
 
-def oscillator_hz(corner, folder, band, vctrl):
+def oscillator_hz(corner, folder, band, vctrl, start=None, options=""):
     name = f"osc_b{band}_v{vctrl:.3f}".replace(".", "p")
-    return run_sweep(corner, folder, name, settled_points(band, vctrl))[1]
+    return run_sweep(corner, folder, name, settled_points(band, vctrl), start=start, options=options)[1]
 
 
 # SNAPSHOT START
