@@ -93,6 +93,8 @@ module pll_ctrl (
     logic [4:0]  override_band;
     logic [7:0]  reach;
     logic        lost, cal_fail;
+    logic        rejected;                 // a FREQ or LOOP write outside its range was ignored
+    logic        ref_stopped;              // the watchdog saw the reference stop
     logic        request;                  // FREQ written or restart asked, not yet taken
     logic        parked;                   // lock lost without auto_return, wait in LOST after the bias
 
@@ -107,6 +109,17 @@ module pll_ctrl (
     assign write_status = write && paddr == ADDR_STATUS;
 
     logic lose_lock, take_request, fail_now;
+    logic ref_missing, ref_returned;
+
+    // SETTING CHECKS
+    // N + F/65536 must lie within 8.0 to 12.0, so N = 12 is taken only with
+    // F = 0 and no setting can wrap the ratio. A reach threshold of 0 would
+    // fail every search that ends on band 0 or 31.
+    logic freq_ok, loop_ok;
+
+    assign freq_ok = (pwdata[19:16] >= 4'd8 && pwdata[19:16] <= 4'd11)
+                  || (pwdata[19:16] == 4'd12 && pwdata[15:0] == 16'd0);
+    assign loop_ok = pwdata[15:8] != 8'd0;
 
     always_ff @(posedge clk_ref or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
@@ -120,6 +133,8 @@ module pll_ctrl (
             reach         <= 8'd16;
             lost          <= 1'b0;
             cal_fail      <= 1'b0;
+            rejected      <= 1'b0;
+            ref_stopped   <= 1'b0;
             request       <= 1'b0;
         end else begin
             if (write_ctrl) begin
@@ -127,17 +142,17 @@ module pll_ctrl (
                 auto_return <= pwdata[1];
                 force_ref   <= pwdata[2];
             end
-            if (write_freq) begin
+            if (write_freq && freq_ok) begin
                 freq_f <= pwdata[15:0];
                 freq_n <= pwdata[19:16];
             end
-            if (write_loop) begin
+            if (write_loop && loop_ok) begin
                 override_band <= pwdata[4:0];
                 override      <= pwdata[5];
                 reach         <= pwdata[15:8];
             end
 
-            if (write_freq || (write_ctrl && pwdata[3]))
+            if ((write_freq && freq_ok) || (write_ctrl && pwdata[3]))
                 request <= 1'b1;
             else if (take_request)
                 request <= 1'b0;
@@ -151,6 +166,16 @@ module pll_ctrl (
                 cal_fail <= 1'b1;
             else if (take_request)
                 cal_fail <= 1'b0;
+
+            if ((write_freq && !freq_ok) || (write_loop && !loop_ok))
+                rejected <= 1'b1;
+            else if (write_status && pwdata[3])
+                rejected <= 1'b0;
+
+            if (ref_returned)
+                ref_stopped <= 1'b1;
+            else if (write_status && pwdata[4])
+                ref_stopped <= 1'b0;
         end
     end
 
@@ -170,13 +195,13 @@ module pll_ctrl (
                 ADDR_CTRL:   prdata[2:0] = {force_ref, auto_return, enable};
                 ADDR_FREQ:   prdata[19:0] = {freq_n, freq_f};
                 ADDR_LOOP:   prdata[15:0] = {reach, 2'b00, override, override_band};
-                ADDR_STATUS: prdata[19:0] = {state, 3'b000, band, 5'b00000, cal_fail, lost, locked};
+                ADDR_STATUS: prdata[19:0] = {state, 3'b000, band, 3'b000, ref_stopped, rejected, cal_fail, lost, locked};
                 default:     prdata = '0;
             endcase
         end
     end
 
-    assign irq = lost;
+    assign irq = lost || ref_stopped || ref_missing;
 
     // DIV EDGES AND SLIPS
     logic       align, slip;
@@ -208,14 +233,22 @@ module pll_ctrl (
     assign distance_now  = distance(measured, 10'd256);
 
     // LOCK DETECTOR STATE
-    logic [5:0] window;
-    logic [2:0] good_windows;
-    logic       window_slip;
-    logic       window_end, window_good, window_far;
+    // One window of 63 or 65 is div wandering across the sampling edge, and
+    // the next window gives the count back. Two windows that together are
+    // off by two or more are a frequency error.
+    logic [5:0]  window;
+    logic [2:0]  good_windows;
+    logic        window_slip;
+    logic [9:0]  previous;                 // count of the last window
+    logic        previous_valid;
+    logic [10:0] pair;
+    logic        window_end, window_good, window_far, pair_far;
 
     assign window_end  = window == 6'd63;
     assign window_good = measured == 10'd64 && !window_slip && !slip;
     assign window_far  = measured >= 10'd66 || measured <= 10'd62;
+    assign pair        = {1'b0, measured} + {1'b0, previous};
+    assign pair_far    = previous_valid && (pair >= 11'd130 || pair <= 11'd126);
 
     // NEXT STATE
     logic count_begin, search_end, final_end, keep_bit, acquire_timeout;
@@ -280,12 +313,21 @@ module pll_ctrl (
                      end else if (window_end && window_good && good_windows == LOCK_WINDOWS - 1) begin
                          state_next = LOCKED;
                      end
-            LOCKED:  if (slip || (window_end && window_far)) begin
+            LOCKED:  if (slip || (window_end && (window_far || pair_far))) begin
                          lose_lock  = 1'b1;
                          state_next = HANDOVER;
                      end
             default: ;
         endcase
+
+        // The watchdog's flag arrives once the reference is back. Every
+        // count and window since the stop is void, so the loop goes the way
+        // of a loss of lock.
+        if (ref_returned && (state == ACQUIRE || state == LOCKED)) begin
+            lose_lock  = 1'b1;
+            state_next = HANDOVER;
+            fail_now   = 1'b0;
+        end
 
         // A restart request leaves any state but the hand-over and the bias
         // wait, whose own CLEAR takes the request. CLEAR itself repeats at its
@@ -321,6 +363,8 @@ module pll_ctrl (
             window       <= '0;
             good_windows <= '0;
             window_slip  <= 1'b0;
+            previous     <= '0;
+            previous_valid <= 1'b0;
         end else begin
             state <= state_next;
             if (step_restart)
@@ -361,14 +405,17 @@ module pll_ctrl (
                         acquire_time <= acquire_time + 11'd1;
 
                     if (align) begin
-                        count_start  <= count;
-                        window       <= '0;
-                        window_slip  <= 1'b0;
-                        good_windows <= '0;
+                        count_start    <= count;
+                        window         <= '0;
+                        window_slip    <= 1'b0;
+                        good_windows   <= '0;
+                        previous_valid <= 1'b0;
                     end else if (window_end) begin
-                        count_start <= count;
-                        window      <= '0;
-                        window_slip <= 1'b0;
+                        count_start    <= count;
+                        window         <= '0;
+                        window_slip    <= 1'b0;
+                        previous       <= measured;
+                        previous_valid <= 1'b1;
                         if (state == ACQUIRE)
                             good_windows <= window_good ? good_windows + 3'd1 : '0;
                     end else begin
@@ -412,29 +459,29 @@ module pll_ctrl (
     end
 
     // EN THROUGH RESET
-    // en is set by rst_n itself and held high through reset, because a reset
-    // in lock must not stop the oscillator before the switch has taken the
-    // reference. No flop can count reference cycles inside reset and still be
-    // known at power-up, so rst_n must be held low for three reference cycles.
-    // en falls as rst_n rises, through fresh, and stays low until the
-    // sequencer has spent OFF_CYCLES in OFF, which clears the switch's
+    // en is a flop that rst_n sets and nothing else gates, so a skewed reset
+    // cannot pulse it low. It stays high through reset, because a reset in
+    // lock must not stop the oscillator before the switch has taken the
+    // reference, so rst_n must be held low for three reference cycles. The
+    // flop runs on the falling edge, so en falls at the first falling edge
+    // after the release and the switch lets the reference in at the next
+    // rising edge. A release too close to that edge only moves the fall on by
+    // a cycle.
+    // The sequencer sits in OFF while its reset is held, so en stays low from
+    // the release until the sequencer leaves OFF, which clears the switch's
     // PLL-side flops even with the oscillator stopped.
-    logic en_q, fresh;
+    logic en_q;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            en_q  <= 1'b1;
-            fresh <= 1'b1;
-        end else begin
-            en_q  <= ref_reset_n && state_next != OFF;
-            if (!en_q)
-                fresh <= 1'b0;
-        end
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            en_q <= 1'b1;
+        else
+            en_q <= state != OFF;
     end
 
-    assign en      = en_q && !(rst_n && fresh);
+    assign en      = en_q;
     assign band    = band_q;
-    assign preset  = preset_q;
+    assign preset  = preset_q || ref_missing;
     assign sel_pll = sel_q;
     assign locked  = locked_q;
 
@@ -486,6 +533,70 @@ module pll_ctrl (
                 modulator_n <= shadow_n;
                 modulator_f <= shadow_f;
             end
+        end
+    end
+
+    // REFERENCE WATCHDOG
+    // Every flop of the sequencer runs on clk_ref, so a stopped reference is
+    // seen from the div domain. ref_toggle moves at every reference edge, and
+    // once preset is released div runs near the reference rate, so eight div
+    // edges without a move mean the reference has stopped. ref_missing then
+    // holds preset and the spine stays on the PLL. The flag stays up until
+    // the reference domain has taken it, which is a loss of lock there.
+    localparam logic [3:0] QUIET_EDGES = 4'd8;
+
+    logic       ref_toggle;
+    logic       toggle_meta, toggle_div, toggle_last;
+    logic       armed_meta, armed;
+    logic [3:0] quiet;
+    logic       missing_meta, missing_ref, missing_seen;
+    logic       seen_meta, seen_div;
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n) begin
+        if (!ref_reset_n) begin
+            ref_toggle   <= 1'b0;
+            missing_meta <= 1'b0;
+            missing_ref  <= 1'b0;
+            missing_seen <= 1'b0;
+        end else begin
+            ref_toggle   <= !ref_toggle;
+            missing_meta <= ref_missing;
+            missing_ref  <= missing_meta;
+            missing_seen <= missing_ref;
+        end
+    end
+
+    assign ref_returned = missing_ref && !missing_seen;
+
+    always_ff @(posedge div or negedge div_reset_n) begin
+        if (!div_reset_n) begin
+            toggle_meta <= 1'b0;
+            toggle_div  <= 1'b0;
+            toggle_last <= 1'b0;
+            armed_meta  <= 1'b0;
+            armed       <= 1'b0;
+            quiet       <= '0;
+            ref_missing <= 1'b0;
+            seen_meta   <= 1'b0;
+            seen_div    <= 1'b0;
+        end else begin
+            toggle_meta <= ref_toggle;
+            toggle_div  <= toggle_meta;
+            toggle_last <= toggle_div;
+            armed_meta  <= !preset_q;
+            armed       <= armed_meta;
+            seen_meta   <= missing_seen;
+            seen_div    <= seen_meta;
+
+            if (toggle_div != toggle_last || !armed)
+                quiet <= '0;
+            else if (quiet != QUIET_EDGES)
+                quiet <= quiet + 4'd1;
+
+            if (quiet == QUIET_EDGES && !seen_div)
+                ref_missing <= 1'b1;
+            else if (seen_div)
+                ref_missing <= 1'b0;
         end
     end
 
