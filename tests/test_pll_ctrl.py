@@ -31,27 +31,76 @@ def reset_run(tmp_path, sources):
 
 
 # RESET TEST
-def test_reset_leaves_no_output_unknown(tmp_path):
+# Every look checks 47 output bits: prdata, pready, en, band, preset, sel_pll, ratio, locked and irq.
+LOOKS = 17
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    assert len(found) == 1, text
+    return int(found[0])
+
+
+def broken_copy(tmp_path, line, replacement):
+    source = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    assert source.count(line) == 1
+    broken = tmp_path / "pll_ctrl.sv"
+    broken.write_text(source.replace(line, replacement))
+    return [broken] + RTL[1:]
+
+
+def test_reset_leaves_every_bit_at_its_reset_level(tmp_path):
     text = reset_run(tmp_path, RTL)
     assert read_reset(text) == 0
-    assert int(re.search(r"^reset_bits = (\d+)$", text, re.M)[1]) == 13 * 52
+    assert figure(text, "reset_unknown") == 0
+    assert figure(text, "reset_mismatch") == 0
+    assert figure(text, "reset_bits") == LOOKS * 47
 
 
 def test_reset_test_counts_a_flop_without_reset(tmp_path):
-    source = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
-    line = "            locked_q <= 1'b0;\n"
-    assert source.count(line) == 1
-    broken = tmp_path / "pll_ctrl.sv"
-    broken.write_text(source.replace(line, ""))
-    text = reset_run(tmp_path, [broken] + RTL[1:])
+    text = reset_run(tmp_path, broken_copy(tmp_path, "            locked_q <= 1'b0;\n", ""))
     # locked at each of the six looks in the first reset, and once more in STATUS
     assert read_reset(text) == 7
+    assert figure(text, "reset_unknown") == 7
+
+
+def test_reset_test_compares_ctrl(tmp_path):
+    text = reset_run(tmp_path, broken_copy(tmp_path, "auto_return   <= 1'b1;", "auto_return   <= 1'b0;"))
+    # CTRL is read in the first reset, 20 cycles after it and in the second
+    # reset, and auto_return acts only at a loss of lock
+    assert read_reset(text) == 3
+    assert figure(text, "reset_mismatch") == 3
+    assert text.count("CTRL.auto_return: read 0, expected 1") == 3
+
+
+def test_reset_test_compares_loop(tmp_path):
+    text = reset_run(tmp_path, broken_copy(tmp_path, "reach         <= 8'd16;", "reach         <= 8'd32;"))
+    # two bits in each of the three reads of LOOP
+    assert read_reset(text) == 6
+    assert text.count("LOOP.reach: read 00100000, expected 00010000") == 3
+
+
+def test_reset_test_compares_band(tmp_path):
+    text = reset_run(tmp_path, broken_copy(tmp_path, "band_q       <= 5'd16;", "band_q       <= 5'd17;"))
+    # band on the pins at the 16 looks outside the search, and STATUS.band in three reads
+    assert read_reset(text) == 19
+    assert figure(text, "reset_mismatch") == 19
+    assert text.count("STATUS.band: read 10001, expected 10000") == 3
+
+
+def test_reset_test_counts_an_unknown_irq(tmp_path):
+    text = reset_run(tmp_path, broken_copy(tmp_path, "\n            ref_missing <= 1'b0;\n", "\n"))
+    # irq at all 17 looks, while preset stays high through preset_q and the
+    # reference domain takes the unknown flag as false
+    assert read_reset(text) == 17
+    assert figure(text, "reset_unknown") == 17
+    assert text.count("irq: read x, expected 0") == 17
 
 
 def test_reset_reader_rejects_bad_output():
-    assert read_reset("reset_bits = 676\nreset_x = 3\n") == 3
-    for text in ["", "reset_bits = 676\n", "reset_x = 0\n", "reset_bits = 0\nreset_x = 0\n",
-                 "reset_bits = 676\nreset_x = x\n", "reset_bits = 676\nreset_x = 0\nreset_x = 0\n"]:
+    assert read_reset("reset_bits = 799\nreset_x = 3\n") == 3
+    for text in ["", "reset_bits = 799\n", "reset_x = 0\n", "reset_bits = 0\nreset_x = 0\n",
+                 "reset_bits = 799\nreset_x = x\n", "reset_bits = 799\nreset_x = 0\nreset_x = 0\n"]:
         with pytest.raises(BenchError):
             read_reset(text)
 
