@@ -23,8 +23,10 @@ LOOP_CASES = ["cold_start_0p8", "cold_start_1p0", "cold_start_1p2", "beyond_top_
               "between_bands", "bottom_band_high", "top_band_low", "slip_auto_return", "slip_held",
               "frequency_write_in_lock", "fraction_to_integer", "reset_in_lock", "band_override",
               "power_up_order", "disable_in_lock", "loss_of_lock_clears_switch", "below_bottom_band",
-              "force_ref_in_lock", "lock_after_four_windows", "drift_to_loss", "close_final_choice",
-              "search_matches_model", "real_slip_top"]
+              "force_ref_in_lock", "lock_after_four_windows", "bad_window_in_acquisition",
+              "wander_at_sampling_edge", "count_off_fast", "count_off_slow", "two_counts_off", "drift_to_loss",
+              "drift_to_loss_fast", "bad_settings", "loss_without_ctrl_write", "reference_stopped",
+              "close_final_choice", "search_matches_model", "real_slip_top"]
 
 
 class BenchError(Exception):

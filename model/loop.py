@@ -119,6 +119,7 @@ class Loop:
         self.ref_period = 1 / params.fref_hz
         self.ref_first = float(ref_first)
         self.ref_count = max(0, int(np.floor((self.t - self.ref_first) / self.ref_period)) + 1)
+        self.ref_gap = None        # (start, end): the reference gives no edge in between
         self.up = self.dn = False
         self.reset_end = None
         self.delay = params.div_delay_s
@@ -150,7 +151,10 @@ class Loop:
         return float(self.x[1])
 
     def next_ref(self):
-        return self.ref_first + self.ref_count * self.ref_period
+        t = self.ref_first + self.ref_count * self.ref_period
+        if self.ref_gap is not None and self.ref_gap[0] <= t < self.ref_gap[1]:
+            t += np.ceil((self.ref_gap[1] - t) / self.ref_period) * self.ref_period
+        return t
 
     def pump_current(self):
         if self.preset:
@@ -227,7 +231,7 @@ class Loop:
                 self.up = self.dn = False
                 self.reset_end = None
             if self.t >= self.next_ref():
-                self.ref_count += 1
+                self.ref_count = int(round((self.t - self.ref_first) / self.ref_period)) + 1
                 events.append(("ref", self.t))
                 if not self.preset and self.reset_end is None:
                     self.up = True

@@ -1,3 +1,4 @@
+import bisect
 import heapq
 import math
 import os
@@ -18,6 +19,8 @@ STATE = {0: "OFF", 1: "BIAS", 2: "CLEAR", 3: "SEARCH", 4: "FINAL",
          5: "ACQUIRE", 6: "LOCKED", 7: "LOST", 8: "FAIL", 9: "HANDOVER"}
 
 DIV_HIGH_S = 2e-9        # div pulse width, shorter than the fastest div period
+ALIGN_EDGES = 4          # reference edges from the release of preset to the first window
+WINDOW_EDGES = 64        # reference edges in a lock window
 RESET_NS = 40            # rst_n low at power-up, at least three reference cycles
 WINDOW_V = (0.5, 1.2)    # control window
 
@@ -126,6 +129,7 @@ class Apb:
     async def status(self):
         word = await self.read(ADDR_STATUS)
         return {"locked": word & 1, "lost": (word >> 1) & 1, "cal_fail": (word >> 2) & 1,
+                "rejected": (word >> 3) & 1, "ref_stopped": (word >> 4) & 1,
                 "band": (word >> 8) & 0x1F, "state": STATE.get((word >> 16) & 0xF, "?")}
 
     async def set_frequency(self, n, code):
@@ -144,12 +148,16 @@ class ClosedLoop:
         start_v = params.pump.preset_v if vctrl is None else vctrl
         self.loop = Loop(params, band, start_v, t=0.0, enabled=enabled, preset=preset)
         self.half_ref = 0.5 / params.fref_hz
-        self.falls = []
+        self.pending = []          # (time, order, kind) of edges still to be driven
+        self.order = 0
         self.running = False
         self.hide_div = 0          # div edges kept from the RTL, to make a slip
         self.skip_div = 0          # div edges the divider itself drops, seen by the model's PFD too
+        self.div_offset = None     # function of model time: extra delay of div on its way to the RTL
         self.ref_times = []
-        self.div_times = []
+        self.div_times = []        # div rises as the RTL sees them
+        self.windows = []          # (reference edge index, count) at each lock window's end in the RTL
+        self.slips = []            # reference edge index at which the RTL flags a slip
         self.sel_high = []         # model times of rising sel_pll
         self.lock_rises = []
         self.last_locked = 0
@@ -164,6 +172,10 @@ class ClosedLoop:
         self.task = None
         dut.clk_ref.value = 0
         dut.div.value = 0
+
+    def schedule(self, time, kind):
+        heapq.heappush(self.pending, (time, self.order, kind))
+        self.order += 1
 
     def now(self):
         return (round(get_sim_time("fs")) - self.origin_fs) * 1e-15
@@ -185,7 +197,7 @@ class ClosedLoop:
     def apply_outputs(self):
         dut = self.dut
         loop = self.loop
-        for name in ("en", "preset", "band", "sel_pll"):
+        for name in ("en", "preset", "band", "sel_pll", "locked", "irq"):
             check(getattr(dut, name).value.is_resolvable, f"{name} unknown at {self.now() * 1e6:.3f} us")
         enabled = int(dut.en.value)
         loop.enabled = bool(enabled)
@@ -204,10 +216,10 @@ class ClosedLoop:
             self.preset_changes.append((self.now(), preset))
         self.last_sel = sel
         self.last_preset = preset
-        locked = dut.locked.value
-        if locked.is_resolvable and int(locked) and not self.last_locked:
+        locked = int(dut.locked.value)
+        if locked and not self.last_locked:
             self.lock_rises.append(self.now())
-        self.last_locked = int(locked) if locked.is_resolvable else 0
+        self.last_locked = locked
 
     def apply_ratio(self):
         ratio = self.dut.modulator.ratio_load.value
@@ -226,8 +238,8 @@ class ClosedLoop:
         self.apply_ratio()
         while self.running:
             target = loop.next_event()
-            if self.falls and self.falls[0][0] < target:
-                target = self.falls[0][0]
+            if self.pending and self.pending[0][0] < target:
+                target = self.pending[0][0]
             if not math.isfinite(target):
                 target = loop.t + 2 * self.half_ref
             events = loop.advance(target)
@@ -235,26 +247,29 @@ class ClosedLoop:
             # Edges that fall within one fs of the last step go 1 fs late,
             # because the last step ended in the read-only phase.
             wait_fs = self.origin_fs + round(target * 1e15) - round(get_sim_time("fs"))
-            if not events and not (self.falls and self.falls[0][0] <= target) and wait_fs <= 0:
+            if not events and not (self.pending and self.pending[0][0] <= target) and wait_fs <= 0:
                 raise CaseError(f"loop model stands still at {loop.t * 1e6:.4f} us")
             await Timer(max(wait_fs, 1), "fs")
 
             for kind, time in events:
                 if kind == "ref":
+                    self.watch_lock_detector()
                     dut.clk_ref.value = 1
                     self.ref_times.append(time)
-                    heapq.heappush(self.falls, (time + self.half_ref, "ref"))
+                    self.schedule(time + self.half_ref, "ref_fall")
                 elif self.hide_div > 0:
                     self.hide_div -= 1
+                elif self.div_offset is None:
+                    self.rise_div(time)
                 else:
-                    dut.div.value = 1
-                    self.div_times.append(time)
-                    heapq.heappush(self.falls, (time + DIV_HIGH_S, "div"))
+                    self.schedule(time + self.div_offset(time), "div_rise")
             fell_div = False
-            while self.falls and self.falls[0][0] <= target:
-                _, kind = heapq.heappop(self.falls)
-                if kind == "ref":
+            while self.pending and self.pending[0][0] <= target:
+                time, _, kind = heapq.heappop(self.pending)
+                if kind == "ref_fall":
                     dut.clk_ref.value = 0
+                elif kind == "div_rise":
+                    self.rise_div(time)
                 else:
                     dut.div.value = 0
                     fell_div = True
@@ -265,6 +280,21 @@ class ClosedLoop:
                 self.apply_ratio()
             if events and events[-1][0] == "ref" and len(self.ref_times) % 50 == 0:
                 self.vctrl_log.append((loop.t, loop.vctrl))
+
+    def rise_div(self, time):
+        if self.div_times and time - self.div_times[-1] < 2 * DIV_HIGH_S:
+            raise CaseError(f"div edges {1e9 * (time - self.div_times[-1]):.2f} ns apart at {time * 1e6:.4f} us")
+        self.dut.div.value = 1
+        self.div_times.append(time)
+        self.schedule(time + DIV_HIGH_S, "div_fall")
+
+    def watch_lock_detector(self):
+        # read just before the reference edge that acts on them
+        dut = self.dut
+        if int(dut.slip.value):
+            self.slips.append(len(self.ref_times))
+        if int(dut.window_end.value) and not int(dut.align.value) and int(dut.state.value) in (5, 6):
+            self.windows.append((len(self.ref_times), int(dut.measured.value)))
 
     # QUERIES
     def level_at(self, changes, time):
@@ -277,6 +307,25 @@ class ClosedLoop:
 
     def div_count(self, start, end):
         return sum(1 for t in self.div_times if start < t <= end)
+
+    def divs_before(self, time):
+        return bisect.bisect_left(self.div_times, time)
+
+    def window_count(self, end):
+        """div edges in the lock window that ends at reference edge end, from the edge times.
+
+        The count is sampled through two flops on the rising edge, so the
+        window that the RTL closes at edge j holds the div edges between
+        edges j - 66 and j - 2.
+        """
+        return self.divs_before(self.ref_times[end - 2]) - self.divs_before(self.ref_times[end - 66])
+
+    def window_ends(self, release):
+        """Reference edge indices at which lock windows end, from the release of preset."""
+        first = bisect.bisect_left(self.ref_times, release - 1e-12)
+        if first == len(self.ref_times) or abs(self.ref_times[first] - release) > 1e-12:
+            raise CaseError(f"no reference edge at {release * 1e6:.4f} us")
+        return range(first + ALIGN_EDGES + WINDOW_EDGES, len(self.ref_times), WINDOW_EDGES)
 
     def mean_div_hz(self, span_s):
         end = self.div_times[-1]
@@ -292,12 +341,13 @@ async def wait_until(dut, loop, condition, limit_us, step_ns=100):
     return False
 
 
-async def power_up(dut, params, n, code, apb=None, ctrl=None, loop_word=None):
+async def power_up(dut, params, n, code, apb=None, ctrl=None, loop_word=None, div_offset=None):
     """Reset, then the first register writes that software makes."""
     dut.rst_n.value = 0
     apb = apb or Apb(dut)
     await Timer(1, "ns")
     closed = ClosedLoop(dut, params)
+    closed.div_offset = div_offset
     closed.start()
     await Timer(RESET_NS, "ns")
     dut.rst_n.value = 1

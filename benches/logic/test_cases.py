@@ -5,7 +5,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 
-from harness import (ADDR_CTRL, ADDR_STATUS, RESET_NS, WINDOW_V, band_count, band_table, check,
+from harness import (ADDR_CTRL, ADDR_FREQ, ADDR_LOOP, ADDR_STATUS, CaseError, RESET_NS, WINDOW_V, band_count, band_table, check,
                      expected_bands, frequency_code, load_params, locked_now, power_up,
                      preset_hz, scaled_band, wait_until)
 
@@ -97,13 +97,13 @@ async def cold_start_1p2(dut):
 
 @cocotb.test()
 async def beyond_top_band(dut):
-    # The model's oscillator keeps its end slope past the table, so 1.35 GHz is
-    # made unreachable by lowering every band until band 31 runs 10% below it
-    # at the preset (count 232.7, beyond the reach of 16).
+    # The highest setting, 1.2 GHz, is made unreachable by lowering every band
+    # until band 31 runs 10% below it at the preset (count 232.7, beyond the
+    # reach of 16).
     params = load_params()
     top = band_count(params) - 1
-    target_hz = 1.35e9
-    factor = min(1.0, target_hz / 1.10 / preset_hz(params, top))
+    target_hz = 1.2e9
+    factor = target_hz / 1.10 / preset_hz(params, top)
     lowered = params
     for band in range(band_count(params)):
         lowered = scaled_band(lowered, band, factor)
@@ -375,7 +375,9 @@ async def power_up_order(dut):
     during = [t for t, level in closed.en_changes if level == 0 and t < release - 1e-12]
     check(not during, f"en fell at {during[0] * 1e9 if during else 0:.1f} ns, inside reset")
     falls = [t for t, level in closed.en_changes if level == 0]
-    check(falls and abs(falls[0] - release) < 1e-9, "en did not fall as reset was released")
+    check(falls and release < falls[0] <= release + REF_S, "en did not fall within a cycle of the release of reset")
+    check(any(abs(t + closed.half_ref - falls[0]) < 1e-12 for t in closed.ref_times),
+          "en did not fall at a falling reference edge")
     rises = [t for t, level in closed.en_changes if level == 1 and t > falls[0]]
     check(rises, "en never rose after the power-up clear")
     low_s = rises[0] - falls[0]
@@ -481,41 +483,391 @@ async def force_ref_in_lock(dut):
     note("force_ref_in_lock")
 
 
-@cocotb.test()
-async def lock_after_four_windows(dut):
+# LOCK WINDOWS
+LOCK_WINDOWS = 4
+
+
+def first_release(closed, after=0.0):
+    releases = [t for t, level in closed.preset_changes if level == 0 and t >= after]
+    check(releases, "preset never released")
+    return releases[0]
+
+
+def window_good(closed, end):
+    return closed.window_count(end) == 64 and not [k for k in closed.slips if end - 63 <= k <= end]
+
+
+def expected_lock_edge(closed, release):
+    """Reference edge of lock from the edge times: the end of the fourth good window in a row."""
+    run = 0
+    for end in closed.window_ends(release):
+        run = run + 1 if window_good(closed, end) else 0
+        if run == LOCK_WINDOWS:
+            return end
+    raise CaseError("no four good windows in a row after the release")
+
+
+def check_windows_match(closed, last_edge):
+    """The RTL's window counts against those from the edge times, up to last_edge."""
+    judged = [(end, count) for end, count in closed.windows if end <= last_edge]
+    check(judged, "the RTL closed no lock window")
+    for end, count in judged:
+        expected = closed.window_count(end)
+        check(count == expected, f"window ending at edge {end}: RTL {count}, edges {expected}")
+    return judged
+
+
+def edge_time_matches(closed, time, edge):
+    return abs(time - closed.ref_times[edge]) < 1e-12
+
+
+async def override_power_up(dut, target_hz, div_offset=None):
     # The override skips the search, so preset is released 1.3 us after power-up.
     params = load_params()
-    target_hz = 1.0e9
     band = expected_bands(params, target_hz)[0]
     n, code = setting(target_hz, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code, loop_word=(16 << 8) | (1 << 5) | band)
+    closed, apb = await power_up(dut, params, n, code, loop_word=(16 << 8) | (1 << 5) | band,
+                                 div_offset=div_offset)
+    return params, closed, apb
+
+
+@cocotb.test()
+async def lock_after_four_windows(dut):
+    _, closed, apb = await override_power_up(dut, 1.0e9)
     await acquire(dut, closed, apb)
-    releases = [t for t, level in closed.preset_changes if level == 0]
-    check(releases, "preset never released")
-    windows = (closed.lock_rises[0] - releases[0]) / (64 * REF_S)
-    check(4 <= round(windows) <= 5, f"lock {windows:.2f} windows after the release, not four clean ones "
-                                     "after at most one of settling")
+    release = first_release(closed)
+    lock_edge = expected_lock_edge(closed, release)
+    check(edge_time_matches(closed, closed.lock_rises[0], lock_edge),
+          f"lock at {closed.lock_rises[0] * 1e6:.4f} us, expected at the end of the fourth good window, "
+          f"{closed.ref_times[lock_edge] * 1e6:.4f} us")
+    judged = check_windows_match(closed, lock_edge)
+    settling = [count for end, count in judged if not window_good(closed, end)]
     await check_locked_loop(dut, closed, apb)
     closed.stop()
-    note("lock_after_four_windows", windows=round(windows, 3))
+    note("lock_after_four_windows", windows=len(judged), settling="/".join(str(c) for c in settling) or "none")
+
+
+@cocotb.test()
+async def bad_window_in_acquisition(dut):
+    # One div edge is kept from the logic in the window after two good ones,
+    # so that window reads 63 with a slip and the good windows count again from 0.
+    _, closed, apb = await override_power_up(dut, 1.0e9)
+    released = await wait_until(dut, closed, lambda: int(dut.preset.value) == 0, 20, step_ns=10)
+    check(released, "preset not released within 20 us")
+
+    def two_good():
+        return len(closed.windows) >= 2 and all(count == 64 for _, count in closed.windows[-2:])
+
+    found = await wait_until(dut, closed, two_good, closed.now() * 1e6 + 3, step_ns=10)
+    check(found and not closed.lock_rises, "no two good windows before lock")
+    await Timer(300, "ns")
+    closed.hide_div = 1
+    await acquire(dut, closed, apb)
+
+    release = first_release(closed)
+    ends = list(closed.window_ends(release))
+    bad = [index for index, end in enumerate(ends) if end <= len(closed.ref_times) - 1
+           and not window_good(closed, end)]
+    check(bad, "no bad window seen")
+    good_before = 0
+    for end in reversed(ends[:bad[-1]]):
+        if not window_good(closed, end):
+            break
+        good_before += 1
+    check(good_before >= 2, f"only {good_before} good windows before the bad one")
+    lock_edge = ends[bad[-1] + LOCK_WINDOWS]
+    check(edge_time_matches(closed, closed.lock_rises[0], lock_edge),
+          f"lock at {closed.lock_rises[0] * 1e6:.4f} us, expected four good windows after the bad one, "
+          f"{closed.ref_times[lock_edge] * 1e6:.4f} us")
+    check_windows_match(closed, lock_edge)
+    closed.stop()
+    note("bad_window_in_acquisition", good_before=good_before,
+         bad_count=closed.window_count(ends[bad[-1]]), windows=bad[-1] + LOCK_WINDOWS + 1)
+
+
+# LOSS OF LOCK FROM THE WINDOWS
+def locked_windows(closed, since):
+    """(edge, count) of every RTL window closed in lock after time since."""
+    return [(end, count) for end, count in closed.windows
+            if closed.ref_times[end] > since and closed.ref_times[end] > closed.lock_rises[-1]]
+
+
+def first_select_fall(closed, since):
+    falls = [t for t, level in closed.sel_changes if level == 0 and t > since]
+    return falls[0] if falls else None
+
+
+@cocotb.test()
+async def wander_at_sampling_edge(dut):
+    # div is moved in the logic's view until its mean sits on the rising
+    # reference edge, where the modulator's wander carries it back and forth
+    # across the sampling point. Single windows then read 63 or 65, but every
+    # two in a row sum to 128 +- 1, so lock must hold.
+    target_hz = 1.0345e9
+    offset = {"shift": 0.0, "start": 0.0, "ramp": 2e-6}
+
+    def div_offset(time):
+        return offset["shift"] * min(1.0, max(0.0, (time - offset["start"]) / offset["ramp"]))
+
+    params = load_params()
+    n, code = setting(target_hz, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+
+    now = closed.now()
+    lags = []
+    for ref in closed.ref_times:
+        if ref > now - 1e-6:
+            index = closed.divs_before(ref)
+            if index < len(closed.div_times):
+                lags.append(closed.div_times[index] - ref)
+    lag = float(np.mean(lags))
+    offset.update(shift=REF_S - lag, start=closed.loop.t + REF_S)
+    hold_start = closed.now()
+    await Timer(2 + 16 * 0.64, "us")
+
+    windows = locked_windows(closed, hold_start)
+    check(len(windows) >= 16, f"only {len(windows)} windows judged")
+    off = [(end, count) for end, count in windows if count != 64]
+    check(off, "no window read 63 or 65, so div never wandered across the sampling edge")
+    check(closed.lock_rises[0] < closed.ref_times[off[0][0] - 64], "locked not high before the first 63 or 65")
+    check(len(closed.lock_rises) == 1 and locked_now(dut), "lock dropped with div at the sampling edge")
+    check(first_select_fall(closed, hold_start) is None, "spine taken from the loop")
+    check(int(dut.irq.value) == 0, "irq raised by wander")
+    check(not [k for k in closed.slips if closed.ref_times[k] > hold_start], "slip flagged by wander")
+    counts = [count for _, count in windows]
+    check(set(counts) <= {63, 64, 65}, f"window counts {sorted(set(counts))}")
+    pairs = [a + b for a, b in zip(counts, counts[1:])]
+    check(all(127 <= pair <= 129 for pair in pairs), f"pair sums {sorted(set(pairs))}")
+    check_windows_match(closed, windows[-1][0])
+    status = await apb.status()
+    check(status["lost"] == 0 and status["state"] == "LOCKED", f"state {status['state']}, lost {status['lost']}")
+    closed.stop()
+    note("wander_at_sampling_edge", lag_ns=round(lag * 1e9, 3), windows=len(windows), off_windows=len(off),
+         counts="/".join(str(c) for c in counts[:12]))
+
+
+async def steady_count_off(dut, name, fast):
+    # The logic sees div one count a window fast or slow while the loop
+    # itself stays in lock. The phase moves 0.16 ns a cycle, so the two
+    # samplers see it cross their edges about 30 cycles apart and flag no
+    # slip, and single windows read 64 or one off. Two in a row sum to 130 or
+    # 126, which must drop lock.
+    base = 40e-9 if fast else 0.0
+    drift = {"start": None}
+
+    def div_offset(time):
+        if drift["start"] is None or time < drift["start"]:
+            return base
+        moved = (time - drift["start"]) / 64
+        return max(0.0, base - moved) if fast else base + moved
+
+    params = load_params()
+    n, code = setting(1.0e9, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+
+    drift["start"] = closed.loop.t + REF_S
+    start = closed.now()
+    dropped = await wait_until(dut, closed, lambda: int(dut.sel_pll.value) == 0, start * 1e6 + 2.5, step_ns=10)
+    check(dropped, "lock held through 2.5 us of one count a window")
+    drop = first_select_fall(closed, start)
+    windows = locked_windows(closed, start)
+    check(len(windows) >= 2, f"loss after {len(windows)} windows")
+    counts = [count for _, count in windows]
+    expected = 65 if fast else 63
+    check(counts[-1] == expected and counts[-2] in (64, expected),
+          f"windows {counts} before the loss, expected two of about {expected}")
+    check(counts[-1] + counts[-2] in (130, 126), f"loss on windows {counts}, whose last two do not sum to 130 or 126")
+    check(all(abs(count - 64) <= 1 for count in counts), f"a window off by two in {counts}")
+    check(edge_time_matches(closed, drop, windows[-1][0]), "loss not at the end of the second window off")
+    check(not [k for k in closed.slips if closed.ref_times[k] > start], "a slip was flagged")
+    check_windows_match(closed, windows[-1][0])
+    await Timer(50, "ns")
+    check(int(dut.irq.value) == 1, "irq low after the loss of lock")
+    closed.stop()
+    note(name, windows="/".join(str(c) for c in counts), loss_us=round((drop - start) * 1e6, 3))
+
+
+@cocotb.test()
+async def count_off_fast(dut):
+    await steady_count_off(dut, "count_off_fast", fast=True)
+
+
+@cocotb.test()
+async def count_off_slow(dut):
+    await steady_count_off(dut, "count_off_slow", fast=False)
+
+
+@cocotb.test()
+async def two_counts_off(dut):
+    # In lock one window reads 63 and the next 66, each from a slow ramp of
+    # div's delay in the logic's view. The pair sums to 129, so only the
+    # single-window test (off by two or more) may drop lock, at the end of
+    # the window that reads 66.
+    base = 40e-9
+    ramps = {"first": None, "second": None, "length": 48 * REF_S}
+
+    def div_offset(time):
+        if ramps["first"] is None:
+            return base
+        up = min(1.0, max(0.0, (time - ramps["first"]) / ramps["length"]))
+        down = min(1.0, max(0.0, (time - ramps["second"]) / ramps["length"]))
+        return base + 10e-9 * up - 20e-9 * down
+
+    params = load_params()
+    n, code = setting(1.0e9, params.fref_hz)
+    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
+    await acquire(dut, closed, apb)
+    await check_locked_loop(dut, closed, apb)
+
+    count_then = len(closed.windows)
+    found = await wait_until(dut, closed, lambda: len(closed.windows) > count_then, closed.now() * 1e6 + 1,
+                             step_ns=5)
+    check(found, "no window end in lock")
+    start_edge = closed.windows[-1][0]
+    start_time = closed.ref_times[start_edge]
+    ramps.update(first=start_time + 4 * REF_S, second=start_time + 68 * REF_S)
+    start = closed.now()
+    await Timer(1500, "ns")
+
+    drop = first_select_fall(closed, start)
+    check(drop is not None, "lock held through a window off by two")
+    first, second = start_edge + 64, start_edge + 128
+    counts = (closed.window_count(first), closed.window_count(second))
+    check(counts == (63, 66), f"windows read {counts}, the case needs 63 and 66")
+    check(edge_time_matches(closed, drop, second),
+          f"loss at {drop * 1e6:.4f} us, not at the end of the window that read 66 ({closed.ref_times[second] * 1e6:.4f} us)")
+    check(not [k for k in closed.slips if closed.ref_times[k] > start], "a slip was flagged")
+    check_windows_match(closed, second)
+    closed.stop()
+    note("two_counts_off", windows=f"{counts[0]}/{counts[1]}")
+
+
+# OUT-OF-RANGE SETTINGS
+BAD_FREQ = [(12, 0x8000), (12, 0xFFFF), (12, 0x0001), (13, 0x0000), (14, 0x0000), (15, 0xFFFF),
+            (7, 0xFFFF), (0, 0x0000)]
+
+
+@cocotb.test()
+async def bad_settings(dut):
+    # Each setting outside 8.0 to 12.0, and a reach of 0, is written in lock.
+    # Each must set rejected and change nothing else.
+    _, closed, apb = await locked_at(dut, 1.0e9)
+    freq_before = await apb.read(ADDR_FREQ)
+    loop_before = await apb.read(ADDR_LOOP)
+    start = closed.now()
+    writes = [(ADDR_FREQ, (n << 16) | code, f"N = {n}, F = 0x{code:04X}") for n, code in BAD_FREQ]
+    writes.append((ADDR_LOOP, (0 << 8) | 16, "reach 0"))
+    for address, word, label in writes:
+        await apb.write(address, word)
+        await Timer(100, "ns")
+        status = await apb.status()
+        check(status["rejected"] == 1, f"{label} not rejected")
+        check(status["state"] == "LOCKED" and status["lost"] == 0 and status["locked"] == 1,
+              f"{label}: state {status['state']}, lost {status['lost']}")
+        check(int(dut.irq.value) == 0, f"{label} raised irq")
+        check(int(dut.sel_pll.value) == 1 and int(dut.preset.value) == 0, f"{label} moved the spine or preset")
+        check(await apb.read(ADDR_FREQ) == freq_before, f"{label} changed FREQ")
+        check(await apb.read(ADDR_LOOP) == loop_before, f"{label} changed LOOP")
+        await apb.write(ADDR_STATUS, 1 << 3)
+        status = await apb.status()
+        check(status["rejected"] == 0, f"rejected not cleared after {label}")
+    check(first_select_fall(closed, start) is None, "spine left the loop")
+    check(not [t for t, _ in closed.preset_changes if t > start], "preset moved")
+    check(len(closed.lock_rises) == 1, "lock taken again")
+    ratios = {ratio for time, ratio in closed.ratio_log if time > start}
+    check(ratios == {10}, f"ratios {sorted(ratios)} after the rejected writes, expected 10")
+    await check_locked_loop(dut, closed, apb)
+
+    # the top of the range is taken
+    await apb.set_frequency(12, 0)
+    await Timer(100, "ns")
+    status = await apb.status()
+    check(status["rejected"] == 0, "N = 12, F = 0 rejected")
+    check(int(dut.sel_pll.value) == 0 and status["state"] != "LOCKED", "N = 12, F = 0 did not start a new search")
+    check(await apb.read(ADDR_FREQ) == 12 << 16, "N = 12, F = 0 not written")
+    closed.stop()
+    note("bad_settings", rejected=len(writes))
+
+
+# RESET VALUES IN USE
+@cocotb.test()
+async def loss_without_ctrl_write(dut):
+    # CTRL is never written, so auto_return comes from its reset value and a
+    # loss of lock must lead to a new lock.
+    _, closed, apb = await locked_at(dut, 1.0e9)
+    closed.hide_div = 1
+    lost_at = closed.now()
+    relock_us = (await acquire(dut, closed, apb)) * 1e6
+    status, _ = await check_locked_loop(dut, closed, apb)
+    check(first_select_fall(closed, lost_at) is not None, "no loss of lock after the withheld edge")
+    check(status["lost"] == 1, "lost not set")
+    closed.stop()
+    note("loss_without_ctrl_write", relock_us=round(relock_us, 3))
+
+
+# STOPPED REFERENCE
+@cocotb.test()
+async def reference_stopped(dut):
+    # clk_ref stops for 3 us in lock, for the model's phase detector too. The
+    # watchdog must raise irq and preset with the spine still on the loop,
+    # and the loop must lock again once the reference is back.
+    params, closed, apb = await locked_at(dut, 1.0e9)
+    loop = closed.loop
+    stop_s = 3e-6
+    stop = max(loop.t, closed.now()) + 1e-12
+    loop.ref_gap = (stop, stop + stop_s)
+    band = loop.band
+    held_hz = preset_hz(params, band)
+    lowest_hz, preset_at, irq_at = float("inf"), None, None
+    while closed.now() < stop + stop_s - 20e-9:
+        await Timer(10, "ns")
+        lowest_hz = min(lowest_hz, float(loop.tuning.hz(loop.band, loop.vctrl)))
+        if preset_at is None and int(dut.preset.value):
+            preset_at = closed.now()
+        if irq_at is None and int(dut.irq.value):
+            irq_at = closed.now()
+        check(int(dut.sel_pll.value) == 1, f"spine taken from the loop {(closed.now() - stop) * 1e9:.0f} ns "
+                                            "into the stop")
+        check(int(dut.en.value) == 1, "en fell while the reference was stopped")
+    check(preset_at is not None and preset_at - stop < 200e-9, "preset not asserted within 200 ns of the stop")
+    check(irq_at is not None and irq_at - stop < 200e-9, "irq not raised within 200 ns of the stop")
+    end_hz = float(loop.tuning.hz(loop.band, loop.vctrl))
+    check(abs(end_hz / held_hz - 1) < 0.01, f"oscillator at {end_hz / 1e9:.4f} GHz at the end of the stop, "
+                                           f"not held at the band's preset {held_hz / 1e9:.4f} GHz")
+
+    relock_us = (await acquire(dut, closed, apb)) * 1e6
+    status, _ = await check_locked_loop(dut, closed, apb)
+    check(status["ref_stopped"] == 1 and status["lost"] == 1,
+          f"ref_stopped {status['ref_stopped']}, lost {status['lost']} after the stop")
+    await apb.write(ADDR_STATUS, (1 << 4) | (1 << 1))
+    await Timer(50, "ns")
+    check(int(dut.irq.value) == 0, "irq still high after ref_stopped and lost were cleared")
+    closed.stop()
+    note("reference_stopped", preset_ns=round((preset_at - stop) * 1e9, 1), irq_ns=round((irq_at - stop) * 1e9, 1),
+         lowest_ghz=round(lowest_hz / 1e9, 4), held_ghz=round(end_hz / 1e9, 4), relock_us=round(relock_us, 3))
 
 
 class DriftingTuning:
-    """The band's frequency falls at rate per second, and stops rising above ceiling_v.
+    """The band's frequency moves by rate per second and follows vctrl only between floor_v and ceiling_v.
 
     The factor moves only when the case sets time, so that a trial step of
     the loop and the step that follows it see the same oscillator.
     """
 
-    def __init__(self, base, start, rate, ceiling_v):
-        self.base, self.start, self.rate, self.ceiling_v = base, start, rate, ceiling_v
+    def __init__(self, base, start, rate, floor_v, ceiling_v):
+        self.base, self.start, self.rate = base, start, rate
+        self.floor_v, self.ceiling_v = floor_v, ceiling_v
         self.time = start
 
     def factor(self):
-        return max(0.5, 1 - self.rate * (self.time - self.start))
+        return max(0.5, 1 + self.rate * (self.time - self.start))
 
     def hz(self, band, vctrl):
-        return self.base.hz(band, np.minimum(vctrl, self.ceiling_v)) * self.factor()
+        return self.base.hz(band, np.clip(vctrl, self.floor_v, self.ceiling_v)) * self.factor()
 
     def kvco(self, band, vctrl):
         return self.base.kvco(band, vctrl) * self.factor()
@@ -531,7 +883,7 @@ async def drift_to_loss(dut):
     _, closed, apb = await locked_at(dut, target_hz)
 
     loop = closed.loop
-    drift = DriftingTuning(loop.tuning, loop.t, 1e4, WINDOW_V[1])
+    drift = DriftingTuning(loop.tuning, loop.t, -1e4, -np.inf, WINDOW_V[1])
     loop.tuning = drift
     start = closed.now()
     while closed.now() < start + 30e-6 and int(dut.irq.value) == 0:
@@ -542,6 +894,30 @@ async def drift_to_loss(dut):
     check(short_pct < 5, f"loss of lock seen with the oscillator {short_pct:.1f} % slow")
     closed.stop()
     note("drift_to_loss", lost_us=round((closed.now() - start) * 1e6, 2), short_pct=round(short_pct, 2))
+
+
+@cocotb.test()
+async def drift_to_loss_fast(dut):
+    # In lock the band rises by 0.25 % a microsecond and stops following
+    # vctrl 30 mV below its lock level. Once vctrl is there, div gains on the
+    # reference by a growing share, and lock must drop while the oscillator is
+    # less than 2.5 % fast: two windows of 65 are 1.6 %, one of 66 is 3.1 %.
+    target_hz = 1.0e9
+    _, closed, apb = await locked_at(dut, target_hz)
+
+    loop = closed.loop
+    drift = DriftingTuning(loop.tuning, loop.t, 2.5e3, loop.vctrl - 0.03, np.inf)
+    loop.tuning = drift
+    start = closed.now()
+    while closed.now() < start + 30e-6 and int(dut.irq.value) == 0:
+        drift.time = loop.t
+        await Timer(20, "ns")
+    check(int(dut.irq.value) == 1, "lock held through 30 us of drift")
+    fast_pct = 100 * (drift.hz(loop.band, loop.vctrl) / target_hz - 1)
+    check(fast_pct < 2.5, f"loss of lock seen with the oscillator {fast_pct:.2f} % fast")
+    check(not [k for k in closed.slips if closed.ref_times[k] > start], "a slip was flagged")
+    closed.stop()
+    note("drift_to_loss_fast", lost_us=round((closed.now() - start) * 1e6, 2), fast_pct=round(fast_pct, 2))
 
 
 @cocotb.test()
