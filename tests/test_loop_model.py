@@ -195,6 +195,29 @@ def test_loop_runs_edge_by_edge_with_preset_and_enable():
     assert all(kind == "ref" for kind, _ in events)
 
 
+def test_stopped_reference_gives_no_edge_and_resumes_on_its_grid():
+    params = make_params(bleed=10e-6, reset=0.5e-9)
+    model = loop.Loop(params, 16, 0.85, ref_first=5e-9)
+    model.ref_gap = (52e-9, 101e-9)
+    refs = []
+    while model.t < 200e-9:
+        refs += [time for kind, time in model.advance(model.next_event()) if kind == "ref"]
+    expected = [5e-9 + 10e-9 * k for k in range(20) if not 52e-9 <= 5e-9 + 10e-9 * k < 101e-9]
+    assert refs == pytest.approx(expected[:len(refs)], abs=1e-15)
+    assert len(refs) == 15
+
+
+def test_stopped_reference_leaves_the_pump_pulling_down():
+    params = make_params(bleed=10e-6, reset=0.5e-9)
+    settled = loop.Loop(params, 16, 0.85)
+    stopped = loop.Loop(params, 16, 0.85)
+    stopped.ref_gap = (0.0, 1.0)
+    for model in (settled, stopped):
+        while model.t < 300e-9:
+            model.advance(model.next_event())
+    assert stopped.vctrl < settled.vctrl - 0.05
+
+
 # Loop figures of the tt lock bench at band 14. With the long reset pulse
 # and the curved pump currents, a crossing searched over two different
 # intervals lands a few 1e-22 s apart, which once started a cycle on the

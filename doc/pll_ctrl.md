@@ -1,12 +1,12 @@
 # pll_ctrl
 
-pll_ctrl is the control logic of the clock generator. It holds the APB registers, the sequencer with its band search, the lock and slip detector, and the MASH 1-1 modulator that sets the divider ratio. The RTL is in `rtl/pll_ctrl.sv`, with the div edge counter and the slip detector in `rtl/pll_ctrl_edges.sv` and the modulator in `rtl/mash11.sv`. rst_n clears every flop at once, except en, which it sets, and is released through two flops in each clock domain, because the oscillator can run through a reset. rst_n must be held low for at least three reference cycles.
+pll_ctrl is the control logic of the clock generator. It holds the APB registers, the sequencer with its band search, the lock and slip detector, the reference watchdog, and the MASH 1-1 modulator that sets the divider ratio. The RTL is in `rtl/pll_ctrl.sv`, with the div edge counter and the slip detector in `rtl/pll_ctrl_edges.sv` and the modulator in `rtl/mash11.sv`. Its ports are in the datasheet. rst_n clears every flop at once, except en, which it sets, and is released through two flops in each clock domain, because the oscillator can run through a reset. rst_n must be held low for at least three reference cycles.
 
 We use three flop groups:
 
 - the reference domain on the rising edge of clk_ref (registers, sequencer, lock windows, rising-edge sampler)
-- the falling edge of clk_ref (falling-edge sampler only)
-- the div domain (modulator, div edge counter, and the synchronisers of the modulator's setting)
+- the falling edge of clk_ref (falling-edge sampler and en)
+- the div domain (modulator, div edge counter, the synchronisers of the modulator's setting, and the reference watchdog)
 
 ## Registers
 
@@ -19,17 +19,21 @@ paddr is a byte address. The bus has no wait states (pready is tied high), and r
 | | | 2 | force_ref | RW | 0 |
 | | | 3 | restart | W, reads 0 | 0 |
 | 0x4 | FREQ | 15:0 | F, fraction in units of 2^-16 | RW | 0 |
-| | | 19:16 | N, 8 to 12 | RW | 10 |
+| | | 19:16 | N, with N + F/65536 from 8.0 to 12.0 | RW | 10 |
 | 0x8 | LOOP | 4:0 | band override value | RW | 16 |
 | | | 5 | band override enable | RW | 0 |
-| | | 15:8 | reach threshold, in counts of 256 | RW | 16 |
+| | | 15:8 | reach threshold, in counts of 256, 1 to 255 | RW | 16 |
 | 0xC | STATUS | 0 | locked | R | 0 |
 | | | 1 | lost, sticky | R, write 1 to clear | 0 |
 | | | 2 | cal_fail | R | 0 |
+| | | 3 | rejected, sticky: a FREQ or LOOP write was out of range and ignored | R, write 1 to clear | 0 |
+| | | 4 | ref_stopped, sticky: the watchdog saw the reference stop | R, write 1 to clear | 0 |
 | | | 12:8 | band | R | 16 |
 | | | 19:16 | state (table below) | R | 0 |
 
-Because enable and FREQ reset to 1 and 1.0 GHz, the loop starts and locks at 1 GHz after reset without software. A write to FREQ, or a 1 written to CTRL.restart, restarts the sequence at the band search. LOOP is read at the next band search. irq is the lost bit itself, so it stays high until software clears lost. sel_pll is held low while force_ref is set, even in lock. A 0 written to CTRL.enable hands the spine to the reference and then stops the oscillator, as described below.
+Every bit not listed reads 0. Because enable and FREQ reset to 1 and 1.0 GHz, the loop starts and locks at 1 GHz after reset without software. A write to FREQ, or a 1 written to CTRL.restart, restarts the sequence at the band search. LOOP is read at the next band search. irq is high while lost or ref_stopped is set, and while the watchdog flags a missing reference, so it stays high until software clears both bits. sel_pll is held low while force_ref is set, even in lock. A 0 written to CTRL.enable hands the spine to the reference and then stops the oscillator, as described below.
+
+FREQ is checked as a whole. N + F/65536 must lie within 8.0 to 12.0, so N = 12 is taken only with F = 0, and no setting can take the modulator's ratio past the divider's 7 to 14 or ask for more than the 1.2 GHz on which the switch-over figure rests. LOOP is rejected when its reach threshold is 0, which would fail every search that ends on band 0 or 31. The band override field is five bits wide and each of its values is a band, so it has no value to reject. A rejected write sets STATUS.rejected and does nothing else: the registers keep their last good values, no search starts, lock is kept and irq does not rise.
 
 ## Sequence
 
@@ -52,7 +56,7 @@ After reset, en stays low for at least two cycles and the bias then has 1 us wit
 - The resulting band b and then band b + 1 are each counted over 256 cycles after 20 cycles of settling, and the one whose count is nearer 256 is kept. A tie keeps b. Band 31 has no upper neighbour, so its own count decides.
 - If the chosen band is 0 or 31 and its count lies further from 256 than the reach threshold, cal_fail is set and the sequencer goes to FAIL.
 
-With the override enabled, CLEAR goes straight to ACQUIRE on the override band. ACQUIRE releases preset and counts div over 64-cycle windows. Four windows in a row with a count of exactly 64 and no slip give LOCKED, and only then is the spine handed to the loop. If lock is not reached within 1200 cycles (12 us) of releasing preset, cal_fail is set and the sequencer goes to FAIL. In FAIL and LOST the spine stays on the reference, preset is held, and STATUS shows the state until a restart, a FREQ write or a reset.
+With the override enabled, CLEAR goes straight to ACQUIRE on the override band. ACQUIRE releases preset and counts div over 64-cycle windows, the first of which starts four cycles after the release. Four windows in a row with a count of exactly 64 and no slip give LOCKED at the end of the fourth, and only then is the spine handed to the loop. A window with another count or a slip starts the count of good windows again. If lock is not reached within 1200 cycles (12 us) of releasing preset, cal_fail is set and the sequencer goes to FAIL. In FAIL and LOST the spine stays on the reference, preset is held, and STATUS shows the state until a restart, a FREQ write or a reset.
 
 The time to lock from reset is about 0.05 us with en low, 1 us of bias, 0.16 us of CLEAR, 9.72 us of search, the acquisition, and 2.6 us for the four windows.
 
@@ -61,13 +65,13 @@ The time to lock from reset is about 0.05 us with en low, 1 us of bias, 0.16 us 
 The clock switch clears its PLL-side enable flops only on PLL clock edges or while en is low. en low also stops the oscillator, so en must not fall while the switch still passes the PLL clock, or the last PLL pulse at the spine is cut short. Every way out of the running loop therefore moves the spine first and stops the oscillator afterwards:
 
 - Disable (CTRL.enable written 0) and loss of lock go to HANDOVER. sel_pll and locked fall and preset rises at the next edge, while en stays high for three reference cycles, more than the switch needs to move to the reference (two PLL edges and two reference edges). en then falls in OFF and stays low for at least two cycles, which clears the PLL-side flops even if the oscillator has stopped. The bias wait follows. After a loss of lock the sequence goes on to CLEAR, or to LOST without auto_return, and after a disable it waits in OFF until enable is written 1.
-- Reset drops sel_pll, locked and preset at once but holds en high while rst_n is low. en falls when rst_n rises and stays low until the sequencer has spent two cycles in OFF, about four reference cycles after the release. The bias wait follows.
+- Reset drops sel_pll, locked and preset at once but holds en high while rst_n is low. en falls at the first falling reference edge after rst_n rises and stays low until the sequencer has left OFF, about four reference cycles after the release. The bias wait follows.
 
 A FREQ write or force_ref in lock moves the spine to the reference with the oscillator running, and en stays high.
 
-The reset order has one limit. No flop can count reference cycles while rst_n holds it, and a flop that rst_n does not hold is unknown at power-up, so the logic cannot drop en three cycles into a long reset without leaving en unknown at power-up, which the reset test counts. en therefore stays high through reset and falls at its release. A reset in lock needs rst_n low for three reference cycles, so that the switch has taken the reference before en falls. At power-up the PLL-side flops are cleared by the ring's first edges if the ring starts during reset, and otherwise at the release of reset. The switch sets its first reference-side flop while en and sel_pll are both low, so the reference reaches the spine about one reference cycle after the release. The switch bench runs its power-up under pll_ctrl with a reset of exactly three reference cycles.
+The reset order has one limit. No flop can count reference cycles while rst_n holds it, and a flop that rst_n does not hold is unknown at power-up, so the logic cannot drop en three cycles into a long reset without leaving en unknown at power-up, which the reset test counts. en therefore stays high through reset and falls after its release. A reset in lock needs rst_n low for three reference cycles, so that the switch has taken the reference before en falls. At power-up the PLL-side flops are cleared by the ring's first edges if the ring starts during reset, and otherwise once en falls. The switch sets its first reference-side flop while en and sel_pll are both low, so the reference reaches the spine at the first rising reference edge after en falls. The switch bench runs its power-up under pll_ctrl with a reset of exactly three reference cycles.
 
-en is its flop ANDed with the inverse of (rst_n and fresh), where fresh is set by rst_n and cleared once en has fallen. At the assertion of reset fresh rises while rst_n falls, so rst_n must reach that gate before fresh rises (listed below as a timing exception for the flow).
+en is a flop on the falling edge of clk_ref whose asynchronous set is rst_n, with no gate after it. An earlier en was that flop ANDed with a term of rst_n, and with rst_n reaching the gate 450 ps after the flop's set, en dipped for 194 ps at the assertion of a reset in lock and the spine carried a 282 ps pulse at tt. The flop needs no timing exception. A release of rst_n close to a falling edge only moves the fall of en on by a cycle.
 
 Note that a 64-cycle trial reads the floor or the ceiling of the true count. A band up to 1/64 above the target can therefore be kept, and the final pair is then that band and the one above it. The chosen band then lies within the larger of half a band step and 1.6%, plus 0.4%, of the target.
 
@@ -77,7 +81,13 @@ div is counted in the div domain by a 10-bit binary counter with a Gray copy in 
 
 Each sampler keeps the difference between div edges and reference edges since its baseline. A departure that holds, with one sign, for two samples is a lasting change, and the baseline moves to the new value. A departure that the next sample undoes is wander (an interval with no edge and then one with two, or the reverse) and is ignored. A slip is a lasting change seen by both samplers, with the same sign, within two reference cycles. The phase can rest across one sampler's boundary for a long time, but a true slip moves it across both. The baselines are reset outside ACQUIRE and LOCKED and during the first 4 cycles of ACQUIRE.
 
-In LOCKED a slip, or a window with a count off by 2 or more, is a loss of lock. At the next clock edge preset is asserted, sel_pll falls, lost is set and irq rises. The sequencer then goes through HANDOVER, OFF and the bias wait, and with auto_return on to CLEAR and a new search, otherwise it waits in LOST. The slip itself is not registered, so preset rises at the edge after the detection. With div lagging by 3 ns, the slip is flagged 37 ns after a missing div edge (edge case missing_edge), because the synchroniser takes 2 cycles, the lasting test 1 and the falling-edge event half a cycle more.
+In LOCKED a slip, a window with a count off by 2 or more, or two windows in a row whose counts sum to 130 or more or to 126 or less, is a loss of lock. One window of 63 or 65 is div wandering across the sampling edge (within an oscillator period of it), and the next window gives the count back, so two windows of wander sum to 128 ± 1. A steady error of one count a window sums to 130 or 126. Without the pair rule a loop whose vctrl sits at a rail and counts 65 in every window would flag no slip, since the phase crosses the two samplers' edges about 30 cycles apart, and would stay locked and selected. At the next clock edge preset is asserted, sel_pll falls, lost is set and irq rises. The sequencer then goes through HANDOVER, OFF and the bias wait, and with auto_return on to CLEAR and a new search, otherwise it waits in LOST. The slip itself is not registered, so preset rises at the edge after the detection. With div lagging by 3 ns, the slip is flagged 37 ns after a missing div edge (edge case missing_edge), because the synchroniser takes 2 cycles, the lasting test 1 and the falling-edge event half a cycle more.
+
+## Stopped reference
+
+Every flop of the sequencer and the lock detector runs on clk_ref, so a reference that stops freezes them in LOCKED with sel_pll high. The phase detector then latches DN at the next div edge and the pump pulls vctrl toward its floor. The watchdog sees this from the div domain. A reference-domain flop toggles at every reference edge, and once preset is released (ACQUIRE and LOCKED) eight div edges without a change of its synchronised copy raise ref_missing. ref_missing holds preset, so the ring returns to its band's preset frequency, and raises irq. The spine stays on the PLL, because the reference has no clock to give. ref_missing stays high until the reference domain has taken it, two cycles after the reference returns, which is a loss of lock there. STATUS.ref_stopped and lost are set and the sequence goes through the hand-over, the bias wait and, with auto_return, a new search, as after any loss of lock.
+
+The logic case reference_stopped stops the reference for 3 µs in lock at 1.0 GHz, for the model's phase detector too. Its figures are in the results below.
 
 ## Clock crossings
 
@@ -89,7 +99,11 @@ In LOCKED a slip, or a window with a count off by 2 or more, is a loss of lock. 
 | fall_event (falling clk_ref) | slip logic (rising clk_ref) | same clock, half cycle | 5 ns |
 | align (rising clk_ref) | falling-edge sampler | same clock, half cycle | 5 ns |
 | rst_n | ref_reset_meta, div_reset_meta | asserted at once, released through two flops | recovery and removal on the synchronised resets |
-| rst_n | en, through fresh | en falls as rst_n rises | rst_n to the en gate faster than through the set of fresh |
+| rst_n | en_q (falling clk_ref) | asynchronous set, released at any phase | none, a late release moves the fall of en by a cycle |
+| ref_toggle, missing_seen | toggle_meta, seen_meta (div) | two flops | false path |
+| preset_q | armed_meta (div) | two flops | false path |
+| ref_missing (div) | missing_meta | two flops | false path |
+| ref_missing (div) | preset, irq | level, ORed with reference-domain flops | false path |
 
 ratio comes straight from the modulator's flops, with bit 0 from the falling edge of div.
 
@@ -114,14 +128,16 @@ The plusargs are +n=N, +f=F (the 16-bit code), +band=B and +record+PATH. The rat
 
 ## Verification
 
-The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with cocotb. Its edge cases drive `pll_ctrl_edges` with fixed div edge patterns. Its loop cases close pll_ctrl around the loop model (`model/loop.py`) with the typical parameters in `tests/cases/loop_params_tt.json`: the model's ref and div edges drive clk_ref and div, and band, preset, en and the next ratio go back to the model. A case that fails stays in the count as a miss. The bench also runs `tests/pll_ctrl_reset_tb.sv`, which counts unknown output bits during and after reset (reset_x). The loop cases hold rst_n low for 40 ns at power-up.
+The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with cocotb. Its edge cases drive `pll_ctrl_edges` with fixed div edge patterns. Its loop cases close pll_ctrl around the loop model (`model/loop.py`) with the typical parameters in `tests/cases/loop_params_tt.json`: the model's ref and div edges drive clk_ref and div, and band, preset, en and the next ratio go back to the model. A case that fails stays in the count as a miss. The loop cases hold rst_n low for 40 ns at power-up.
+
+The bench also runs the reset test, `tests/pll_ctrl_reset_tb.sv`. It looks at every output of pll_ctrl 17 times: before and after the reference starts in reset, 20 cycles after the release, during the band search with div running, and in a second reset. Each register is read over APB in both resets and after the release. Every field and every unlisted bit is compared with the reset column of the register table, and en, preset, sel_pll, locked, irq, band and pready are compared with their reset levels wherever the design holds them. band is not compared during the search, ratio is only checked for unknown bits, and STATUS.state must read OFF in reset and BIAS 20 cycles after the release. A bit counts once in reset_x (799 bits), either as unknown or as a mismatch.
 
 | Case | Checks |
 |---|---|
 | steady_lag, wander_across_falling_edge, lag_rests_across_falling_edge, wander_across_rising_edge, late_edge_undone | no slip flagged |
 | missing_edge, extra_edge | exactly one slip |
 | cold_start_0p8, cold_start_1p0, cold_start_1p2 | lock from reset, band allowed by the search, vctrl in 0.5 to 1.2 V, div at the reference rate, spine handed over at lock |
-| beyond_top_band | 1.35 GHz with every band lowered, where needed, until band 31 runs 10% below it at the preset (the model's oscillator keeps its end slope past the table): band 31, cal_fail, spine never handed over |
+| beyond_top_band | 1.2 GHz, the highest setting, with every band lowered until band 31 runs 10% below it at the preset: band 31, cal_fail, spine never handed over |
 | acquisition_timeout | div kept from the logic once preset is released: cal_fail 12 us later, preset held |
 | between_bands | target 70% of the way from one band to the next: the upper band is kept |
 | bottom_band_high | every band raised so that band 0 runs at 0.83125 GHz at the preset (count 266 at 0.8 GHz): band 0 kept, lock |
@@ -130,13 +146,21 @@ The logic bench (`benches/logic.py`, command bench `logic`) runs in Icarus with 
 | frequency_write_in_lock | 1.0 to 1.1 GHz: spine back on the reference, no lost, new lock |
 | fraction_to_integer | N = 8, F = 0.1 to N = 9, F = 0: ratio constant 9 after the new lock |
 | reset_in_lock | reset values at once, sel_pll at once, en high through the reset and low for two cycles after it, new lock at the reset setting |
+| loss_without_ctrl_write | one div edge withheld in lock with CTRL never written: a new lock, so auto_return comes from its reset value |
 | band_override | lock on the override band with the search skipped |
-| power_up_order | en high in reset, falling at its release and low for two cycles, preset held, sel_pll still |
+| power_up_order | en high in reset, falling at the first falling reference edge after its release and low for two cycles, preset held, sel_pll still |
 | disable_in_lock | CTRL.enable written 0 in lock: sel_pll falls first, en three cycles later and stays low, no irq, and after enable is written back a new lock with the bias wait |
 | loss_of_lock_clears_switch | div kept from the logic for good in lock: sel_pll within 60 ns, en three cycles after it and low for two, lost set |
 | below_bottom_band | every band raised so that band 0 runs 10% above 0.8 GHz at the preset (count 281.6): cal_fail on band 0 from the reach test, before 12 us from power-up and with preset never released |
 | force_ref_in_lock | force_ref set in lock: sel_pll falls, lock, preset and en stay, sel_pll rises again when force_ref is cleared |
-| lock_after_four_windows | band override at 1.0 GHz: lock four or five 64-cycle windows after the release of preset |
+| lock_after_four_windows | band override at 1.0 GHz: each window's count taken from the ref and div edge times (div edges between reference edges j - 66 and j - 2 for the window that ends at edge j) and compared with the RTL's, the settling windows named, and lock exactly at the end of the first run of four good windows |
+| bad_window_in_acquisition | one div edge withheld from the logic in the window after two good ones: that window reads 63 with a slip, and lock comes exactly at the end of the fourth good window after it |
+| wander_at_sampling_edge | 1.0345 GHz, div moved in the logic's view over 2 µs until its mean sits on the rising reference edge, then 16 windows: at least one window of 63 or 65, locked high before the first, lock, spine and irq held, every pair of windows within 127 to 129, no slip |
+| count_off_fast, count_off_slow | div one count a window fast or slow in the logic's view only, from a slow drift of its delay: no slip, no single window off by two, loss exactly at the end of the second window off by one |
+| two_counts_off | one window reads 63 and the next 66, so the pair sums to 129: loss exactly at the end of the window that reads 66, from the single-window test |
+| drift_to_loss_fast | in lock the band rises 0.25% per us and stops following vctrl 30 mV below its lock level: loss before the oscillator is 2.5% fast, with no slip |
+| bad_settings | in lock, FREQ written with N = 12 and F = 0x8000, 0xFFFF and 0x0001, N = 13, 14 and 15, N = 7 with F = 0xFFFF, N = 0, and LOOP with reach 0: rejected set and cleared by a write, FREQ and LOOP unchanged, no irq, lock, spine, preset and ratio kept; then N = 12 with F = 0 is taken and starts a search |
+| reference_stopped | clk_ref stopped for 3 us in lock, for the model too: preset and irq within 200 ns, spine and en held, the oscillator within 1% of its band's preset frequency at the end of the stop, then a new lock with ref_stopped and lost set, and irq low once both are cleared |
 | drift_to_loss | in lock the band falls 1% per us and cannot rise above its 1.2 V figure: loss of lock before the oscillator is 5% slow |
 | close_final_choice | the highest target, on a 0.1 MHz grid, at which the search's Python copy keeps band b: band b kept |
 | search_matches_model | 0.85, 1.03 and 1.17 GHz: band and cal_fail among the outcomes of the search's Python copy (`model/search.py`) |
