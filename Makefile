@@ -46,18 +46,28 @@ sizing: tables
 test: build
 	$(PY) -m pytest -q tests
 
+# signoff sim needs the drawn CML cell's GDS for every bench that holds the cell,
+# so each target that runs such a bench depends on layout.
 LOCK_RUN := build/signoff/pll.sim.lock/spec/lock/tt
+LOCK_PLOT := build/plots/lock_transient.png
 
-lock: build
+define lock-bench
 	signoff sim signoff/pll.toml lock --corner tt
-	$(PY) tools/plot_lock.py $(LOCK_RUN) build/plots/lock_transient.png
+	$(PY) tools/plot_lock.py $(LOCK_RUN) $(LOCK_PLOT)
+endef
 
-lock-plot: build/plots/lock_transient.png
+lock: build layout
+	$(lock-bench)
+
+$(LOCK_PLOT): | build layout
+	$(lock-bench)
+
+lock-plot: $(LOCK_PLOT)
 	cp $< doc/plots/lock_transient.png
 
 # The whole closed loop on transistors for 3 us takes about two hours of CPU,
 # so it stays out of CI and its result is recorded in doc/runs.
-lock-whole: build
+lock-whole: build layout
 	mkdir -p build/cfg doc/runs
 	sed -e 's#benches/lock.py"#benches/lock.py --whole"#' -e 's#^minutes = 60#minutes = 400#' signoff/pll.toml > build/cfg/lock_whole.toml
 	signoff sim build/cfg/lock_whole.toml lock --corner tt | tee build/cfg/lock_whole.log
@@ -66,14 +76,14 @@ lock-whole: build
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
 # About 2.5 hours of CPU, on two processes, recorded in doc/runs/crossings.txt.
-crossings: setup
+crossings: build layout
 	$(PY) tools/crossings.py --jobs 2
 
 # The model bench at tt writes the loop parameters that the logic bench reads.
 MODEL_CONFIG ?= signoff/pll.toml
 MODEL_RUN = build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model/spec/model/tt
 
-loop-params: build
+loop-params: build layout
 	-signoff sim $(MODEL_CONFIG) model --corner tt
 	$(PY) -c 'import json, subprocess, sys; \
 	data = json.load(open("$(MODEL_RUN)/params.json")); \
@@ -84,16 +94,22 @@ loop-params: build
 plots: loop-params
 	$(PY) tools/plot_tuning.py $(MODEL_RUN)/params.json doc/plots/tuning_curves.png
 
+# Run every configuration to its verdict, and fail if any of them failed.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: build layout
-	signoff run signoff/pll.toml
-	signoff run signoff/cml_div23.toml
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
 
 layout: build/gds/cml_div23.gds
 
-build/gds/cml_div23.gds: layout/cml_div23.py setup
+build/gds/cml_div23.gds: layout/cml_div23.py $(VENV)/.done
 	mkdir -p build/gds
 	$(PY) layout/cml_div23.py $@
 

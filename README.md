@@ -88,7 +88,7 @@ The project needs the tools of the SKY130 `chip` machine: ngspice 45 with XSPICE
 
 ## Use
 
-Two commands do everything on a fresh clone. Both make the Python environment in `.venv` and build the co-simulation files first.
+Two commands do everything on a fresh clone. Both make the Python environment in `.venv` and build the co-simulation files first, and every target that simulates the loop also draws the CML 2/3 cell (`make layout`) before its bench runs.
 
 | Command | What it does |
 |---|---|
