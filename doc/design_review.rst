@@ -310,3 +310,58 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
      - medium
      - Taken by the work on the output path that follows: the switch driven from the ring through cml2cmos at the top frequency.
      - The PLL side now runs at 1.236 GHz but is still an ideal pulse, which stands in ``signoff/pending``.
+
+Review of the loop on the extracted cell, the sequencing and the records
+------------------------------------------------------------------------
+
+The landing that put the extracted CML cell into the loop, mended the margin and the agreement measure and sequenced the switch from pll_ctrl was read again as a design review reads it. A clean-clone CI reproduced the README's figures, the loop's margin was recomputed from settled-oscillator runs, the ff lock run was read cycle by cycle, the drawn cell and the chain were rerun at crossings that CI does not cover, and ten new mutations of pll_ctrl went through the logic bench. N8 to N12 and N16 to N18, which concern the control logic and the fresh clone, are taken below. N1 to N7 and N13 to N15 are taken by the work on the cell on the ring's drive, the modulus at ss cold, the model on the loop's real oscillator and the records, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N8
+     - The loss-of-lock thresholds had no evidence behind them. Every locked case read exactly 64 in every window, because the bleed holds div 1.4 to 3.0 ns behind the reference, so a detector with no hysteresis or with its fast side at 67 passed all 32 cases.
+     - high
+     - Cases that put div on the sampling edge (63 and 65 expected, lock held), hold it one count off for two windows either way and two counts off in one window (loss), and drift the oscillator fast until lock drops.
+     - Logic cases wander_at_sampling_edge, count_off_fast, count_off_slow, two_counts_off and drift_to_loss_fast. The mutations no_hysteresis and fast_side_67 are among those rerun in doc/runs/logic-mutations.txt.
+   * - N9
+     - Lock after three windows passed, since the case accepted four or five, and a count of good windows kept over a bad one passed.
+     - medium
+     - The case takes each window's count from the edge times, names the settling windows and requires lock exactly at the end of the first run of four good windows. A second case withholds one div edge from the logic after two good windows.
+     - Logic cases lock_after_four_windows and bad_window_in_acquisition, and tests of the window count in tests/test_logic_windows.py. The mutations lock_three_windows and count_kept_over_bad_window in doc/runs/logic-mutations.txt.
+   * - N10
+     - Register reset values were unchecked. auto_return reset to 0 passed, the reset test counted unknown bits only, and irq was never checked.
+     - medium
+     - The reset test compares every register field and unlisted bit, in two resets and after the release, with the register table, and the defined output levels with their reset levels, irq among them. A loss-of-lock case never writes CTRL.
+     - Row logic_reset (reset_x counts unknown and mismatching bits, 799 in all) with tests of broken copies in tests/test_pll_ctrl.py, logic case loss_without_ctrl_write, and the mutation auto_return_reset_0.
+   * - N11
+     - en was a flop ANDed with a term of rst_n. With rst_n reaching the gate 450 ps after the flop's set, en dipped for 194 ps and the spine carried a 281.8 ps pulse at tt and 1.236 GHz.
+     - medium
+     - en is a flop on the falling reference edge with rst_n as its asynchronous set and no gate after it, so the flow needs no timing exception. It falls at the first falling reference edge after the release.
+     - SWITCH_N11
+   * - N12
+     - An out-of-range setting was accepted. N = 14 with the modulator's +2 wrapped the ratio to 0, and N = 12 with F = 0xFFFF asked for 1.3 GHz, where the low pulse at 52 % duty is about 369 ps against 375.
+     - medium
+     - FREQ is checked as a whole, N + F/65536 from 8.0 to 12.0, and LOOP's reach threshold must not be 0. A rejected write sets STATUS.rejected and nothing else. The port table states that rst_n must stay low for at least three reference cycles.
+     - Logic case bad_settings (eight FREQ values, N = 12 with F = 0x8000 among them, and a reach of 0, then N = 12 with F = 0 taken). The mutation twelve_any_fraction.
+   * - N16
+     - A steady error of one count a window kept lock. A slip needs both samplers within two cycles, and a window had to read 62 or 66, so a loop with vctrl at a rail counting 65 in every window stayed locked and selected.
+     - high
+     - Two windows in a row that sum to 130 or more, or 126 or less, drop lock. A single 63 or 65 stays wander.
+     - Logic cases count_off_fast and count_off_slow (loss exactly at the end of the second window off, no slip), wander_at_sampling_edge (no loss), drift_to_loss_fast, and the mutation no_pair_rule.
+   * - N17
+     - ``make lock`` on a fresh clone stopped after 13 s, because no target it depends on drew the CML cell, and CI called ``make layout`` apart.
+     - high
+     - Every target that simulates the loop depends on the drawn cell's GDS, and CI reaches the layout only through ``make signoff``.
+     - ``make lock`` on a fresh clone with an empty HOME drew the GDS and finished (doc/runs/make-lock-fresh-clone.txt). The clean-clone CI run.
+   * - N18
+     - A stopped reference went unseen. Every flop of the sequencer runs on clk_ref, so the logic froze in LOCKED with sel_pll high while the pump pulled vctrl to its floor.
+     - medium
+     - A watchdog in the div domain flags a reference missing for eight div edges once preset is released. It holds preset and raises irq with the spine kept on the PLL, and the reference domain takes the flag as a loss of lock when the reference returns (STATUS.ref_stopped).
+     - Logic case reference_stopped, model tests of a stopped reference, the mutation watchdog_no_preset, and the datasheet's start-up and loss-of-lock section.

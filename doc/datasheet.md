@@ -16,7 +16,20 @@ ravel-clk multiplies a 100 MHz reference to (N + F) × 100 MHz, N = 8 to 12, F a
 | sel_pll | in | 1 routes the PLL to the spine, 0 the reference |
 | clk_out | out | spine end, 1 pF |
 
-The control logic, pll_ctrl, drives en, the band, the ratio, preset and sel_pll. Its ports, registers with reset values, sequence and clock crossings are in `doc/pll_ctrl.md`. Out of reset it enables the loop and locks at 1 GHz with no software.
+The control logic, pll_ctrl, drives en, the band, the ratio, preset and sel_pll. Its registers with reset values, sequence and clock crossings are in `doc/pll_ctrl.md`. Out of reset it enables the loop and locks at 1 GHz with no software.
+
+## Ports of pll_ctrl
+
+| Port | Dir | Function |
+|---|---|---|
+| clk_ref | in | 100 MHz reference, the clock of the registers and the sequencer |
+| rst_n | in | asynchronous reset, low for at least three reference cycles, with clk_ref running. en stays high while rst_n is low, so that a reset in lock hands the spine to the reference before the oscillator stops |
+| psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | APB, clk_ref domain |
+| prdata[31:0], pready | out | APB read data, combinational from psel and paddr; pready tied high |
+| div | in | divided clock from pll_core |
+| en, band[4:0], preset, sel_pll, ratio[3:0] | out | to pll_core. en comes from a flop with an asynchronous set and no gate after it |
+| locked | out | high in lock |
+| irq | out | level interrupt, high while STATUS.lost or STATUS.ref_stopped is set or while the reference is missing, asynchronous to the interrupt controller's clock |
 
 ## Start-up and loss of lock
 
@@ -28,7 +41,9 @@ The control logic, pll_ctrl, drives en, the band, the ratio, preset and sel_pll.
 | acquisition and four 64-cycle lock windows | 2.6 µs and more | reference |
 | locked | | PLL |
 
-Lock from power-up takes at most 14.19 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus, clean-clone run of 64b086d). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 60 ns (logic bench, model). STATUS.lost and irq are set. en stays high for three reference cycles, so that the switch takes the reference first, and is then low for two, which clears the switch's PLL-side flops even if the oscillator has stopped. After the 1 µs bias wait, with auto_return, the sequence restarts at the band search. A disable (CTRL.enable written 0) and a reset hand over in the same order, and rst_n must be held low for at least three reference cycles. The register-level sequence is in `doc/pll_ctrl.md`. A write to FREQ restarts it with the spine on the reference.
+Lock from power-up takes at most 14.19 µs at 0.8, 1.0 and 1.2 GHz and at N = 8, F = 0.1 at tt, ss and ff (model bench, model with pll_ctrl in Icarus, clean-clone run of 64b086d). A slip or a lock window off by 2 or more asserts preset at once and hands the spine to the reference within 60 ns (logic bench, model). STATUS.lost and irq are set. en stays high for three reference cycles, so that the switch takes the reference first, and is then low for two, which clears the switch's PLL-side flops even if the oscillator has stopped. After the 1 µs bias wait, with auto_return, the sequence restarts at the band search. Two lock windows in a row whose counts sum to 130 or more, or 126 or less, also drop lock, which catches a steady error of one count a window, while a single window of 63 or 65 (div within an oscillator period of the sampling edge) is taken as wander. A disable (CTRL.enable written 0) and a reset hand over in the same order, and rst_n must be held low for at least three reference cycles. The register-level sequence is in `doc/pll_ctrl.md`. A write to FREQ restarts it with the spine on the reference. A setting outside 8.0 to 12.0 as a whole (N + F/65536, so N = 12 only with F = 0) is rejected: STATUS.rejected is set and the loop keeps its last good setting, its lock and the spine, with no interrupt.
+
+If the reference stops, the logic's reference-domain flops stop with it, and the spine stays on the PLL, since the reference has no clock to give. A watchdog on div raises irq and asserts preset after eight div periods without a reference edge, so the oscillator returns to its band's preset frequency instead of following the pump to its floor. When the reference returns, STATUS.ref_stopped and lost are set and the loop goes through the loss-of-lock sequence and locks again (logic bench, logic case reference_stopped, model with pll_ctrl in Icarus; figures in `doc/pll_ctrl.md`).
 
 ## Loop
 
