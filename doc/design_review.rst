@@ -314,7 +314,7 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
 Review of the loop on the extracted cell, the sequencing and the records
 ------------------------------------------------------------------------
 
-The landing that put the extracted CML cell into the loop, mended the margin and the agreement measure and sequenced the switch from pll_ctrl was read again as a design review reads it. A clean-clone CI reproduced the README's figures, the loop's margin was recomputed from settled-oscillator runs, the ff lock run was read cycle by cycle, the drawn cell and the chain were rerun at crossings that CI does not cover, and ten new mutations of pll_ctrl went through the logic bench. N8 to N12 and N16 to N18, which concern the control logic and the fresh clone, are taken below. N1 to N7 and N13 to N15 are taken by the work on the cell on the ring's drive, the modulus at ss cold, the model on the loop's real oscillator and the records, and stand in ``signoff/pending`` until then.
+The landing that put the extracted CML cell into the loop, mended the margin and the agreement measure and sequenced the switch from pll_ctrl was read again as a design review reads it. A clean-clone CI reproduced the README's figures, the loop's margin was recomputed from settled-oscillator runs, the ff lock run was read cycle by cycle, the drawn cell and the chain were rerun at crossings that CI does not cover, and ten new mutations of pll_ctrl went through the logic bench. N8 to N12 and N16 to N18, which concern the control logic and the fresh clone, are taken below. N1 to N7 and N13 to N15 are taken by the work on the cell on the ring's drive, the modulus at ss cold, the model on the loop's real oscillator and the records. Those with a figure stand in ``signoff/pending`` until then (lock_model_delay, chain_modulus_setup_ss_cold, crossing_chain_clamp_lane, cml_ring_drive and broken_case_pump_noise).
 
 .. list-table::
    :header-rows: 1
