@@ -55,11 +55,11 @@ async def check_locked_loop(dut, closed, apb):
     return status, vctrl
 
 
-async def locked_at(dut, target_hz):
+async def locked_at(dut, target_hz, div_offset=None):
     """Power-up at target_hz with the typical parameters, held in lock for 2 us."""
     params = load_params()
     n, code = setting(target_hz, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code)
+    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
     await acquire(dut, closed, apb)
     await check_locked_loop(dut, closed, apb)
     return params, closed, apb
@@ -609,11 +609,7 @@ async def wander_at_sampling_edge(dut):
     def div_offset(time):
         return offset["shift"] * min(1.0, max(0.0, (time - offset["start"]) / offset["ramp"]))
 
-    params = load_params()
-    n, code = setting(target_hz, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, target_hz, div_offset)
 
     now = closed.now()
     lags = []
@@ -663,11 +659,7 @@ async def steady_count_off(dut, name, fast):
         moved = (time - drift["start"]) / 64
         return max(0.0, base - moved) if fast else base + moved
 
-    params = load_params()
-    n, code = setting(1.0e9, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, 1.0e9, div_offset)
 
     drift["start"] = closed.loop.t + REF_S
     start = closed.now()
@@ -717,11 +709,7 @@ async def two_counts_off(dut):
         down = min(1.0, max(0.0, (time - ramps["second"]) / ramps["length"]))
         return base + 10e-9 * up - 20e-9 * down
 
-    params = load_params()
-    n, code = setting(1.0e9, params.fref_hz)
-    closed, apb = await power_up(dut, params, n, code, div_offset=div_offset)
-    await acquire(dut, closed, apb)
-    await check_locked_loop(dut, closed, apb)
+    _, closed, apb = await locked_at(dut, 1.0e9, div_offset)
 
     count_then = len(closed.windows)
     found = await wait_until(dut, closed, lambda: len(closed.windows) > count_then, closed.now() * 1e6 + 1,
