@@ -363,5 +363,5 @@ The landing that put the extracted CML cell into the loop, mended the margin and
    * - N18
      - A stopped reference went unseen. Every flop of the sequencer runs on clk_ref, so the logic froze in LOCKED with sel_pll high while the pump pulled vctrl to its floor.
      - medium
-     - A watchdog in the div domain flags a reference missing for eight div edges once preset is released. It holds preset and raises irq with the spine kept on the PLL, and the reference domain takes the flag as a loss of lock when the reference returns (STATUS.ref_stopped).
+     - A watchdog in the div domain flags a reference missing for eight div edges in lock. It holds preset and raises irq with the spine kept on the PLL, and the reference domain takes the flag as a loss of lock when the reference returns (STATUS.ref_stopped).
      - Logic case reference_stopped, model tests of a stopped reference, the mutation watchdog_no_preset, and the datasheet's start-up and loss-of-lock section.

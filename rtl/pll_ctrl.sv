@@ -323,7 +323,7 @@ module pll_ctrl (
         // The watchdog's flag arrives once the reference is back. Every
         // count and window since the stop is void, so the loop goes the way
         // of a loss of lock.
-        if (ref_returned && (state == ACQUIRE || state == LOCKED)) begin
+        if (ref_returned && state == LOCKED) begin
             lose_lock  = 1'b1;
             state_next = HANDOVER;
             fail_now   = 1'b0;
@@ -539,10 +539,12 @@ module pll_ctrl (
     // REFERENCE WATCHDOG
     // Every flop of the sequencer runs on clk_ref, so a stopped reference is
     // seen from the div domain. ref_toggle moves at every reference edge, and
-    // once preset is released div runs near the reference rate, so eight div
-    // edges without a move mean the reference has stopped. ref_missing then
-    // holds preset and the spine stays on the PLL. The flag stays up until
-    // the reference domain has taken it, which is a loss of lock there.
+    // in lock div runs at the reference rate, so eight div edges without a
+    // move mean the reference has stopped. Outside lock div can run at half
+    // the reference rate or less, where the toggle could look still, so the
+    // watchdog is armed in lock alone. ref_missing then holds preset and the
+    // spine stays on the PLL. The flag stays up until the reference domain
+    // has taken it, which is a loss of lock there.
     localparam logic [3:0] QUIET_EDGES = 4'd8;
 
     logic       ref_toggle;
@@ -583,7 +585,7 @@ module pll_ctrl (
             toggle_meta <= ref_toggle;
             toggle_div  <= toggle_meta;
             toggle_last <= toggle_div;
-            armed_meta  <= !preset_q;
+            armed_meta  <= locked_q;
             armed       <= armed_meta;
             seen_meta   <= missing_seen;
             seen_div    <= seen_meta;

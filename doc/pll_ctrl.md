@@ -85,7 +85,7 @@ In LOCKED a slip, a window with a count off by 2 or more, or two windows in a ro
 
 ## Stopped reference
 
-Every flop of the sequencer and the lock detector runs on clk_ref, so a reference that stops freezes them in LOCKED with sel_pll high. The phase detector then latches DN at the next div edge and the pump pulls vctrl toward its floor. The watchdog sees this from the div domain. A reference-domain flop toggles at every reference edge, and once preset is released (ACQUIRE and LOCKED) eight div edges without a change of its synchronised copy raise ref_missing. ref_missing holds preset, so the ring returns to its band's preset frequency, and raises irq. The spine stays on the PLL, because the reference has no clock to give. ref_missing stays high until the reference domain has taken it, two cycles after the reference returns, which is a loss of lock there. STATUS.ref_stopped and lost are set and the sequence goes through the hand-over, the bias wait and, with auto_return, a new search, as after any loss of lock.
+Every flop of the sequencer and the lock detector runs on clk_ref, so a reference that stops freezes them in LOCKED with sel_pll high. The phase detector then latches DN at the next div edge and the pump pulls vctrl toward its floor. The watchdog sees this from the div domain. A reference-domain flop toggles at every reference edge, and in lock eight div edges without a change of its synchronised copy raise ref_missing. The watchdog is armed in lock alone, because outside it div can run at half the reference rate or less, where the sampled toggle could look still. ref_missing holds preset, so the ring returns to its band's preset frequency, and raises irq. The spine stays on the PLL, because the reference has no clock to give. ref_missing stays high until the reference domain has taken it, two cycles after the reference returns, which is a loss of lock there. STATUS.ref_stopped and lost are set and the sequence goes through the hand-over, the bias wait and, with auto_return, a new search, as after any loss of lock.
 
 The logic case reference_stopped stops the reference for 3 µs in lock at 1.0 GHz, for the model's phase detector too. Its figures are in the results below.
 
@@ -101,7 +101,7 @@ The logic case reference_stopped stops the reference for 3 µs in lock at 1.0 GH
 | rst_n | ref_reset_meta, div_reset_meta | asserted at once, released through two flops | recovery and removal on the synchronised resets |
 | rst_n | en_q (falling clk_ref) | asynchronous set, released at any phase | none, a late release moves the fall of en by a cycle |
 | ref_toggle, missing_seen | toggle_meta, seen_meta (div) | two flops | false path |
-| preset_q | armed_meta (div) | two flops | false path |
+| locked_q | armed_meta (div) | two flops | false path |
 | ref_missing (div) | missing_meta | two flops | false path |
 | ref_missing (div) | preset, irq | level, ORed with reference-domain flops | false path |
 
