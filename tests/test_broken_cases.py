@@ -1,4 +1,4 @@
-"""The planted broken cases in tests/cases/broken must still apply to the tree.
+"""The planted broken cases, mutations and faults must still apply to the tree.
 
 Each is run by hand on a copy and recorded in doc/runs; a patch whose context
 has drifted can no longer reproduce its record. git apply --check refuses a
@@ -12,6 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests/cases/broken").glob("*.patch"))
+MUTATIONS = sorted((ROOT / "tests/cases/mutations").glob("*.patch"))
+FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
 
 
 def check(patch, cwd=ROOT):
@@ -24,8 +26,20 @@ def test_there_are_broken_cases():
     assert len(CASES) >= 10
 
 
+def test_there_are_mutations_and_faults():
+    assert len(MUTATIONS) >= 19
+    assert len(FAULTS) >= 4
+
+
 @pytest.mark.parametrize("patch", CASES, ids=lambda p: p.stem)
 def test_broken_case_says_what_it_is_and_applies(patch):
+    assert patch.read_text().startswith("Deliberate test bug")
+    done = check(patch)
+    assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("patch", MUTATIONS + FAULTS, ids=lambda p: f"{p.parent.name}/{p.stem}")
+def test_mutation_or_fault_says_what_it_is_and_applies(patch):
     assert patch.read_text().startswith("Deliberate test bug")
     done = check(patch)
     assert done.returncode == 0, done.stderr
