@@ -575,6 +575,8 @@ async def bad_window_in_acquisition(dut):
             break
         good_before += 1
     check(good_before >= 2, f"only {good_before} good windows before the bad one")
+    check(bad[-1] + LOCK_WINDOWS < len(ends) and ends[bad[-1] + LOCK_WINDOWS] <= len(closed.ref_times) - 1,
+          f"lock at {closed.lock_rises[0] * 1e6:.4f} us, before four good windows after the bad one")
     lock_edge = ends[bad[-1] + LOCK_WINDOWS]
     check(edge_time_matches(closed, closed.lock_rises[0], lock_edge),
           f"lock at {closed.lock_rises[0] * 1e6:.4f} us, expected four good windows after the bad one, "
