@@ -14,7 +14,7 @@ rref sref clk_ref 500
 
 * CONTROL
 * en is low until 50 ns, so only the asynchronous clear can let the reference in.
-* sel starts on the reference and toggles every 40.25 ns from 60 ns on, 41 times.
+* sel starts on the reference and toggles every 40.25 ns from 60 ns to the end, 51 times.
 * A toggle pair takes 80.5 ns, so each direction steps 0.5 ns against the
 * reference and 0.21 of a cycle against the PLL, through 20 phases or more.
 vsel ssel vss pulse(0 {vdd} 60n 100p 100p {tstep-100p} {2*tstep})
@@ -39,8 +39,9 @@ xload arr vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ array, 1 pF at 2 fF/um2
 * pll_ctrl runs in Icarus (rtl/pll_ctrl_switch_cosim.sv) from the deck's own
 * reference, a div at the reference rate and a reset of three reference
 * cycles, and drives en and sel_pll through kit buffers. After power-up it
-* holds lock while the PLL clock stops from 150 to 400 ns and div from 150 to 400 ns, and
-* then goes through ten disables in lock, 12 reference cycles apart.
+* holds lock while the PLL clock stops from 150 to 400 ns and div from 150 to 400 ns,
+* then goes through ten disables in lock, 12 reference cycles apart, and five
+* resets in lock, 10 reference cycles apart.
 .param tstop={50.3n+123*tpll+0.75*tpll} tstart={50.3n+432*tpll}
 vpllb spllb_free vss pulse(0 {vdd} 50.3n {tedge} {tedge} {tpll/2-tedge} {tpll})
 vpllc spllb_late vss pulse(0 {vdd} {tstart} {tedge} {tedge} {tpll/2-tedge} {tpll})
@@ -49,7 +50,22 @@ rpllb spllb clk_pllb 500
 vdivb sdivb_free vss pulse(0 {vdd} 4n 100p 100p 3n {tref})
 bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-400n))
 rdivb sdivb divb 500
-vrstb srstb vss pwl(0 0 25n 0 25.1n {vdd})
+* The resets in lock come from this source and not from the shell, so that
+* each falls at an exact phase of the ideal PLL clock, which the shell never
+* sees. Each falls 33 to 34 ns after the shell forces LOCKED, about 11 ns after
+* the spine end has taken the PLL clock, at 0.1, 0.3, 0.5, 0.7 and 0.9 of a PLL
+* period after the start of a PLL rise. It is held low for three reference
+* cycles and released about 1.5 ns before a rising reference edge, so that the
+* bias wait and the next forced lock come 10 reference cycles after the last.
+.param treset = 30n
+.param treset0={50.3n+1990.1*tpll} treset1={50.3n+2114.3*tpll} treset2={50.3n+2237.5*tpll}
+.param treset3={50.3n+2361.7*tpll} treset4={50.3n+2484.9*tpll}
+vrstb srstb vss pwl(0 0 25n 0 25.1n {vdd}
++ {treset0} {vdd} {treset0+100p} 0 {treset0+treset} 0 {treset0+treset+100p} {vdd}
++ {treset1} {vdd} {treset1+100p} 0 {treset1+treset} 0 {treset1+treset+100p} {vdd}
++ {treset2} {vdd} {treset2+100p} 0 {treset2+treset} 0 {treset2+treset+100p} {vdd}
++ {treset3} {vdd} {treset3+100p} 0 {treset3+treset} 0 {treset3+treset+100p} {vdd}
++ {treset4} {vdd} {treset4+100p} 0 {treset4+treset} 0 {treset4+treset+100p} {vdd})
 arefin [clk_ref] [ref_d] logic_in
 adivin [divb] [div_d] logic_in
 arstin [srstb] [rst_d] logic_in
@@ -85,10 +101,11 @@ option method=trap
 * and saves 12 to 19 % of the CPU time. The step ceiling stays at 12 ps. The
 * bridges to pll_ctrl take their inputs at time points, so an en fall moves by
 * up to a step, and with 24 ps steps two of the ten disable phases came within
-* 0.02 of a PLL period of each other.
+* 0.02 of a PLL period of each other. The run ends 8 ns after en falls at the
+* release of the last reset.
 option bypass=1
-tran 10p 1710n 0 12p
-wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)
+tran 10p 2105n 0 12p
+wrdata spine_end.txt v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref) v(srstb)
 
 let half = v(vdd_sp)[0]/2
 set h = $&half

@@ -12,6 +12,11 @@ PHASE_APART = 0.02                  # en falls closer than this, in PLL periods,
 MIN_PHASES = 10
 STOP_GAP = 10                       # PLL periods without a rise that mark the stopped clock
 REF_TO_SPINE = 2e-9                 # a spine edge this soon after a reference edge is the reference's
+REF_GAP = 4e-9                      # and it ends a gap this long, which no PLL pulse leaves
+RESET_PHASES = 5
+RESET_CYCLES = 3                    # reference cycles that a reset must be held low
+LOCK_RISES = 3                      # spine rises in the last four PLL periods before a reset in lock
+EN_AFTER_RELEASE = 20e-9            # en falls this soon after a reset's release belong to the reset
 
 
 class DataError(Exception):
@@ -171,6 +176,18 @@ def distinct_phases(phases):
     return count
 
 
+def reset_spans(time, rst, level):
+    """Fall and release of every reset after power-up, which starts low."""
+    releases = rises(time, rst, level)
+    spans = []
+    for fall in falls(time, rst, level):
+        later = releases[releases > fall]
+        if len(later) == 0:
+            raise DataError(f"reset at {fall * 1e9:.3f} ns is never released")
+        spans.append((fall, later[0]))
+    return spans
+
+
 def evaluate_logic(table):
     time = column(table, "time")
     out = column(table, "v(arrb)")
@@ -178,6 +195,7 @@ def evaluate_logic(table):
     en = column(table, "v(enb)")
     pll = column(table, "v(clk_pllb)")
     ref = column(table, "v(clk_ref)")
+    rst = column(table, "v(srstb)")
     level = 0.5 * float(np.median(column(table, "v(vdd_sp)")))
 
     out_rises = rises(time, out, level)
@@ -199,7 +217,10 @@ def evaluate_logic(table):
                 and np.any((ref_rises < t) & (ref_rises > t - REF_TO_SPINE))]
     stopped_ns = ((from_ref[0] if from_ref else time[-1]) - stop) * 1e9
 
-    phases = disable_phases(falls(time, en, level), pll_rises, period)
+    en_falls = falls(time, en, level)
+    for fall, release in reset_spans(time, rst, level):
+        en_falls = en_falls[(en_falls < fall) | (en_falls > release + EN_AFTER_RELEASE)]
+    phases = disable_phases(en_falls, pll_rises, period)
     distinct = distinct_phases(phases)
     if distinct < MIN_PHASES:
         raise DataError(f"en fell at {distinct} phases of the PLL clock, fewer than {MIN_PHASES}")
@@ -211,12 +232,81 @@ def evaluate_logic(table):
     }
 
 
+# RESETS IN LOCK
+def reference_on(out_rises, ref_rises, after):
+    """First spine rise after a gap that a reference rise has just led."""
+    for index in np.nonzero(out_rises > after)[0]:
+        instant = out_rises[index]
+        led = np.any((ref_rises < instant) & (ref_rises > instant - REF_TO_SPINE))
+        if led and index > 0 and instant - out_rises[index - 1] > REF_GAP:
+            return instant
+    return None
+
+
+def evaluate_resets(table):
+    time = column(table, "time")
+    out = column(table, "v(arrb)")
+    sel = column(table, "v(selb)")
+    pll = column(table, "v(clk_pllb)")
+    ref = column(table, "v(clk_ref)")
+    rst = column(table, "v(srstb)")
+    level = 0.5 * float(np.median(column(table, "v(vdd_sp)")))
+
+    spans = reset_spans(time, rst, level)
+    if not spans:
+        raise DataError("no reset in lock")
+    pll_rises = rises(time, pll, level)
+    if len(pll_rises) < 3:
+        raise DataError("the PLL clock of the switch under pll_ctrl does not run")
+    period = float(np.median(np.diff(pll_rises)))
+    out_rises = rises(time, out, level)
+    ref_rises = rises(time, ref, level)
+    if len(ref_rises) < 3:
+        raise DataError("the reference does not run")
+    ref_period = float(np.median(np.diff(ref_rises)))
+    pulse_list = pulses(time, out, level)
+
+    widths = []
+    phases = []
+    for fall, release in spans:
+        where = f"reset at {fall * 1e9:.3f} ns"
+        if release - fall < 0.99 * RESET_CYCLES * ref_period:
+            raise DataError(f"{where}: held low {(release - fall) * 1e9:.2f} ns, "
+                            f"less than {RESET_CYCLES} reference cycles")
+        if np.interp(fall - 1e-9, time, sel) < level:
+            raise DataError(f"{where}: sel_pll already low")
+        recent = np.count_nonzero((out_rises > fall - 4 * period) & (out_rises < fall))
+        if recent < LOCK_RISES:
+            raise DataError(f"{where}: the spine end does not carry the PLL clock")
+        phase = disable_phases([fall], pll_rises, period)
+        if not phase:
+            raise DataError(f"{where}: the PLL clock is not running")
+        phases += phase
+        on = reference_on(out_rises, ref_rises, fall)
+        if on is None:
+            raise DataError(f"{where}: the reference never reaches the spine end")
+        window = [width for start, width, _ in pulse_list if start + width > fall and start < on]
+        if not window:
+            raise DataError(f"{where}: no complete pulse")
+        widths.append(min(window))
+
+    distinct = distinct_phases(phases)
+    if distinct < RESET_PHASES:
+        raise DataError(f"reset fell at {distinct} phases of the PLL clock, fewer than {RESET_PHASES}")
+    return {
+        "reset_min_pulse_ps": min(widths) * 1e12,
+        "resets": len(spans),
+        "reset_phases": distinct,
+    }
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         table = load(os.path.join(folder, DATA_FILE))
         figures = evaluate(table)
         logic = evaluate_logic(table)
+        resets = evaluate_resets(table)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -228,6 +318,9 @@ def main(argv):
     print(f"logic_pulses = {logic['logic_pulses']}")
     print(f"disable_phases = {logic['disable_phases']}")
     print(f"stopped_ref_ns = {logic['stopped_ref_ns']:.2f}")
+    print(f"reset_min_pulse_ps = {resets['reset_min_pulse_ps']:.2f}")
+    print(f"resets = {resets['resets']}")
+    print(f"reset_phases = {resets['reset_phases']}")
     return 0
 
 

@@ -1,4 +1,4 @@
-// Co-simulation shell that runs pll_ctrl through power-up, repeated disables in lock and a stopped clock for the switch bench.
+// Co-simulation shell that runs pll_ctrl through power-up, a stopped clock, repeated disables and resets in lock for the switch bench.
 
 `timescale 1ps/1fs
 
@@ -21,6 +21,7 @@ module pll_ctrl_switch_cosim (
     logic        psel, penable, pwrite;
     logic [31:0] pwdata;
     logic        en, sel_pll, preset, locked;
+    logic        was_locked = 1'b0;         // state at the last reference edge
 
     // The deck's bridges start at 0 and follow only changes, and until the
     // deck's first inputs reach the logic its outputs are unknown. en leaves
@@ -81,10 +82,15 @@ module pll_ctrl_switch_cosim (
         $display("pll_ctrl_switch_cosim lock at %.3f ns", $realtime / 1000.0);
     endtask
 
+    always @(posedge clk_ref)
+        was_locked <= core.state == core.LOCKED;
+
     // SEQUENCE
     // Power-up runs from the deck's reset until the bias wait. The first lock
     // is held until the deck stops div, and the logic's own loss of lock
     // follows. Each round then starts in lock, disables and enables again.
+    // After the last round LOCKED is forced at every bias wait, and the deck's
+    // rst_n pulses find the logic in lock.
     initial begin
         @(posedge rst_n);
         wait (core.state == core.BIAS);
@@ -102,6 +108,17 @@ module pll_ctrl_switch_cosim (
             repeat (ROUND_CYCLES - ENABLE_AT) @(posedge clk_ref);
             if (core.state != core.BIAS)
                 $fatal(1, "pll_ctrl_switch_cosim round %0d: state %0d, not BIAS", round, core.state);
+        end
+
+        // RESETS IN LOCK
+        forever begin
+            enter_lock();
+            @(negedge rst_n);
+            if (!was_locked)
+                $fatal(1, "pll_ctrl_switch_cosim reset at %.3f ns out of lock", $realtime / 1000.0);
+            $display("pll_ctrl_switch_cosim reset in lock at %.3f ns", $realtime / 1000.0);
+            @(posedge rst_n);
+            wait (core.state == core.BIAS);
         end
     end
 

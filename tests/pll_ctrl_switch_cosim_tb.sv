@@ -32,9 +32,16 @@ module pll_ctrl_switch_cosim_tb;
         end
     end
 
+    // power-up reset, then five resets in lock of 30 ns at the deck's times
+    int reset_at [5] = '{1660463, 1760949, 1860625, 1961111, 2060787};
+
     initial begin
         #25000 rst_n = 1'b1;
-        #1700000 $finish;
+        foreach (reset_at[k]) begin
+            #(reset_at[k] - $realtime) rst_n = 1'b0;
+            #30000 rst_n = 1'b1;
+        end
+        #15000 $finish;
     end
 
     // OUTPUT CHANGES

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -220,11 +221,21 @@ def test_switch_shell_order(tmp_path):
                if "x" not in en + sel]
     en_falls = [time for (time, en, _), (_, last, _) in zip(changes[1:], changes) if last == 1 and en == 0]
     sel_falls = [time for (time, _, sel), (_, _, last) in zip(changes[1:], changes) if last == 1 and sel == 0]
-    # power-up: en falls as reset is released at 25 ns
-    assert en_falls[0] == pytest.approx(25.0, abs=0.01)
-    # the stopped clock and ten disables: en three cycles after each fall of sel_pll
-    assert len(sel_falls) == 11
-    assert len(en_falls) == 12
-    for sel_fall, en_fall in zip(sel_falls, en_falls[1:]):
-        assert en_fall - sel_fall == pytest.approx(30.0, abs=0.01)
+    # power-up: en falls at the first falling reference edge after the release at 25 ns
+    assert en_falls[0] == pytest.approx(27.0, abs=0.01)
+    # the stopped clock and ten disables: en at the falling edge three cycles after each fall of sel_pll
+    assert len(sel_falls) == 16
+    assert len(en_falls) == 17
+    for sel_fall, en_fall in zip(sel_falls[:11], en_falls[1:12]):
+        assert en_fall - sel_fall == pytest.approx(35.0, abs=0.01)
     assert sel_falls[0] == pytest.approx(202.0, abs=0.1)
+    # five resets in lock: sel_pll falls at once, en stays high for the 30 ns
+    # and falls at the first falling reference edge after the release
+    resets = [float(time) for time in re.findall(r"^pll_ctrl_switch_cosim reset in lock at ([\d.]+) ns$",
+                                                    done.stdout, re.M)]
+    assert resets == pytest.approx([1660.463, 1760.949, 1860.625, 1961.111, 2060.787], abs=0.001)
+    assert sel_falls[11:] == pytest.approx(resets, abs=0.001)
+    for reset, en_fall in zip(resets, en_falls[12:]):
+        assert en_fall == pytest.approx(7.0 + 10.0 * math.ceil((reset + 30.0 - 7.0) / 10.0), abs=0.01)
+    # a forced lock after power-up, one for each disable and one before each reset
+    assert len(re.findall(r"^pll_ctrl_switch_cosim lock at", done.stdout, re.M)) == 1 + 10 + 5

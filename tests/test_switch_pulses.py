@@ -37,13 +37,15 @@ def clock_edges(period, start, stop, high=None):
     return edges
 
 
+LOGIC_COLUMNS = ("v(arrb)", "v(selb)", "v(enb)", "v(clk_pllb)", "v(clk_ref)", "v(srstb)")
+
+
 def write_table(path, time, arr, sel, supply=VDD, logic=None):
     logic = logic or logic_run()
     with open(path, "w") as handle:
-        handle.write(" time v(arr) v(sel) v(vdd_sp) v(arrb) v(selb) v(enb) v(clk_pllb) v(clk_ref)\n")
+        handle.write(" time v(arr) v(sel) v(vdd_sp) " + " ".join(LOGIC_COLUMNS) + "\n")
         columns = [time, arr, sel, np.full_like(time, supply)]
-        columns += [np.interp(time, logic["time"], logic[name])
-                    for name in ("v(arrb)", "v(selb)", "v(enb)", "v(clk_pllb)", "v(clk_ref)")]
+        columns += [np.interp(time, logic["time"], logic[name]) for name in LOGIC_COLUMNS]
         for row in zip(*columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
@@ -51,22 +53,39 @@ def write_table(path, time, arr, sel, supply=VDD, logic=None):
 # SWITCH UNDER PLL_CTRL
 PLL_PERIOD = 0.8e-9
 STOP_LAST_RISE = 60e-9 + 0.1e-9      # last PLL rise before the stop
+RESET_START = 200e-9
+RESET_ROUND = 70e-9
+RESET_AT = 10e-9                     # from the start of a round to the PLL rise before the reset
+RESET_PHASES = (0.1, 0.3, 0.5, 0.7, 0.9)
 
 
-def logic_run(short_pulse=False, phases=10, no_reference=False, sel_low_at_stop=False):
-    """Reference from 2 ns, a PLL clock stopped after 60.1 ns, ten en falls at known phases.
+def logic_run(short_pulse=False, phases=10, no_reference=False, sel_low_at_stop=False,
+              reset_phases=RESET_PHASES, cut=None, hold=30e-9, dips=False, released=True,
+              unlocked_round=None, late_pll_round=None, reference_rounds=None):
+    """Reference from 2 ns, a PLL clock stopped after 60.1 ns, ten en falls at known phases, resets in lock.
 
     The spine end carries the reference from 12 ns, the PLL clock from 30 ns
-    to its stop, and the reference again from the rise at 92 ns.
+    to its stop, and the reference again from the rise at 92 ns. From 200 ns
+    each round of 70 ns carries the PLL clock, falls into a reset at the given
+    phase 10 ns into the round, and carries the reference from the first
+    reference rise 15 ns after the reset. cut maps a round to (kind, width):
+    "after" makes the first PLL pulse after the reset that wide and the last,
+    "straddle" does the same to the pulse in progress at the reset, "before"
+    shortens a pulse 3 ns before the reset, and "reference" adds a pulse 7 ns
+    after the reference is back. "pair" takes two widths, a high and the low
+    after it, that start at the first PLL rise after the reset.
     """
-    stop = 200e-9
+    stop = RESET_START + len(reset_phases) * RESET_ROUND
+    cut = cut or {}
     ref_edges = clock_edges(10e-9, 2e-9, stop)
+    ref_rises = np.array(ref_edges[::2])
     pll_edges = clock_edges(PLL_PERIOD, 20.1e-9, STOP_LAST_RISE + 0.85e-9)
     pll_edges += clock_edges(PLL_PERIOD, 100.1e-9, stop)
+    pll_rises = np.array(clock_edges(PLL_PERIOD, 100.1e-9, stop)[::2])
     out_edges = clock_edges(10e-9, 12e-9, 30e-9)
     out_edges += [t for t in clock_edges(PLL_PERIOD, 20.1e-9, STOP_LAST_RISE + 0.85e-9) if t > 30.5e-9]
     if not no_reference:
-        out_edges += clock_edges(10e-9, 92e-9, stop)
+        out_edges += clock_edges(10e-9, 92e-9, RESET_START - 3e-9)
     if short_pulse:
         out_edges = sorted(out_edges + [65e-9, 65.3e-9])
     en_edges = []
@@ -74,12 +93,52 @@ def logic_run(short_pulse=False, phases=10, no_reference=False, sel_low_at_stop=
         fall = 100.1e-9 + 8 * k * PLL_PERIOD + (k / phases) * PLL_PERIOD + 0.02e-9
         en_edges += [fall, fall + 2e-9]
     sel_edges = [25e-9, 80e-9] if not sel_low_at_stop else [25e-9, 55e-9]
+    rst_edges = [5e-9]
+
+    for k, phase in enumerate(reset_phases):
+        base = RESET_START + k * RESET_ROUND
+        reset = pll_rises[pll_rises >= base + RESET_AT][0] + phase * PLL_PERIOD
+        kind, width = cut.get(k, (None, None))
+        first = reset - 1.5e-9 if k == late_pll_round else base + 1e-9
+        rises = pll_rises[(pll_rises >= first) & (pll_rises <= reset + 1e-9)]
+        if kind in ("after", "pair"):
+            rises = pll_rises[(pll_rises >= first) & (pll_rises <= reset + PLL_PERIOD)]
+        for rise in rises:
+            high = PLL_PERIOD / 2
+            if kind == "after" and rise == rises[-1]:
+                high = width
+            if kind == "straddle" and rise < reset < rise + high:
+                high = width
+            if kind == "before" and reset - 3.4e-9 < rise < reset - 2.6e-9:
+                high = width
+            if kind == "pair" and rise == rises[-1]:
+                out_edges += [rise, rise + width[0], rise + sum(width), rise + sum(width) + PLL_PERIOD / 2]
+                break
+            out_edges += [rise, rise + high]
+            if kind == "straddle" and high == width:
+                break
+        if reference_rounds is None or k in reference_rounds:
+            following = ref_rises[(ref_rises >= reset + 15e-9) & (ref_rises + 6e-9 < base + RESET_ROUND - 1e-9)]
+            on = following[0] + 0.4e-9
+            for rise in following:
+                out_edges += [rise + 0.4e-9, rise + 5.4e-9]
+            if kind == "reference":
+                out_edges += [on + 7e-9, on + 7e-9 + width]
+        if k != unlocked_round:
+            sel_edges += [base + 0.5e-9, reset + 0.3e-9]
+        release = reset + hold
+        rst_edges += [reset] + ([release] if released or k < len(reset_phases) - 1 else [])
+        if dips:
+            en_edges += [reset + 0.3e-9, reset + 0.75e-9]
+        en_edges += [release + 6.3e-9, base + RESET_ROUND - 3e-9]
+
     run = {}
-    run["time"], run["v(arrb)"] = trapezoid(out_edges, stop)
+    run["time"], run["v(arrb)"] = trapezoid(sorted(out_edges), stop)
     _, run["v(selb)"] = trapezoid(sel_edges, stop)
     _, run["v(enb)"] = trapezoid(en_edges, stop, start_high=True)
     _, run["v(clk_pllb)"] = trapezoid(pll_edges, stop)
     _, run["v(clk_ref)"] = trapezoid(ref_edges, stop)
+    _, run["v(srstb)"] = trapezoid(rst_edges, stop)
     run["v(vdd_sp)"] = np.full_like(run["time"], VDD)
     return run
 
@@ -91,6 +150,12 @@ def test_logic_known_run():
     assert figures["disable_phases"] == 10
     # the shortest pulse is the reference's 5 ns before the PLL takes over at 30.5 ns
     assert figures["logic_min_pulse_ps"] == pytest.approx(400.0, abs=1)
+
+
+def test_logic_en_falls_of_resets_left_out():
+    # en falls after each release, and with dips at each reset too, all with the PLL clock running
+    for dips in (False, True):
+        assert sp.evaluate_logic(logic_run(dips=dips))["disable_phases"] == 10
 
 
 def test_logic_short_pulse_caught():
@@ -180,7 +245,7 @@ def test_no_pulse_fails():
 # WHOLE FILE
 def handover_run(break_one=False):
     """Select toggles every 40 ns, the spine end follows after 30 ns."""
-    stop = 200e-9
+    stop = RESET_START + len(RESET_PHASES) * RESET_ROUND
     sel_edges = [20e-9, 60e-9, 100e-9, 140e-9]
     out_edges = clock_edges(10e-9, 2e-9, 50e-9)
     out_edges += clock_edges(0.82e-9, 50e-9, 90e-9)
@@ -252,3 +317,98 @@ def test_missing_column_fails(tmp_path):
     path.write_text(" time v(out)\n0 0\n1e-9 1.8\n2e-9 0\n")
     with pytest.raises(sp.DataError):
         sp.evaluate(sp.load(str(path)))
+
+
+# RESETS IN LOCK
+def test_resets_known_run():
+    figures = sp.evaluate_resets(logic_run())
+    assert figures["resets"] == 5
+    assert figures["reset_phases"] == 5
+    # every pulse from the reset to the reference is a whole PLL half period
+    assert figures["reset_min_pulse_ps"] == pytest.approx(400.0, abs=1)
+
+
+def test_reset_cut_pulse_after_the_reset():
+    figures = sp.evaluate_resets(logic_run(cut={2: ("after", 0.27e-9)}))
+    assert figures["reset_min_pulse_ps"] == pytest.approx(270.0, abs=1)
+
+
+def test_reset_cut_pulse_that_started_before_the_reset():
+    # the pulse rises 0.08 ns before the reset and ends 0.2 ns after it
+    figures = sp.evaluate_resets(logic_run(cut={0: ("straddle", 0.28e-9)}))
+    assert figures["reset_min_pulse_ps"] == pytest.approx(280.0, abs=1)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.25e-9), (0.25e-9, 0.3e-9)])
+def test_reset_worst_round_in_both_orders(first, second):
+    figures = sp.evaluate_resets(logic_run(cut={1: ("after", first), 3: ("after", second)}))
+    assert figures["reset_min_pulse_ps"] == pytest.approx(250.0, abs=1)
+
+
+@pytest.mark.parametrize("high, low", [(0.3e-9, 0.2e-9), (0.2e-9, 0.3e-9)])
+def test_reset_worst_pulse_in_both_orders(high, low):
+    figures = sp.evaluate_resets(logic_run(cut={4: ("pair", (high, low))}))
+    assert figures["reset_min_pulse_ps"] == pytest.approx(200.0, abs=1)
+
+
+def test_reset_window_leaves_out_pulses_before_and_after():
+    # a pulse ended 2.6 ns before the reset, another 7 ns after the reference is back
+    for cut, logic_ps in (({1: ("before", 0.15e-9)}, 150.0), ({3: ("reference", 0.1e-9)}, 100.0)):
+        run = logic_run(cut=cut)
+        assert sp.evaluate_logic(run)["logic_min_pulse_ps"] == pytest.approx(logic_ps, abs=1)
+        assert sp.evaluate_resets(run)["reset_min_pulse_ps"] == pytest.approx(400.0, abs=1)
+
+
+@pytest.mark.parametrize("phases", [(0.1, 0.3, 0.5, 0.7), (0.1, 0.3, 0.5, 0.7, 0.705), (0.01, 0.3, 0.5, 0.7, 0.995)])
+def test_reset_too_few_phases_fail(phases):
+    with pytest.raises(sp.DataError, match="phases"):
+        sp.evaluate_resets(logic_run(reset_phases=phases))
+
+
+def test_reset_phases_spread():
+    figures = sp.evaluate_resets(logic_run(reset_phases=(0.0, 0.2, 0.4, 0.6, 0.8, 0.95)))
+    assert figures["reset_phases"] == 6
+
+
+@pytest.mark.parametrize("broken", [{"unlocked_round": 2}, {"late_pll_round": 1}, {"released": False},
+                                    {"reference_rounds": (0, 1, 2, 3)}, {"hold": 25e-9},
+                                    {"reset_phases": ()}])
+def test_reset_bad_run_fails(broken):
+    with pytest.raises(sp.DataError):
+        sp.evaluate_resets(logic_run(**broken))
+
+
+def test_reset_never_released_fails_logic_too():
+    with pytest.raises(sp.DataError):
+        sp.evaluate_logic(logic_run(released=False))
+
+
+def test_reset_figures_printed(tmp_path, capsys):
+    time, arr, sel = handover_run()
+    write_table(tmp_path / sp.DATA_FILE, time, arr, sel, logic=logic_run(cut={2: ("after", 0.27e-9)}))
+    assert sp.main(["switch_pulses", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "reset_min_pulse_ps = 270.00" in printed
+    assert "resets = 5" in printed
+    assert "reset_phases = 5" in printed
+
+
+def test_missing_reset_column_fails(tmp_path):
+    time, arr, sel = handover_run()
+    path = tmp_path / sp.DATA_FILE
+    write_table(path, time, arr, sel)
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    assert sp.main(["switch_pulses", str(tmp_path)]) == 1
+
+
+def test_garbled_reset_value_fails(tmp_path):
+    time, arr, sel = handover_run()
+    path = tmp_path / sp.DATA_FILE
+    write_table(path, time, arr, sel)
+    lines = path.read_text().splitlines()
+    fields = lines[-200].split()
+    fields[-1] = "nan"
+    lines[-200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert sp.main(["switch_pulses", str(tmp_path)]) == 1
