@@ -52,10 +52,10 @@ bdivb sdivb vss v=v(sdivb_free)*(1-u(time-150n)+u(time-400n))
 rdivb sdivb divb 500
 * The resets in lock come from this source and not from the shell, so that
 * each falls at an exact phase of the ideal PLL clock, which the shell never
-* sees. Each falls 33 to 34 ns after the shell forces LOCKED, about 11 ns after
+* sees. Each falls about 34 ns after the shell forces LOCKED, about 11 ns after
 * the spine end has taken the PLL clock, at 0.1, 0.3, 0.5, 0.7 and 0.9 of a PLL
 * period after the start of a PLL rise. It is held low for three reference
-* cycles and released about 1.5 ns before a rising reference edge, so that the
+* cycles and released 0.9 to 1.6 ns before a rising reference edge, so that the
 * bias wait and the next forced lock come 10 reference cycles after the last.
 .param treset = 30n
 .param treset0={50.3n+1990.1*tpll} treset1={50.3n+2114.3*tpll} treset2={50.3n+2237.5*tpll}

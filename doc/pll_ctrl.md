@@ -110,7 +110,7 @@ ratio comes straight from the modulator's flops, with bit 0 from the falling edg
 
 The plusargs are +n=N, +f=F (the 16-bit code), +band=B and +record+PATH. The ratio record has the same format as that of `rtl/mash11_cosim.sv`.
 
-`rtl/pll_ctrl_switch_cosim.sv` (`build/rtl/pll_ctrl_switch_cosim.vvp`) runs pll_ctrl for the switch bench. Its input vector is clk_ref, div and rst_n (first listed is bit 2), its output vector en, sel_pll, preset and locked (first listed is bit 3). The logic runs from the bench's reset through OFF into the bias wait. The shell then forces the sequencer into LOCKED with its lock window started at the present count, because the calibration and acquisition take about 14 us, and holds it there until the bench stops div. After the logic's own loss of lock and bias wait, it runs ten rounds of 12 reference cycles: LOCKED is forced again, CTRL.enable is set to 0 four cycles later and to 1 five cycles after that, each half a cycle before the edge at which an APB write would take it. Everything else on en and sel_pll is the logic's own.
+`rtl/pll_ctrl_switch_cosim.sv` (`build/rtl/pll_ctrl_switch_cosim.vvp`) runs pll_ctrl for the switch bench. Its input vector is clk_ref, div and rst_n (first listed is bit 2), its output vector en, sel_pll, preset and locked (first listed is bit 3). The logic runs from the bench's reset through OFF into the bias wait. The shell then forces the sequencer into LOCKED with its lock window started at the present count, because the calibration and acquisition take about 14 us, and holds it there until the bench stops div. After the logic's own loss of lock and bias wait, it runs ten rounds of 12 reference cycles: LOCKED is forced again, CTRL.enable is set to 0 four cycles later and to 1 five cycles after that, each half a cycle before the edge at which an APB write would take it. After the last round the shell forces LOCKED at every bias wait, and the bench's own rst_n falls five times in lock, 10 reference cycles apart, each time for three reference cycles. The resets come from the bench and not from the shell, so that each falls at a chosen phase of the PLL clock, which the shell does not see. The shell stops with a fatal error if a reset finds the sequencer out of LOCKED at the last reference edge. Everything else on en and sel_pll is the logic's own.
 
 ## Verification
 
@@ -178,13 +178,19 @@ The hand-over time counts from the moment the next div edge was withheld, so it 
 
 The nine mutations of the logic and a tenth (a slip from either sampler alone) are each caught by at least one case, and `tests/faults/band_search_inverted.patch` gives logic.failures = 20 (doc/runs/logic-mutations.txt).
 
-The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll_ctrl_switch_cosim.sv` (schematic, PLL clock an ideal 1.236 GHz pulse, `signoff sim signoff/pll.toml switch -j 1` at each corner on commit 2fc5a88):
+The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll_ctrl_switch_cosim.sv` (schematic, PLL clock an ideal 1.236 GHz pulse, `signoff sim signoff/pll.toml switch --corner C -j 1` at tt, ss and ff on commit 4e52d0e, doc/runs/switch-reset-in-lock.txt):
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Reference at the spine end after a three-cycle power-up reset | 32.47 ns | 32.59 ns | 32.38 ns |
-| Shortest pulse under pll_ctrl (power-up, stopped clock, ten disables) | 391.7 ps | 398.8 ps | 386.9 ps |
-| Stop of the PLL clock to the reference at the spine end | 92.2 ns | 92.4 ns | 92.1 ns |
-| Phases of the PLL clock at which en fell | 10 | 10 | 10 |
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Reference at the spine end after a three-cycle power-up reset | 42.47 ns | 42.59 ns | 42.38 ns | switch_powerup, at most 40 ns, missed |
+| Shortest pulse under pll_ctrl (power-up, stopped clock, ten disables, five resets) | 391.7 ps | 398.8 ps | 387.0 ps | switch_disable, at least 375 ps |
+| Shortest pulse from a reset in lock until the reference is on the spine | 391.8 ps | 399.1 ps | 387.1 ps | switch_reset_in_lock, at least 375 ps |
+| Stop of the PLL clock to the reference at the spine end | 102.2 ns | 102.4 ns | 102.1 ns | switch_stopped, at most 150 ns |
+| Phases of the PLL clock at which en fell in a disable | 10 | 10 | 10 | |
+| Phases of the PLL clock at which rst_n fell in lock | 5 | 5 | 5 | |
 
-Both switches run in one transient of 1710 ns with a step ceiling of 12 ps and device bypass, which saves 12 to 19 % of the CPU time, moves the shortest pulse by at most 0.02 ps and leaves the other figures above unchanged (doc/runs/cut-swpump.txt). The bridges to pll_ctrl take their inputs at time points, so a coarser step moves the en falls and can merge two disable phases (doc/failures/switch-bench-coarse-step-phases.md).
+The power-up row is missed at every corner. en now falls about 0.35 ns after the first falling reference edge after the release, and the switch's second reference-side flop, which samples on the falling edge, takes the set first flop only at the next falling edge, so the reference comes one reference cycle later than with en falling at the release (32.47 ns at tt on commit 2fc5a88). The figure is the same on commit 13c4fe7, before the resets were added to the bench.
+
+In each reset in lock sel_pll falls at once, the last PLL edge at the spine end comes 1.75 to 2.58 ns after rst_n falls, and the reference reaches it 21.3 to 22.1 ns after rst_n falls, before the release. en stays high through the reset and falls at the first falling reference edge after the release. With the planted skewed reset gate (`tests/cases/broken/switch_reset_skew.patch`, en low for 450 ps at the assertion of reset) the reset at 0.73 of a PLL period cuts a 300.3 ps pulse at tt and switch_reset_in_lock fails.
+
+Both switches run in one transient of 2105 ns with a step ceiling of 12 ps and device bypass, which saves 12 to 19 % of the CPU time, moves the shortest pulse by at most 0.02 ps and leaves the other figures above unchanged (doc/runs/cut-swpump.txt). The five resets lengthen the run from 1710 ns and its CPU time at tt from 286 to 371 s. The bridges to pll_ctrl take their inputs at time points, so a coarser step moves the en falls and can merge two disable phases (doc/failures/switch-bench-coarse-step-phases.md).
