@@ -46,8 +46,14 @@ def load(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DataError(f"{path}: time is not increasing")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise DataError(f"{path}: time runs backwards")
+    # Steps under the printed resolution (about 0.1 fs) show as repeated
+    # times. Only the last row of each run is kept.
+    data = data[np.append(step > 0, True)]
+    if len(data) < 3:
+        raise DataError(f"{path}: too few rows")
     return {name: data[:, column] for column, name in enumerate(header)}
 
 

@@ -301,6 +301,21 @@ def test_garbled_line_fails(tmp_path):
     assert sp.main(["switch_pulses", str(tmp_path)]) == 1
 
 
+def test_repeated_times_keep_the_last_row(tmp_path):
+    path = tmp_path / sp.DATA_FILE
+    path.write_text(" time v(arr)\n 1e-9 0.1\n 2e-9 0.2\n 2e-9 0.3\n 2e-9 0.4\n 3e-9 0.5\n")
+    table = sp.load(str(path))
+    assert list(table["time"]) == [1e-9, 2e-9, 3e-9]
+    assert list(table["v(arr)"]) == [0.1, 0.4, 0.5]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / sp.DATA_FILE
+    path.write_text(" time v(arr)\n 1e-9 0.1\n 3e-9 0.2\n 2e-9 0.3\n 4e-9 0.4\n")
+    with pytest.raises(sp.DataError):
+        sp.load(str(path))
+
+
 def test_short_row_fails(tmp_path):
     time, arr, sel = handover_run()
     path = tmp_path / sp.DATA_FILE
