@@ -284,7 +284,7 @@ The landing with the loop model, pll_ctrl and the drawn CML cell was read again 
      - pll_ctrl reset enable to 1 and drove en from it, so en was high from reset, and the switch bench's power-up case held en low for 50 ns, which the logic never does. At a real power-up the spine could carry the ring's start-up pulses and no reference.
      - high
      - en is held high through reset and falls when reset is released, stays low for two reference cycles, and the bias wait follows. Reset must last at least three reference cycles. While en and sel_pll are both low the switch sets its first reference flop.
-     - Logic cases power_up_order and reset_in_lock. Row switch_powerup is judged on the switch driven by pll_ctrl (32.5 ns at tt). The switch bench has no reset-in-lock case under pll_ctrl yet, which stands in ``signoff/pending``.
+     - Logic cases power_up_order and reset_in_lock. Row switch_powerup is judged on the switch driven by pll_ctrl (32.5 ns at tt). The reset in lock on transistors came with N11.
    * - M15
      - The PLL-side flops of the switch clear only on PLL edges or on en low. On loss of lock the logic lowered sel_pll and never dropped en, so an oscillator that stops while selected leaves the spine with no clock.
      - high
@@ -344,7 +344,7 @@ The landing that put the extracted CML cell into the loop, mended the margin and
      - en was a flop ANDed with a term of rst_n. With rst_n reaching the gate 450 ps after the flop's set, en dipped for 194 ps and the spine carried a 281.8 ps pulse at tt and 1.236 GHz.
      - medium
      - en is a flop on the falling reference edge with rst_n as its asynchronous set and no gate after it, so the flow needs no timing exception. It falls at the first falling reference edge after the release.
-     - SWITCH_N11
+     - The switch bench's five resets in lock under pll_ctrl, at 0.13 to 0.93 of a 1.236 GHz PLL period, judged by own row switch_reset_in_lock: 391.8, 399.1 and 387.1 ps at tt, ss and ff. The old gate with a 450 ps skew, kept as tests/cases/broken/switch_reset_skew.patch, fails it with 300.1 ps at tt (doc/runs/switch-reset-in-lock.txt). en falling at a falling reference edge made the switch take the reference a cycle later at power-up, so en low with sel_pll low now sets both reference-side flops (switch_powerup 32.47 ns at tt).
    * - N12
      - An out-of-range setting was accepted. N = 14 with the modulator's +2 wrapped the ratio to 0, and N = 12 with F = 0xFFFF asked for 1.3 GHz, where the low pulse at 52 % duty is about 369 ps against 375.
      - medium

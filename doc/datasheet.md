@@ -131,8 +131,9 @@ mi1 moves on the fall of clk2 and must reach mit within the low phase of o, whic
 |---|---|---|---|---|
 | Shortest pulse at hand-over, PLL clock 1.236 GHz | 391.7 ps | 398.8 ps | 386.9 ps | switch bench |
 | Shortest pulse under pll_ctrl: power-up, stopped PLL clock, ten disables at ten phases | 391.7 ps | 398.8 ps | 386.9 ps | switch bench |
-| Reference at the spine end after power-up under pll_ctrl, reset of three reference cycles | 32.47 ns | 32.59 ns | 32.38 ns | switch bench |
-| Reference at the spine end after the PLL clock stops while selected | 92.2 ns | 92.4 ns | 92.1 ns | switch bench |
+| Shortest pulse from a reset in lock under pll_ctrl, five phases of a 1.236 GHz PLL clock | 391.8 ps | 399.1 ps | 387.1 ps | switch bench, commit 721700e |
+| Reference at the spine end after power-up under pll_ctrl, reset of three reference cycles | 32.47 ns | 32.59 ns | 32.38 ns | switch bench, commit 721700e |
+| Reference at the spine end after the PLL clock stops while selected | 92.2 ns | 92.4 ns | 92.1 ns | switch bench, commit 721700e |
 | Duty cycle at the 1 pF end, 16 mismatch samples at 1.2 GHz, sample 1 also at 0.8 and 1.0 GHz | 50.27 to 51.77 % | 49.17 to 51.42 % | 51.18 to 52.29 % | duty bench |
 | Switch power | 0.14 mW | 0.13 mW | 0.15 mW | switch bench, commit 2fc5a88 |
 | Spine power at 1.236 GHz | 6.58 mW | 6.58 mW | 6.88 mW | switch bench, commit 2fc5a88 |

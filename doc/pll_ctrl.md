@@ -69,7 +69,7 @@ The clock switch clears its PLL-side enable flops only on PLL clock edges or whi
 
 A FREQ write or force_ref in lock moves the spine to the reference with the oscillator running, and en stays high.
 
-The reset order has one limit. No flop can count reference cycles while rst_n holds it, and a flop that rst_n does not hold is unknown at power-up, so the logic cannot drop en three cycles into a long reset without leaving en unknown at power-up, which the reset test counts. en therefore stays high through reset and falls after its release. A reset in lock needs rst_n low for three reference cycles, so that the switch has taken the reference before en falls. At power-up the PLL-side flops are cleared by the ring's first edges if the ring starts during reset, and otherwise once en falls. The switch sets its first reference-side flop while en and sel_pll are both low, so the reference reaches the spine at the first rising reference edge after en falls. The switch bench runs its power-up under pll_ctrl with a reset of exactly three reference cycles.
+The reset order has one limit. No flop can count reference cycles while rst_n holds it, and a flop that rst_n does not hold is unknown at power-up, so the logic cannot drop en three cycles into a long reset without leaving en unknown at power-up, which the reset test counts. en therefore stays high through reset and falls after its release. A reset in lock needs rst_n low for three reference cycles, so that the switch has taken the reference before en falls. At power-up the PLL-side flops are cleared by the ring's first edges if the ring starts during reset, and otherwise once en falls. The switch sets both reference-side flops while en and sel_pll are both low, so the reference reaches the spine at the first rising reference edge after en falls. The switch bench runs its power-up under pll_ctrl with a reset of exactly three reference cycles.
 
 en is a flop on the falling edge of clk_ref whose asynchronous set is rst_n, with no gate after it. An earlier en was that flop ANDed with a term of rst_n, and with rst_n reaching the gate 450 ps after the flop's set, en dipped for 194 ps at the assertion of a reset in lock and the spine carried a 282 ps pulse at tt. The flop needs no timing exception. A release of rst_n close to a falling edge only moves the fall of en on by a cycle.
 
@@ -202,18 +202,18 @@ The hand-over time counts from the moment the next div edge was withheld, so it 
 
 The nine mutations of the logic and a tenth (a slip from either sampler alone) are each caught by at least one case, and `tests/faults/band_search_inverted.patch` gives logic.failures = 20 (doc/runs/logic-mutations.txt).
 
-The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll_ctrl_switch_cosim.sv` (schematic, PLL clock an ideal 1.236 GHz pulse, `signoff sim signoff/pll.toml switch --corner C -j 1` at tt, ss and ff on commit 4e52d0e, doc/runs/switch-reset-in-lock.txt):
+The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll_ctrl_switch_cosim.sv` (schematic, PLL clock an ideal 1.236 GHz pulse, `signoff sim signoff/pll.toml switch --corner C -j 1` at tt, ss and ff on commit 721700e, with the post-processor of cd72bbf at ss, doc/runs/switch-reset-in-lock.txt):
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Reference at the spine end after a three-cycle power-up reset | 42.47 ns | 42.59 ns | 42.38 ns | switch_powerup, at most 40 ns, missed |
+| Reference at the spine end after a three-cycle power-up reset | 32.47 ns | 32.59 ns | 32.38 ns | switch_powerup, at most 40 ns |
 | Shortest pulse under pll_ctrl (power-up, stopped clock, ten disables, five resets) | 391.7 ps | 398.8 ps | 387.0 ps | switch_disable, at least 375 ps |
 | Shortest pulse from a reset in lock until the reference is on the spine | 391.8 ps | 399.1 ps | 387.1 ps | switch_reset_in_lock, at least 375 ps |
-| Stop of the PLL clock to the reference at the spine end | 102.2 ns | 102.4 ns | 102.1 ns | switch_stopped, at most 150 ns |
+| Stop of the PLL clock to the reference at the spine end | 92.2 ns | 92.4 ns | 92.1 ns | switch_stopped, at most 150 ns |
 | Phases of the PLL clock at which en fell in a disable | 10 | 10 | 10 | |
 | Phases of the PLL clock at which rst_n fell in lock | 5 | 5 | 5 | |
 
-The power-up row is missed at every corner. en now falls about 0.35 ns after the first falling reference edge after the release, and the switch's second reference-side flop, which samples on the falling edge, takes the set first flop only at the next falling edge, so the reference comes one reference cycle later than with en falling at the release (32.47 ns at tt on commit 2fc5a88). The figure is the same on commit 13c4fe7, before the resets were added to the bench.
+en falls about 0.35 ns after the first falling reference edge after the release. With only the first reference-side flop set by en low, the second, which samples on the falling edge, took it a cycle later and the power-up row read 42.47 ns at tt. en low with sel_pll low now sets both flops (doc/failures/switch-powerup-en-flop.md).
 
 In each reset in lock sel_pll falls at once, the last PLL edge at the spine end comes 1.75 to 2.58 ns after rst_n falls, and the reference reaches it 21.3 to 22.1 ns after rst_n falls, before the release. en stays high through the reset and falls at the first falling reference edge after the release. With the planted skewed reset gate (`tests/cases/broken/switch_reset_skew.patch`, en low for 450 ps at the assertion of reset) the reset at 0.73 of a PLL period cuts a 300.3 ps pulse at tt and switch_reset_in_lock fails.
 
