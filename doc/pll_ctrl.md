@@ -170,37 +170,46 @@ The bench also runs the reset test, `tests/pll_ctrl_reset_tb.sv`. It looks at ev
 
 ## Results
 
-We ran the logic bench once with `signoff sim signoff/pll.toml logic -j 1` (no analog corner, printed as tt) on commit 2fc5a88, with `tests/cases/loop_params_tt.json` as committed there (bands 13, 22 and 27 for 0.8, 1.0 and 1.2 GHz). Every case passed: failures = 0, cases = 32, reset_x = 0. The figures are from the loop model.
+We ran the logic bench once with `signoff sim signoff/pll.toml logic -j 1` (no analog corner, printed as tt) on commit cd72bbf, with `tests/cases/loop_params_tt.json` as committed there (bands 14, 21 and 27 for 0.8, 1.0 and 1.2 GHz). Every case passed: failures = 0, cases = 41, reset_x = 0. The figures are from the loop model.
 
 | Case | Band | Figures |
 |---|---|---|
-| cold_start_0p8 | 13 | lock 14.19 us from power-up, vctrl 0.904 V |
-| cold_start_1p0 | 22 | lock 14.19 us, vctrl 0.786 V |
+| cold_start_0p8 | 14 | lock 14.19 us from power-up, vctrl 0.801 V |
+| cold_start_1p0 | 21 | lock 14.19 us, vctrl 0.917 V |
 | cold_start_1p2 | 27 | lock 14.19 us, vctrl 0.807 V |
-| beyond_top_band | 31 | cal_fail at 8.29 us, table scaled by 0.859 |
+| beyond_top_band | 31 | cal_fail at 8.29 us, table scaled by 0.762 |
 | acquisition_timeout | | cal_fail 12.02 us after the release of preset |
-| between_bands | 22 | target 1.0057 GHz, vctrl 0.810 V |
-| bottom_band_high | 0 | table scaled by 1.398, vctrl 0.687 V |
-| top_band_low | 31 | table scaled by 0.826, vctrl 0.917 V |
+| between_bands | 22 | target 1.0072 GHz, vctrl 0.819 V |
+| bottom_band_high | 0 | table scaled by 1.396, vctrl 0.694 V |
+| top_band_low | 31 | table scaled by 0.824, vctrl 0.923 V |
 | slip_auto_return | | hand-over 50 ns after the edge was withheld, new lock 14.14 us later |
 | slip_held | | hand-over 50 ns, new lock 13.13 us after the restart |
 | frequency_write_in_lock | 24 | new lock 13.07 us after the write |
-| fraction_to_integer | | new lock 13.13 us after the write, 1339 div cycles at ratio 9 |
-| reset_in_lock | 21 | en high 105 ns from the reset and then low 30 ns, new lock 14.16 us after reset |
+| fraction_to_integer | | new lock 13.13 us after the write, 1340 div cycles at ratio 9 |
+| reset_in_lock | 21 | en high 110 ns from the reset and then low 30 ns, new lock 13.52 us after reset |
+| loss_without_ctrl_write | | new lock 14.22 us after the withheld edge |
 | band_override | 21 | lock 4.38 us from power-up |
-| power_up_order | | en low 30 ns after the release of reset |
-| disable_in_lock | | en falls 30 ns after sel_pll, new lock 14.03 us after enable is written back |
-| loss_of_lock_clears_switch | | sel_pll 49 ns after div stopped, en 30 ns later |
-| below_bottom_band | 0 | cal_fail at 10.96 us, table scaled by 1.480 |
-| lock_after_four_windows | | lock 5.06 windows after the release of preset |
-| drift_to_loss | | loss of lock 13.24 us into the drift, with the oscillator 3.44% slow |
-| close_final_choice | 21 | target 0.99695 GHz |
+| power_up_order | | en low 30 ns after its fall |
+| disable_in_lock | | en falls 35 ns after sel_pll, new lock 14.03 us after enable is written back |
+| loss_of_lock_clears_switch | | sel_pll 49 ns after div stopped, en 35 ns later |
+| below_bottom_band | 0 | cal_fail at 10.96 us, table scaled by 1.477 |
+| lock_after_four_windows | | lock at the end of window 5, after one settling window of 63 |
+| bad_window_in_acquisition | | two good windows, a bad one of 63, lock at the end of window 8 |
+| wander_at_sampling_edge | | lag 2.146 ns before the move, 7 of 19 windows at 63 or 65, lock held |
+| count_off_fast | | windows 65 and 65, loss 1.07 us after the drift began |
+| count_off_slow | | windows 64, 63 and 63, loss 1.71 us after the drift began |
+| two_counts_off | | windows 63 and 66, loss at the end of the 66 |
+| drift_to_loss | | loss 9.40 us into the drift, oscillator 2.37% slow |
+| drift_to_loss_fast | | loss 8.76 us into the drift, oscillator 1.31% fast |
+| bad_settings | | nine writes rejected, lock kept |
+| reference_stopped | 21 | preset and irq 128.8 ns into the stop, oscillator down to 0.871 GHz before preset and at 0.984 GHz at the end of the stop, new lock 14.21 us after the reference returned |
+| close_final_choice | 21 | target 0.99861 GHz |
 | search_matches_model | 16, 22, 26 | each band among the outcomes of `model/search.py` |
-| real_slip_top | 27 | highest frequency 1.2355 GHz before preset, which rose 70 ns after the withheld edge's cycle began |
+| real_slip_top | 27 | highest frequency 1.2281 GHz before preset, which rose 70 ns after the withheld edge's cycle began |
 
-The hand-over time counts from the moment the next div edge was withheld, so it includes up to one div period before the missing edge. The lock time is set by the sequence. The loop settles during the first window after preset is released, and the next four windows are clean, so lock comes 13.5 us of sequence plus one window after reset. A loss of lock now passes through the bias wait, so slip_auto_return relocks 1 us later than slip_held does after its restart.
+The hand-over time counts from the moment the next div edge was withheld, so it includes up to one div period before the missing edge. The lock time is set by the sequence. The loop settles during the first window after preset is released, and the next four windows are clean, so lock comes 13.5 us of sequence plus one window after reset. A loss of lock now passes through the bias wait, so slip_auto_return relocks 1 us later than slip_held does after its restart. In reference_stopped the oscillator falls before preset rises because the pump's down current flows through R1 at once when the phase detector latches DN.
 
-The nine mutations of the logic and a tenth (a slip from either sampler alone) are each caught by at least one case, and `tests/faults/band_search_inverted.patch` gives logic.failures = 20 (doc/runs/logic-mutations.txt).
+Nineteen mutations of the logic and its modulator, and `tests/faults/band_search_inverted.patch`, were run through the bench on commit bb282a1 (doc/runs/logic-mutations.txt). Every mutation of pll_ctrl fails it. The one survivor, a carry taken one cycle early in the modulator, keeps the mean ratio and passes the logic bench, and the modulator's own test and bench catch it (row modulator_failures).
 
 The switch bench drives a second switch and spine from pll_ctrl through `rtl/pll_ctrl_switch_cosim.sv` (schematic, PLL clock an ideal 1.236 GHz pulse, `signoff sim signoff/pll.toml switch --corner C -j 1` at tt, ss and ff on commit 721700e, with the post-processor of cd72bbf at ss, doc/runs/switch-reset-in-lock.txt):
 
