@@ -11,7 +11,7 @@ ravel-clk is the core clock generator of a many-core accelerator on SKY130. A fr
       └──────────────► pll_ctrl: sequencer, band search, lock and slip detector, registers, MASH 1-1 (clocked by div)
 ```
 
-The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A MASH 1-1 modulator clocked by div moves the ratio by -1 to +2, so the divider spans 7 to 14. The first 2/3 cell runs at the oscillator rate as CML latches with poly loads, sized by the geometric current-vector method. It is the one drawn block, and every bench of the loop simulates it as extracted from its layout. The later cells and the range extension are TSPC. The control logic, pll_ctrl, calibrates the band from a count of div against the reference, detects lock and slips, and hands the spine to the reference on loss of lock.
+The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A MASH 1-1 modulator clocked by div moves the ratio by -1 to +2, so the divider spans 7 to 14. The first 2/3 cell runs at the oscillator rate as CML latches with poly loads, sized by the geometric current-vector method. It is the one drawn block, and every bench of the loop simulates it as extracted from its layout. The later cells and the range extension are TSPC. The control logic, pll_ctrl, calibrates the band from a count of div against the reference, detects lock, slips and a steady frequency error, rejects settings outside 8.0 to 12.0, hands the spine to the reference on loss of lock, and holds the ring at its band's preset frequency with the spine on the PLL if the reference stops.
 
 ## Results
 

@@ -166,7 +166,7 @@ The bench also runs the reset test, `tests/pll_ctrl_reset_tb.sv`. It looks at ev
 | search_matches_model | 0.85, 1.03 and 1.17 GHz: band and cal_fail among the outcomes of the search's Python copy (`model/search.py`) |
 | real_slip_top | one div edge dropped by the divider itself at 1.2 GHz in lock, so the model's pump sees it too: highest oscillator frequency before preset |
 
-`benches/logic_loop.py` runs one setting from power-up and prints lock_time_us for the model bench. The planted fault `tests/faults/band_search_inverted.patch` keeps a bit when its count is above 64, and nine more mutations of the logic are kept as patches in `tests/cases/mutations` (results below).
+`benches/logic_loop.py` runs one setting from power-up and prints lock_time_us for the model bench. The planted fault `tests/faults/band_search_inverted.patch` keeps a bit when its count is above 64, and nineteen mutations of the logic and its modulator are kept as patches in `tests/cases/mutations` (results below).
 
 ## Results
 
