@@ -16,7 +16,7 @@ The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A 
 ## Results
 
 <!-- results: written by tools/results_table.py from a signoff run -->
-From the clean-clone run of .ci/run of commit e5b4b44 (doc/runs/ci-e5b4b44.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
+From the clean-clone run of .ci/run of commit 48834f0 (doc/runs/ci-48834f0.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,16 +29,16 @@ From the clean-clone run of .ci/run of commit e5b4b44 (doc/runs/ci-e5b4b44.txt),
 | Least phase margin over bands, ratios and control voltage (model) | at least 55 | 58.17 | deg | ss | 58.17 | 66.41 | met on the schematic |
 | Integrated jitter 10 kHz to 50 MHz, from device noise and simulated sensitivities (model) | at most 25 | 16.21 | ps | ss | 16.21 | 16.21 | met on the schematic |
 | Integrated jitter, stretch (model) | at most 20 | 16.21 | ps | ss | 16.21 | 16.21 | met on the schematic (stretch) |
-| Shortest high or low pulse at the spine end while loss of lock hands over to the reference | at least 375 | 386.96 | ps | ff | 386.96 | 398.82 | met on the schematic |
-| Duty cycle at the spine's 1 pF end, no trim, under mismatch | at least 47, at most 53 | 52.38 | % | ff sample 4 | 48.667 | 52.38 | met on the schematic |
+| Shortest high or low pulse at the spine end while loss of lock hands over to the reference | at least 375 | 386.96 | ps | ff | 386.96 | 398.84 | met on the schematic |
+| Duty cycle at the spine's 1 pF end, no trim, under mismatch | at least 47, at most 53 | 52.594 | % | ff sample 14 | 49.065 | 52.594 | met on the schematic |
 | Supply power at 1.2 GHz or above, spine included | at most 40 | 20.868 | mW | tt | 20.868 | 20.868 | met on the schematic |
 | Closed loop on transistors: phase error still moving in the final 0.5 us, share of the initial error | at most 5 | 0.3353 | % | tt | 0.3353 | 0.3353 | met on the schematic |
 | Closed loop on transistors: cycle slips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Closed loop on transistors at every corner: phase error still moving in the final 0.5 us | at most 5 | 0.4871 | % | ss | 0.2455 | 0.4871 | met on the schematic |
 | Closed loop on transistors at every corner: cycle slips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 18.38 | % | ff | 2.6 | 18.38 | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 18.42 | % | ff | 2.6 | 18.42 | met on the schematic |
 | Self-checking logic bench around the loop model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Logic bench cases run, calibration failure among them | at least 5 | 32 |  | tt | 32 | 32 | met |
+| Logic bench cases run, calibration failure among them | at least 5 | 41 |  | tt | 41 | 41 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic: router and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Routed logic: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -56,12 +56,13 @@ From the clean-clone run of .ci/run of commit e5b4b44 (doc/runs/ci-e5b4b44.txt),
 | Time from ratio settled to the earliest cell sampling instant, at the clamp frequency | at least 0 | 542.8 | ps | ff | 542.8 | 718.5 | met on the schematic |
 | Setup of mit at the CML cell's switch gate before the rise of o that must take it, rising and falling, worst over the judged periods at the clamp frequency | at least 0 | 39.7 | ps | ss | 39.7 | 73 | met on the schematic |
 | Reference at the spine end after power-up under pll_ctrl (reset of three reference cycles), with the oscillator stopped and the PLL-side enable flops at 1 | at most 40 | 32.591 | ns | ss | 32.382 | 32.591 | met on the schematic |
-| Shortest high or low pulse at the spine end under pll_ctrl: power-up, a PLL clock stopped while selected, and ten disables in lock with en falling at ten phases of the PLL clock | at least 375 | 386.96 | ps | ff | 386.96 | 398.83 | met on the schematic |
+| Shortest high or low pulse at the spine end under pll_ctrl: power-up, a PLL clock stopped while selected, ten disables in lock with en falling at ten phases of the PLL clock, and five resets in lock | at least 375 | 386.96 | ps | ff | 386.96 | 398.83 | met on the schematic |
+| Shortest high or low pulse at the spine end under pll_ctrl from each reset in lock until the reference is on the spine, with rst_n falling at five phases of the PLL clock and held low for three reference cycles | at least 375 | 387.1 | ps | ff | 387.1 | 399.12 | met on the schematic |
 | PLL clock and div stopped while selected, under pll_ctrl: time from the stop to the first reference edge at the spine end | at most 150 | 92.35 | ns | ss | 92.14 | 92.35 | met on the schematic |
 | Select changes after which the spine end does not carry the selected clock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor cycles from the step to past its undershoot peak, started in lock: div periods whose oscillator count differs from the ratio record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor cycles from the step to past its undershoot peak: the applied 2 ns of extra div lag shrinks | at least 0 | 1699.5 | ps | ss | 1699.5 | 1872 | met on the schematic |
-| Transistor cycles from the step to past its undershoot peak: vctrl rises to its peak to take out the extra div lag | at least 0 | 73.999 | mV | ff | 73.999 | 99.157 | met on the schematic |
+| Transistor cycles from the step to past its undershoot peak: vctrl rises to its peak to take out the extra div lag | at least 0 | 73.94 | mV | ff | 73.94 | 99.159 | met on the schematic |
 | MASH 1-1 RTL against its bit-exact reference, with a restart from a fractional to an integer setting: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Pump up against down current at vctrl 0.5, 0.85 and 1.2 V | at most 5 | 2.6322 | % | ff | 1.592 | 2.6322 | met on the schematic |
 | Phase detector reset pulse, longer than the pump's turn-on | at least 0.5 | 0.66769 | ns | ff | 0.66769 | 1.1775 | met on the schematic |
@@ -71,7 +72,7 @@ From the clean-clone run of .ci/run of commit e5b4b44 (doc/runs/ci-e5b4b44.txt),
 | vctrl held by preset | at least 0.78, at most 0.92 | 0.90422 | V | ff | 0.81558 | 0.90422 | met on the schematic |
 | Least phase margin over bands, ratios and control voltage at tt, local KVCO and divider delay included (model) | at least 55 | 66.38 | deg | tt | 66.38 | 66.38 | met on the schematic |
 | Settling run: div periods, counted in oscillator periods, that differ from the ratio record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor cycles from the step to past its undershoot peak: lag change over that of the loop model started from the same vctrl, lag and ratio record | at least 0.5 | 0.802 |  | ff | 0.802 | 1.0722 | met on the schematic |
+| Transistor cycles from the step to past its undershoot peak: lag change over that of the loop model started from the same vctrl, lag and ratio record | at least 0.5 | 0.8018 |  | ff | 0.8018 | 1.0722 | met on the schematic |
 | Settling run under pll_ctrl, started after calibration: rises of locked within 300 reference cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Settling run and transistor cycles under pll_ctrl: runs in which a slip was flagged | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Targets 0.80 to 1.20 GHz in 5 MHz steps, the search replayed on the corner's tuning table at the preset level: targets whose band leaves vctrl outside 0.5 to 1.2 V, cannot reach the target or sets cal_fail | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
