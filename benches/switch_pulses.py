@@ -194,37 +194,44 @@ def reset_spans(time, rst, level):
     return spans
 
 
-def evaluate_logic(table):
-    time = column(table, "time")
-    out = column(table, "v(arrb)")
-    sel = column(table, "v(selb)")
-    en = column(table, "v(enb)")
-    pll = column(table, "v(clk_pllb)")
-    ref = column(table, "v(clk_ref)")
-    rst = column(table, "v(srstb)")
+def logic_signals(table):
+    """The second switch's waveforms under pll_ctrl, with the edges that both evaluations use."""
+    signals = {name: column(table, f"v({node})") for name, node in
+               (("out", "arrb"), ("sel", "selb"), ("en", "enb"), ("pll", "clk_pllb"), ("ref", "clk_ref"),
+                ("rst", "srstb"))}
+    signals["time"] = column(table, "time")
     level = 0.5 * float(np.median(column(table, "v(vdd_sp)")))
+    signals["level"] = level
+    signals["pll_rises"] = rises(signals["time"], signals["pll"], level)
+    if len(signals["pll_rises"]) < 3:
+        raise DataError("the PLL clock of the switch under pll_ctrl does not run")
+    signals["period"] = float(np.median(np.diff(signals["pll_rises"])))
+    signals["out_rises"] = rises(signals["time"], signals["out"], level)
+    signals["ref_rises"] = rises(signals["time"], signals["ref"], level)
+    signals["resets"] = reset_spans(signals["time"], signals["rst"], level)
+    return signals
 
-    out_rises = rises(time, out, level)
+
+def evaluate_logic(signals):
+    time, sel, level = signals["time"], signals["sel"], signals["level"]
+    out_rises, pll_rises, ref_rises = signals["out_rises"], signals["pll_rises"], signals["ref_rises"]
+    period = signals["period"]
+
     if len(out_rises) == 0:
         raise DataError("the spine under pll_ctrl never rises")
-    pulse_list = pulses(time, out, level, out_rises[0])
+    pulse_list = pulses(time, signals["out"], level, out_rises[0])
     _, width, _ = shortest(pulse_list)
 
-    pll_rises = rises(time, pll, level)
-    if len(pll_rises) < 3:
-        raise DataError("the PLL clock of the switch under pll_ctrl does not run")
-    period = float(np.median(np.diff(pll_rises)))
     last, restart = pll_stop(pll_rises, period)
     stop = last + 0.5 * period
     if np.interp(stop, time, sel) < level:
         raise DataError(f"sel_pll low when the PLL clock stopped at {stop * 1e9:.1f} ns")
-    ref_rises = rises(time, ref, level)
     from_ref = [t for t in out_rises if t > stop
                 and np.any((ref_rises < t) & (ref_rises > t - REF_TO_SPINE))]
     stopped_ns = ((from_ref[0] if from_ref else time[-1]) - stop) * 1e9
 
-    en_falls = falls(time, en, level)
-    for fall, release in reset_spans(time, rst, level):
+    en_falls = falls(time, signals["en"], level)
+    for fall, release in signals["resets"]:
         en_falls = en_falls[(en_falls < fall) | (en_falls > release + EN_AFTER_RELEASE)]
     phases = disable_phases(en_falls, pll_rises, period)
     distinct = distinct_phases(phases)
@@ -249,28 +256,18 @@ def reference_on(out_rises, ref_rises, after):
     return None
 
 
-def evaluate_resets(table):
-    time = column(table, "time")
-    out = column(table, "v(arrb)")
-    sel = column(table, "v(selb)")
-    pll = column(table, "v(clk_pllb)")
-    ref = column(table, "v(clk_ref)")
-    rst = column(table, "v(srstb)")
-    level = 0.5 * float(np.median(column(table, "v(vdd_sp)")))
+def evaluate_resets(signals):
+    time, sel, level = signals["time"], signals["sel"], signals["level"]
+    out_rises, pll_rises, ref_rises = signals["out_rises"], signals["pll_rises"], signals["ref_rises"]
+    period = signals["period"]
 
-    spans = reset_spans(time, rst, level)
+    spans = signals["resets"]
     if not spans:
         raise DataError("no reset in lock")
-    pll_rises = rises(time, pll, level)
-    if len(pll_rises) < 3:
-        raise DataError("the PLL clock of the switch under pll_ctrl does not run")
-    period = float(np.median(np.diff(pll_rises)))
-    out_rises = rises(time, out, level)
-    ref_rises = rises(time, ref, level)
     if len(ref_rises) < 3:
         raise DataError("the reference does not run")
     ref_period = float(np.median(np.diff(ref_rises)))
-    pulse_list = pulses(time, out, level)
+    pulse_list = pulses(time, signals["out"], level)
 
     widths = []
     phases = []
@@ -311,8 +308,9 @@ def main(argv):
     try:
         table = load(os.path.join(folder, DATA_FILE))
         figures = evaluate(table)
-        logic = evaluate_logic(table)
-        resets = evaluate_resets(table)
+        signals = logic_signals(table)
+        logic = evaluate_logic(signals)
+        resets = evaluate_resets(signals)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

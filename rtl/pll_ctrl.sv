@@ -326,7 +326,6 @@ module pll_ctrl (
         if (ref_returned && state == LOCKED) begin
             lose_lock  = 1'b1;
             state_next = HANDOVER;
-            fail_now   = 1'b0;
         end
 
         // A restart request leaves any state but the hand-over and the bias

@@ -12,6 +12,14 @@ STEP = 5e-12
 
 
 # WAVEFORM BUILDERS
+def logic_figures(table):
+    return sp.evaluate_logic(sp.logic_signals(table))
+
+
+def reset_figures(table):
+    return sp.evaluate_resets(sp.logic_signals(table))
+
+
 def trapezoid(edges, stop, edge_time=40e-12, start_high=False):
     """Piecewise-linear wave that toggles at the given 50 % instants."""
     times = [0.0]
@@ -144,7 +152,7 @@ def logic_run(short_pulse=False, phases=10, no_reference=False, sel_low_at_stop=
 
 
 def test_logic_known_run():
-    figures = sp.evaluate_logic(logic_run())
+    figures = logic_figures(logic_run())
     # the stop is half a period after the last rise, the reference returns at 92 ns
     assert figures["stopped_ref_ns"] == pytest.approx(92 - 60.1 - 0.4, abs=0.01)
     assert figures["disable_phases"] == 10
@@ -155,11 +163,11 @@ def test_logic_known_run():
 def test_logic_en_falls_of_resets_left_out():
     # en falls after each release, and with dips at each reset too, all with the PLL clock running
     for dips in (False, True):
-        assert sp.evaluate_logic(logic_run(dips=dips))["disable_phases"] == 10
+        assert logic_figures(logic_run(dips=dips))["disable_phases"] == 10
 
 
 def test_logic_short_pulse_caught():
-    figures = sp.evaluate_logic(logic_run(short_pulse=True))
+    figures = logic_figures(logic_run(short_pulse=True))
     assert figures["logic_min_pulse_ps"] == pytest.approx(300.0, abs=1)
 
 
@@ -178,18 +186,18 @@ def test_distinct_phases():
 
 def test_logic_too_few_phases_fail():
     with pytest.raises(sp.DataError):
-        sp.evaluate_logic(logic_run(phases=9))
+        logic_figures(logic_run(phases=9))
 
 
 def test_logic_no_reference_after_stop():
     # without the reference the figure runs to the end of the run, past any bound
-    figures = sp.evaluate_logic(logic_run(no_reference=True))
+    figures = logic_figures(logic_run(no_reference=True))
     assert figures["stopped_ref_ns"] > 130
 
 
 def test_logic_sel_low_at_stop_fails():
     with pytest.raises(sp.DataError):
-        sp.evaluate_logic(logic_run(sel_low_at_stop=True))
+        logic_figures(logic_run(sel_low_at_stop=True))
 
 
 # PULSE MEASUREMENT
@@ -336,7 +344,7 @@ def test_missing_column_fails(tmp_path):
 
 # RESETS IN LOCK
 def test_resets_known_run():
-    figures = sp.evaluate_resets(logic_run())
+    figures = reset_figures(logic_run())
     assert figures["resets"] == 5
     assert figures["reset_phases"] == 5
     # every pulse from the reset to the reference is a whole PLL half period
@@ -344,25 +352,25 @@ def test_resets_known_run():
 
 
 def test_reset_cut_pulse_after_the_reset():
-    figures = sp.evaluate_resets(logic_run(cut={2: ("after", 0.27e-9)}))
+    figures = reset_figures(logic_run(cut={2: ("after", 0.27e-9)}))
     assert figures["reset_min_pulse_ps"] == pytest.approx(270.0, abs=1)
 
 
 def test_reset_cut_pulse_that_started_before_the_reset():
     # the pulse rises 0.08 ns before the reset and ends 0.2 ns after it
-    figures = sp.evaluate_resets(logic_run(cut={0: ("straddle", 0.28e-9)}))
+    figures = reset_figures(logic_run(cut={0: ("straddle", 0.28e-9)}))
     assert figures["reset_min_pulse_ps"] == pytest.approx(280.0, abs=1)
 
 
 @pytest.mark.parametrize("first, second", [(0.3e-9, 0.25e-9), (0.25e-9, 0.3e-9)])
 def test_reset_worst_round_in_both_orders(first, second):
-    figures = sp.evaluate_resets(logic_run(cut={1: ("after", first), 3: ("after", second)}))
+    figures = reset_figures(logic_run(cut={1: ("after", first), 3: ("after", second)}))
     assert figures["reset_min_pulse_ps"] == pytest.approx(250.0, abs=1)
 
 
 @pytest.mark.parametrize("high, low", [(0.3e-9, 0.2e-9), (0.2e-9, 0.3e-9)])
 def test_reset_worst_pulse_in_both_orders(high, low):
-    figures = sp.evaluate_resets(logic_run(cut={4: ("pair", (high, low))}))
+    figures = reset_figures(logic_run(cut={4: ("pair", (high, low))}))
     assert figures["reset_min_pulse_ps"] == pytest.approx(200.0, abs=1)
 
 
@@ -370,18 +378,18 @@ def test_reset_window_leaves_out_pulses_before_and_after():
     # a pulse ended 2.6 ns before the reset, another 7 ns after the reference is back
     for cut, logic_ps in (({1: ("before", 0.15e-9)}, 150.0), ({3: ("reference", 0.1e-9)}, 100.0)):
         run = logic_run(cut=cut)
-        assert sp.evaluate_logic(run)["logic_min_pulse_ps"] == pytest.approx(logic_ps, abs=1)
-        assert sp.evaluate_resets(run)["reset_min_pulse_ps"] == pytest.approx(400.0, abs=1)
+        assert logic_figures(run)["logic_min_pulse_ps"] == pytest.approx(logic_ps, abs=1)
+        assert reset_figures(run)["reset_min_pulse_ps"] == pytest.approx(400.0, abs=1)
 
 
 @pytest.mark.parametrize("phases", [(0.1, 0.3, 0.5, 0.7), (0.1, 0.3, 0.5, 0.7, 0.705), (0.01, 0.3, 0.5, 0.7, 0.995)])
 def test_reset_too_few_phases_fail(phases):
     with pytest.raises(sp.DataError, match="phases"):
-        sp.evaluate_resets(logic_run(reset_phases=phases))
+        reset_figures(logic_run(reset_phases=phases))
 
 
 def test_reset_phases_spread():
-    figures = sp.evaluate_resets(logic_run(reset_phases=(0.0, 0.2, 0.4, 0.6, 0.8, 0.95)))
+    figures = reset_figures(logic_run(reset_phases=(0.0, 0.2, 0.4, 0.6, 0.8, 0.95)))
     assert figures["reset_phases"] == 6
 
 
@@ -390,12 +398,12 @@ def test_reset_phases_spread():
                                     {"reset_phases": ()}])
 def test_reset_bad_run_fails(broken):
     with pytest.raises(sp.DataError):
-        sp.evaluate_resets(logic_run(**broken))
+        reset_figures(logic_run(**broken))
 
 
 def test_reset_never_released_fails_logic_too():
     with pytest.raises(sp.DataError):
-        sp.evaluate_logic(logic_run(released=False))
+        logic_figures(logic_run(released=False))
 
 
 def test_reset_figures_printed(tmp_path, capsys):
