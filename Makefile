@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout-plot build rtl logic tables sizing test lock lock-plot lock-whole crossings loop-params plots signoff clean
+.PHONY: setup layout layout-plot poly-contacts build rtl logic tables sizing test lock lock-plot lock-whole crossings loop-params plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -112,6 +112,10 @@ layout: build/gds/cml_div23.gds
 build/gds/cml_div23.gds: layout/cml_div23.py $(VENV)/.done
 	mkdir -p build/gds
 	$(PY) layout/cml_div23.py $@
+
+# The poly-contact and NPC rules of the kit's sky130A.lydrc, front-end rules on; make test runs the same check.
+poly-contacts: layout
+	$(PY) tools/poly_contacts.py build/gds/cml_div23.gds build/poly_contacts
 
 layout-plot: layout
 	$(PY) tools/plot_layout.py build/gds/cml_div23.gds doc/plots/cml_div23_layout.png \

@@ -453,9 +453,11 @@ def resistor(x, y, w, l, across=False):
     spread = slots * 0.19 + (slots - 1) * 0.52
     sx = x + (w - spread) / 2
     heads = []
-    for hy in (y, y + l + 2.08):
+    # Each slot starts at the marker's end and stays 0.08 inside the poly's end (licon.8),
+    # so the implants' 0.095 around the poly leaves 0.175 of NPC around it (licon.15).
+    for hy, slot_y in ((y, y + 0.08), (y + l + 2.08, y + l + 2.08)):
         for s in range(slots):
-            draw("licon", sx + s * 0.71, hy + 0.08, sx + s * 0.71 + 0.19, hy + 2.08)
+            draw("licon", sx + s * 0.71, slot_y, sx + s * 0.71 + 0.19, slot_y + 2.0)
         draw("li", x, hy, x + w, hy + 2.16)
         if across:
             cuts("mcon", 0.17, 0.19, x + (hy - y) + 0.1, y + 0.06, x + (hy - y) + 2.06, y + w - 0.06)

@@ -94,7 +94,7 @@ Two commands do everything on a fresh clone. Both make the Python environment in
 | Command | What it does |
 |---|---|
 | `make lock` | The lock bench at the typical corner: lock point, settling run under pll_ctrl, the whole loop on transistors from a phase step until past the undershoot that the model predicts, and the loop model from the same start. It prints the figures and writes `build/plots/lock_transient.png` (`make lock-plot` copies it into `doc/plots/`) |
-| `make test` | The project's own tests: the modulator and pll_ctrl in Icarus, the measurements, the loop model and noise relations, the sizing script |
+| `make test` | The project's own tests: the modulator and pll_ctrl in Icarus, the measurements, the loop model and noise relations, the sizing script, and the drawn cell's poly contacts and NPC in the kit's `sky130A.lydrc` with its front-end rules on |
 
 Other targets:
 
@@ -107,6 +107,7 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in `doc/runs/crossings.txt` (1 to 2 hours of CPU) |
 | `make lock-whole` | the whole closed loop on transistors for 3 µs at tt (about 90 minutes of CPU), recorded in `doc/runs/lock-whole-tt.txt` |
 | `make layout` | the drawn CML 2/3 cell, `build/gds/cml_div23.gds` from `layout/cml_div23.py` (`make layout-plot` writes `doc/plots/cml_div23_layout.png`) |
+| `make poly-contacts` | the drawn cell's poly-contact and NPC rules (licon.8, 8a, 13, 14, 15, 18, npc.1, 2, 4, rpm.5) in the kit's `sky130A.lydrc` with its front-end rules on, which the deck that signoff runs does not check |
 | `make signoff` | the whole sign-off |
 
 ## Layout
@@ -118,6 +119,6 @@ Other targets:
 | rtl/ | pll_ctrl (sequencer, band search, lock and slip detector, registers), the MASH 1-1 modulator and their co-simulation shells |
 | benches/ | ngspice decks and command benches named as in the configuration, the logic bench and bring-up decks |
 | model/ | block runs, the edge-by-edge loop model, the linear loop, the noise estimate, the modulator reference and the lock measurement |
-| tools/ | sizing tables, CML sizing, filter design, sequence generator, crossings, plots |
+| tools/ | sizing tables, CML sizing, filter design, sequence generator, crossings, the poly-contact check, plots |
 | signoff/ | the sign-off configurations (the loop, and the drawn CML cell of kind analog), the locked limits and the pending list |
 | doc/ | design review, datasheet, pll_ctrl registers, loop notes, failure notes and run records |

@@ -13,13 +13,14 @@ The prescaler cell is drawn by `layout/cml_div23.py` with gdstk, and `make layou
 - The clock bias resistors XBP and XBN lie across the top edge above the coupling capacitors, each as two 20 µm strips in series joined at the far end. The clock head sits on the clock's own column, and the two vbias heads are joined by a met2 line along the top edge to the vbias capacitor. The clock tracks then end at the last tail, and no clock wire runs to the replica at the right.
 - The load resistors of each latch stand directly above it, with its two node capacitors above them on one vss plate, centred over the latch body.
 - The replica's long resistors (XREF, XDT, XDB) run along the bottom edge, shifted so that the vrep head meets a tap of latch 2 and the vref heads lie beside the p buffer rather than under latch 4.
+- Every high_po resistor head has its licon slots between the end of the resistor marker and 0.08 µm inside the end of the poly, at both ends of the strip. The implants' NPC, 0.095 µm around the poly, then encloses each slot by 0.175 µm.
 - vss is the one ground. It taps the substrate and forms the capacitors' bottom plates, and the pfet row and both buffer islands have their own nwell taps.
 
 The sizes are constants at the top of the latch section (DATA_W, REGEN_W, the tails, the switches, BUFFER_N and BUFFER_P) and NODE_CAP for the node capacitors, and the schematic carries the same values.
 
 ## Figures
 
-All figures in this section come from extracted layout (Magic, capacitance only) of commit eadf5a4, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF), 14 µm coupling capacitors (403 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches with 76 devices and 11 ports. The cell measures 121.0 × 61.8 µm (7477.2 µm²) and holds 583.2 fF of wiring capacitance in all (cml_div23.wiring_fF). The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit eadf5a4).
+All figures in this section come from extracted layout (Magic, capacitance only) of commit eadf5a4, with 24 µm regenerative pairs, tails of 2.8 and 4.3 µm, 5.5 µm node MIM capacitors (60 fF), 14 µm coupling capacitors (403 fF) and buffers of 2 µm n and 4 µm p. `signoff run signoff/cml_div23.toml --only drc,lvs,pex` gives zero DRC errors in the kit's KLayout deck that signoff runs (sky130A_mr.drc) and in Magic's full rules, and LVS matches with 76 devices and 11 ports. The cell measures 121.0 × 61.8 µm (7477.2 µm²) and holds 583.2 fF of wiring capacitance in all (cml_div23.wiring_fF). The planted fault (tests/faults/cml_contact_dropped.patch, the first poly contact of the n row left out) applies to this drawing unchanged and fails lvs with one nfet and one net more in the layout (`signoff run signoff/cml_div23.toml --only faults` on commit eadf5a4).
 
 Each net's figure below is the sum of every extracted capacitor on that net, to ground and to other nets, read from build/signoff/cml_div23/netlists/cml_div23.spice. The column for the previous drawing (17 µm coupling capacitors, a vss shield beside each clock track, clock bias resistors at the right edge) comes from the same command on commit 245c8a3, whose cell is that of commit 2b7bb41. That drawing measured 121.0 × 62.0 µm (7498.4 µm²) with 626.9 fF of wiring.
 
@@ -51,6 +52,14 @@ We tried three other arrangements of the clock wiring with the same command on w
 - On this drawing with the clock columns 5.2 or 6.8 µm apart instead of 2.8 µm, the coupling into q1p rose to 0.70 and 0.79 fF, and sp and sn drifted apart (0.54 and 0.69 fF, then 0.59 and 0.78 fF).
 
 The x placement of every device is set by finger counts, not widths, so the replica strip along the bottom edge keeps its place. The vrep head still meets the right tap of latch 2, and both vref heads lie below the p buffer, clear of latch 4.
+
+## Poly contacts and NPC
+
+The deck that signoff runs checks NPC only inside the SRAM core. `make poly-contacts`, and a test of `make test`, run the kit's other KLayout deck, sky130A.lydrc, with its front-end rules on (tools/poly_contacts.py) and judge ten of its rules: licon.8, licon.8a, licon.13, licon.14, licon.15, licon.18, npc.1, npc.2, npc.4 and rpm.5. On the present drawing each has 0 items. The broken case tests/cases/broken/resistor_head_slot_at_poly_end.patch, which moves every far head slot 0.08 µm out to the end of the poly, gives 19 items of licon.15 and 24 of licon.8, and the test requires those counts. The extracted netlist of the present drawing (`signoff extract signoff/cml_div23.toml cml_div23` and the pex netlist of `signoff run signoff/cml_div23.toml --only pex`) is byte for byte that of commit 38f7913, so no simulated figure of this document or the README changes with it.
+
+The same run of sky130A.lydrc prints items of three rules that the check does not judge, because on this cell they do not mark a broken rule:
+- licon.7 (tap enclosure of licon), 48 items: all 48 resistor head slots, none of which lies on tap. The deck's rule finds a licon's opposite edges by a width of 0.17 µm, which no 0.19 × 2.0 µm slot has.
+- m3.3ab and m4.5ab (spacing beside metal wider than 3 µm), 10 and 13 items: every item is a pair of edges on one line, where the deck's wide and narrow parts of one met3 or met4 shape meet, at zero distance.
 
 ## Divider bench on this drawing
 
