@@ -16,7 +16,7 @@ The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A 
 ## Results
 
 <!-- results: written by tools/results_table.py from a signoff run -->
-From the clean-clone run of .ci/run of commit 11188fe (doc/runs/ci-11188fe.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
+From the clean-clone run of .ci/run of commit bfd3aed (doc/runs/ci-bfd3aed.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
