@@ -49,7 +49,7 @@ def test_a_missing_or_garbled_report_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         poly_contacts.count_items(tmp_path / "none.xml")
     (tmp_path / "bad.xml").write_text("<report-database><categories>")
-    with pytest.raises(Exception):
+    with pytest.raises(poly_contacts.ET.ParseError):
         poly_contacts.count_items(tmp_path / "bad.xml")
     (tmp_path / "empty.xml").write_text("<report-database/>")
     with pytest.raises(ValueError):

@@ -63,10 +63,11 @@ def run(gds, work):
         raise FileNotFoundError(gds)
     work = Path(work).resolve()
     deck = front_end_deck(work)
-    report = Path(work) / "poly_contacts.xml"
+    report = work / "poly_contacts.xml"
+    report.unlink(missing_ok=True)  # a report left by an earlier run is never read as this one's
     done = subprocess.run([klayout, "-b", "-rd", f"input={Path(gds).resolve()}", "-rd", f"report={report}",
                            "-r", str(deck)], cwd=work, capture_output=True, text=True)
-    (Path(work) / "klayout.log").write_text(done.stdout + done.stderr)
+    (work / "klayout.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"klayout exited {done.returncode}, log in {work}/klayout.log")
     return count_items(report)
