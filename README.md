@@ -16,7 +16,7 @@ The output is (N + F) × 100 MHz with N from 8 to 12 and a 16-bit fraction F. A 
 ## Results
 
 <!-- results: written by tools/results_table.py from a signoff run -->
-From the clean-clone run of .ci/run of commit bfd3aed (doc/runs/ci-bfd3aed.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
+From the clean-clone run of .ci/run of commit b138a81 (doc/runs/ci-b138a81.txt), verdict OPEN. "Schematic" means transistor netlists without layout, except that every bench that holds the CML 2/3 cell (the oscillator, divider, chain, duty, power, lock and model benches) simulates that cell's extracted layout. signoff marks those rows as on the schematic because the other blocks are not drawn. The lock rows read the settling run of the lock bench (behavioural oscillator and divider, transistor pump, filter and bias, pll_ctrl in co-simulation) and the rows on transistor cycles read the whole transistor pll_core. Rows marked (model) come from the loop model fed by block runs at that corner. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ From the clean-clone run of .ci/run of commit bfd3aed (doc/runs/ci-bfd3aed.txt),
 | Least distance of the final vctrl from the nearer edge of the 0.5 to 1.2 V window over the same 81 targets | at least 0 | 171.9 | mV | ss | 171.9 | 255.3 | met on the schematic |
 <!-- end of results -->
 
-In the same run signoff/cml_div23.toml ended in SIGNOFF PASS. The drawn cell is DRC clean in both decks, matches in LVS, and its extracted netlist divides from 0.243 GHz (the sweep's lowest point) up to 1.551 GHz at ss and 2.183 GHz at ff over its five corners and at ff 125 °C 1.89 V, and the dropped-contact fault fails LVS.
+In the same run signoff/cml_div23.toml ended in SIGNOFF PASS. The drawn cell is DRC clean in both decks that signoff runs, has no item of the ten poly-contact and NPC rules of the kit's sky130A.lydrc in the same run's `make test`, matches in LVS, and its extracted netlist divides from 0.243 GHz (the sweep's lowest point) up to 1.551 GHz at ss and 2.183 GHz at ff over its five corners and at ff 125 °C 1.89 V, and the dropped-contact fault fails LVS.
 
 The rows that are not met, and every part of the specification not built yet, stand in `signoff/pending` with their reasons. The loop's dynamics at each corner are compared with the model in `doc/loop_dynamics.md`, and the control logic's registers and sequence are in `doc/pll_ctrl.md`.
 
